@@ -1,0 +1,224 @@
+* charge pump testbench
+
+.csparam supply={vdd}
+
+* supplies, each pump on its own for the power figure
+Vdd vdd 0 {vdd}
+Vprop vddp 0 {vdd}
+Vint vddi 0 {vdd}
+Vhigh high 0 {vdd}
+Vzero zero 0 0
+
+* tracking current standing for the band and vi2i copies
+Itrk vdd itrk dc 150u
+
+* pump outputs held by ideal sources, vlow behind 3 kohm
+Vvr vr 0 dc 0.4
+Vvi vi 0 dc 0.35
+Vlowsrc vlowsrc 0 dc 0.24
+Rlow vlowsrc vlow {3k*rscale}
+
+* static controls through kit inverters, each source level is the inverse, hold
+* starts asserted
+Vt0 t0src 0 dc 0
+Vt1 t1src 0 dc 0
+Vt2 t2src 0 dc 0
+Vhold holdsrc 0 dc 0
+Xt0 0 vdd t0src t0 INVx1_ASAP7_75t_R
+Xt1 0 vdd t1src t1 INVx1_ASAP7_75t_R
+Xt2 0 vdd t2src t2 INVx1_ASAP7_75t_R
+Xhold 0 vdd holdsrc hold INVx1_ASAP7_75t_R
+
+* A 200 ps up at 0.3 ns, a 200 ps down at 0.8 ns and a 20 ps up at 1.3 ns, with
+* 15 ps edges. Each output has its own driver from complementary sources. The short
+* pulse's width is taken as the mean of the up and upb widths at the pump.
+Vua ua 0 PWL(0 0 0.3n 0 0.315n {vdd} 0.5n {vdd} 0.515n 0 1.3n 0 1.315n {vdd} 1.324n {vdd} 1.339n 0)
+Vuab uab 0 PWL(0 {vdd} 0.3n {vdd} 0.315n 0 0.5n 0 0.515n {vdd} 1.3n {vdd} 1.315n 0 1.324n 0 1.339n {vdd})
+Vda da 0 PWL(0 0 0.8n 0 0.815n {vdd} 1n {vdd} 1.015n 0)
+Vdab dab 0 PWL(0 {vdd} 0.8n {vdd} 0.815n 0 1n 0 1.015n {vdd})
+Xupb 0 vdd ua upb INVx4_ASAP7_75t_R
+Xup 0 vdd uab up INVx4_ASAP7_75t_R
+Xdnb 0 vdd da dnb INVx4_ASAP7_75t_R
+Xdn 0 vdd dab dn INVx4_ASAP7_75t_R
+
+* pumps
+Xprop vddp 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
+Xint vddi 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
+
+Cw_itrk itrk 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_vlow vlow 0 {cwire}
+
+.options method=trap
+
+.control
+set noaskquit
+let half = supply/2
+let vtop = supply - 0.165
+if vtop > 0.55
+  let vtop = 0.55
+end
+let vrpoint = vector(3)
+let vrpoint[0] = 0.25
+let vrpoint[1] = 0.4
+let vrpoint[2] = vtop
+let vipoint = vector(3)
+let vipoint[0] = 0.2
+let vipoint[1] = supply/2
+let vipoint[2] = supply - 0.2
+let itrkpoint = vector(2)
+let itrkpoint[0] = 30u
+let itrkpoint[1] = 150u
+
+let prop_mm = 0
+let int_mm = 0
+let pulse_err = 0
+let leak = 0
+let ipt0 = 1e9
+let ipt7 = 1e9
+let iimid = 1e9
+let isum = 1e9
+let hold_ua = 1e9
+let pwr = 1e9
+
+alter vhold dc=$&supply
+
+* hold released; trim codes 0 and 7, itrk 30 and 150 uA, three output voltages
+let code = 0
+while code < 8
+  if code = 0
+    alter vt0 dc=$&supply
+    alter vt1 dc=$&supply
+    alter vt2 dc=$&supply
+  else
+    alter vt0 dc=0
+    alter vt1 dc=0
+    alter vt2 dc=0
+  end
+  let j = 0
+  while j < 2
+    let itv = itrkpoint[j]
+    alter itrk dc=$&itv
+    let k = 0
+    while k < 3
+      let v1 = vrpoint[k]
+      let v2 = vipoint[k]
+      alter vvr dc=$&v1
+      alter vvi dc=$&v2
+      tran 0.5p 1.5n 0 0.5p
+
+      * A failed measure leaves the huge value, which fails the figure.
+      let tlast = time[length(time)-1]
+      if tlast < 1.49n
+        echo "run stopped at $&tlast s"
+        let prop_mm = 1e9
+      end
+      let pidle = 1e9
+      let pup = 1e9
+      let pdn = 1e9
+      let pq = 1e9
+      let width = 1e9
+      let widthb = 1e9
+      let iup = 1e9
+      let idn = 1e9
+      meas tran pidle avg i(vvr) from=0.1n to=0.28n
+      meas tran pup avg i(vvr) from=0.38n to=0.48n
+      meas tran pdn avg i(vvr) from=0.88n to=0.98n
+      meas tran pq integ i(vvr) from=1.25n to=1.5n
+      meas tran width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
+      meas tran widthb trig v(upb) val=$&half fall=2 targ v(upb) val=$&half rise=2
+      meas tran iup avg i(vvi) from=0.38n to=0.48n
+      meas tran idn avg i(vvi) from=0.88n to=0.98n
+
+      let ipu = pup - pidle
+      let ipd = pidle - pdn
+      let m1 = 200*abs(ipu - ipd)/(ipu + ipd)
+      let m2 = 200*abs(iup + idn)/(iup - idn)
+      let q0 = ipu*(width + widthb)/2
+      let m3 = 100*abs((pq - pidle*0.25n) - q0)/q0
+      let m4 = 200*abs(pidle)/(ipu + ipd)
+      echo "case t=$&code itrk=$&itv vr=$&v1 vi=$&v2: ip $&ipu $&ipd mm $&m1, ii $&iup $&idn mm $&m2, pulse $&m3 width $&width $&widthb, leak $&m4"
+      if m1 > prop_mm
+        let prop_mm = m1
+      end
+      if m2 > int_mm
+        let int_mm = m2
+      end
+      if m3 > pulse_err
+        let pulse_err = m3
+      end
+      if m4 > leak
+        let leak = m4
+      end
+      if k = 1 & j = 1
+        if code = 0
+          let ipt0 = (ipu + ipd)/2/itv
+        else
+          let ipt7 = (ipu + ipd)/2/itv
+        end
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+  let code = code + 7
+end
+
+* integral ratio at trim 3 and 4, which straddle the mid trim of 1
+let v2 = vipoint[1]
+alter itrk dc=150u
+alter vvr dc=0.4
+alter vvi dc=$&v2
+alter vt0 dc=0
+alter vt1 dc=0
+alter vt2 dc=$&supply
+tran 0.5p 1n 0 0.5p
+let iup3 = 1e9
+let idn3 = 1e9
+meas tran iup3 avg i(vvi) from=0.38n to=0.48n
+meas tran idn3 avg i(vvi) from=0.88n to=0.98n
+let isum = abs(iup3) + abs(idn3)
+alter vt0 dc=$&supply
+alter vt1 dc=$&supply
+alter vt2 dc=0
+tran 0.5p 1n 0 0.5p
+let iup4 = 1e9
+let idn4 = 1e9
+meas tran iup4 avg i(vvi) from=0.38n to=0.48n
+meas tran idn4 avg i(vvi) from=0.88n to=0.98n
+let iimid = (isum + abs(iup4) + abs(idn4))/4/150u
+
+* held: vi and vlow at the same level so only the pump could move vi
+alter vhold dc=0
+alter vvi dc=0.24
+tran 0.5p 1n 0 0.5p
+let hup = 1e9
+let hdn = 1e9
+meas tran hup avg i(vvi) from=0.38n to=0.48n
+meas tran hdn avg i(vvi) from=0.88n to=0.98n
+let hold_ua = abs(hup)/1u
+if abs(hdn) > abs(hup)
+  let hold_ua = abs(hdn)/1u
+end
+
+* idle power near 7 GHz: itrk 130 uA, trim 4, both pumps released
+alter vhold dc=$&supply
+alter itrk dc=130u
+alter vvi dc=$&v2
+op
+let pwr = supply*(abs(i(vprop)) + abs(i(vint)))/1u
+
+echo "ip_ratio_t0 = $&ipt0"
+echo "ip_ratio_t7 = $&ipt7"
+echo "prop_mismatch_pct = $&prop_mm"
+echo "prop_pulse_pct = $&pulse_err"
+echo "prop_leak_pct = $&leak"
+echo "ii_ratio_mid = $&iimid"
+echo "int_mismatch_pct = $&int_mm"
+echo "hold_vi_ua = $&hold_ua"
+echo "pump_power_uw = $&pwr"
+.endc
+.end

@@ -1,0 +1,70 @@
+* proportional charge pump
+.subckt cp_prop vdd vss up upb dn dnb itrk t0 t1 t2 vr
+
+* tracking current sink
+Nd itrk itrk sd0 vss nmos_slvt nfin=8 $ 8 fins: 3 to 24 uA a fin over the itrk range
+Nds sd0 vdd vss vss nmos_slvt nfin=8 $ always on, the same source drop as the sink
+
+* trimmed sink, 7 fins a unit, so Ip/itrk = 7*(5+t)/8
+Nk0 pd itrk sb vss nmos_slvt nfin=35 $ base, five units
+Nk1 pd itrk s0 vss nmos_slvt nfin=7 $ t0, one unit
+Nk2 pd itrk s1 vss nmos_slvt nfin=14 $ t1, two units
+Nk4 pd itrk s2 vss nmos_slvt nfin=28 $ t2, four units
+Nsb sb vdd vss vss nmos_slvt nfin=35 $ always on, matches the trim switches' drop
+Ns0 s0 t0 vss vss nmos_slvt nfin=7 $ trim switch sized with its unit
+Ns1 s1 t1 vss vss nmos_slvt nfin=14 $ trim switch sized with its unit
+Ns2 s2 t2 vss vss nmos_slvt nfin=28 $ trim switch sized with its unit
+
+* source, gate set by the replica amplifier
+Nup pu pg vdd vdd pmos_slvt nfin=360 $ 1.6 mA at 0.1 V drain headroom, out of deep triode
+
+* Both sources run all the time and are steered between vr and the dummy node, so
+* their drains never leave vr. The amplifier sets pg so that the idle current into
+* the dummy nets to zero with dummy at vr, which matches up to down at the actual vr.
+* Each side steers through a same-type pair rather than transmission gates. With vr
+* near mid-rail a transmission gate pair is off on both sides while its controls cross.
+Nsup pu sub vr vdd pmos_slvt nfin=240 $ 45 mV drop at 1.5 mA with vr at the top
+Nsud pu su dummy vdd pmos_slvt nfin=240 $ mirror of the up switch
+Nsdn pd sd vr vss nmos_slvt nfin=160 $ full gate drive at the bottom of vr, headroom at the top
+Nsdd pd sdb dummy vss nmos_slvt nfin=160 $ mirror of the down switch
+
+* gate drivers, one inverter on each input so the detector sees four equal loads;
+* the PMOS pair's drivers fall fast and the NMOS pair's rise fast, so each pair
+* crosses with both halves conducting
+Nbun su upb vss vss nmos_slvt nfin=16 $ fast fall
+Nbup su upb vdd vdd pmos_slvt nfin=12 $ slow rise
+Nbbn sub up vss vss nmos_slvt nfin=16 $ fast fall
+Nbbp sub up vdd vdd pmos_slvt nfin=12 $ slow rise
+Nbdn sd dnb vss vss nmos_slvt nfin=6 $ slow fall
+Nbdp sd dnb vdd vdd pmos_slvt nfin=24 $ fast rise
+Nbcn sdb dn vss vss nmos_slvt nfin=6 $ slow fall
+Nbcp sdb dn vdd vdd pmos_slvt nfin=24 $ fast rise
+
+* replica amplifier, tail from itrk so its load sits near the source's gate voltage
+Nat tail itrk vss vss nmos_slvt nfin=2 $ itrk/4
+Nan ma dummy tail vss nmos_slvt nfin=4 $ 4 fins: weak inversion down to vr = 0.25 V
+Nbn pg vr tail vss nmos_slvt nfin=4 $ pair with Nan
+Nap ma ma vdd vdd pmos_slvt nfin=6 $ itrk/8 in 6 fins, near the source's density at mid trim
+Nbp pg ma vdd vdd pmos_slvt nfin=6 $ mirror load
+
+* The pg capacitor sets the dominant pole of the replica loop. The dummy capacitor
+* holds the dummy node while only one side is steered into vr.
+Cpg pg vdd {8p*cscale}
+Cdm dummy vss {2p*cscale}
+
+Cw_pd pd vss {cwire}
+Cw_pu pu vss {cwire}
+Cw_sd0 sd0 vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_s0 s0 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_pg pg vss {cwire}
+Cw_dummy dummy vss {cwire}
+Cw_su su vss {cwire}
+Cw_sub sub vss {cwire}
+Cw_sd sd vss {cwire}
+Cw_sdb sdb vss {cwire}
+Cw_ma ma vss {cwire}
+Cw_tail tail vss {cwire}
+.ends

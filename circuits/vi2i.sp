@@ -1,0 +1,50 @@
+* complementary degenerated control source
+.subckt vi2i vdd vss vi ibp vr itrk
+
+* Two degenerated inputs share the window. The NMOS branch gains as vi rises
+* and the PMOS branch fades, so their sum keeps gvi within 1.3 times over
+* 0.2 V to vdd - 0.2 V, where either branch alone varies 1.7 times. Both
+* resistors follow rscale like the bias resistor, so gvi tracks the legs.
+
+* nmos branch into diode a
+Nnin a vi sn vss nmos_slvt nfin=64 $ 0.03 to 0.23 mA over the window
+Rn sn vss {1k*rscale} $ degeneration, gm*R above 3 at the top of the window
+Npa1 a a xa vdd pmos_slvt nfin=32 $ diode, 7 uA a fin at the top
+Npa2 xa a vdd vdd pmos_slvt nfin=32 $ stacked twin
+
+* pmos branch into diode b
+Npin b vi sp vdd pmos_slvt nfin=64 $ 0.22 to 0.03 mA over the window
+Rp sp vdd {1k*rscale} $ degeneration, mirror image of Rn
+Nnb1 b b xb vss nmos_slvt nfin=32 $ diode
+Nnb2 xb b vss vss nmos_slvt nfin=32 $ stacked twin
+
+* output into vr: Ic + In - Ip
+Npo1 xo a vdd vdd pmos_slvt nfin=32 $ 1:1 copy of In
+Npo2 vr a xo vdd pmos_slvt nfin=32 $ stacked twin
+Nno1 vr b xn vss nmos_slvt nfin=32 $ 1:1 copy of Ip, pulled out of vr
+Nno2 xn b vss vss nmos_slvt nfin=32 $ stacked twin
+Npc1 xc ibp vdd vdd pmos_slvt nfin=64 $ Ic = 4 bias units, 0.21 mA, above Ip at vi = 0.2 V
+Npc2 vr ibp xc vdd pmos_slvt nfin=64 $ stacked twin
+
+* 1/32 copies into itrk
+Npt1 xt a vdd vdd pmos_slvt nfin=1 $ In/32
+Npt2 itrk a xt vdd pmos_slvt nfin=1 $ stacked twin
+Nnt1 itrk b xnt vss nmos_slvt nfin=1 $ Ip/32 out of itrk
+Nnt2 xnt b vss vss nmos_slvt nfin=1 $ stacked twin
+Npct1 xct ibp vdd vdd pmos_slvt nfin=2 $ Ic/32
+Npct2 itrk ibp xct vdd pmos_slvt nfin=2 $ stacked twin
+
+* wire load
+Cw_a a vss {cwire}
+Cw_b b vss {cwire}
+Cw_sn sn vss {cwire}
+Cw_sp sp vss {cwire}
+Cw_xa xa vss {cwire}
+Cw_xb xb vss {cwire}
+Cw_xo xo vss {cwire}
+Cw_xn xn vss {cwire}
+Cw_xc xc vss {cwire}
+Cw_xt xt vss {cwire}
+Cw_xnt xnt vss {cwire}
+Cw_xct xct vss {cwire}
+.ends vi2i
