@@ -10,16 +10,27 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
+def drivers(supply="vdd"):
+    """Two kit inverters hold every static control, one high and one low.
+
+    Each control reaches its driver through a short wire of its own. Sharing
+    two drivers keeps about 30 kit transistors out of every run.
+    """
+    return (f"Vctl_hi_in ctl_hi_in 0 0\n"
+            f"xctl_hi 0 {supply} ctl_hi_in ctl_hi {DRIVER}\n"
+            f"Vctl_lo_in ctl_lo_in 0 {{vdd}}\n"
+            f"xctl_lo 0 {supply} ctl_lo_in ctl_lo {DRIVER}\n")
+
+
 def control(name, level):
-    """A static control through a kit inverter, from the opposite rail."""
-    rail = "0" if level else "{vdd}"
-    return (f"V{name}_in {name}_in 0 {rail}\n"
-            f"x{name}_drv 0 vdd {name}_in {name} {DRIVER}\n"
+    """A static control wired to the high or the low driver."""
+    rail = "ctl_hi" if level else "ctl_lo"
+    return (f"Rw_{name} {name} {rail} 20\n"
             f"Cw_{name} {name} 0 {{cwire}}\n")
 
 
-def controls(band, trim, m, hold):
-    text = ""
+def controls(band, trim, m, hold, supply="vdd"):
+    text = drivers(supply)
     for i, level in enumerate(bits(band, 4)):
         text += control(f"b{i}", level)
     for i, level in enumerate(bits(trim, 3)):
@@ -30,8 +41,8 @@ def controls(band, trim, m, hold):
     return text
 
 
-def output_load():
-    return (f"xload 0 vdd clk_out load_out {LOAD}\n"
+def output_load(supply="vdd"):
+    return (f"xload 0 {supply} clk_out load_out {LOAD}\n"
             "Cw_clk_out clk_out 0 {1f + cwire}\n"
             "Cw_load_out load_out 0 {cwire}\n")
 
@@ -71,6 +82,19 @@ Cw_q q 0 {{cwire}}
 Cw_qb qb 0 {{cwire}}
 Cw_fb fb 0 {{cwire}}
 """
+
+
+def start(prefix=""):
+    """Initial conditions for the operating point.
+
+    The restorers hold their outputs at mid-rail in DC, which leaves the TSPC
+    dividers with a half-level clock, and at 25 C and below ngspice finds no
+    operating point from there. Holding the restorer outputs low during the
+    operating point gives the dividers a defined state. The two ring nodes are
+    set apart so that the ring starts at once.
+    """
+    nodes = {"r1": "0", "r2": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"}
+    return ".ic " + " ".join(f"v({prefix}{node})={value}" for node, value in nodes.items()) + "\n"
 
 
 def kit():

@@ -81,13 +81,14 @@ Cfastqb fastqb 0 {cwire}
 
 .control
 set noaskquit
-tran 1p 23n 0 1p
+tran 1p 20n 0 1p uic
 let half = supply/2
 let tring = 142.86p
 
-* Every measure starts 10 ns in, after the restorers' self-bias has settled from the
-* step that the clocks make at time zero. A failed measure keeps its -1.
-let tstart = 10n
+* The run starts with every node at zero (uic), because the dividers' dynamic nodes
+* leave the operating point ill-conditioned. Measures start 7 ns in, once the
+* restorers' self-bias has settled. A failed measure keeps its -1.
+let tstart = 7n
 let window = 56*tring
 let tstop = tstart + window
 
@@ -96,8 +97,8 @@ let slowhigh = v(slowck) gt half
 let fasthigh = v(fastck) gt half
 let slowduty = -1
 let fastduty = -1
-meas tran slowduty avg slowhigh from=10n to=14n
-meas tran fastduty avg fasthigh from=10n to=13.99984n
+meas tran slowduty avg slowhigh from=7n to=11n
+meas tran fastduty avg fasthigh from=7n to=10.99984n
 let slowpct = 100*slowduty
 let fastpct = 100*fastduty
 let dutyerr = max(abs(slowpct - 50), abs(fastpct - 50))
@@ -162,6 +163,21 @@ let restorepower = -supply*restorecurrent/1u
 let div2power = -supply*div2current/1u
 let divmpower = -supply*divmcurrent/1u
 let bufferpower = -supply*buffercurrent/1u
+
+* a run that stopped early shows as huge figures
+let valid = (qlast gt 0) and (fbfall gt 0) and (rise gt 0) and (fall gt 0)
+let valid = valid and (restorecurrent lt 0) and (div2current lt 0)
+let valid = valid and (divmcurrent lt 0) and (buffercurrent lt 0)
+if valid eq 0
+  let delay = 1e6
+  let width = 1e6
+  let risepicos = 1e6
+  let fallpicos = 1e6
+  let restorepower = 1e6
+  let div2power = 1e6
+  let divmpower = 1e6
+  let bufferpower = 1e6
+end
 
 echo "restore_duty_low_pct = $&slowpct"
 echo "restore_duty_high_pct = $&fastpct"

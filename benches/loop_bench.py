@@ -3,7 +3,7 @@
 
 import subprocess
 
-from assembly import bits, control, controls, kit, open_loop, output_load, pll_netlist
+from assembly import controls, kit, open_loop, output_load, pll_netlist, start
 from spicerun import ROOT, BenchError, corner, fail, header, run, run_many
 
 F_TARGET = 7.0e9
@@ -11,7 +11,8 @@ F_REF = 250e6
 M_CODE = 7                 # N = 28
 TRIM = 3                   # mid trim, (5 + 3) / 8.5
 STEP = 100e-12             # ref leads fb by this much on its first edge
-SETTLE = 400e-9            # run after the first ref edge
+SETTLE = 250e-9            # run after the first ref edge
+WINDOW = 20                # reference cycles judged at the end
 MEASURE = ROOT / "model" / "build" / "bident-measure"
 
 
@@ -21,8 +22,7 @@ def open_loop_deck(env, band, vi):
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
 {controls(band, TRIM, M_CODE, 0)}{open_loop(vi)}{output_load()}
-.ic v(p1)=0 v(p2)={{vdd/2}}
-.options method=trap
+{start()}.options method=trap
 .tran 2p 8n 0 2p
 .control
 run
@@ -30,8 +30,8 @@ meas tran p_hi max v(p1) from=3n to=8n
 meas tran p_lo min v(p1) from=3n to=8n
 let mid = (p_hi + p_lo) / 2
 meas tran ta when v(p1)=mid rise=2 from=3n
-meas tran tb when v(p1)=mid rise=22 from=3n
-let f_ghz = 20 / (tb - ta) / 1e9
+meas tran tb when v(p1)=mid rise=10 from=3n
+let f_ghz = 8 / (tb - ta) / 1e9
 echo "f_ghz = $&f_ghz"
 .endc
 .end
@@ -82,36 +82,37 @@ def preset(env):
 def loop_deck(env, band, vi, ref_delay, tstop, record):
     """The whole loop on transistors from preset codes and vi."""
     vdd = env["vdd"]
-    ref = (f"Vref_src ref_src 0 pulse({{vdd}} 0 {ref_delay:.6e} 15p 15p "
-           f"{0.5 / F_REF - 15e-12:.6e} {1 / F_REF:.6e})\n"
-           "xref_drv 0 vdd_bench ref_src ref INVx1_ASAP7_75t_R\n"
-           "Cw_ref ref 0 {cwire}\n")
     if ref_delay is None:
-        ref = ("Vref_src ref_src 0 {vdd}\n"
-               "xref_drv 0 vdd_bench ref_src ref INVx1_ASAP7_75t_R\n"
-               "Cw_ref ref 0 {cwire}\n")
-    b = bits(band, 4)
-    t = bits(TRIM, 3)
-    m = bits(M_CODE, 3)
-    drivers = controls(band, TRIM, M_CODE, 0).replace(" 0 vdd ", " 0 vdd_bench ")
-    save = ("set wr_singlescale\nset wr_vecnames\n"
-            "wrdata wave.txt v(ref) v(fb) v(clk_out) i(Vdd)\n") if record else ""
+        source = "Vref_src ref_src 0 {vdd}\n"
+    else:
+        source = (f"Vref_src ref_src 0 pulse({{vdd}} 0 {ref_delay:.6e} 15p 15p "
+                  f"{0.5 / F_REF - 15e-12:.6e} {1 / F_REF:.6e})\n")
+    ref = (source + "xref_drv 0 vdd_bench ref_src ref INVx1_ASAP7_75t_R\n"
+           "Cw_ref ref 0 {cwire}\n")
+    drivers = controls(band, TRIM, M_CODE, 0, supply="vdd_bench")
+    save = final = ""
+    if record:
+        save = ("set wr_singlescale\nset wr_vecnames\n"
+                "wrdata wave.txt v(ref) v(fb) v(clk_out) i(Vdd) v(xpll.vi) v(xpll.vr)\n")
+        begin = tstop - WINDOW / F_REF
+        final = (f"meas tran vi_end avg v(xpll.vi) from={begin:.6e} to={tstop:.6e}\n"
+                 'echo "vi_end = $&vi_end"\n')
     return f"""loop band {band} vi {vi:.4f}
 {header(env)}{kit()}{pll_netlist()}
 Vdd vdd 0 {{vdd}}
 Vdd_bench vdd_bench 0 {{vdd}}
 {ref}{drivers}
 xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb pll
-{output_load().replace(" 0 vdd ", " 0 vdd_bench ")}
+{output_load(supply="vdd_bench")}
 Cw_fb fb 0 {{cwire}}
-.ic v(xpll.vi)={vi:.5f} v(xpll.p1)=0 v(xpll.p2)={{vdd/2}}
-.options method=trap
+.ic v(xpll.vi)={vi:.5f}
+{start("xpll.")}.options method=trap
 .tran 2p {tstop:.6e} 0 2p
 .control
 run
 meas tran fb_first when v(fb)={vdd / 2} rise=1
-echo "fb_first_ns = $&fb_first"
-{save}.endc
+echo "fb_first_s = $&fb_first"
+{save}{final}.endc
 .end
 """
 
@@ -122,7 +123,7 @@ def measure(env, folder):
     result = subprocess.run(
         [str(MEASURE), "loop", str(folder / "wave.txt"), "--vdd", str(env["vdd"]),
          "--fref", str(F_REF), "--ref", "v(ref)", "--fb", "v(fb)",
-         "--clk", "v(clk_out)", "--supply", "i(vdd)", "--window", "20"],
+         "--clk", "v(clk_out)", "--supply", "i(vdd)", "--window", str(WINDOW)],
         capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("bident-measure: " + result.stderr.strip())
@@ -142,17 +143,30 @@ def main():
 
     # first fb edge with ref idle, so the first ref edge can lead it by STEP
     first = run(loop_deck(env, band, vi, None, 12e-9, False), env["dir"] / "first")
-    if "fb_first_ns" not in first:
+    if "fb_first_s" not in first:
         raise BenchError("no fb edge in the first 12 ns")
-    t_fb = first["fb_first_ns"]
+    t_fb = first["fb_first_s"]
     if t_fb < 1e-9 + STEP:
         raise BenchError(f"first fb edge at {t_fb * 1e9:.3f} ns, before the ring settles")
 
     folder = env["dir"] / "loop"
-    run(loop_deck(env, band, vi, t_fb - STEP, t_fb + SETTLE, True), folder)
+    tail = run(loop_deck(env, band, vi, t_fb - STEP, t_fb + SETTLE, True), folder)
     figures = measure(env, folder)
-    print(f"fout_ghz = {figures['fout_ghz']:.6f}")
     print(f"step_ps = {figures['step_ps']:.3f}")
+
+    # A lock counts only with vi inside its window and a small static error,
+    # because the proportional pump alone can hold fb on frequency.
+    vdd = env["vdd"]
+    if "vi_end" not in tail:
+        raise BenchError("no final vi")
+    print(f"vi_end = {tail['vi_end']:.4f}")
+    if not 0.2 <= tail["vi_end"] <= vdd - 0.2:
+        raise BenchError(f"vi ends at {tail['vi_end']:.3f} V, outside its window")
+    if figures["static_offset_ps"] > 15:
+        raise BenchError(f"static phase error {figures['static_offset_ps']:.1f} ps")
+    if abs(figures["fout_ghz"] / (F_TARGET / 1e9) - 1) > 100e-6:
+        raise BenchError(f"output at {figures['fout_ghz']:.6f} GHz, not 7 GHz")
+    print(f"fout_ghz = {figures['fout_ghz']:.6f}")
     print(f"wander_ps = {figures['wander_ps']:.3f}")
     print(f"static_offset_ps = {figures['static_offset_ps']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")

@@ -3,7 +3,7 @@
 
 import sys
 
-from assembly import controls, kit, open_loop, output_load
+from assembly import control, controls, kit, open_loop, output_load, start
 from spicerun import BenchError, corner, fail, header, run_many
 
 BANDS = 16
@@ -11,26 +11,35 @@ M_CHECK = 0  # N = 14: shortest fb period, so two periods fit a short run
 
 
 def band_deck(env, band, vi, trim=3):
-    """One band at one vi: ring frequency, fb period and clk_out swing."""
+    """One band at one vi: ring frequency, fb period and clk_out swing.
+
+    The run covers three fb periods at the lowest frequency the band can
+    have at any corner, with 50 steps a cycle at its highest.
+    """
     vdd = env["vdd"]
+    f_low = 0.75e9 * (2.0 + 0.45 * band)
+    f_high = 1.3e9 * (2.3 + 0.5 * band)
+    n_fb = 2 * (7 + M_CHECK)
+    step = 1 / (50 * f_high)
+    tstop = 1e-9 + 3.2 * n_fb / f_low
     return f"""ring band {band} vi {vi:.3f}
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
 {controls(band, trim, M_CHECK, 0)}{open_loop(vi)}{output_load()}
-.options method=trap
-.tran 2p 24n 0 2p
+{start()}.options method=trap
+.tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 .control
 run
-meas tran vr_avg avg v(vr) from=4n to=24n
-meas tran p_hi max v(p1) from=4n to=24n
-meas tran p_lo min v(p1) from=4n to=24n
+meas tran vr_avg avg v(vr) from=1n to={tstop:.4e}
+meas tran p_hi max v(p1) from=1n to={tstop:.4e}
+meas tran p_lo min v(p1) from=1n to={tstop:.4e}
 let mid = (p_hi + p_lo) / 2
-meas tran ta when v(p1)=mid rise=4 from=4n
-meas tran tb when v(p1)=mid rise=24 from=4n
-meas tran fa when v(fb)={vdd / 2} rise=2 from=4n
-meas tran fb when v(fb)={vdd / 2} rise=3 from=4n
-meas tran out_hi max v(clk_out) from=4n to=24n
-meas tran out_lo min v(clk_out) from=4n to=24n
+meas tran ta when v(p1)=mid rise=4 from=1n
+meas tran tb when v(p1)=mid rise=24 from=1n
+meas tran fa when v(fb)={vdd / 2} rise=2 from=1n
+meas tran fb when v(fb)={vdd / 2} rise=3 from=1n
+meas tran out_hi max v(clk_out) from=1n to={tstop:.4e}
+meas tran out_lo min v(clk_out) from=1n to={tstop:.4e}
 let f_ghz = 20 / (tb - ta) / 1e9
 let count = (fb - fa) * 20 / (tb - ta)
 echo "f_ghz = $&f_ghz"
@@ -39,6 +48,67 @@ echo "vr = $&vr_avg"
 echo "swing = $&p_hi"
 echo "out_hi = $&out_hi"
 echo "out_lo = $&out_lo"
+.endc
+.end
+"""
+
+
+def divider_deck(env, f, swing):
+    """restore, div2 and divm on a ring-like clock at frequency f.
+
+    The clock comes from a pulse through 1 kohm, so its edges are real and
+    its swing is the ring's at the top band.
+    """
+    period = 1 / f
+    edge = period / 3
+    return f"""dividers at {f / 1e9:.3f} GHz
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(0, 3, M_CHECK, 0)}
+Vck ck_src 0 pulse(0 {swing:.4f} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
+Rck ck_src p2 1k
+xrs2 vdd 0 p2 r2 restore
+xdiv2 vdd 0 r2 q qb div2
+xdivm vdd 0 q m0 m1 m2 fb divm
+Cw_p2 p2 0 {{cwire}}
+Cw_r2 r2 0 {{cwire}}
+Cw_q q 0 {{cwire}}
+Cw_qb qb 0 {{cwire}}
+Cw_fb fb 0 {{cwire + 0.5f}}
+.ic v(r2)=0
+.options method=trap
+.tran {period / 50:.4e} {4e-9 + 50 * period:.4e} 0 {period / 50:.4e}
+.control
+run
+meas tran fa when v(fb)={env['vdd'] / 2} rise=2 from=4n
+meas tran fb when v(fb)={env['vdd'] / 2} rise=3 from=4n
+let count = (fb - fa) * {f:.6e}
+echo "count = $&count"
+.endc
+.end
+"""
+
+
+def tracking_deck(env, band, vr):
+    """Proportional pump current against the ring's source current, DC, at vi high."""
+    return f"""tracking band {band}
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(band, 3, M_CHECK, 0)}{control('up', 1)}{control('dn', 0)}{control('upb', 0)}{control('dnb', 1)}
+Vvi vi 0 {{vdd - 0.2}}
+Vvr vr 0 {vr:.4f}
+Vsrc vr_src vr 0
+Vpump vr_pump vr 0
+xbias vdd 0 ibp vlow bias
+xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
+xvi2i vdd 0 vi ibp vr_src itrk vi2i
+xcpp vdd 0 up upb dn dnb itrk t0 t1 t2 vr_pump cp_prop
+Cw_itrk itrk 0 {{cwire}}
+.op
+.control
+run
+let ratio = i(Vpump) / i(Vsrc)
+echo "ratio = $&ratio"
 .endc
 .end
 """
@@ -73,9 +143,35 @@ def main():
     overlap = min(
         100 * (high[b] - low[b + 1]) / min(high[b] - low[b], high[b + 1] - low[b + 1])
         for b in range(BANDS - 1))
+    # dividers from 0.7 to 1.4 times their rating of 1.3 fmax
+    rating = 1.3 * high[-1] * 1e9
+    scales = [0.7 + 0.1 * k for k in range(8)]
+    swing = results[-1]["swing"]
+    counts = run_many([(divider_deck(env, rating * scale, swing), env["dir"] / f"div{k}")
+                       for k, scale in enumerate(scales)])
+    margin = 0.0
+    for scale, figures in zip(scales, counts):
+        if "count" not in figures:
+            raise BenchError(f"no divider count at {scale:.1f} times the rating")
+        if abs(figures["count"] - n_expected) > 0.25:
+            break
+        margin = scale
+
+    # proportional pump against the source current, every band at vi high
+    vrs = [results[2 * b + 1]["vr"] for b in range(BANDS)]
+    ratios = run_many([(tracking_deck(env, b, vrs[b]), env["dir"] / f"track{b:02d}")
+                       for b in range(BANDS)])
+    values = []
+    for band, figures in enumerate(ratios):
+        if "ratio" not in figures or figures["ratio"] <= 0:
+            raise BenchError(f"band {band}: no pump to source ratio")
+        values.append(figures["ratio"])
+
     print(f"fmin_ghz = {low[0]:.4f}")
     print(f"fmax_ghz = {high[-1]:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"div_margin = {margin:.2f}")
+    print(f"ip_tracking_pct = {100 * (max(values) / min(values) - 1):.2f}")
 
 
 if __name__ == "__main__":

@@ -34,9 +34,10 @@ def corner():
 def kit_cells(names, library="R"):
     """Subcircuits of the named kit cells, with the helpers they call.
 
-    The kit writes its transistors as M lines with L and W, which plain
-    ngspice does not hand to the OSDI model, so they become N lines sized by
-    nfin alone.
+    The kit writes its transistors as M lines with a W that the OSDI model
+    rejects, so they become N lines sized by L and nfin. Keep the L: without
+    it the model's default length leaves the cells' operating point
+    unsolvable at -40 C.
     """
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -54,7 +55,7 @@ def kit_cells(names, library="R"):
         if current is not None:
             if line[:1] in ("M", "m"):
                 line = "N" + " ".join(word for word in line.split()
-                                      if not re.match(r"(?i)[lw]=", word))
+                                      if not re.match(r"(?i)w=", word))
             blocks[current].append(line)
             if head and head[0].lower() == ".ends":
                 current = None

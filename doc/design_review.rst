@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who
+worked concrete cases through it. A second set of cases came later from a reading of
+the plan and the specification, without simulation. The table keeps every finding that
+held for the plan, how it was fixed and what covers it now. "Not built yet" means the
+test or run that will cover the case does not exist in the project today, and the item
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The proportional pump ran during band search, so the detector and ``cp_prop``
+       pulled any band within 20 % onto the channel. At tt and 7.0 GHz every bit was
+       kept and the search ended on band 15.
+     - Serious
+     - ``hold`` holds both detector states in reset. A lock also needs the static phase
+       error under 15 ps and ``vi`` inside its window.
+     - ``pfd`` bench (``hold_ok``) shows up and dn held low with ``hold`` high, and the
+       ``cp`` bench (``hold_vi_ua``) shows no integral current. The loop bench refuses
+       a lock with ``vi`` outside its window or a static error over 15 ps. The logic
+       bench channel sweep and the model's lock check are not built yet.
+   * - R2
+     - With ``vi`` at mid window and "keep if the count is 64 or less", 5.5 GHz picked
+       band 6, whose top is 5.49 GHz.
+     - Serious
+     - Search with ``vi`` at ``vlow``, keep a bit only when the count is below W,
+       design 50 % overlap, and step the band once after closing.
+     - ``band_overlap`` row (ring bench). The logic-bench channel sweep and our own
+       band-span row are not built yet.
+   * - R3
+     - Fixed pump currents moved the crossover 2.7 times across the range and 1.5 times
+       between ss and ff.
+     - Serious
+     - ``bands`` and ``vi2i`` put 1:32 copies of every leg into ``itrk``, which feeds
+       both pump mirrors, and the trim scales both pumps.
+     - Ring bench ``itrk_ratio_spread_pct`` at tt (band 0 to 15). The bandwidth and
+       peaking rows need the model, not built yet.
+   * - R4
+     - The 8.5 MHz target was the crossover, so the closed loop sat at 11.4 MHz.
+     - Serious
+     - Target the sampled closed-loop -3 dB point and set the crossover near 6 MHz.
+     - Behavioural loop deck (crossover and closed-loop bandwidth of the step
+       response). The model's bandwidth figure is not built yet.
+   * - R5
+     - CI of 2 pF could not give both the planned zero and the tuning range. Peaking
+       reached 2.7 dB at the steep end of ``vi2i``.
+     - Serious
+     - CI of 10 pF times cscale, Ii about Isrc/200, and a complementary degenerated
+       ``vi2i`` whose gain varies under 1.3 times across the window.
+     - ``vi2i`` gain over the window was simulated at tt, ss and ff during design
+       (1.21, 1.19 and 1.29 times). The ``peaking`` row needs the model, not built yet.
+   * - R6
+     - The bias spread alone moved a 3.0 to 8.0 GHz design out of range at ff and ss,
+       and the proportional kick adds 20 % to the highest frequency.
+     - Serious
+     - Design 2.2 to 9.1 GHz at tt and rate the dividers at 1.3 times the ring's
+       highest frequency.
+     - ``range_low`` and ``range_high`` rows at both temperature ends (ring bench), and
+       our ``divider_margin`` row.
+   * - R7
+     - The integral pump's mismatch set the static offset, which the proportional pump
+       turned into a net charge. 15 ps of offset gave -33 dBc.
+     - Serious
+     - Overlap 15 to 25 ps and each pump's up/down error under 12 % across its output
+       range.
+     - ``pfd`` bench (overlap at three corners), ``cp`` bench (mismatch), and the
+       ``ref_spur`` row on the loop bench. The ``static_phase_error`` row with mismatch
+       needs the ``pfdcp`` bench, not built yet.
+   * - R8
+     - The ``vi`` window shrinks to 0.265 V at 0.665 V, and the overlap fell to 5 %
+       where ``gvi`` and the legs followed different currents.
+     - Serious
+     - 50 % overlap designed at tt. The ``vi2i`` resistors and the bias resistor share
+       rscale, so ``gvi`` and the legs follow the same spread.
+     - ``band_overlap`` row at every corner and both temperature ends.
+   * - M1
+     - Lock detect sampled the ``fb`` counter on the edge where ``fb`` lands, so windows
+       read 63, 64 or 65.
+     - Moderate
+     - Read it on the falling edge of ``ref``.
+     - Logic bench, not built yet.
+   * - M2
+     - Noise of the source legs enters ``vr`` and was not budgeted.
+     - Moderate
+     - A term of its own in the jitter estimate, and RC-filtered mirror gates (the
+       ``bias`` gate filter).
+     - Jitter bench, not built yet.
+   * - M3
+     - The loop bench with its refit could take 25 min a corner.
+     - Moderate
+     - Measure the cost of a simulated nanosecond first, and aim no fault at the loop
+       bench.
+     - The cost is measured and given in the README.
+   * - M4
+     - No relock path existed.
+     - Moderate
+     - A write to ``m`` and a loss of lock restart the sequence, and ``divm`` loads
+       ``m`` at its terminal count.
+     - ``divm`` loads ``m`` at terminal count (``div`` bench). The restart is logic, not
+       built yet.
+   * - M5
+     - A 7-bit ``fb`` counter wraps at ff with N = 14.
+     - Moderate
+     - 8 bits.
+     - Logic, not built yet.
+   * - M6
+     - A 20 ps step is lost in the error of the preset.
+     - Moderate
+     - A 100 ps step, and the model starts from the transistor run's first-edge state.
+     - ``lock_step`` row (loop bench). The model start is not built yet.
+   * - M7
+     - ``vmid`` had no driver.
+     - Moderate
+     - ``bias`` makes ``vlow`` with real devices.
+     - ``bias`` drives ``vlow`` from a divider in every loop run.
+   * - M8
+     - The supply-node pole moves 4.8:1.
+     - Moderate
+     - Place its minimum at 3.5 GHz and ss.
+     - Not simulated yet: the pole is estimated from the ring conductance.
+   * - M9
+     - Trim on ``cp_prop`` alone lowers damping.
+     - Moderate
+     - The trim scales both pumps.
+     - ``cp`` bench (``ip_ratio`` and ``ii_ratio`` at trim 0 and 7).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With band 15 topping out at 6.65 GHz and M = 14, the integral path rails and
+       the proportional pump supplies the missing 0.35 GHz with a 1.2 ns pulse each
+       cycle. ``fb`` still counts exactly W, so lock is declared and ``cal_fail`` never
+       rises. Any shortfall under about 16 % of f hides the same way.
+     - Serious
+     - Lock also needs ``vi`` inside its window and a small phase error. The logic will
+       read a ``vi`` window comparator and the up/dn pulse width, and a persistent bad
+       reading triggers the band step, ``cal_fail`` and loss of lock.
+     - The loop bench refuses a lock with ``vi`` outside its window or a static error
+       over 15 ps. The comparators and the logic are not built yet.
+   * - S2
+     - The ring swings only to ``vr`` (0.2 to 0.35 V here), which cannot drive a 0.7 V
+       divider or buffer, and only the highest frequency was checked.
+     - Serious
+     - An AC-coupled, self-biased restorer on every ring node (``restore``) feeds
+       ``div2`` and ``outbuf``, and the third node drives a matching dummy.
+     - Ring bench: ``fb`` count and ``clk_out`` swing in every band at both ends of the
+       ``vi`` window, at every corner and both temperature ends.
