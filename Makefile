@@ -33,6 +33,12 @@ signoff: model
 
 test: unit signoff
 
+# PNGs in doc/plots from the ring and loop runs at tt (make ring, make loop)
+plots: model
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 tools/plot_tuning.py doc/plots/tuning.png
+	python3 tools/plot_lock.py doc/plots/lock.png
+
 clean:
 	$(MAKE) -C model clean
 	rm -rf build

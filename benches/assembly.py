@@ -88,13 +88,20 @@ def start(prefix=""):
     """Initial conditions for the operating point.
 
     The restorers hold their outputs at mid-rail in DC, which leaves the TSPC
-    dividers with a half-level clock, and at 25 C and below ngspice finds no
-    operating point from there. Holding the restorer outputs low during the
-    operating point gives the dividers a defined state. The two ring nodes are
-    set apart so that the ring starts at once.
+    dividers with a half-level clock and their dynamic nodes defined by
+    leakage alone. From there ngspice finds no operating point at 25 C and
+    below. Holding the restorer outputs, the divider clocks and the dynamic
+    nodes of divm in one legal state gives a solvable operating point; all are
+    released when the transient starts. The two ring nodes are set apart so
+    that the ring starts at once.
     """
-    nodes = {"r1": "0", "r2": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"}
-    return ".ic " + " ".join(f"v({prefix}{node})={value}" for node, value in nodes.items()) + "\n"
+    nodes = {"r1": "0", "r2": "0", "r3": "0", "q": "0", "qb": "{vdd}",
+             "p1": "0", "p2": "{vdd/2}"}
+    for bit in range(4):
+        nodes.update({f"xdivm.w{bit}": "{vdd}", f"xdivm.y{bit}": "0",
+                      f"xdivm.x{bit}": "{vdd}"})
+    return ".ic " + " ".join(f"v({prefix}{node})={value}"
+                             for node, value in nodes.items()) + "\n"
 
 
 def kit():

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Transistor loop bench: preset for 7 GHz, a 100 ps phase step, lock."""
 
+import resource
 import subprocess
+from pathlib import Path
 
 from assembly import controls, kit, open_loop, output_load, pll_netlist, start
-from spicerun import ROOT, BenchError, corner, fail, header, run, run_many
+from spicerun import ROOT, BenchError, corner, entry, header, run, run_many
 
 F_TARGET = 7.0e9
 F_REF = 250e6
@@ -23,7 +25,7 @@ def open_loop_deck(env, band, vi):
 Vdd vdd 0 {{vdd}}
 {controls(band, TRIM, M_CODE, 0)}{open_loop(vi)}{output_load()}
 {start()}.options method=trap
-.tran 2p 8n 0 2p
+.tran 2e-12 8e-9 0 2e-12
 .control
 run
 meas tran p_hi max v(p1) from=3n to=8n
@@ -80,13 +82,26 @@ def preset(env):
 
 
 def loop_deck(env, band, vi, ref_delay, tstop, record):
-    """The whole loop on transistors from preset codes and vi."""
+    """The whole loop on transistors from preset codes and vi.
+
+    With no ref_delay, ref stays idle and a copy of its driver, loaded by a
+    spare detector held in reset, gives the driver's delay instead.
+    """
     vdd = env["vdd"]
     if ref_delay is None:
-        source = "Vref_src ref_src 0 {vdd}\n"
+        source = ("Vref_src ref_src 0 {vdd}\n"
+                  "Vprobe_src probe_src 0 pulse({vdd} 0 1n 15p 15p 2n 4n)\n"
+                  "xprobe_drv 0 vdd_bench probe_src probe INVx1_ASAP7_75t_R\n"
+                  "Cw_probe probe 0 {cwire}\n"
+                  "xprobe_load vdd_bench 0 probe 0 ctl_hi pu pub pd pdb pfd\n")
+        probe = (f"meas tran src_fall when v(probe_src)={vdd / 2} fall=1\n"
+                 f"meas tran drv_rise when v(probe)={vdd / 2} rise=1\n"
+                 "let drv = drv_rise - src_fall\n"
+                 'echo "driver_s = $&drv"\n')
     else:
         source = (f"Vref_src ref_src 0 pulse({{vdd}} 0 {ref_delay:.6e} 15p 15p "
                   f"{0.5 / F_REF - 15e-12:.6e} {1 / F_REF:.6e})\n")
+        probe = ""
     ref = (source + "xref_drv 0 vdd_bench ref_src ref INVx1_ASAP7_75t_R\n"
            "Cw_ref ref 0 {cwire}\n")
     drivers = controls(band, TRIM, M_CODE, 0, supply="vdd_bench")
@@ -107,14 +122,43 @@ xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb pll
 Cw_fb fb 0 {{cwire}}
 .ic v(xpll.vi)={vi:.5f}
 {start("xpll.")}.options method=trap
-.tran 2p {tstop:.6e} 0 2p
+.tran 2e-12 {tstop:.6e} 0 2e-12
 .control
 run
 meas tran fb_first when v(fb)={vdd / 2} rise=1
 echo "fb_first_s = $&fb_first"
-{save}{final}.endc
+{probe}{save}{final}.endc
 .end
 """
+
+
+def transistors(deck, env):
+    """Transistors that the loop deck simulates, through every subcircuit."""
+    text = deck + Path(env["netlist"]).read_text()
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+        elif words[0][0] in "xX":
+            bodies.setdefault("", []).append(words)
+
+    def count(name):
+        total = 0
+        for words in bodies.get(name, []):
+            if words[0][0] in "nN":
+                total += 1
+            elif words[0][0] in "xX":
+                total += count(words[-1].lower())
+        return total
+    return count("")
 
 
 def measure(env, folder):
@@ -145,12 +189,23 @@ def main():
     first = run(loop_deck(env, band, vi, None, 12e-9, False), env["dir"] / "first")
     if "fb_first_s" not in first:
         raise BenchError("no fb edge in the first 12 ns")
+    if "driver_s" not in first:
+        raise BenchError("no delay for the ref driver")
     t_fb = first["fb_first_s"]
     if t_fb < 1e-9 + STEP:
         raise BenchError(f"first fb edge at {t_fb * 1e9:.3f} ns, before the ring settles")
 
+    # ref crosses mid-rail at the detector STEP ahead of fb: the source's own
+    # edge takes half of its 15 ps fall, and the kit driver adds its delay
+    delay = t_fb - STEP - 7.5e-12 - first["driver_s"]
     folder = env["dir"] / "loop"
-    tail = run(loop_deck(env, band, vi, t_fb - STEP, t_fb + SETTLE, True), folder)
+    deck = loop_deck(env, band, vi, delay, t_fb + SETTLE, True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tail = run(deck, folder)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
+    print(f"loop_devices = {transistors(deck, env)}")
+    print(f"loop_cpu_s_per_ns = {seconds / ((t_fb + SETTLE) * 1e9):.2f}")
     figures = measure(env, folder)
     print(f"step_ps = {figures['step_ps']:.3f}")
 
@@ -174,7 +229,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        fail(str(error))
+    entry(main)

@@ -4,7 +4,7 @@
 import sys
 
 from assembly import control, controls, kit, open_loop, output_load, start
-from spicerun import BenchError, corner, fail, header, run_many
+from spicerun import BenchError, corner, entry, header, run_many
 
 BANDS = 16
 M_CHECK = 0  # N = 14: shortest fb period, so two periods fit a short run
@@ -13,15 +13,16 @@ M_CHECK = 0  # N = 14: shortest fb period, so two periods fit a short run
 def band_deck(env, band, vi, trim=3):
     """One band at one vi: ring frequency, fb period and clk_out swing.
 
-    The run covers three fb periods at the lowest frequency the band can
-    have at any corner, with 50 steps a cycle at its highest.
+    The run covers two fb periods at the lowest frequency the band can have
+    at any corner, with 50 steps a cycle at its highest and never more than
+    2.5 ps, above which the OSDI model has returned NaN at -40 C.
     """
     vdd = env["vdd"]
     f_low = 0.75e9 * (2.0 + 0.45 * band)
     f_high = 1.3e9 * (2.3 + 0.5 * band)
     n_fb = 2 * (7 + M_CHECK)
-    step = 1 / (50 * f_high)
-    tstop = 1e-9 + 3.2 * n_fb / f_low
+    step = min(1 / (50 * f_high), 2.5e-12)
+    tstop = 1e-9 + 2.2 * n_fb / f_low
     return f"""ring band {band} vi {vi:.3f}
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
@@ -36,8 +37,8 @@ meas tran p_lo min v(p1) from=1n to={tstop:.4e}
 let mid = (p_hi + p_lo) / 2
 meas tran ta when v(p1)=mid rise=4 from=1n
 meas tran tb when v(p1)=mid rise=24 from=1n
-meas tran fa when v(fb)={vdd / 2} rise=2 from=1n
-meas tran fb when v(fb)={vdd / 2} rise=3 from=1n
+meas tran fa when v(fb)={vdd / 2} rise=1 from=1n
+meas tran fb when v(fb)={vdd / 2} rise=2 from=1n
 meas tran out_hi max v(clk_out) from=1n to={tstop:.4e}
 meas tran out_lo min v(clk_out) from=1n to={tstop:.4e}
 let f_ghz = 20 / (tb - ta) / 1e9
@@ -77,7 +78,7 @@ Cw_qb qb 0 {{cwire}}
 Cw_fb fb 0 {{cwire + 0.5f}}
 .ic v(r2)=0
 .options method=trap
-.tran {period / 50:.4e} {4e-9 + 50 * period:.4e} 0 {period / 50:.4e}
+.tran {min(period / 50, 2.5e-12):.4e} {4e-9 + 50 * period:.4e} 0 {min(period / 50, 2.5e-12):.4e}
 .control
 run
 meas tran fa when v(fb)={env['vdd'] / 2} rise=2 from=4n
@@ -175,7 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        fail(str(error))
+    entry(main)

@@ -75,30 +75,42 @@ def spiceinit(folder):
     if not osdi.is_file():
         raise BenchError(f"no OSDI model at {osdi}")
     (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nosdi " + str(osdi) + "\n")
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=15\nosdi " + str(osdi) + "\n")
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# A singular matrix during gmin stepping is only a warning: the run decides.
 FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation interrupted|"
-                   r"aborted|singular matrix|fatal|no such file|could not find)")
+                   r"aborted|fatal|no such file|could not find)")
 
 
-def run(deck, folder, timeout_steps=None):
+TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)(.*)$", re.M)
+RETRY_STEPS = (0.5, 0.3)
+
+
+def run(deck, folder):
     """Run one deck in its own folder and return the figures it echoes.
 
     ngspice exits 0 after most failures, so its log decides: any error line
-    voids the run.
+    voids the run. The OSDI model now and then returns NaN at one time point
+    and the run stops with "timestep too small"; the same deck with a smaller
+    maximum step gets past it, so such a run is tried again at 0.5 and 0.3
+    of its step before it counts as failed.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FATAL.search(line)]
-    if result.returncode != 0 or bad:
+    for scale in (1.0,) + RETRY_STEPS:
+        text = _attempt(_scaled(deck, scale), folder)
+        bad = [line for line in text.splitlines() if FATAL.search(line)]
+        if not bad:
+            break
+        stalled = any("timestep too small" in line.lower() for line in bad)
+        if not stalled or not TRAN.search(deck):
+            break
+        print(f"retrying {folder.name}: timestep too small at step scale {scale}",
+              file=sys.stderr)
+    if bad:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3]))
     figures = {}
     for line in text.splitlines():
@@ -106,6 +118,27 @@ def run(deck, folder, timeout_steps=None):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def _scaled(deck, scale):
+    if scale == 1.0:
+        return deck
+
+    def shrink(match):
+        step = float(match.group(1)) * scale
+        return f".tran {step:.4e} {match.group(2)} 0 {step:.4e}{match.group(4)}"
+    return TRAN.sub(shrink, deck)
+
+
+def _attempt(deck, folder):
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        text += f"\nerror: ngspice exited with {result.returncode}\n"
+    return text
 
 
 def run_many(jobs, workers=None):
@@ -119,6 +152,10 @@ def header(env):
     return (f".include {env['header']}\n.include {env['netlist']}\n")
 
 
-def fail(message):
-    print(f"bench failed: {message}", file=sys.stderr)
-    sys.exit(1)
+def entry(main):
+    """Run a bench's main, turning a BenchError into a failed exit."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

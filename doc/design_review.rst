@@ -45,7 +45,8 @@ First review
      - Serious
      - ``bands`` and ``vi2i`` put 1:32 copies of every leg into ``itrk``, which feeds
        both pump mirrors, and the trim scales both pumps.
-     - Ring bench ``itrk_ratio_spread_pct`` at tt (band 0 to 15). The bandwidth and
+     - Ring bench ``ip_tracking_pct`` (Ip over Isrc, band 0 to 15), held to 15 % at tt
+       by our ``pump_tracking`` row. The bandwidth and
        peaking rows need the model, not built yet.
    * - R4
      - The 8.5 MHz target was the crossover, so the closed loop sat at 11.4 MHz.

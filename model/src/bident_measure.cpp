@@ -15,7 +15,8 @@ namespace {
 
 const char* const usage =
     "usage: bident-measure loop FILE --vdd V --fref HZ [--ref COL] [--fb COL]\n"
-    "                      [--clk COL] [--supply COL] [--window CYCLES]\n";
+    "                      [--clk COL] [--supply COL] [--window CYCLES]\n"
+    "       bident-measure phase FILE --vdd V --fref HZ [--ref COL] [--fb COL]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -54,11 +55,11 @@ void print(const char* name, double value)
     std::printf("%s = %.6g\n", name, value);
 }
 
-int run_loop(const std::vector<std::string>& args)
+// Options shared by both commands; returns the options and the file
+bident::LoopOptions parse_options(const std::vector<std::string>& args, const char* command)
 {
     if (args.empty())
-        throw UsageError("loop needs a FILE");
-    const std::string path = args[0];
+        throw UsageError(std::string(command) + " needs a FILE");
     bident::LoopOptions options;
     bool have_vdd = false;
     bool have_fref = false;
@@ -90,8 +91,13 @@ int run_loop(const std::vector<std::string>& args)
     }
     if (!have_vdd || !have_fref)
         throw UsageError("--vdd and --fref are required");
+    return options;
+}
 
-    const bident::Table table = bident::read_table_file(path);
+int run_loop(const std::vector<std::string>& args)
+{
+    const bident::LoopOptions options = parse_options(args, "loop");
+    const bident::Table table = bident::read_table_file(args[0]);
     const bident::LoopFigures figures = bident::measure_loop(table, options);
 
     // Every figure is computed before the first line is printed, so a failed
@@ -109,15 +115,40 @@ int run_loop(const std::vector<std::string>& args)
     return 0;
 }
 
+// Phase error at every ref edge, for plots: time in ns, error in ps
+int run_phase(const std::vector<std::string>& args)
+{
+    const bident::LoopOptions options = parse_options(args, "phase");
+    const bident::Table table = bident::read_table_file(args[0]);
+    const double threshold = options.vdd / 2.0;
+    const double hysteresis = 0.1 * options.vdd;
+    const auto ref = bident::rising_edges(table.time(), table.column(options.ref), threshold,
+                                          hysteresis);
+    const auto fb = bident::rising_edges(table.time(), table.column(options.fb), threshold,
+                                         hysteresis);
+    const auto errors = bident::phase_errors(ref, fb, 1.0 / options.fref);
+    std::vector<std::pair<double, double>> rows;
+    for (std::size_t k = 0; k < ref.size(); ++k)
+        if (errors[k])
+            rows.emplace_back(ref[k] * 1e9, *errors[k] * 1e12);
+    if (rows.empty())
+        throw std::runtime_error("no ref edge has an fb edge");
+    std::printf("t_ns error_ps\n");
+    for (const auto& [t, e] : rows)
+        std::printf("%.6f %.4f\n", t, e);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     const std::vector<std::string> args(argv + 1, argv + argc);
     try {
-        if (args.empty() || args[0] != "loop")
-            throw UsageError("the only command is loop");
-        return run_loop(std::vector<std::string>(args.begin() + 1, args.end()));
+        if (args.empty() || (args[0] != "loop" && args[0] != "phase"))
+            throw UsageError("the commands are loop and phase");
+        const std::vector<std::string> rest(args.begin() + 1, args.end());
+        return args[0] == "loop" ? run_loop(rest) : run_phase(rest);
     } catch (const UsageError& error) {
         std::cerr << "bident-measure: " << error.what() << "\n" << usage;
         return 2;
