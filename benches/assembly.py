@@ -84,7 +84,7 @@ Cw_fb fb 0 {{cwire}}
 """
 
 
-def start(prefix=""):
+def start(prefix="", ring=True):
     """Initial conditions for the operating point.
 
     The restorers hold their outputs at mid-rail in DC, which leaves the TSPC
@@ -93,10 +93,11 @@ def start(prefix=""):
     below. Holding the restorer outputs, the divider clocks and the dynamic
     nodes of divm in one legal state gives a solvable operating point; all are
     released when the transient starts. The two ring nodes are set apart so
-    that the ring starts at once.
+    that the ring starts at once; a deck without the ring takes ring=False.
     """
-    nodes = {"r1": "0", "r2": "0", "r3": "0", "q": "0", "qb": "{vdd}",
-             "p1": "0", "p2": "{vdd/2}"}
+    nodes = {"r2": "0", "q": "0", "qb": "{vdd}"}
+    if ring:
+        nodes.update({"r1": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"})
     for bit in range(4):
         nodes.update({f"xdivm.w{bit}": "{vdd}", f"xdivm.y{bit}": "0",
                       f"xdivm.x{bit}": "{vdd}"})

@@ -180,6 +180,10 @@ def measure(env, folder):
 
 def main():
     env = corner()
+    if env["corner"] != "tt":
+        # The first loop is brought up at tt alone; its runs at ss and ff come
+        # with the corners work and stand in signoff/pending until then.
+        raise BenchError(f"the transistor loop is not run at {env['corner']} yet")
     band, vi, f = preset(env)
     print(f"preset_band = {band}")
     print(f"preset_vi = {vi:.4f}")

@@ -76,8 +76,7 @@ Cw_r2 r2 0 {{cwire}}
 Cw_q q 0 {{cwire}}
 Cw_qb qb 0 {{cwire}}
 Cw_fb fb 0 {{cwire + 0.5f}}
-.ic v(r2)=0
-.options method=trap
+{start(ring=False)}.options method=trap
 .tran {min(period / 50, 2.5e-12):.4e} {4e-9 + 50 * period:.4e} 0 {min(period / 50, 2.5e-12):.4e}
 .control
 run
@@ -91,11 +90,16 @@ echo "count = $&count"
 
 
 def tracking_deck(env, band, vr):
-    """Proportional pump current against the ring's source current, DC, at vi high."""
+    """Proportional pump current against the ring's source current, DC, at vi high.
+
+    The pump is read through its down sink, which mirrors itrk directly. The
+    up source is trimmed to it by a replica loop that works only while up
+    pulses, so with up held on in DC it would run away.
+    """
     return f"""tracking band {band}
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
-{controls(band, 3, M_CHECK, 0)}{control('up', 1)}{control('dn', 0)}{control('upb', 0)}{control('dnb', 1)}
+{controls(band, 3, M_CHECK, 0)}{control('up', 0)}{control('dn', 1)}{control('upb', 1)}{control('dnb', 0)}
 Vvi vi 0 {{vdd - 0.2}}
 Vvr vr 0 {vr:.4f}
 Vsrc vr_src vr 0
@@ -108,7 +112,7 @@ Cw_itrk itrk 0 {{cwire}}
 .op
 .control
 run
-let ratio = i(Vpump) / i(Vsrc)
+let ratio = -i(Vpump) / i(Vsrc)
 echo "ratio = $&ratio"
 .endc
 .end

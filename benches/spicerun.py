@@ -95,7 +95,8 @@ def run(deck, folder):
     voids the run. The OSDI model now and then returns NaN at one time point
     and the run stops with "timestep too small"; the same deck with a smaller
     maximum step gets past it, so such a run is tried again at 0.5 and 0.3
-    of its step before it counts as failed.
+    of its step before it counts as failed. A failed operating point is not
+    tried again, because the step does not bear on it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,7 +106,8 @@ def run(deck, folder):
         bad = [line for line in text.splitlines() if FATAL.search(line)]
         if not bad:
             break
-        stalled = any("timestep too small" in line.lower() for line in bad)
+        stalled = any("timestep too small" in line.lower() for line in bad) and not any(
+            "initial timepoint" in line or "op failed" in line for line in bad)
         if not stalled or not TRAN.search(deck):
             break
         print(f"retrying {folder.name}: timestep too small at step scale {scale}",
@@ -145,7 +147,13 @@ def run_many(jobs, workers=None):
     """Run (deck, folder) pairs, one ngspice thread each, in a fixed pool."""
     workers = workers or min(8, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+        futures = [pool.submit(run, *job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BenchError:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def header(env):
