@@ -36,7 +36,8 @@ First review
        band 6, whose top is 5.49 GHz.
      - Serious
      - Search with ``vi`` at ``vlow``, keep a bit only when the count is below W,
-       design 50 % overlap, and step the band once after closing.
+       design the band step at half the ``vi2i`` span (50 % overlap in current, 29 to
+       33 % in frequency at tt and 125 C), and step the band once after closing.
      - ``band_overlap`` row (ring bench). The logic-bench channel sweep and our own
        band-span row are not built yet.
    * - R3
@@ -66,8 +67,9 @@ First review
      - The bias spread alone moved a 3.0 to 8.0 GHz design out of range at ff and ss,
        and the proportional kick adds 20 % to the highest frequency.
      - Serious
-     - Design 2.2 to 9.1 GHz at tt and rate the dividers at 1.3 times the ring's
-       highest frequency.
+     - Band currents span 0.5 to 3.9 mA, which the ring bench measures as 2.0 to
+       9.2 GHz at tt and -40 C and 2.9 to 9.3 GHz at tt and 125 C. The dividers are
+       rated at 1.3 times the ring's highest frequency.
      - ``range_low`` and ``range_high`` rows at both temperature ends (ring bench), and
        our ``divider_margin`` row.
    * - R7
@@ -83,9 +85,11 @@ First review
      - The ``vi`` window shrinks to 0.265 V at 0.665 V, and the overlap fell to 5 %
        where ``gvi`` and the legs followed different currents.
      - Serious
-     - 50 % overlap designed at tt. The ``vi2i`` resistors and the bias resistor share
-       rscale, so ``gvi`` and the legs follow the same spread.
-     - ``band_overlap`` row at every corner and both temperature ends.
+     - The band step is half the ``vi2i`` span. The ``vi2i`` resistors and the bias
+       resistor share rscale, so ``gvi`` and the legs follow the same spread.
+     - ``band_overlap`` row at every corner and both temperature ends. At ss and ff
+       and -40 C the ring bench finds no operating point in some bands yet, so the
+       row stands in ``signoff/pending``.
    * - M1
      - Lock detect sampled the ``fb`` counter on the edge where ``fb`` lands, so windows
        read 63, 64 or 65.

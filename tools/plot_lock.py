@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Lock transient of the transistor loop at tt: phase error and vi."""
+"""Lock transient of the transistor loop at tt: phase error and vi.
+
+Arguments: the PNG to write, and optionally the wave.txt of a loop run other
+than the one that make loop leaves.
+"""
 
 import subprocess
 import sys
@@ -15,9 +19,10 @@ MEASURE = Path("model/build/bident-measure")
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/lock.png")
-    if not RUN.is_file():
-        sys.exit(f"no loop run at {RUN}: run make loop first")
-    result = subprocess.run([str(MEASURE), "phase", str(RUN), "--vdd", "0.7",
+    run = Path(sys.argv[2]) if len(sys.argv) > 2 else RUN
+    if not run.is_file():
+        sys.exit(f"no loop run at {run}: run make loop first")
+    result = subprocess.run([str(MEASURE), "phase", str(run), "--vdd", "0.7",
                              "--fref", "250e6", "--ref", "v(ref)", "--fb", "v(fb)"],
                             capture_output=True, text=True, check=True)
     rows = [line.split() for line in result.stdout.splitlines()[1:]]
@@ -25,7 +30,7 @@ def main():
     error = [float(row[1]) for row in rows]
 
     time, vi = [], []
-    with RUN.open() as table:
+    with run.open() as table:
         names = table.readline().split()
         column = names.index("v(xpll.vi)")
         for k, line in enumerate(table):

@@ -26,17 +26,29 @@ A 3-bit trim scales both pumps per band.
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice (no layout exists).
+Every figure below is from a schematic simulation in ngspice (no layout exists), in the
+sign-off run that `.ci/run` made on commit 011a2d8 on a fresh clone.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock at 7 GHz, phase wander over the last 20 reference cycles | RESULT_WANDER | 5 ps | `loop` bench, tt, schematic |
-| Phase error on the first reference edge | RESULT_STEP | at least 80 ps | `loop` bench, tt, schematic |
-| Static phase error in lock | RESULT_STATIC | 15 ps | `loop` bench, tt, schematic |
-| Reference spur at 7 GHz | RESULT_SPUR | -35 dBc | `loop` bench, tt, schematic |
-| Supply power at 7 GHz | RESULT_POWER | 20 mW | `loop` bench, tt, schematic |
-| Tuning range | RESULT_RANGE | 3.5 to 7.0 GHz | `ring` bench, tt at -40 and 125 C, schematic |
-| Worst band overlap | RESULT_OVERLAP | at least 15 % | `ring` bench, tt at -40 and 125 C, schematic |
+| Lock at 7 GHz, phase wander over the last 20 reference cycles | 0.15 ps | 5 ps | `loop` bench, tt, schematic |
+| Phase error on the first reference edge | 100.0 ps | at least 80 ps | `loop` bench, tt, schematic |
+| Static phase error in lock | 1.26 ps (fb leads) | 15 ps | `loop` bench, tt, schematic |
+| Reference spur at 7 GHz | -52.5 dBc | -35 dBc | `loop` bench, tt, schematic |
+| Supply power at 7 GHz | 2.63 mW | 20 mW | `loop` bench, tt, schematic |
+| Tuning range, tt | 1.96 to 9.17 GHz at -40 C, 2.87 to 9.32 GHz at 125 C | 3.5 to 7.0 GHz | `ring` bench, tt, schematic |
+| Tuning range, ss and 125 C | 2.34 to 7.83 GHz | 3.5 to 7.0 GHz | `ring` bench, ss, schematic |
+| Tuning range, ff and 125 C | 3.54 to 11.0 GHz (misses 3.5 GHz) | 3.5 to 7.0 GHz | `ring` bench, ff, schematic |
+| Worst band overlap | 29.2 % (tt), 25.6 % (ss, 125 C), 31.4 % (ff, 125 C) | at least 15 % | `ring` bench, schematic |
+| Ip/Isrc spread from band 0 to band 15 | 6.3 % (-40 C), 12.8 % (125 C) | our own 15 % at tt | `ring` bench, tt, schematic |
+| Divider margin over 1.3 times the highest ring frequency | at least 1.40 (the highest point tried) | our own 1.0 | `ring` bench, tt, ss and ff at 125 C, tt at -40 C, schematic |
+| Reset overlap | 20.3 ps (tt), 22.5 ps (ss), 17.9 ps (ff) | our own 15 to 25 ps | `pfd` bench, schematic |
+| Pump up/down mismatch, proportional and integral | worst 6.3 % and 7.4 % (ss) | our own 12 % | `cp` bench, schematic |
+
+At ss and ff and -40 C the ring bench finds no operating point in some bands, so those
+two corner runs stop and the range and overlap rows are not measured there. At ff and
+125 C band 0 starts 40 MHz above 3.5 GHz, because the bias current rises with
+temperature and with the faster resistor corner.
 
 The rows of the specification that are not met yet, and the parts not built yet, are
 listed in `signoff/pending` with their reasons. The model, the jitter estimate, the
@@ -69,7 +81,19 @@ where missing.
 
 ## Simulation cost
 
-RESULT_COST
+The transistor loop deck holds 363 transistors: 349 in `pll.sp` and 14 in the bench's
+kit cells (the reference driver, two control drivers and the INVx4 load). In that run it
+cost 5.45 CPU seconds for each simulated nanosecond on one core, so its 252 ns took
+about 23 minutes, against the plan's 300 transistors and 20 minutes a corner. `divm`
+(96 transistors) and `pfd` (86) carry about half of the cost. The loop starts at band 9
+with `vi` preset to 0.368 V (7.00003 GHz open loop), and the run settles well inside its
+length.
+
+The plots in `doc/plots` come from the same run: `tuning.png` from the ring bench
+(`tools/plot_tuning.py`, band figures of `signoff sim signoff/bident.toml ring --corner tt`
+on commit eec5431, whose band decks differ from those of 011a2d8 only in the order of
+the `.ic` list) and `lock.png` from the loop
+bench's waveform (`tools/plot_lock.py`).
 
 ## Layout of the repository
 
