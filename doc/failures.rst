@@ -90,3 +90,13 @@ Restorer settling
 With a 10 Mohm feedback resistor, the restorer's bias moved only 20 mV/ns after a step,
 which gave a wrong duty cycle and a ``div2`` miscount at ss and 14 GHz for the first
 10 ns. The resistor is 3 Mohm now, and the bias settles within 10 ns.
+- The first Ip/Isrc check held the proportional pump's up switch on in DC. The up
+  source is set by a replica loop that only works while up pulses, so it ran away to
+  5.6 mA and the ratio read 8 instead of 0.2. The check now reads the down sink, which
+  mirrors ``itrk`` directly (0.18 to 0.21 at tt).
+- The first loop run set the reference source 100 ps ahead of ``fb``, and the phase
+  error at the detector read 85.8 ps, because the source's own edge and the kit driver
+  add 14 ps. The bench now measures the driver's delay into a spare detector and
+  subtracts it, and the step reads 100.0 ps.
+- Run together under load, one ring-bench corner did not finish within the default 30
+  minutes. The ring and loop benches now allow 100 minutes.
