@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Logic reset test: bident_ctrl in Icarus with every input unknown until reset ends."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from spicerun import ROOT, BenchError, entry
+
+RTL = ROOT / "rtl"
+TESTBENCH = RTL / "tb" / "bident_ctrl_reset_tb.sv"
+SUMMARY = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+
+
+def run(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources or not TESTBENCH.is_file():
+        raise BenchError(f"no logic sources under {RTL}")
+
+    binary = folder / "bident_ctrl_reset.vvp"
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-s", "bident_ctrl_reset_tb", "-o", str(binary),
+         *map(str, sources), str(TESTBENCH)],
+        capture_output=True, text=True)
+    (folder / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode != 0:
+        sys.stderr.write(compile_run.stderr)
+        raise BenchError("iverilog failed to compile the reset test")
+
+    sim = subprocess.run(["vvp", "-N", str(binary)], capture_output=True, text=True,
+                         cwd=folder)
+    (folder / "run.log").write_text(sim.stdout + sim.stderr)
+    found = SUMMARY.findall(sim.stdout)
+    if sim.returncode != 0 or len(found) != 1:
+        sys.stderr.write(sim.stdout + sim.stderr)
+        raise BenchError("the reset test ended without its summary line")
+
+    for line in sim.stdout.splitlines():
+        if line.startswith("unknown:"):
+            print(line, file=sys.stderr)
+    print(f"unknown_outputs = {found[0]}")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        path = Path(folder)
+        path.mkdir(parents=True, exist_ok=True)
+        run(path)
+    else:
+        with tempfile.TemporaryDirectory(prefix="logic_reset_") as scratch:
+            run(Path(scratch))
+
+
+if __name__ == "__main__":
+    entry(main)

@@ -1,0 +1,120 @@
+// Control logic of the bident-ring PLL. The reference domain holds the sequencer, the
+// register block and the synchronisers. The fb domain holds only the Gray counter, and
+// its count reaches the sequencer through a falling-edge synchroniser.
+
+module bident_ctrl (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       fb_clk,
+  input  logic       vi_lo,
+  input  logic       vi_hi,
+  input  logic       reg_wr,
+  input  logic [4:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [3:0] band,
+  output logic [2:0] trim,
+  output logic [2:0] m,
+  output logic       hold,
+  output logic       locked,
+  output logic       cal_fail
+);
+
+  localparam logic [2:0] TRIM_RESET = 3'd3;
+
+  // Resets
+  logic ref_rst_n;
+  logic fb_rst_n;
+
+  bident_reset_sync ref_reset (
+    .clk       (ref_clk),
+    .rst_n_in  (rst_n),
+    .rst_n_out (ref_rst_n)
+  );
+
+  bident_reset_sync fb_reset (
+    .clk       (fb_clk),
+    .rst_n_in  (rst_n),
+    .rst_n_out (fb_rst_n)
+  );
+
+  // fb count
+  logic [7:0] fb_gray;
+  logic [7:0] fb_count;
+
+  bident_fb_counter fb_counter (
+    .fb_clk (fb_clk),
+    .rst_n  (fb_rst_n),
+    .gray   (fb_gray)
+  );
+
+  bident_gray_sync gray_sync (
+    .clk   (ref_clk),
+    .rst_n (ref_rst_n),
+    .gray  (fb_gray),
+    .count (fb_count)
+  );
+
+  // vi comparators
+  logic vi_lo_sync;
+  logic vi_hi_sync;
+
+  bident_sync #(.WIDTH(2)) vi_sync (
+    .clk   (ref_clk),
+    .rst_n (ref_rst_n),
+    .d     ({vi_hi, vi_lo}),
+    .q     ({vi_hi_sync, vi_lo_sync})
+  );
+
+  // Registers
+  logic       restart;
+  logic       override_enable;
+  logic [3:0] override_band;
+  logic [7:0] window;
+  logic [2:0] trim_entry;
+  logic       searching;
+  logic [7:0] last_count;
+  logic [7:0] status;
+
+  assign status = {band, searching, hold, cal_fail, locked};
+
+  bident_regs #(.TRIM_RESET(TRIM_RESET)) regs (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .reg_wr          (reg_wr),
+    .reg_addr        (reg_addr),
+    .reg_wdata       (reg_wdata),
+    .reg_rdata       (reg_rdata),
+    .m               (m),
+    .restart         (restart),
+    .override_enable (override_enable),
+    .override_band   (override_band),
+    .window          (window),
+    .band            (band),
+    .trim_entry      (trim_entry),
+    .status          (status),
+    .last_count      (last_count)
+  );
+
+  // Sequencer
+  bident_seq #(.TRIM_RESET(TRIM_RESET)) seq (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .restart         (restart),
+    .fb_count        (fb_count),
+    .vi_lo           (vi_lo_sync),
+    .vi_hi           (vi_hi_sync),
+    .window          (window),
+    .override_enable (override_enable),
+    .override_band   (override_band),
+    .trim_entry      (trim_entry),
+    .band            (band),
+    .trim            (trim),
+    .hold            (hold),
+    .locked          (locked),
+    .cal_fail        (cal_fail),
+    .searching       (searching),
+    .last_count      (last_count)
+  );
+
+endmodule

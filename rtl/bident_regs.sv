@@ -1,0 +1,85 @@
+// Register block: control, override, window, status and the trim table
+
+module bident_regs #(
+  parameter logic [2:0] TRIM_RESET = 3'd3
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       reg_wr,
+  input  logic [4:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+
+  output logic [2:0] m,
+  output logic       restart,
+  output logic       override_enable,
+  output logic [3:0] override_band,
+  output logic [7:0] window,
+
+  input  logic [3:0] band,
+  output logic [2:0] trim_entry,
+  input  logic [7:0] status,
+  input  logic [7:0] last_count
+);
+
+  localparam logic [3:0] ADDR_CTRL     = 4'h0;
+  localparam logic [3:0] ADDR_OVERRIDE = 4'h1;
+  localparam logic [3:0] ADDR_WINDOW   = 4'h2;
+  localparam logic [3:0] ADDR_STATUS   = 4'h3;
+  localparam logic [3:0] ADDR_COUNT    = 4'h4;
+
+  logic [2:0] trim_table [16];
+  logic       table_select;
+  logic [3:0] index;
+
+  assign table_select = reg_addr[4];
+  assign index        = reg_addr[3:0];
+
+  // Every write to CTRL restarts the sequence, whether it carries the restart
+  // bit or only a new m.
+  assign restart = reg_wr && reg_addr == {1'b0, ADDR_CTRL};
+
+  // Writes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      m               <= 3'd7;
+      override_enable <= 1'b0;
+      override_band   <= 4'd0;
+      window          <= 8'd64;
+      for (int b = 0; b < 16; b++) begin
+        trim_table[b] <= TRIM_RESET;
+      end
+    end else if (reg_wr) begin
+      if (table_select) begin
+        trim_table[index] <= reg_wdata[2:0];
+      end else begin
+        case (index)
+          ADDR_CTRL:     m <= reg_wdata[2:0];
+          ADDR_OVERRIDE: {override_enable, override_band} <= reg_wdata[4:0];
+          ADDR_WINDOW:   window <= reg_wdata;
+          default:       ;
+        endcase
+      end
+    end
+  end
+
+  assign trim_entry = trim_table[band];
+
+  // Reads
+  always_comb begin
+    reg_rdata = 8'h00;
+    if (table_select) begin
+      reg_rdata = {5'd0, trim_table[index]};
+    end else begin
+      case (index)
+        ADDR_CTRL:     reg_rdata = {5'd0, m};
+        ADDR_OVERRIDE: reg_rdata = {3'd0, override_enable, override_band};
+        ADDR_WINDOW:   reg_rdata = window;
+        ADDR_STATUS:   reg_rdata = status;
+        ADDR_COUNT:    reg_rdata = last_count;
+        default:       reg_rdata = 8'h00;
+      endcase
+    end
+  end
+
+endmodule
