@@ -83,6 +83,10 @@ let iimid = 1e9
 let isum = 1e9
 let hold_ua = 1e9
 let pwr = 1e9
+let iilow = 1e9
+let leakvi = 1e9
+let leak_na = 1e9
+let leak_ps = 1e9
 
 alter vhold dc=$&supply
 
@@ -153,6 +157,12 @@ while code < 8
       if m4 > leak
         let leak = m4
       end
+      if code = 0 & j = 0
+        let iiavg = (abs(iup) + abs(idn))/2
+        if iiavg < iilow
+          let iilow = iiavg
+        end
+      end
       if k = 1 & j = 1
         if code = 0
           let ipt0 = (ipu + ipd)/2/itv
@@ -165,6 +175,33 @@ while code < 8
     let j = j + 1
   end
   let code = code + 7
+end
+
+* Leakage off vi with hold low and the pumps idle, at trim 0 and the lowest itrk,
+* where the least integral current has to make up for it. Both controls are low
+* at time zero, so an operating point gives the idle state.
+alter vt0 dc=$&supply
+alter vt1 dc=$&supply
+alter vt2 dc=$&supply
+alter itrk dc=30u
+alter vvr dc=0.4
+let leakvi = 0
+let k = 0
+while k < 3
+  let v2 = vipoint[k]
+  alter vvi dc=$&v2
+  op
+  let ileak = abs(i(vvi))
+  echo "leak vi=$&v2: $&ileak A"
+  if ileak > leakvi
+    let leakvi = ileak
+  end
+  let k = k + 1
+end
+let leak_na = leakvi/1n
+let leak_ps = leakvi*4n/iilow/1p
+if iilow > 1
+  let leak_ps = 1e9
 end
 
 * integral ratio at trim 3 and 4, which straddle the mid trim of 1
@@ -220,5 +257,7 @@ echo "ii_ratio_mid = $&iimid"
 echo "int_mismatch_pct = $&int_mm"
 echo "hold_vi_ua = $&hold_ua"
 echo "pump_power_uw = $&pwr"
+echo "leak_vi_na = $&leak_na"
+echo "leak_phase_ps = $&leak_ps"
 .endc
 .end

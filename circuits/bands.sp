@@ -12,10 +12,10 @@ Nni3 bb3 b3 vss vss nmos_lvt nfin=2 $ static control
 Npi3 bb3 b3 vdd vdd pmos_lvt nfin=2 $ static control
 
 * Legs copy the 16-fin bias diode, stacked twice like it, so one unit of
-* 16 fins carries Iref (52 uA). Each leg has a copy of 1/32 of its fins into
+* 16 fins carries Iref (49 uA at tt). Each leg has a copy of 1/32 of its fins into
 * itrk behind a switch of its own, so itrk follows the band current exactly.
 
-* base leg, 8 units (0.42 mA)
+* base leg, 8 units (0.39 mA)
 Npb1 xb ibp vdd vdd pmos_slvt nfin=128 $ 8 units
 Npb2 yb ibp xb vdd pmos_slvt nfin=128 $ stacked twin
 Npb3 vr vss yb vdd pmos_slvt nfin=128 $ always-on switch, matches the bit legs
@@ -23,7 +23,7 @@ Npbc1 xbc ibp vdd vdd pmos_slvt nfin=4 $ 1/32 copy
 Npbc2 ybc ibp xbc vdd pmos_slvt nfin=4 $ stacked twin
 Npbc3 itrk vss ybc vdd pmos_slvt nfin=4 $ always-on switch
 
-* bit 0, 4 units (0.21 mA): 50 % of the vi2i span, for 50 % band overlap
+* bit 0, 4 units (0.2 mA): half the vi2i span at tt, for about 50 % band overlap
 Np01 x0 ibp vdd vdd pmos_slvt nfin=64 $ 4 units
 Np02 y0 ibp x0 vdd pmos_slvt nfin=64 $ stacked twin
 Np03 vr bb0 y0 vdd pmos_slvt nfin=64 $ switch, 40 mV drop

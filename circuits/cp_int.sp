@@ -36,13 +36,16 @@ Ntbp pd dn pm vdd pmos_slvt nfin=8 $ mirror of the down gate
 Nrgn pm vdd dummy vss nmos_slvt nfin=8 $ same as the output gate
 Nrgp pm vss dummy vdd pmos_slvt nfin=8 $ same as the output gate
 
-* hold: output gate opens, the output is parked at vss and vi is tied to vlow
+* hold: output gate opens, the output is parked on dummy and vi is tied to vlow
+* The park device goes to dummy, not vss. With hold low it is off with dummy and po
+* both near vi, so it leaks nothing off CI. Parked on vss it drew 41 to 52 nA from vi
+* at ff and 125 C, some 27 ps of static phase error at 3.5 GHz.
 Nhn holdb hold vss vss nmos_slvt nfin=1 $ static inverter
 Nhp holdb hold vdd vdd pmos_slvt nfin=1 $ static inverter
 Nogn po holdb vi vss nmos_slvt nfin=8 $ as wide as the steering gates
 Nogp po hold vi vdd pmos_slvt nfin=8 $ as wide as the steering gates
 Ntie vi hold vlow vss nmos_slvt nfin=2 $ vlow is low in the window, an NMOS passes it
-Npark po hold vss vss nmos_slvt nfin=2 $ grounds the open output so it never floats
+Npark po hold dummy vss nmos_slvt nfin=2 $ keeps the open output from floating
 
 * replica amplifier, tail from the sink bias so its load sits near the source's gate
 Nat tail na vss vss nmos_slvt nfin=4 $ about itrk/50

@@ -5,40 +5,42 @@
 Nd itrk itrk sd0 vss nmos_slvt nfin=8 $ 8 fins: 3 to 24 uA a fin over the itrk range
 Nds sd0 vdd vss vss nmos_slvt nfin=8 $ always on, the same source drop as the sink
 
-* trimmed sink, 7 fins a unit, so Ip/itrk = 7*(5+t)/8
-Nk0 pd itrk sb vss nmos_slvt nfin=35 $ base, five units
-Nk1 pd itrk s0 vss nmos_slvt nfin=7 $ t0, one unit
-Nk2 pd itrk s1 vss nmos_slvt nfin=14 $ t1, two units
-Nk4 pd itrk s2 vss nmos_slvt nfin=28 $ t2, four units
-Nsb sb vdd vss vss nmos_slvt nfin=35 $ always on, matches the trim switches' drop
-Ns0 s0 t0 vss vss nmos_slvt nfin=7 $ trim switch sized with its unit
-Ns1 s1 t1 vss vss nmos_slvt nfin=14 $ trim switch sized with its unit
-Ns2 s2 t2 vss vss nmos_slvt nfin=28 $ trim switch sized with its unit
+* trimmed sink, 9 fins a unit, so Ip/itrk = 9*(5+t)/8
+Nk0 pd itrk sb vss nmos_slvt nfin=45 $ base, five units
+Nk1 pd itrk s0 vss nmos_slvt nfin=9 $ t0, one unit
+Nk2 pd itrk s1 vss nmos_slvt nfin=18 $ t1, two units
+Nk4 pd itrk s2 vss nmos_slvt nfin=36 $ t2, four units
+Nsb sb vdd vss vss nmos_slvt nfin=45 $ always on, matches the trim switches' drop
+Ns0 s0 t0 vss vss nmos_slvt nfin=9 $ trim switch sized with its unit
+Ns1 s1 t1 vss vss nmos_slvt nfin=18 $ trim switch sized with its unit
+Ns2 s2 t2 vss vss nmos_slvt nfin=36 $ trim switch sized with its unit
 
 * source, gate set by the replica amplifier
-Nup pu pg vdd vdd pmos_slvt nfin=360 $ 1.6 mA at 0.1 V drain headroom, out of deep triode
+Nup pu pg vdd vdd pmos_slvt nfin=470 $ 2.1 mA at 0.1 V drain headroom, out of deep triode
 
 * Both sources run all the time and are steered between vr and the dummy node, so
 * their drains never leave vr. The amplifier sets pg so that the idle current into
 * the dummy nets to zero with dummy at vr, which matches up to down at the actual vr.
 * Each side steers through a same-type pair rather than transmission gates. With vr
 * near mid-rail a transmission gate pair is off on both sides while its controls cross.
-Nsup pu sub vr vdd pmos_slvt nfin=240 $ 45 mV drop at 1.5 mA with vr at the top
-Nsud pu su dummy vdd pmos_slvt nfin=240 $ mirror of the up switch
-Nsdn pd sd vr vss nmos_slvt nfin=160 $ full gate drive at the bottom of vr, headroom at the top
-Nsdd pd sdb dummy vss nmos_slvt nfin=160 $ mirror of the down switch
+Nsup pu sub vr vdd pmos_slvt nfin=310 $ 45 mV drop at 2 mA with vr at the top
+Nsud pu su dummy vdd pmos_slvt nfin=310 $ mirror of the up switch
+Nsdn pd sd vr vss nmos_slvt nfin=210 $ full gate drive at the bottom of vr, headroom at the top
+Nsdd pd sdb dummy vss nmos_slvt nfin=210 $ mirror of the down switch
 
-* gate drivers, one inverter on each input so the detector sees four equal loads;
-* the PMOS pair's drivers fall fast and the NMOS pair's rise fast, so each pair
-* crosses with both halves conducting
-Nbun su upb vss vss nmos_slvt nfin=16 $ fast fall
-Nbup su upb vdd vdd pmos_slvt nfin=12 $ slow rise
-Nbbn sub up vss vss nmos_slvt nfin=16 $ fast fall
-Nbbp sub up vdd vdd pmos_slvt nfin=12 $ slow rise
-Nbdn sd dnb vss vss nmos_slvt nfin=6 $ slow fall
-Nbdp sd dnb vdd vdd pmos_slvt nfin=24 $ fast rise
-Nbcn sdb dn vss vss nmos_slvt nfin=6 $ slow fall
-Nbcp sdb dn vdd vdd pmos_slvt nfin=24 $ fast rise
+* gate drivers, one inverter on each input so the detector sees four equal loads
+* The NMOS pair's drivers rise fast, so that pair crosses with both halves conducting.
+* The PMOS pair's drivers have equal fins, so their rise trails the fall only by the
+* weaker PMOS. A 16-fin rise stretched the up pulse with vr, to 24 % extra charge at
+* vr = 0.55 V at ff, and a 16-fin fall cut it by 22 % at ss.
+Nbun su upb vss vss nmos_slvt nfin=21 $ fall
+Nbup su upb vdd vdd pmos_slvt nfin=21 $ rise, as wide as the fall
+Nbbn sub up vss vss nmos_slvt nfin=21 $ fall
+Nbbp sub up vdd vdd pmos_slvt nfin=21 $ rise, as wide as the fall
+Nbdn sd dnb vss vss nmos_slvt nfin=8 $ slow fall
+Nbdp sd dnb vdd vdd pmos_slvt nfin=32 $ fast rise
+Nbcn sdb dn vss vss nmos_slvt nfin=8 $ slow fall
+Nbcp sdb dn vdd vdd pmos_slvt nfin=32 $ fast rise
 
 * replica amplifier, tail from itrk so its load sits near the source's gate voltage
 Nat tail itrk vss vss nmos_slvt nfin=2 $ itrk/4

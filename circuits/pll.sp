@@ -24,8 +24,8 @@ xdivm vdd vss q m0 m1 m2 fb divm
 xout vdd vss r1 clk_out outbuf
 
 * loop capacitors
-CI vi vss {10p*cscale} $ integral zero near 0.45 MHz with Ii = Isrc/200
-Cvr vr vss {5p*cscale} $ keeps the supply pole above 100 MHz with the ring's 17 mS at 3.5 GHz
+CI vi vss {10p*cscale} $ integral zero near 0.6 MHz with Ii = Isrc/200
+Cvr vr vss {5p*cscale} $ supply pole above 250 MHz with the ring's 12 mS at 3.5 GHz, ss and 125 C
 
 * wire load
 Cw_ibp ibp vss {cwire}

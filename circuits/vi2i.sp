@@ -2,19 +2,20 @@
 .subckt vi2i vdd vss vi ibp vr itrk
 
 * Two degenerated inputs share the window. The NMOS branch gains as vi rises
-* and the PMOS branch fades, so their sum keeps gvi within 1.3 times over
-* 0.2 V to vdd - 0.2 V, where either branch alone varies 1.7 times. Both
-* resistors follow rscale like the bias resistor, so gvi tracks the legs.
+* and the PMOS branch fades, so their sum varies less than either branch. In DC
+* sweeps over 0.2 V to vdd - 0.2 V (band 8) gvi still moves 1.66 times at tt
+* and 1.79 times at ff and -40 C. Both resistors follow rscale like the bias
+* resistor, so gvi tracks the legs.
 
 * nmos branch into diode a
 Nnin a vi sn vss nmos_slvt nfin=64 $ 0.03 to 0.23 mA over the window
-Rn sn vss {1k*rscale} $ degeneration, gm*R above 3 at the top of the window
+Rn sn vss {0.85k*rscale} $ degeneration, sets gvi so every band spans its step and a count
 Npa1 a a xa vdd pmos_slvt nfin=32 $ diode, 7 uA a fin at the top
 Npa2 xa a vdd vdd pmos_slvt nfin=32 $ stacked twin
 
 * pmos branch into diode b
 Npin b vi sp vdd pmos_slvt nfin=64 $ 0.22 to 0.03 mA over the window
-Rp sp vdd {1k*rscale} $ degeneration, mirror image of Rn
+Rp sp vdd {0.85k*rscale} $ degeneration, mirror image of Rn
 Nnb1 b b xb vss nmos_slvt nfin=32 $ diode
 Nnb2 xb b vss vss nmos_slvt nfin=32 $ stacked twin
 
@@ -23,7 +24,7 @@ Npo1 xo a vdd vdd pmos_slvt nfin=32 $ 1:1 copy of In
 Npo2 vr a xo vdd pmos_slvt nfin=32 $ stacked twin
 Nno1 vr b xn vss nmos_slvt nfin=32 $ 1:1 copy of Ip, pulled out of vr
 Nno2 xn b vss vss nmos_slvt nfin=32 $ stacked twin
-Npc1 xc ibp vdd vdd pmos_slvt nfin=64 $ Ic = 4 bias units, 0.21 mA, above Ip at vi = 0.2 V
+Npc1 xc ibp vdd vdd pmos_slvt nfin=64 $ Ic = 4 bias units, 0.2 mA, above Ip at vi = 0.2 V
 Npc2 vr ibp xc vdd pmos_slvt nfin=64 $ stacked twin
 
 * 1/32 copies into itrk
