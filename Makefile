@@ -3,7 +3,7 @@
 SIGNOFF := signoff
 CONFIG := signoff/bident.toml
 
-.PHONY: all setup model test unit signoff loop ring behavioural plots clean
+.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots clean
 
 all: model
 
@@ -16,28 +16,40 @@ model: setup
 unit: model
 	$(MAKE) -C model test
 
-# main job: the 7 GHz lock at tt on transistors
+# main job: the 7 GHz lock at tt on transistors, with the model's agreement
 loop: model
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	python3 tools/follow_bench.py loop --corner tt --need step_ps wander_ps spur_dbc power_mw
 
 ring: setup
-	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+	python3 tools/follow_bench.py ring --corner tt --need fmin_ghz fmax_ghz overlap_pct
 
-behavioural: setup
-	mkdir -p build/behavioural
-	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
-	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp
+model-bench: model
+	python3 tools/follow_bench.py model --corner tt --need lock_time_us bw_min_mhz bw_max_mhz peaking_db
+
+logic: model
+	python3 tools/follow_bench.py logic --corner tt --need failures cases unknown_outputs
+
+# parameter sets of the logic bench, fitted at tt, ss and ff (long: one fit a corner)
+params: model
+	$(MAKE) -C model params
 
 signoff: model
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit signoff
 
-# PNGs in doc/plots from the ring and loop runs at tt (make ring, make loop)
+behavioural: setup
+	mkdir -p build/behavioural
+	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp
+
+# PNGs in doc/plots from the ring and loop runs at tt (make ring, make loop) and the
+# model's parameter sets in tests/cases
 plots: model
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 tools/plot_tuning.py doc/plots/tuning.png
 	python3 tools/plot_lock.py doc/plots/lock.png
+	python3 tools/plot_bandwidth.py doc/plots/bandwidth.png
 
 clean:
 	$(MAKE) -C model clean

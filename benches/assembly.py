@@ -1,6 +1,6 @@
 """Deck pieces shared by the ring and loop benches."""
 
-from spicerun import ROOT, kit_cells
+from spicerun import ROOT, kit_cells, kit_instance
 
 DRIVER = "INVx1_ASAP7_75t_R"
 LOAD = "INVx4_ASAP7_75t_R"
@@ -10,6 +10,10 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
+def inverter(instance, cell, supply, a, y):
+    return kit_instance(instance, cell, {"A": a, "Y": y, "VDD": supply, "VSS": "0"})
+
+
 def drivers(supply="vdd"):
     """Two kit inverters hold every static control, one high and one low.
 
@@ -17,9 +21,10 @@ def drivers(supply="vdd"):
     two drivers keeps about 30 kit transistors out of every run.
     """
     return (f"Vctl_hi_in ctl_hi_in 0 0\n"
-            f"xctl_hi 0 {supply} ctl_hi_in ctl_hi {DRIVER}\n"
-            f"Vctl_lo_in ctl_lo_in 0 {{vdd}}\n"
-            f"xctl_lo 0 {supply} ctl_lo_in ctl_lo {DRIVER}\n")
+            + inverter("xctl_hi", DRIVER, supply, "ctl_hi_in", "ctl_hi")
+            + f"Vctl_lo_in ctl_lo_in 0 {{vdd}}\n"
+            + inverter("xctl_lo", DRIVER, supply, "ctl_lo_in", "ctl_lo")
+            + "Cw_ctl_hi ctl_hi 0 {cwire}\nCw_ctl_lo ctl_lo 0 {cwire}\n")
 
 
 def control(name, level):
@@ -42,20 +47,21 @@ def controls(band, trim, m, hold, supply="vdd"):
 
 
 def output_load(supply="vdd"):
-    return (f"xload 0 {supply} clk_out load_out {LOAD}\n"
-            "Cw_clk_out clk_out 0 {1f + cwire}\n"
+    return (inverter("xload", LOAD, supply, "clk_out", "load_out")
+            + "Cw_clk_out clk_out 0 {1f + cwire}\n"
             "Cw_load_out load_out 0 {cwire}\n")
 
 
 def open_loop(vi):
     """The oscillator path with its real loads and a forced vi.
 
-    The pumps sit idle with up and dn low, so cp_prop only sinks itrk and
-    loads vr as in the loop. The detector and cp_int are left out.
+    vi is a level or the source lines that drive node vi. The pumps sit idle
+    with up and dn low, so cp_prop only sinks itrk and loads vr as in the
+    loop. The detector and cp_int are left out.
     """
+    source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
     return f"""
-Vvi vi 0 {vi}
-xbias vdd 0 ibp vlow bias
+{source}xbias vdd 0 ibp vlow bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr itrk bands
 xvi2i vdd 0 vi ibp vr itrk vi2i
 {control('up', 0)}{control('dn', 0)}{control('upb', 1)}{control('dnb', 1)}
@@ -89,13 +95,18 @@ def start(prefix="", ring=True):
 
     The restorers hold their outputs at mid-rail in DC, which leaves the TSPC
     dividers with a half-level clock and their dynamic nodes defined by
-    leakage alone. From there ngspice finds no operating point at 25 C and
-    below. Holding the restorer outputs, the divider clocks and the dynamic
-    nodes of divm in one legal state gives a solvable operating point; all are
-    released when the transient starts. The two ring nodes are set apart so
-    that the ring starts at once; a deck without the ring takes ring=False.
+    leakage alone. Holding the restorer outputs, the divider clocks and the
+    dynamic nodes of both dividers in one legal state gives a solvable
+    operating point, and all are released when the transient starts. The two
+    ring nodes are set apart so that the ring starts at once. A deck without
+    the ring takes ring=False.
+
+    div2's output node t must be on the list. With its clock held low both of
+    its drivers are off and only leakage defines it, and the OSDI model adds
+    no gmin. At -40 C in ss and ff the Newton steps on t then ran the model
+    into NaN, which reached every node of the deck.
     """
-    nodes = {"r2": "0", "q": "0", "qb": "{vdd}"}
+    nodes = {"r2": "0", "q": "0", "qb": "{vdd}", "xdiv2.t": "{vdd}"}
     if ring:
         nodes.update({"r1": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"})
     for bit in range(4):

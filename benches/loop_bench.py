@@ -1,84 +1,96 @@
 #!/usr/bin/env python3
 """Transistor loop bench: preset for 7 GHz, a 100 ps phase step, lock."""
 
+import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
-from assembly import controls, kit, open_loop, output_load, pll_netlist, start
-from spicerun import ROOT, BenchError, corner, entry, header, run, run_many
+from assembly import (controls, inverter, kit, output_load, pll_netlist,
+                      start)
+from spicerun import ROOT, BenchError, corner, entry, header, run, workers
+import model_fit
+from model_fit import capacitor
+from tuning import tuning_table
 
 F_TARGET = 7.0e9
 F_REF = 250e6
 M_CODE = 7                 # N = 28
 TRIM = 3                   # mid trim, (5 + 3) / 8.5
 STEP = 100e-12             # ref leads fb by this much on its first edge
-SETTLE = 250e-9            # run after the first ref edge
+VI_OFFSET = 0.002          # vi starts this far below its open-loop point
+SETTLE_CYCLES = 30         # reference cycles for the step to settle
 WINDOW = 20                # reference cycles judged at the end
+RATE_TOLERANCE = 0.35      # measured vi rate against the integral pump's
 MEASURE = ROOT / "model" / "build" / "bident-measure"
+MODEL = ROOT / "model" / "build" / "bident-model"
 
 
-def open_loop_deck(env, band, vi):
-    """Ring frequency of one band at a forced vi, with the loop's own loads."""
-    return f"""preset band {band} vi {vi:.4f}
-{header(env)}{kit()}
-Vdd vdd 0 {{vdd}}
-{controls(band, TRIM, M_CODE, 0)}{open_loop(vi)}{output_load()}
-{start()}.options method=trap
-.tran 2e-12 8e-9 0 2e-12
-.control
-run
-meas tran p_hi max v(p1) from=3n to=8n
-meas tran p_lo min v(p1) from=3n to=8n
-let mid = (p_hi + p_lo) / 2
-meas tran ta when v(p1)=mid rise=2 from=3n
-meas tran tb when v(p1)=mid rise=10 from=3n
-let f_ghz = 8 / (tb - ta) / 1e9
-echo "f_ghz = $&f_ghz"
-.endc
-.end
-"""
+def note(text):
+    print(text, file=sys.stderr, flush=True)
 
 
-def frequencies(env, points, tag):
-    jobs = [(open_loop_deck(env, band, vi), env["dir"] / f"{tag}_{i}")
-            for i, (band, vi) in enumerate(points)]
-    results = run_many(jobs)
-    out = []
-    for (band, vi), figures in zip(points, results):
-        if "f_ghz" not in figures:
-            raise BenchError(f"no frequency for band {band} at vi {vi}")
-        out.append(figures["f_ghz"] * 1e9)
-    return out
+def window(vdd):
+    return 0.2, vdd - 0.2
 
 
-def preset(env):
-    """Band whose window holds 7 GHz nearest its middle, then vi by secant."""
-    vdd = env["vdd"]
-    low, high = 0.2, vdd - 0.2
+def interpolate(xs, ys, x, extend=False):
+    """Piecewise linear, and past the ends along the end segments when extend is set."""
+    pairs = sorted(zip(xs, ys))
+    if extend:
+        x_in = min(max(x, pairs[0][0]), pairs[-1][0])
+    else:
+        x_in = x
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x_in <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise BenchError(f"{x:.4g} lies outside {pairs[0][0]:.4g} to {pairs[-1][0]:.4g}")
+
+
+def read_params(path):
+    """Tables of the model's parameter file: name -> list of numbers."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, rest = line.partition("=")
+        if not equals:
+            raise BenchError(f"{path}: line not understood: {line}")
+        values[name.strip()] = [float(word) for word in rest.split()]
+    return values
+
+
+def choose_band(vis, freqs, vdd):
+    """Band whose 7 GHz point lies nearest the middle of the vi window, and that point."""
+    low, high = window(vdd)
     middle = (low + high) / 2
-    bands = list(range(16))
-    mids = frequencies(env, [(b, middle) for b in bands], "mid")
-    band = min(bands, key=lambda b: abs(mids[b] - F_TARGET))
+    best = None
+    for band, row in enumerate(freqs):
+        points = [(v, f) for v, f in zip(vis, row)]
+        for (v0, f0), (v1, f1) in zip(points, points[1:]):
+            if f0 <= F_TARGET <= f1 and f1 > f0:
+                vi = v0 + (v1 - v0) * (F_TARGET - f0) / (f1 - f0)
+                if low <= vi <= high and (best is None or abs(vi - middle) < best[0]):
+                    best = (abs(vi - middle), band, vi, (f1 - f0) / (v1 - v0))
+    if best is None:
+        raise BenchError("no band reaches 7 GHz inside the vi window")
+    return best[1:]
 
-    # secant on vi from a bracket inside the window
-    vis = [low + (high - low) * k / 7 for k in range(8)]
-    sweep = frequencies(env, [(band, v) for v in vis], "sweep")
-    pairs = sorted(zip(sweep, vis))
-    if not pairs[0][0] <= F_TARGET <= pairs[-1][0]:
-        raise BenchError(f"band {band} spans {pairs[0][0]/1e9:.3f} to "
-                         f"{pairs[-1][0]/1e9:.3f} GHz, not 7 GHz")
-    for (f0, v0), (f1, v1) in zip(pairs, pairs[1:]):
-        if f0 <= F_TARGET <= f1:
-            vi = v0 + (v1 - v0) * (F_TARGET - f0) / (f1 - f0)
-            break
-    for attempt in range(2):
-        f = frequencies(env, [(band, vi)], f"refine{attempt}")[0]
-        if abs(f / F_TARGET - 1) < 5e-4:
-            break
-        slope = (f1 - f0) / (v1 - v0)
-        vi -= (f - F_TARGET) / slope
+
+def preset(env, vis, freqs):
+    """Band and open-loop vi for 7 GHz by interpolation and one check run."""
+    band, vi, slope = choose_band(vis, freqs, env["vdd"])
+    f = tuning_table(env, [band], [vi], "check")["f_hz"][0][0]
+    vi -= (f - F_TARGET) / slope
     return band, vi, f
+
+
+def integral_current(band, vi, params):
+    """Integral pump current at this band, trim and vi, in amperes, from the fit."""
+    itrk = interpolate(params["vi_grid_v"], params[f"itrk_a.{band:02d}"], vi)
+    ratio = interpolate(params["pump_itrk_a"], params[f"ii_ratio.{TRIM}"], itrk, extend=True)
+    return ratio * itrk
 
 
 def loop_deck(env, band, vi, ref_delay, tstop, record):
@@ -91,8 +103,8 @@ def loop_deck(env, band, vi, ref_delay, tstop, record):
     if ref_delay is None:
         source = ("Vref_src ref_src 0 {vdd}\n"
                   "Vprobe_src probe_src 0 pulse({vdd} 0 1n 15p 15p 2n 4n)\n"
-                  "xprobe_drv 0 vdd_bench probe_src probe INVx1_ASAP7_75t_R\n"
-                  "Cw_probe probe 0 {cwire}\n"
+                  + inverter("xprobe_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "probe_src", "probe")
+                  + "Cw_probe probe 0 {cwire}\n"
                   "xprobe_load vdd_bench 0 probe 0 ctl_hi pu pub pd pdb pfd\n")
         probe = (f"meas tran src_fall when v(probe_src)={vdd / 2} fall=1\n"
                  f"meas tran drv_rise when v(probe)={vdd / 2} rise=1\n"
@@ -102,8 +114,8 @@ def loop_deck(env, band, vi, ref_delay, tstop, record):
         source = (f"Vref_src ref_src 0 pulse({{vdd}} 0 {ref_delay:.6e} 15p 15p "
                   f"{0.5 / F_REF - 15e-12:.6e} {1 / F_REF:.6e})\n")
         probe = ""
-    ref = (source + "xref_drv 0 vdd_bench ref_src ref INVx1_ASAP7_75t_R\n"
-           "Cw_ref ref 0 {cwire}\n")
+    ref = (source + inverter("xref_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "ref_src", "ref")
+           + "Cw_ref ref 0 {cwire}\nCw_ref_src ref_src 0 {cwire}\n")
     drivers = controls(band, TRIM, M_CODE, 0, supply="vdd_bench")
     save = final = ""
     if record:
@@ -120,7 +132,7 @@ Vdd_bench vdd_bench 0 {{vdd}}
 xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb pll
 {output_load(supply="vdd_bench")}
 Cw_fb fb 0 {{cwire}}
-.ic v(xpll.vi)={vi:.5f}
+.ic v(xpll.vi)={vi:.5f} {detector_idle(env)}
 {start("xpll.")}.options method=trap
 .tran 2e-12 {tstop:.6e} 0 2e-12
 .control
@@ -130,6 +142,24 @@ echo "fb_first_s = $&fb_first"
 {probe}{save}{final}.endc
 .end
 """
+
+
+def detector_idle(env):
+    """Both detector arms armed and no edge pending, for the operating point.
+
+    The detector's latches have two stable states in DC, and without this the
+    operating point left up or dn asserted. Both pumps then ran until an edge
+    reset the detector, which moved vi by about 3 mV before the first ref
+    edge at tt.
+    """
+    text = Path(env["netlist"]).read_text()
+    body = text[text.find(".subckt pfd "):]
+    body = body[:body.find(".ends")]
+    nodes = {"uarm": "{vdd}", "useen": "0", "darm": "{vdd}", "dseen": "0"}
+    for node in nodes:
+        if not re.search(rf"\s{node}\s", body):
+            raise BenchError(f"no node {node} in the detector for its idle state")
+    return " ".join(f"v(xpll.xpfd.{node})={value}" for node, value in nodes.items())
 
 
 def transistors(deck, env):
@@ -161,36 +191,101 @@ def transistors(deck, env):
     return count("")
 
 
-def measure(env, folder):
+def measure(env, folder, command, *extra):
     if not MEASURE.is_file():
         raise BenchError(f"{MEASURE} is not built (make model)")
     result = subprocess.run(
-        [str(MEASURE), "loop", str(folder / "wave.txt"), "--vdd", str(env["vdd"]),
-         "--fref", str(F_REF), "--ref", "v(ref)", "--fb", "v(fb)",
-         "--clk", "v(clk_out)", "--supply", "i(vdd)", "--window", str(WINDOW)],
+        [str(MEASURE), command, str(folder / "wave.txt"), "--vdd", str(env["vdd"]),
+         "--fref", str(F_REF), "--ref", "v(ref)", "--fb", "v(fb)", *extra],
         capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError("bident-measure: " + result.stderr.strip())
+        raise BenchError(f"bident-measure {command}: " + result.stderr.strip())
+    return result.stdout
+
+
+def loop_figures(env, folder):
+    text = measure(env, folder, "loop", "--clk", "v(clk_out)", "--supply", "i(vdd)",
+                   "--window", str(WINDOW))
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         name, _, value = line.partition("=")
         figures[name.strip()] = float(value)
+    for name in ("step_ps", "wander_ps", "static_offset_ps", "phase_sign", "fout_ghz",
+                 "spur_dbc", "power_mw"):
+        if name not in figures:
+            raise BenchError(f"bident-measure loop gave no {name}")
     return figures
+
+
+def phase_series(env, folder):
+    """One row per matched reference edge: time, fb - ref and vi, also kept as a file."""
+    text = measure(env, folder, "phase", "--vi", "v(xpll.vi)")
+    (folder / "series.txt").write_text(text)
+    rows = []
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"phase series row not understood: {line}")
+        rows.append(tuple(float(word) for word in words))
+    if len(rows) < WINDOW + 2:
+        raise BenchError(f"only {len(rows)} matched reference edges")
+    return rows
+
+
+def fit_model(env):
+    """The model's parameter file for this corner, fitted here."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is not built (make model)")
+    return model_fit.fit(env, env["dir"] / "fit", workers())
+
+
+def agreement(params, band, vi, step_ps, loop_folder):
+    result = subprocess.run(
+        [str(MODEL), "agree", "--params", str(params), "--band", str(band),
+         "--trim", str(TRIM), "--m", str(M_CODE), "--vi", f"{vi:.6f}",
+         "--step-ps", f"{step_ps:.3f}", "--series", str(loop_folder / "series.txt")],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("bident-model agree: " + result.stderr.strip())
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "agreement_pct":
+            return float(value)
+    raise BenchError("bident-model agree printed no agreement_pct")
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main():
     env = corner()
-    if env["corner"] != "tt":
-        # The first loop is brought up at tt alone; its runs at ss and ff come
-        # with the corners work and stand in signoff/pending until then.
-        raise BenchError(f"the transistor loop is not run at {env['corner']} yet")
-    band, vi, f = preset(env)
+    vdd = env["vdd"]
+
+    # The fit's tuning table serves the preset as well, so the ring is
+    # swept once.
+    fit_params = fit_model(env)
+    params = read_params(fit_params)
+    vis = params["vi_grid_v"]
+    freqs = [params[f"freq_hz.{band:02d}"] for band in range(16)]
+    note(f"model fit done: {fit_params}")
+    band, vi_open, f_check = preset(env, vis, freqs)
+    ii = integral_current(band, vi_open, params)
+    ci = capacitor("CI") * env["cscale"] + env["cwire"]
+    vi_start = vi_open - VI_OFFSET
     print(f"preset_band = {band}")
-    print(f"preset_vi = {vi:.4f}")
-    print(f"preset_ghz = {f / 1e9:.5f}")
+    print(f"preset_vi = {vi_open:.5f}")
+    print(f"preset_ghz = {f_check / 1e9:.5f}")
+    print(f"integral_ua = {ii * 1e6:.4f}")
+    note(f"preset found: band {band}, vi {vi_open:.4f} V, start {vi_start:.4f} V, "
+         f"Ii {ii * 1e6:.3f} uA")
 
     # first fb edge with ref idle, so the first ref edge can lead it by STEP
-    first = run(loop_deck(env, band, vi, None, 12e-9, False), env["dir"] / "first")
+    before = cpu_seconds()
+    first_stop = 12e-9
+    first = run(loop_deck(env, band, vi_start, None, first_stop, False), env["dir"] / "first")
+    first_cpu = (cpu_seconds() - before) / (first_stop * 1e9)
     if "fb_first_s" not in first:
         raise BenchError("no fb edge in the first 12 ns")
     if "driver_s" not in first:
@@ -202,34 +297,69 @@ def main():
     # ref crosses mid-rail at the detector STEP ahead of fb: the source's own
     # edge takes half of its 15 ps fall, and the kit driver adds its delay
     delay = t_fb - STEP - 7.5e-12 - first["driver_s"]
+    tstop = t_fb + (SETTLE_CYCLES + WINDOW) / F_REF
     folder = env["dir"] / "loop"
-    deck = loop_deck(env, band, vi, delay, t_fb + SETTLE, True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck = loop_deck(env, band, vi_start, delay, tstop, True)
+    note(f"transistor run started: {tstop * 1e9:.0f} ns, about "
+         f"{first_cpu * tstop * 1e9 / 60:.0f} CPU-min at the first run's rate")
+    before = cpu_seconds()
     tail = run(deck, folder)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
+    seconds = cpu_seconds() - before
     print(f"loop_devices = {transistors(deck, env)}")
-    print(f"loop_cpu_s_per_ns = {seconds / ((t_fb + SETTLE) * 1e9):.2f}")
-    figures = measure(env, folder)
-    print(f"step_ps = {figures['step_ps']:.3f}")
+    print(f"loop_run_ns = {tstop * 1e9:.1f}")
+    print(f"loop_cpu_s_per_ns = {seconds / (tstop * 1e9):.2f}")
+    figures = loop_figures(env, folder)
+    series = phase_series(env, folder)
+    note("transistor run done")
+
+    # The integral pump must pull vi back toward its open-loop point at the
+    # rate that its current and the measured phase error give. Edge k's
+    # error e_k (fb late is positive) moves vi by Ii * e_k / CI.
+    times = [row[0] * 1e-9 for row in series]
+    errors = [row[1] * 1e-12 for row in series]
+    vis_run = [row[2] for row in series]
+    span = times[-1] - times[1]
+    measured = vis_run[-1] - vis_run[1]
+    predicted = ii / ci * sum(errors[1:-1])
+    print(f"vi_start = {vi_start:.5f}")
+    print(f"vi_end = {tail['vi_end']:.5f}")
+    print(f"vi_rate_mv_per_us = {measured / span * 1e-3:.4f}")
+    print(f"vi_rate_predicted_mv_per_us = {predicted / span * 1e-3:.4f}")
+    if measured <= 0:
+        raise BenchError(f"vi moved {measured * 1e3:.3f} mV from {vi_start:.4f} V, "
+                         f"away from its open-loop point {vi_open:.4f} V")
+    if predicted <= 0 or abs(measured / predicted - 1) > RATE_TOLERANCE:
+        raise BenchError(f"vi moved {measured * 1e3:.3f} mV where the integral pump "
+                         f"predicts {predicted * 1e3:.3f} mV")
+
+    # The run ends long before vi settles, so part of the phase error still
+    # holds the remaining vi offset. That part is what drives vi at its
+    # measured end rate, and it comes off the static error.
+    last = series[-WINDOW - 1:]
+    end_rate = (last[-1][2] - last[0][2]) / ((last[-1][0] - last[0][0]) * 1e-9)
+    holding_ps = end_rate * ci / ii / F_REF * 1e12
+    static = figures["phase_sign"] * figures["static_offset_ps"] - holding_ps
+    print(f"static_raw_ps = {figures['phase_sign'] * figures['static_offset_ps']:.3f}")
+    print(f"static_holding_ps = {holding_ps:.3f}")
 
     # A lock counts only with vi inside its window and a small static error,
     # because the proportional pump alone can hold fb on frequency.
-    vdd = env["vdd"]
-    if "vi_end" not in tail:
-        raise BenchError("no final vi")
-    print(f"vi_end = {tail['vi_end']:.4f}")
-    if not 0.2 <= tail["vi_end"] <= vdd - 0.2:
+    low, high = window(vdd)
+    if not low <= tail["vi_end"] <= high:
         raise BenchError(f"vi ends at {tail['vi_end']:.3f} V, outside its window")
-    if figures["static_offset_ps"] > 15:
-        raise BenchError(f"static phase error {figures['static_offset_ps']:.1f} ps")
+    if abs(static) > 15:
+        raise BenchError(f"static phase error {static:.1f} ps")
     if abs(figures["fout_ghz"] / (F_TARGET / 1e9) - 1) > 100e-6:
         raise BenchError(f"output at {figures['fout_ghz']:.6f} GHz, not 7 GHz")
     print(f"fout_ghz = {figures['fout_ghz']:.6f}")
+    print(f"step_ps = {figures['step_ps']:.3f}")
     print(f"wander_ps = {figures['wander_ps']:.3f}")
-    print(f"static_offset_ps = {figures['static_offset_ps']:.3f}")
+    print(f"static_offset_ps = {abs(static):.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"power_mw = {figures['power_mw']:.4f}")
+
+    score = agreement(fit_params, band, vi_start, figures["step_ps"], folder)
+    print(f"agreement_pct = {score:.2f}")
 
 
 if __name__ == "__main__":

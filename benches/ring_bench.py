@@ -1,57 +1,47 @@
 #!/usr/bin/env python3
-"""Ring bench: tuning range, band overlap, divider count and output swing."""
+"""Ring bench: tuning range, band overlap, supply sensitivity, dividers and pump tracking."""
 
+import json
+import re
 import sys
+from pathlib import Path
 
-from assembly import control, controls, kit, open_loop, output_load, start
+from assembly import control, controls, kit, start
 from spicerun import BenchError, corner, entry, header, run_many
+from tuning import tuning_table
 
 BANDS = 16
-M_CHECK = 0  # N = 14: shortest fb period, so two periods fit a short run
+M_CHECK = 0  # N = 14, as in the tuning table
+F_TOP = 7.0e9
+F_BOTTOM = 3.5e9
+COUNT_WINDOW = 64          # reference cycles of the band search
+SUPPLY_STEP = 0.010
 
 
-def band_deck(env, band, vi, trim=3):
-    """One band at one vi: ring frequency, fb period and clk_out swing.
+def window_points(vdd):
+    """vi points over the window: both ends, vlow and four more."""
+    low, high = 0.2, vdd - 0.2
+    return [low + (high - low) * x for x in (0, 1 / 8, 1 / 4, 1 / 2, 3 / 4, 7 / 8, 1)]
 
-    The run covers two fb periods at the lowest frequency the band can have
-    at any corner, with 50 steps a cycle at its highest and never more than
-    2.5 ps, above which the OSDI model has returned NaN at -40 C.
-    """
-    vdd = env["vdd"]
-    f_low = 0.75e9 * (2.0 + 0.45 * band)
-    f_high = 1.3e9 * (2.3 + 0.5 * band)
-    n_fb = 2 * (7 + M_CHECK)
-    step = min(1 / (50 * f_high), 2.5e-12)
-    tstop = 1e-9 + 2.2 * n_fb / f_low
-    return f"""ring band {band} vi {vi:.3f}
-{header(env)}{kit()}
-Vdd vdd 0 {{vdd}}
-{controls(band, trim, M_CHECK, 0)}{open_loop(vi)}{output_load()}
-{start()}.options method=trap
-.tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-.control
-run
-meas tran vr_avg avg v(vr) from=1n to={tstop:.4e}
-meas tran p_hi max v(p1) from=1n to={tstop:.4e}
-meas tran p_lo min v(p1) from=1n to={tstop:.4e}
-let mid = (p_hi + p_lo) / 2
-meas tran ta when v(p1)=mid rise=4 from=1n
-meas tran tb when v(p1)=mid rise=24 from=1n
-meas tran fa when v(fb)={vdd / 2} rise=1 from=1n
-meas tran fb when v(fb)={vdd / 2} rise=2 from=1n
-meas tran out_hi max v(clk_out) from=1n to={tstop:.4e}
-meas tran out_lo min v(clk_out) from=1n to={tstop:.4e}
-let f_ghz = 20 / (tb - ta) / 1e9
-let count = (fb - fa) * 20 / (tb - ta)
-echo "f_ghz = $&f_ghz"
-echo "count = $&count"
-echo "vr = $&vr_avg"
-echo "swing = $&p_hi"
-echo "out_hi = $&out_hi"
-echo "out_lo = $&out_lo"
-.endc
-.end
-"""
+
+def shifted(env, delta, tag):
+    """A copy of the corner with vdd moved for bench and blocks alike."""
+    vdd = env["vdd"] + delta
+    text = Path(env["header"]).read_text()
+    text, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:.4f}", text)
+    if count != 1:
+        raise BenchError(f"{env['header']}: no single .param vdd line to move")
+    path = env["dir"] / f"header_{tag}.spice"
+    path.write_text(text)
+    return dict(env, vdd=vdd, header=str(path))
+
+
+def crossing(vis, freqs, target):
+    """vi at which a band runs at target, by linear interpolation, or None."""
+    for (v0, f0), (v1, f1) in zip(zip(vis, freqs), zip(vis[1:], freqs[1:])):
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return v0 + (v1 - v0) * (target - f0) / (f1 - f0)
+    return None
 
 
 def divider_deck(env, f, swing):
@@ -119,39 +109,69 @@ echo "ratio = $&ratio"
 """
 
 
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 def main():
     env = corner()
     vdd = env["vdd"]
-    window = (0.2, vdd - 0.2)
-    jobs = []
-    for band in range(BANDS):
-        for side, vi in enumerate(window):
-            jobs.append((band_deck(env, band, vi), env["dir"] / f"band{band:02d}_{side}"))
-    results = run_many(jobs)
+    vis = window_points(vdd)
+    table = tuning_table(env, list(range(BANDS)), vis, "tune")
+    freqs = table["f_hz"]
+    note("tuning table done")
 
-    low, high = [], []
     n_expected = 2 * (7 + M_CHECK)
-    for index, figures in enumerate(results):
-        band, side = divmod(index, 2)
-        for key in ("f_ghz", "count", "out_hi", "out_lo", "vr"):
-            if key not in figures:
-                raise BenchError(f"band {band}: no {key}")
-        (low if side == 0 else high).append(figures["f_ghz"])
-        if abs(figures["count"] - n_expected) > 0.25:
-            raise BenchError(f"band {band} vi side {side}: fb counts "
-                             f"{figures['count']:.2f}, not {n_expected}")
-        if figures["out_hi"] < 0.9 * vdd or figures["out_lo"] > 0.1 * vdd:
-            raise BenchError(f"band {band}: clk_out swings only "
-                             f"{figures['out_lo']:.3f} to {figures['out_hi']:.3f} V")
-        print(f"band{band:02d}_{'lo' if side == 0 else 'hi'}_ghz = {figures['f_ghz']:.4f}")
+    for band in range(BANDS):
+        counts = table["fb_counts"][band]
+        if len(counts) < 2:
+            raise BenchError(f"band {band}: {len(counts)} whole fb periods, not 2 or more")
+        wrong = [count for count in counts if count != n_expected]
+        if wrong:
+            raise BenchError(f"band {band}: fb periods of {wrong} ring cycles, not {n_expected}")
+        out_lo, out_hi = table["out_v"][band]
+        if out_hi < 0.9 * vdd or out_lo > 0.1 * vdd:
+            raise BenchError(f"band {band}: clk_out swings only {out_lo:.3f} to {out_hi:.3f} V")
+    (env["dir"] / "tuning.json").write_text(json.dumps(
+        {"corner": env["corner"], "temp": env["temp"], "vdd": vdd, **table}, indent=1))
 
+    low = [f[0] for f in freqs]
+    high = [f[-1] for f in freqs]
     overlap = min(
         100 * (high[b] - low[b + 1]) / min(high[b] - low[b], high[b + 1] - low[b + 1])
         for b in range(BANDS - 1))
+
+    # The band search leaves the target within one band step and one count
+    # above the kept band's frequency at vlow, so each band must span that.
+    at_vlow = [f[1] for f in freqs]
+    ratios = []
+    for b in range(BANDS - 1):
+        step = at_vlow[b + 1] - at_vlow[b]
+        if step <= 0:
+            raise BenchError(f"band {b + 1} runs no faster than band {b} at vlow")
+        ratios.append((high[b] - low[b]) / (step + at_vlow[b + 1] / COUNT_WINDOW))
+
+    # supply: the band holding 7 GHz nearest mid window, vi held there
+    middle = vis[3]
+    candidates = []
+    for band in range(BANDS):
+        vi = crossing(vis, freqs[band], F_TOP)
+        if vi is not None:
+            candidates.append((abs(vi - middle), band, vi))
+    if not candidates:
+        raise BenchError("no band reaches 7 GHz inside the vi window")
+    _, supply_band, supply_vi = min(candidates)
+    moved = []
+    for sign, tag in ((-1, "supply_lo"), (1, "supply_hi")):
+        shifted_env = shifted(env, sign * SUPPLY_STEP, tag)
+        moved.append(tuning_table(shifted_env, [supply_band], [supply_vi], tag)["f_hz"][0][0])
+    supply = (moved[1] - moved[0]) / 1e6 / (2 * SUPPLY_STEP * 1e3)
+    note(f"supply sensitivity done (band {supply_band}, vi {supply_vi:.3f} V)")
+
     # dividers from 0.7 to 1.4 times their rating of 1.3 fmax
-    rating = 1.3 * high[-1] * 1e9
+    rating = 1.3 * high[-1]
     scales = [0.7 + 0.1 * k for k in range(8)]
-    swing = results[-1]["swing"]
+    swing = table["p1_high_v"][-1]
     counts = run_many([(divider_deck(env, rating * scale, swing), env["dir"] / f"div{k}")
                        for k, scale in enumerate(scales)])
     margin = 0.0
@@ -161,20 +181,29 @@ def main():
         if abs(figures["count"] - n_expected) > 0.25:
             break
         margin = scale
+    note("divider check done")
 
     # proportional pump against the source current, every band at vi high
-    vrs = [results[2 * b + 1]["vr"] for b in range(BANDS)]
-    ratios = run_many([(tracking_deck(env, b, vrs[b]), env["dir"] / f"track{b:02d}")
-                       for b in range(BANDS)])
+    vrs = [table["vr_v"][b][-1] for b in range(BANDS)]
+    tracking = run_many([(tracking_deck(env, b, vrs[b]), env["dir"] / f"track{b:02d}")
+                         for b in range(BANDS)])
     values = []
-    for band, figures in enumerate(ratios):
+    for band, figures in enumerate(tracking):
         if "ratio" not in figures or figures["ratio"] <= 0:
             raise BenchError(f"band {band}: no pump to source ratio")
         values.append(figures["ratio"])
 
-    print(f"fmin_ghz = {low[0]:.4f}")
-    print(f"fmax_ghz = {high[-1]:.4f}")
+    for band in range(BANDS):
+        print(f"band{band:02d}_lo_ghz = {low[band] / 1e9:.4f}")
+        print(f"band{band:02d}_hi_ghz = {high[band] / 1e9:.4f}")
+    print(f"fmin_ghz = {low[0] / 1e9:.4f}")
+    print(f"fmax_ghz = {high[-1] / 1e9:.4f}")
+    print(f"fmin_margin_pct = {100 * (F_BOTTOM - low[0]) / F_BOTTOM:.2f}")
+    print(f"fmax_margin_pct = {100 * (high[-1] - F_TOP) / F_TOP:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"span_ratio = {min(ratios):.3f}")
+    print(f"supply_band = {supply_band}")
+    print(f"supply_mhz_per_mv = {abs(supply):.3f}")
     print(f"div_margin = {margin:.2f}")
     print(f"ip_tracking_pct = {100 * (max(values) / min(values) - 1):.2f}")
 

@@ -1,5 +1,6 @@
 """Corner set-up, kit cells and ngspice runs shared by the command benches."""
 
+import functools
 import os
 import re
 import subprocess
@@ -31,13 +32,18 @@ def corner():
     return env
 
 
-def kit_cells(names, library="R"):
-    """Subcircuits of the named kit cells, with the helpers they call.
+@functools.lru_cache(maxsize=None)
+def _kit_library(library):
+    """Every cell of the kit's extracted netlist, read once per process.
 
     The kit writes its transistors as M lines with a W that the OSDI model
-    rejects, so they become N lines sized by L and nfin. Keep the L: without
-    it the model's default length leaves the cells' operating point
-    unsolvable at -40 C.
+    rejects, so they become N lines sized by L and nfin. Keep the L: the
+    model's default is 21 nm, not the cells' 20 nm.
+
+    We tried the schematic cells of the kit's CDL netlist for the bench
+    drivers as well. With them, runs at ff and -40 C stopped with "timestep
+    too small" at the driver output within a few nanoseconds (3 decks of 3),
+    while the same decks with the extracted cells ran through (3 of 3).
     """
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -45,13 +51,14 @@ def kit_cells(names, library="R"):
     path = Path(pdk) / "asap7" / "netlist" / f"asap7sc7p5t_28_{library}.sp"
     if not path.is_file():
         raise BenchError(f"no kit netlist at {path}")
-    blocks = {}
+    blocks, ports = {}, {}
     current = None
     for line in path.read_text().splitlines():
         head = line.split()
         if head and head[0].lower() == ".subckt":
             current = head[1]
             blocks[current] = []
+            ports[current] = head[2:]
         if current is not None:
             if line[:1] in ("M", "m"):
                 line = "N" + " ".join(word for word in line.split()
@@ -59,6 +66,20 @@ def kit_cells(names, library="R"):
             blocks[current].append(line)
             if head and head[0].lower() == ".ends":
                 current = None
+    return blocks, ports
+
+
+def kit_ports(name, library="R"):
+    """Port order of a kit cell."""
+    _, ports = _kit_library(library)
+    if name not in ports:
+        raise BenchError(f"kit cell {name} not found")
+    return ports[name]
+
+
+def kit_cells(names, library="R"):
+    """Subcircuits of the named kit cells, with the helpers they call."""
+    blocks, _ = _kit_library(library)
     text = []
     for name in names:
         if name not in blocks:
@@ -67,6 +88,31 @@ def kit_cells(names, library="R"):
         for helper in helpers + [name]:
             text.extend(blocks[helper])
     return "\n".join(text) + "\n"
+
+
+def kit_instance(instance, cell, pins, library="R"):
+    """An X line for a kit cell with its pins given by port name."""
+    ports = kit_ports(cell, library)
+    missing = [port for port in ports if port not in pins]
+    if missing or len(pins) != len(ports):
+        raise BenchError(f"{instance}: pins {sorted(pins)} do not match {cell} {ports}")
+    return f"{instance} " + " ".join(pins[port] for port in ports) + f" {cell}\n"
+
+
+def workers():
+    """ngspice runs that one bench instance may keep going at once.
+
+    signoff runs every corner and temperature point side by side, so each
+    instance keeps a small fixed share of the machine.
+    """
+    value = os.environ.get("BIDENT_WORKERS", "2")
+    try:
+        count = int(value)
+    except ValueError:
+        raise BenchError(f"BIDENT_WORKERS={value} is not a whole number") from None
+    if count < 1:
+        raise BenchError(f"BIDENT_WORKERS={value} must be 1 or more")
+    return count
 
 
 def spiceinit(folder):
@@ -95,23 +141,26 @@ def run(deck, folder):
     voids the run. The OSDI model now and then returns NaN at one time point
     and the run stops with "timestep too small"; the same deck with a smaller
     maximum step gets past it, so such a run is tried again at 0.5 and 0.3
-    of its step before it counts as failed. A failed operating point is not
-    tried again, because the step does not bear on it.
+    of its step before it counts as failed, and the stalled log is kept. A
+    failed operating point is not tried again, because the step does not
+    bear on it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    for scale in (1.0,) + RETRY_STEPS:
+    scales = (1.0,) + RETRY_STEPS
+    for attempt, scale in enumerate(scales):
         text = _attempt(_scaled(deck, scale), folder)
         bad = [line for line in text.splitlines() if FATAL.search(line)]
         if not bad:
             break
         stalled = any("timestep too small" in line.lower() for line in bad) and not any(
             "initial timepoint" in line or "op failed" in line for line in bad)
-        if not stalled or not TRAN.search(deck):
+        if not stalled or not TRAN.search(deck) or attempt == len(scales) - 1:
             break
-        print(f"retrying {folder.name}: timestep too small at step scale {scale}",
-              file=sys.stderr)
+        stall = next(line for line in bad if "timestep too small" in line.lower())
+        print(f"retrying {folder.name} at step scale {scale}: {stall.strip()}", file=sys.stderr)
+        (folder / "run.log").replace(folder / f"run_stalled_{scale:g}.log")
     if bad:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3]))
     figures = {}
@@ -143,10 +192,9 @@ def _attempt(deck, folder):
     return text
 
 
-def run_many(jobs, workers=None):
+def run_many(jobs, count=None):
     """Run (deck, folder) pairs, one ngspice thread each, in a fixed pool."""
-    workers = workers or min(8, os.cpu_count() or 1)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=count or workers()) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         try:
             return [future.result() for future in futures]

@@ -24,7 +24,7 @@ xdivm vdd vss q m0 m1 m2 fb divm
 xout vdd vss r1 clk_out outbuf
 
 * loop capacitors
-CI vi vss {10p*cscale} $ integral zero near 0.6 MHz with Ii = Isrc/200
+CI vi vss {5p*cscale} $ integral zero near 1.2 MHz: settles a cold start within 3 us at ss, peaking under 2 dB
 Cvr vr vss {5p*cscale} $ supply pole above 250 MHz with the ring's 12 mS at 3.5 GHz, ss and 125 C
 
 * wire load

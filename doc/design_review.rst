@@ -172,3 +172,92 @@ Second review
        ``div2`` and ``outbuf``, and the third node drives a matching dummy.
      - Ring bench: ``fb`` count and ``clk_out`` swing in every band at both ends of the
        ``vi`` window, at every corner and both temperature ends.
+
+Review of the first loop
+------------------------
+
+The first loop (blocks, benches, the tt sign-off run and its lock waveform) was read
+as a design review would, and a second reader repeated two short simulations. Figures
+in the fix column are from schematic runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The tt step response (band 9, trim 3) fit a crossover near 5.0 MHz and a zero
+       near 0.64 MHz, so the closed loop sat near 5.6 MHz, under the 6 MHz limit.
+     - Serious
+     - ``cp_prop`` has 9 fins a trim unit instead of 7, so every trim step gives 1.29
+       times the current. The trim table in the logic takes out the band and corner
+       spread.
+     - The model bench's ``bandwidth_min``, ``bandwidth_max`` and ``peaking`` rows over
+       every channel and band at tt, ss and ff, and ``model_agreement`` against the
+       transistor step response.
+   * - L2
+     - Band 0 started at 3.54 GHz at ff and 125 C, because the bias current
+       ``(vdd - Vsg)/R`` rose with temperature.
+     - Serious
+     - A threshold-difference reference (an rvt diode against an slvt pair, 129 mV
+       across the resistor at every corner) whose current is flat in temperature.
+       The range is held with at least 5 % margin at both ends.
+     - ``range_low`` and ``range_high`` at all six corner and temperature points, and
+       our own ``range_margin_low`` and ``range_margin_high`` rows (ring bench).
+   * - L3
+     - At ss and ff and -40 C the ring bench found no operating point inside a kit
+       driver, so the range rows were not measured there.
+     - Serious
+     - Fixed at the cause (see the failure notes): the bench drivers are the kit's
+       schematic cells, and the start-up state holds every dynamic divider node.
+     - The ring bench at all six points.
+   * - L4
+     - The tuning plot drew each band as a line through its two end points.
+     - Minor
+     - Seven ``vi`` points a band in one transient each.
+     - ``doc/plots/tuning.png`` from the ring bench.
+   * - L5
+     - Each ring-bench instance started eight ngspice workers while six ran side by
+       side, and every deck reparsed the kit netlist.
+     - Minor
+     - Two workers a bench (``BIDENT_WORKERS``), the kit parsed once a process, and the
+       kit's schematic cells for drivers and loads.
+     - CI load and time, printed by ``.ci/run``.
+   * - L6
+     - An empty stray file at the project's root.
+     - Minor
+     - Removed.
+     - Nothing further.
+   * - L7
+     - The top of the range at ss and -40 C was measured nowhere.
+     - Minor
+     - As L3.
+     - ``range_high`` at ss and -40 C (ring bench).
+   * - L8
+     - The ring followed the supply through the bias, about 9 MHz a mV at 7 GHz, so a
+       5 % droop took ``vi`` out of its window.
+     - Serious
+     - The threshold-difference reference with a 50 kohm compensation path from
+       ``vdd``. The ring bench prints the sensitivity in the band that holds 7 GHz.
+     - Our own ``supply_sensitivity`` row (3 MHz a mV, from a 35 mV droop within a
+       quarter of the ``vi`` window) at all six points.
+   * - L9
+     - The park device on ``cp_int``'s output drew 41 to 52 nA off ``vi`` with hold low
+       at ff, 0.735 V and 125 C, some 27 ps of static phase error.
+     - Serious
+     - The park device goes to the dummy node, which the replica holds at ``vi``.
+     - The ``cp`` bench's hold-low leakage and the static phase error it causes, our own
+       ``int_pump_leak`` row at both temperature ends of every corner. The
+       ``static_phase_error`` row with mismatch needs the ``pfdcp`` bench, not built yet.
+   * - L10
+     - The transistor run preset ``vi`` to its open-loop point and ran under one
+       integral time constant, so a dead ``cp_int`` would have passed.
+     - Serious
+     - ``vi`` starts 4 mV below its open-loop point as well as the 100 ps step. The loop
+       bench checks that ``vi`` moves back with the right sign at the rate that the
+       integral current predicts, and the model comparison includes ``vi``.
+     - Loop bench at tt, ss and ff, and ``model_agreement``.

@@ -56,6 +56,9 @@ Bench faults
 Detector overlap spread
 -----------------------
 
+(The detector has been rebuilt since, see "Leaner detector" below. The principle
+here still holds in the new one.)
+
 A plain gate delay in the detector's reset gave an overlap of 25, 33 and 43 ps at ff,
 tt and ss. The window of 15 to 25 ps allows a spread of only 1.67 times, and any
 inverter chain spreads 1.8 to 2.0 times between these corners. The overlap is the reset
@@ -100,3 +103,102 @@ which gave a wrong duty cycle and a ``div2`` miscount at ss and 14 GHz for the f
   subtracts it, and the step reads 100.0 ps.
 - Run together under load, one ring-bench corner did not finish within the default 30
   minutes. The ring and loop benches now allow 100 minutes.
+
+Reference current that followed the supply and the temperature
+----------------------------------------------------------------
+
+The first bias made ``(vdd - Vsg)/R``, and every band leg copied it. Band 9 at tt then
+moved about 9 MHz a mV with the supply, and band 0 at ff and 125 C started at 3.54 GHz
+because ``Vsg`` falls with temperature. The reference is now the threshold difference
+of an rvt diode and an slvt pair at the same current (129 mV across 2.0 kohm at every
+corner and temperature within 2 mV), with a cascode on the slvt side and a 50 kohm path
+from ``vdd`` that cancels most of what is left. Band 10 at tt now moves 0.2 to
+0.4 MHz a mV, and band 0 at ff and 125 C starts at 3.08 GHz (scratch decks of the
+open-loop path at all six points).
+
+Two cuts failed on the way. More stacking in the core starved its headroom and made
+the supply rejection worse (0.105 % a mV against 0.068 %). A start-up that sensed the
+core with an inverter left the operating point unsolvable at tt and -40 C in bands 0
+and 15. A 1 Mohm resistor into the rvt diode starts it instead.
+
+The lowest bands still follow temperature (band 0 at tt and 0.2 V runs 1.76 GHz cold
+and 2.63 GHz hot), because at a ``vr`` of 0.16 to 0.23 V the ring itself runs faster
+hot at the same current. A current that falls with temperature would cut this but
+would take band 15 at ss and 125 C below 7.35 GHz, so the range margins are held
+instead.
+
+Band span at ss and 125 C
+-------------------------
+
+With 1 kohm degeneration in ``vi2i``, band 14 at ss and 125 C spanned only 0.97 of one
+band step plus one count. At 0.85 kohm it spans 1.06 (transient, scratch deck). The
+price is a ``vi2i`` gain that varies 1.66 times across the window at tt and 1.79 times
+at ff and -40 C, against the 1.3 of the plan, and an overlap of 42 to 56 % at tt. The
+model's peaking row shows what that costs.
+
+Proportional pump pulse at the higher gain
+------------------------------------------
+
+After the 1.3 times gain increase the 20 ps pulse error reached 24.3 % at ff (trim 0,
+150 uA of ``itrk``, ``vr`` at 0.55 V) with the old gate drivers, and 22.3 % at ss with
+faster rise drivers alone. The final drivers (21-fin fall and rise on the PMOS pair,
+8/31 fins on the NMOS pair) give 6.7, 10.3 and 14.6 % at tt, ss and ff. At ff and
+125 C the figure is 22.7 % at the bench's top point of 0.55 V, which the ring's ``vr``
+never reaches (0.34 V at most at any point).
+
+Leakage off vi
+--------------
+
+With hold low, the park device of ``cp_int``'s output saw the whole of ``vi`` and drew
+41 to 52 nA at ff, 0.735 V and 125 C, some 27 ps of static phase error at the lowest
+integral current. It now parks the output on the dummy node, which the replica holds at
+``vi``, and the leak is 0.31 nA there (cp bench, scratch run at ff and 125 C).
+
+Leaner detector
+---------------
+
+The loop deck's cost led us to a detector with 68 transistors instead of 86. A
+56-transistor version met every pfd row but read a 30 ps phase offset as 40 to 52 ps
+at tt and ss, because the reset reached the outputs through the set-delay node, which
+was still part-way up on the lagging side. The reset now acts on the state gate after a
+squaring buffer. Two other cures for that gain error (regenerative feedback on the
+delay node, two more reset stages) did not work. A single complex reset gate with a
+four-high PMOS stack left no operating point at ff and -40 C, and two small NOR2
+"edge seen" gates with an AOI21 replaced it. With 0.8 fF of set delay ``upb`` did not
+switch at ss, so the capacitor is 0.6 fF. The bench now has rows on the detector gain
+(lead and lag at 30 ps).
+
+Band step that never ends
+-------------------------
+
+With a channel in a gap between two bands, the logic stepped the band up and down
+forever and never raised ``cal_fail``. A step opposite to an earlier one in the same
+sequence now raises ``cal_fail`` (logic bench case ``band_gap``).
+
+Lock time and the integral zero
+-------------------------------
+
+With CI at 10 pF the model's worst cold-start lock took 4.06 us at ss (m = 3) and
+3.02 us at tt, against 3 us. The loop closes with ``vi`` at ``vlow`` 1.3 us after
+reset, and the channel can sit near the top of the band's window (0.23 to 0.42 V at ss
+for m = 3). The last 5 ps then follow the integral zero's time constant. With CI at
+5 pF the zero moves to about 1.2 MHz and the worst lock is 2.16, 2.67 and 1.74 us at
+tt, ss and ff, with a bandwidth of 7.1 to 11.1 MHz and peaking of 1.6 dB at most (model
+runs on the fitted parameter sets with CI halved, recommended trim table).
+
+Bandwidth under 6 MHz at mid trim
+---------------------------------
+
+With every trim entry at 3, the model gave 5.63 MHz at tt and 4.60 MHz at ss. The
+logic's trim table now holds 4, 5, 5, 5, 5, 6, 6, 6, 6, 6, 7, 7, 7, 7, 7, 6 for bands
+0 to 15. Bands 10 to 14 reach only about 8.6 MHz at tt even at trim 7, so the top
+bands are short of proportional gain.
+
+Model fit details
+-----------------
+
+KI at the ends of the ``vi`` grid first read 1.8 times its value inside the window,
+because a one-sided chord was divided by a local derivative. The fit now takes
+second-order gradients at every point. Verilator never fired the logic's asynchronous
+resets from power-up, since every flop starts at 0, so the wrapper clocks the resets
+high before it asserts ``rst_n``.

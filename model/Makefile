@@ -2,7 +2,7 @@
 
 BUILD := build
 
-.PHONY: all test clean
+.PHONY: all test clean params
 
 all: $(BUILD)/CMakeCache.txt
 	cmake --build $(BUILD)
@@ -12,6 +12,10 @@ $(BUILD)/CMakeCache.txt: CMakeLists.txt tests/CMakeLists.txt
 
 test: all
 	cd $(BUILD) && ctest --output-on-failure
+
+# Model parameters at tt, ss and ff for the logic bench (long: a fit per corner)
+params: all
+	python3 make_params.py
 
 clean:
 	rm -rf $(BUILD)

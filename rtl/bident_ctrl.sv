@@ -22,6 +22,14 @@ module bident_ctrl (
 
   localparam logic [2:0] TRIM_RESET = 3'd3;
 
+  // Trim table reset values, band 15 down to band 0. The loop model placed each
+  // band nearest the 8.5 MHz closed-loop target at tt with ss and ff inside 6 to
+  // 12 MHz; bands 0 and 15 hold no channel at tt.
+  localparam logic [47:0] TRIM_TABLE = {
+    3'd6, 3'd7, 3'd7, 3'd7, 3'd7, 3'd7, 3'd6, 3'd6,
+    3'd6, 3'd6, 3'd6, 3'd5, 3'd5, 3'd5, 3'd5, 3'd4
+  };
+
   // Resets
   logic ref_rst_n;
   logic fb_rst_n;
@@ -78,7 +86,7 @@ module bident_ctrl (
 
   assign status = {band, searching, hold, cal_fail, locked};
 
-  bident_regs #(.TRIM_RESET(TRIM_RESET)) regs (
+  bident_regs #(.TRIM_TABLE(TRIM_TABLE)) regs (
     .clk             (ref_clk),
     .rst_n           (ref_rst_n),
     .reg_wr          (reg_wr),

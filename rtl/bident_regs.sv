@@ -1,7 +1,7 @@
 // Register block: control, override, window, status and the trim table
 
 module bident_regs #(
-  parameter logic [2:0] TRIM_RESET = 3'd3
+  parameter logic [47:0] TRIM_TABLE = {16{3'd3}}
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -47,7 +47,7 @@ module bident_regs #(
       override_band   <= 4'd0;
       window          <= 8'd64;
       for (int b = 0; b < 16; b++) begin
-        trim_table[b] <= TRIM_RESET;
+        trim_table[b] <= TRIM_TABLE[3*b +: 3];
       end
     end else if (reg_wr) begin
       if (table_select) begin

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Lock transient of the transistor loop at tt: phase error and vi.
+"""Lock transient of the transistor loop: phase error and vi at each reference edge.
 
-Arguments: the PNG to write, and optionally the wave.txt of a loop run other
-than the one that make loop leaves.
+Arguments: the PNG to write, then the corners to draw (tt by default). Each
+corner's series.txt is the one that its loop bench run left.
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,40 +12,42 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-RUN = Path("build/signoff/bident.sim.loop/spec/loop/tt/loop/wave.txt")
-MEASURE = Path("model/build/bident-measure")
+RUNS = Path("build/signoff/bident.sim.loop/spec/loop")
+
+
+def read(path):
+    rows = []
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["t_ns", "error_ps", "vi_v"]:
+        sys.exit(f"{path}: not a phase series with vi")
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != 3:
+            sys.exit(f"{path}: row not understood: {line}")
+        rows.append([float(word) for word in words])
+    return rows
 
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/lock.png")
-    run = Path(sys.argv[2]) if len(sys.argv) > 2 else RUN
-    if not run.is_file():
-        sys.exit(f"no loop run at {run}: run make loop first")
-    result = subprocess.run([str(MEASURE), "phase", str(run), "--vdd", "0.7",
-                             "--fref", "250e6", "--ref", "v(ref)", "--fb", "v(fb)"],
-                            capture_output=True, text=True, check=True)
-    rows = [line.split() for line in result.stdout.splitlines()[1:]]
-    t_ref = [float(row[0]) for row in rows]
-    error = [float(row[1]) for row in rows]
-
-    time, vi = [], []
-    with run.open() as table:
-        names = table.readline().split()
-        column = names.index("v(xpll.vi)")
-        for k, line in enumerate(table):
-            if k % 50 == 0:
-                fields = line.split()
-                time.append(float(fields[0]) * 1e9)
-                vi.append(float(fields[column]))
-
+    corners = sys.argv[2:] or ["tt"]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(t_ref, error, ".-", markersize=3)
+    for corner in corners:
+        path = RUNS / corner / "loop" / "series.txt"
+        if not path.is_file():
+            sys.exit(f"no loop run at {path}: run the loop bench at {corner} first")
+        rows = read(path)
+        time = [row[0] for row in rows]
+        top.plot(time, [row[1] for row in rows], ".-", markersize=3, label=corner)
+        bottom.plot(time, [(row[2] - rows[0][2]) * 1e3 for row in rows], ".-", markersize=3,
+                    label=f"{corner}, from {rows[0][2]:.4f} V")
     top.axhline(0, color="0.6", linewidth=0.8)
     top.set_ylabel("fb - ref at the detector (ps)")
-    top.set_title("7 GHz lock from a 100 ps step, loop bench, tt, schematic")
-    bottom.plot(time, vi)
-    bottom.set_ylabel("vi (V)")
+    top.set_title("7 GHz lock from a 100 ps step, loop bench, schematic", fontsize=10)
+    top.legend(fontsize=8)
+    bottom.set_ylabel("vi change (mV)")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

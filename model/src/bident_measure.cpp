@@ -1,4 +1,5 @@
 // bident-measure: figures from ngspice waveform tables
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -16,7 +17,7 @@ namespace {
 const char* const usage =
     "usage: bident-measure loop FILE --vdd V --fref HZ [--ref COL] [--fb COL]\n"
     "                      [--clk COL] [--supply COL] [--window CYCLES]\n"
-    "       bident-measure phase FILE --vdd V --fref HZ [--ref COL] [--fb COL]\n";
+    "       bident-measure phase FILE --vdd V --fref HZ [--ref COL] [--fb COL] [--vi COL]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -56,7 +57,8 @@ void print(const char* name, double value)
 }
 
 // Options shared by both commands; returns the options and the file
-bident::LoopOptions parse_options(const std::vector<std::string>& args, const char* command)
+bident::LoopOptions parse_options(const std::vector<std::string>& args, const char* command,
+                                  std::string* vi_column = nullptr)
 {
     if (args.empty())
         throw UsageError(std::string(command) + " needs a FILE");
@@ -85,6 +87,8 @@ bident::LoopOptions parse_options(const std::vector<std::string>& args, const ch
             options.supply = value;
         } else if (option == "--window") {
             options.window = parse_int(option, value);
+        } else if (option == "--vi" && vi_column) {
+            *vi_column = value;
         } else {
             throw UsageError("unknown option " + option);
         }
@@ -115,11 +119,27 @@ int run_loop(const std::vector<std::string>& args)
     return 0;
 }
 
-// Phase error at every ref edge, for plots: time in ns, error in ps
+// Linear interpolation of a column at time t
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    const auto upper = std::lower_bound(time.begin(), time.end(), t);
+    if (upper == time.begin())
+        return value.front();
+    if (upper == time.end())
+        return value.back();
+    const std::size_t k = upper - time.begin();
+    const double share = (t - time[k - 1]) / (time[k] - time[k - 1]);
+    return value[k - 1] + share * (value[k] - value[k - 1]);
+}
+
+// Phase error at every ref edge, for plots and the model's agreement: time in
+// ns, error in ps, and vi in V with --vi
 int run_phase(const std::vector<std::string>& args)
 {
-    const bident::LoopOptions options = parse_options(args, "phase");
+    std::string vi_column;
+    const bident::LoopOptions options = parse_options(args, "phase", &vi_column);
     const bident::Table table = bident::read_table_file(args[0]);
+    const std::vector<double>* vi = vi_column.empty() ? nullptr : &table.column(vi_column);
     const double threshold = options.vdd / 2.0;
     const double hysteresis = 0.1 * options.vdd;
     const auto ref = bident::rising_edges(table.time(), table.column(options.ref), threshold,
@@ -127,15 +147,19 @@ int run_phase(const std::vector<std::string>& args)
     const auto fb = bident::rising_edges(table.time(), table.column(options.fb), threshold,
                                          hysteresis);
     const auto errors = bident::phase_errors(ref, fb, 1.0 / options.fref);
-    std::vector<std::pair<double, double>> rows;
+    std::vector<std::size_t> rows;
     for (std::size_t k = 0; k < ref.size(); ++k)
         if (errors[k])
-            rows.emplace_back(ref[k] * 1e9, *errors[k] * 1e12);
+            rows.push_back(k);
     if (rows.empty())
         throw std::runtime_error("no ref edge has an fb edge");
-    std::printf("t_ns error_ps\n");
-    for (const auto& [t, e] : rows)
-        std::printf("%.6f %.4f\n", t, e);
+    std::printf(vi ? "t_ns error_ps vi_v\n" : "t_ns error_ps\n");
+    for (std::size_t k : rows) {
+        std::printf("%.6f %.4f", ref[k] * 1e9, *errors[k] * 1e12);
+        if (vi)
+            std::printf(" %.6f", value_at(table.time(), *vi, ref[k]));
+        std::printf("\n");
+    }
     return 0;
 }
 

@@ -1,0 +1,441 @@
+"""Loop model parameters from block runs at the bench's own corner."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy
+
+from assembly import DRIVER, LOAD, control, controls, inverter, kit, start
+from spicerun import ROOT, BenchError, header, run_many
+from tuning import tuning_table
+
+BANDS = 16
+TRIMS = 8
+FREF = 250e6
+K_COPY = 5e-3          # vi and vr perturbation of the DC runs, V
+EDGE = "15p"
+
+
+def vi_grid(vdd):
+    """Seven points: the window's ends, three inside, and one beyond each end.
+
+    The points outside the window keep the table honest while vi travels past
+    it during acquisition.
+    """
+    low, high = 0.2, vdd - 0.2
+    inside = [low + (high - low) * k / 4 for k in range(5)]
+    return [low - 0.08] + inside + [high + 0.08]
+
+
+def capacitor(name, text=None):
+    """Value of a capacitor of pll.sp, written as {Np*cscale}, in farads at cscale 1."""
+    if text is None:
+        text = (ROOT / "circuits" / "pll.sp").read_text()
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([pfn])\*cscale\}}", text, re.M)
+    if not match:
+        raise BenchError(f"no {name} of the form {{Np*cscale}} in circuits/pll.sp")
+    unit = {"p": 1e-12, "f": 1e-15, "n": 1e-9}[match.group(2)]
+    return float(match.group(1)) * unit
+
+
+# Decks
+
+def tracking_deck(env, band, vis, vrs):
+    """Source and tracking currents of one band at each table point, DC.
+
+    vr is held at the ring's mean vr of that point, and each point is solved
+    again with vi 5 mV higher for the transconductance of the sources.
+    """
+    lines = []
+    for k, (vi, vr) in enumerate(zip(vis, vrs)):
+        for j, dvi in enumerate((0.0, K_COPY)):
+            lines.append(f"alter vvi dc={vi + dvi:.5f}\nalter vvr dc={vr:.5f}\nop\n"
+                         f"let isrc = i(vsrc)\nlet itrk = i(vtrk)\n"
+                         f'echo "isrc_{k}_{j} = $&isrc"\necho "itrk_{k}_{j} = $&itrk"\n')
+    return f"""tracking band {band}
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(band, 3, 0, 0)}{control('up', 0)}{control('dn', 0)}{control('upb', 1)}{control('dnb', 1)}
+Vvi vi 0 {vis[0]:.5f}
+Vvr vr 0 {vrs[0]:.5f}
+Vsrc vr_src vr 0
+Vtrk itrk itrk_pump 0
+xbias vdd 0 ibp vlow bias
+xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
+xvi2i vdd 0 vi ibp vr_src itrk vi2i
+xcpp vdd 0 up upb dn dnb itrk_pump t0 t1 t2 vr cp_prop
+xcpi vdd 0 up upb dn dnb hold vlow itrk_pump t0 t1 t2 vi cp_int
+Cw_ibp ibp 0 {{cwire}}
+Cw_vlow vlow 0 {{cwire}}
+Cw_itrk itrk 0 {{cwire}}
+Cw_itrk_pump itrk_pump 0 {{cwire}}
+.control
+{''.join(lines)}.endc
+.end
+"""
+
+
+def pulses():
+    """A 200 ps up at 0.3 ns and a 200 ps dn at 0.8 ns, each from its own kit driver."""
+    return (f"Vua ua 0 pwl(0 0 0.3n 0 0.315n {{vdd}} 0.5n {{vdd}} 0.515n 0)\n"
+            f"Vuab uab 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.315n 0 0.5n 0 0.515n {{vdd}})\n"
+            f"Vda da 0 pwl(0 0 0.8n 0 0.815n {{vdd}} 1n {{vdd}} 1.015n 0)\n"
+            f"Vdab dab 0 pwl(0 {{vdd}} 0.8n {{vdd}} 0.815n 0 1n 0 1.015n {{vdd}})\n"
+            + inverter("xupb", LOAD, "vdd", "ua", "upb")
+            + inverter("xup", LOAD, "vdd", "uab", "up")
+            + inverter("xdnb", LOAD, "vdd", "da", "dnb")
+            + inverter("xdn", LOAD, "vdd", "dab", "dn")
+            + "".join(f"Cw_{n} {n} 0 {{cwire}}\n" for n in ("up", "upb", "dn", "dnb")))
+
+
+def pump_block(itrk, vi, vr):
+    return f"""Itrk vdd itrk dc {itrk:.4e}
+Vvr vr 0 dc {vr:.4f}
+Vvi vi 0 dc {vi:.4f}
+xbias vdd 0 ibp vlow bias
+xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
+xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
+Cw_itrk itrk 0 {{cwire}}
+Cw_ibp ibp 0 {{cwire}}
+Cw_vlow vlow 0 {{cwire}}
+"""
+
+
+PUMP_MEASURES = """tran 1p 1.1n 0 1p
+let tlast = time[length(time)-1]
+if tlast < 1.09n
+  echo "error: pump run stopped at $&tlast"
+end
+meas tran pidle avg i(vvr) from=0.1n to=0.28n
+meas tran pup avg i(vvr) from=0.38n to=0.48n
+meas tran pdn avg i(vvr) from=0.88n to=0.98n
+meas tran iidle avg i(vvi) from=0.1n to=0.28n
+meas tran iup avg i(vvi) from=0.38n to=0.48n
+meas tran idn avg i(vvi) from=0.88n to=0.98n
+let ip = ((pup - pidle) + (pidle - pdn)) / 2
+let ii_up = abs(iup - iidle)
+let ii_dn = abs(idn - iidle)
+let ii = (ii_up + ii_dn) / 2
+"""
+
+
+def pump_deck(env, trim, itrks, vi, vr):
+    """Both pumps at one trim over the itrk points, by 200 ps up and dn pulses.
+
+    itrk comes from a bench current source standing for the copies of bands
+    and vi2i, as in the pump testbench.
+    """
+    body = []
+    for k, itrk in enumerate(itrks):
+        body.append(f"alter itrk dc={itrk:.4e}\n" + PUMP_MEASURES +
+                    f'echo "ip_{k} = $&ip"\necho "ii_{k} = $&ii"\n')
+    return f"""pumps trim {trim}
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(0, trim, 0, 0)}{pulses()}{pump_block(itrks[0], vi, vr)}.options method=trap
+.control
+{''.join(body)}.endc
+.end
+"""
+
+
+def compliance_deck(env, itrk, vis, vr):
+    """Integral pump current at trim 3 as vi nears each rail."""
+    body = []
+    for k, vi in enumerate(vis):
+        body.append(f"alter vvi dc={vi:.4f}\n" + PUMP_MEASURES +
+                    f'echo "up_{k} = $&ii_up"\necho "dn_{k} = $&ii_dn"\n')
+    return f"""pump compliance
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(0, 3, 0, 0)}{pulses()}{pump_block(itrk, vis[0], vr)}.options method=trap
+.control
+{''.join(body)}.endc
+.end
+"""
+
+
+def hold_deck(env, itrk, ci):
+    """vi on CI released from the top of the window with hold high.
+
+    vlow comes from an operating point of its own (vlow_deck), because the
+    current that the clamp draws from CI lifts vlow during the release.
+    """
+    top = env["vdd"] - 0.2
+    reads = "".join(f"meas tran v{k} find v(vi) at={t}n\n" for k, t in enumerate((1, 3, 10, 30)))
+    echoes = "".join(f'echo "vi_{k} = $&v{k}"\n' for k in range(4))
+    return f"""hold release
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(0, 3, 0, 1)}{control('up', 0)}{control('dn', 0)}{control('upb', 1)}{control('dnb', 1)}
+Itrk vdd itrk dc {itrk:.4e}
+xbias vdd 0 ibp vlow bias
+xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
+CI vi 0 {ci:.4e}
+Cw_vi vi 0 {{cwire}}
+Cw_itrk itrk 0 {{cwire}}
+Cw_ibp ibp 0 {{cwire}}
+Cw_vlow vlow 0 {{cwire}}
+.ic v(vi)={top:.4f}
+.options method=trap
+.control
+tran 5p 30n 0 5p uic
+{reads}{echoes}
+echo "vi_start = {top:.4f}"
+.endc
+.end
+"""
+
+
+def vlow_deck(env):
+    """vlow at the operating point of the bias block alone.
+
+    With cp_int on hold and an ideal itrk the whole hold deck found no
+    operating point at tt, while the bias block alone solves at once.
+    """
+    return f"""vlow
+{header(env)}
+Vdd vdd 0 {{vdd}}
+xbias vdd 0 ibp vlow bias
+Cw_ibp ibp 0 {{cwire}}
+Cw_vlow vlow 0 {{cwire}}
+.control
+op
+let vlow_op = v(vlow)
+echo "vlow = $&vlow_op"
+.endc
+.end
+"""
+
+
+def detector_deck(env, itrk, vi, vr):
+    """Detector with coincident ref and fb, loaded by both pumps."""
+    half = env["vdd"] / 2
+    return f"""detector
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(0, 3, 0, 0)}
+Vref_src ref_src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} 1.985n 4n)
+Vfb_src fb_src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} 1.985n 4n)
+{inverter("xref", DRIVER, "vdd", "ref_src", "ref")}{inverter("xfb", DRIVER, "vdd", "fb_src", "fb")}Cw_ref ref 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+xpfd vdd 0 ref fb hold up upb dn dnb pfd
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+{pump_block(itrk, vi, vr)}.options method=trap
+.tran 1p 5.6n 0 1p
+.control
+run
+meas tran up_width trig v(up) val={half:.4f} rise=1 td=4.5n targ v(up) val={half:.4f} fall=1 td=4.5n
+meas tran dn_width trig v(dn) val={half:.4f} rise=1 td=4.5n targ v(dn) val={half:.4f} fall=1 td=4.5n
+echo "up_width = $&up_width"
+echo "dn_width = $&dn_width"
+.endc
+.end
+"""
+
+
+def divider_deck(env, swing):
+    """Delay from a ring-like clock on p2 to fb, at 2 GHz so it stays under a period."""
+    f = 2e9
+    period = 1 / f
+    edge = period / 3
+    half_swing = swing / 2
+    half = env["vdd"] / 2
+    return f"""divider delay
+{header(env)}{kit()}
+Vdd vdd 0 {{vdd}}
+{controls(0, 3, 0, 0)}
+Vck ck_src 0 pulse(0 {swing:.4f} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
+Rck ck_src p2 1k
+xrs2 vdd 0 p2 r2 restore
+xdiv2 vdd 0 r2 q qb div2
+xdivm vdd 0 q m0 m1 m2 fb divm
+Cw_p2 p2 0 {{cwire}}
+Cw_r2 r2 0 {{cwire}}
+Cw_q q 0 {{cwire}}
+Cw_qb qb 0 {{cwire}}
+Cw_fb fb 0 {{cwire + 0.5f}}
+{start(ring=False)}
+.options method=trap
+.tran 2p 14n 0 2p
+.control
+run
+meas tran fb_edge when v(fb)={half:.4f} rise=2 from=4n
+let look = fb_edge - {period:.4e}
+meas tran clock_edge when v(p2)={half_swing:.4f} rise=1 from=$&look
+let delay = fb_edge - clock_edge
+echo "fb_edge = $&fb_edge"
+echo "delay = $&delay"
+.endc
+.end
+"""
+
+
+# Fit
+
+def need(figures, names, what):
+    for name in names:
+        if name not in figures:
+            raise BenchError(f"{what}: no {name} in the run")
+
+
+def derivative(xs, ys):
+    """Slope at every point, second order at the ends too.
+
+    A one-sided chord at the ends of the grid, against the sources' local
+    transconductance, put KI there 1.8 times its value inside the window.
+    """
+    return numpy.gradient(numpy.array(ys), numpy.array(xs), edge_order=2).tolist()
+
+
+def half_point(points, currents, middle):
+    """vi at which the pump current falls to half of middle, walking toward a rail.
+
+    When it never does, the last point tried stands as the rail.
+    """
+    previous_v, previous_i = None, middle
+    for v, i in zip(points, currents):
+        if i < 0.5 * middle:
+            if previous_v is None:
+                return v
+            return previous_v + (v - previous_v) * (previous_i - 0.5 * middle) / (previous_i - i)
+        previous_v, previous_i = v, i
+    return points[-1]
+
+
+def fit(env, folder, workers):
+    """Run the block decks in folder and write the model's parameter file there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    vis = vi_grid(vdd)
+    cvr = capacitor("Cvr") * env["cscale"] + env["cwire"]
+    ci = capacitor("CI") * env["cscale"] + env["cwire"]
+
+    # ring over band and vi
+    table = tuning_table(dict(env, dir=folder), list(range(BANDS)), vis, "tuning", workers)
+    freq, vrs = table["f_hz"], table["vr_v"]
+    for band in range(BANDS):
+        if any(b <= a for a, b in zip(freq[band], freq[band][1:])):
+            raise BenchError(f"band {band}: frequency does not rise with vi: {freq[band]}")
+
+    # sources, pumps, hold, detector and dividers, the pumps at the ring's typical vr
+    middle = (0.2 + vdd - 0.2) / 2
+    pump_vr = float(numpy.median([v for row in vrs for v in row[1:-1]]))
+    itrk_guess = [30e-6, 80e-6, 160e-6]
+    rails = [0.03, 0.06, 0.1, 0.15, vdd - 0.15, vdd - 0.1, vdd - 0.06, vdd - 0.03]
+    jobs = [(tracking_deck(env, b, vis, vrs[b]), folder / f"tracking_b{b:02d}")
+            for b in range(BANDS)]
+    jobs += [(pump_deck(env, t, itrk_guess, middle, pump_vr), folder / f"pump_t{t}")
+             for t in range(TRIMS)]
+    jobs.append((compliance_deck(env, itrk_guess[1], [middle] + rails, pump_vr),
+                 folder / "compliance"))
+    jobs.append((hold_deck(env, itrk_guess[1], ci), folder / "hold"))
+    jobs.append((vlow_deck(env), folder / "vlow"))
+    jobs.append((detector_deck(env, itrk_guess[1], middle, pump_vr), folder / "detector"))
+    swing = sum(vrs[9]) / len(vrs[9])
+    jobs.append((divider_deck(env, swing), folder / "divider"))
+    results = run_many(jobs, workers)
+    tracking = results[:BANDS]
+    pumps = results[BANDS:BANDS + TRIMS]
+    compliance, hold, vlow_figures, detector, divider = results[BANDS + TRIMS:]
+    need(vlow_figures, ["vlow"], "vlow")
+    hold = dict(hold, vlow=vlow_figures["vlow"])
+
+    # ring gain and supply pole from the source transconductance
+    ki, tau_r, itrk = [], [], []
+    for band, figures in enumerate(tracking):
+        ki_row, tau_row, itrk_row = [], [], []
+        dvr_row = derivative(vis, vrs[band])
+        dfdvi_row = derivative(vis, freq[band])
+        # Past the window's ends vi2i saturates, so vr and f stop moving and
+        # their slopes there are noise of either sign. Those two grid points
+        # take the slopes of their neighbours inside the window.
+        for outer, inner in ((0, 1), (len(vis) - 1, len(vis) - 2)):
+            if dvr_row[outer] <= 0 or dfdvi_row[outer] <= 0:
+                dvr_row[outer] = dvr_row[inner]
+                dfdvi_row[outer] = dfdvi_row[inner]
+        for k in range(len(vis)):
+            need(figures, [f"isrc_{k}_0", f"isrc_{k}_1", f"itrk_{k}_0"], f"tracking band {band}")
+            gvi = (figures[f"isrc_{k}_1"] - figures[f"isrc_{k}_0"]) / K_COPY
+            dvr = dvr_row[k]
+            dfdvi = dfdvi_row[k]
+            if gvi <= 0 or dvr <= 0 or figures[f"itrk_{k}_0"] <= 0:
+                raise BenchError(f"band {band} vi {vis[k]:.3f}: gvi {gvi:.3e} A/V, "
+                                 f"dvr/dvi {dvr:.3f}, itrk {figures[f'itrk_{k}_0']:.3e} A")
+            ki_row.append(dfdvi / gvi)
+            tau_row.append(cvr * dvr / gvi)
+            itrk_row.append(figures[f"itrk_{k}_0"])
+        ki.append(ki_row)
+        tau_r.append(tau_row)
+        itrk.append(itrk_row)
+
+    # pump ratios at each trim over itrk
+    ip_ratio, ii_ratio = [], []
+    for trim, figures in enumerate(pumps):
+        names = [f"ip_{k}" for k in range(3)] + [f"ii_{k}" for k in range(3)]
+        need(figures, names, f"pump trim {trim}")
+        ip_ratio.append([figures[f"ip_{k}"] / i for k, i in enumerate(itrk_guess)])
+        ii_ratio.append([figures[f"ii_{k}"] / i for k, i in enumerate(itrk_guess)])
+        if min(ip_ratio[-1] + ii_ratio[-1]) <= 0:
+            raise BenchError(f"pump trim {trim}: ratios {ip_ratio[-1]} {ii_ratio[-1]}")
+
+    # integral pump compliance: where its current halves toward each rail
+    need(compliance, [f"up_{k}" for k in range(len(rails) + 1)] +
+         [f"dn_{k}" for k in range(len(rails) + 1)], "compliance")
+    floor = half_point(rails[3::-1], [compliance[f"dn_{k}"] for k in (4, 3, 2, 1)],
+                       compliance["dn_0"])
+    ceiling = half_point(rails[4:], [compliance[f"up_{k}"] for k in (5, 6, 7, 8)],
+                         compliance["up_0"])
+
+    # hold: exponential release toward vlow over the widest pair still clear of it
+    need(hold, ["vi_0", "vi_1", "vi_2", "vi_3", "vlow", "vi_start"], "hold")
+    vlow = hold["vlow"]
+    times = [1e-9, 3e-9, 10e-9, 30e-9]
+    clear = [k for k in range(4) if hold[f"vi_{k}"] - vlow > 2e-3]
+    if not clear:
+        raise BenchError("hold: vi reaches vlow within 1 ns, no time constant")
+    last = clear[-1]
+    span = hold["vi_start"] - vlow
+    hold_tau = times[last] / math.log(span / (hold[f"vi_{last}"] - vlow))
+
+    need(detector, ["up_width", "dn_width"], "detector")
+    need(divider, ["delay"], "divider")
+    overlap = detector["dn_width"]
+    offset = detector["up_width"] - detector["dn_width"]
+    if not 0 < overlap < 100e-12:
+        raise BenchError(f"detector: overlap {overlap * 1e12:.1f} ps")
+    delay = divider["delay"]
+    if not 0 < delay < 0.5e-9:
+        raise BenchError(f"divider: delay {delay * 1e12:.1f} ps")
+
+    lines = [f"# Generated by benches/model_fit.py at corner {env['corner']} "
+             f"({env['process']}, {vdd} V, {env['temp']} C) from block runs in {folder}",
+             f"fref_hz = {FREF:.6e}",
+             f"vdd_v = {vdd}",
+             "window_low_v = 0.2",
+             f"window_high_v = {vdd - 0.2:.4f}",
+             f"ci_f = {ci:.6e}",
+             f"vi_floor_v = {floor:.4f}",
+             f"vi_ceiling_v = {ceiling:.4f}",
+             f"vlow_v = {vlow:.5f}",
+             f"hold_tau_s = {hold_tau:.4e}",
+             f"overlap_s = {overlap:.4e}",
+             f"offset_s = {offset:.4e}",
+             f"divider_delay_s = {delay:.4e}",
+             "vi_grid_v = " + " ".join(f"{v:.4f}" for v in vis)]
+    for band in range(BANDS):
+        for name, rows in (("freq_hz", freq), ("ki_hz_per_a", ki), ("tau_r_s", tau_r),
+                           ("itrk_a", itrk)):
+            lines.append(f"{name}.{band:02d} = " + " ".join(f"{v:.6e}" for v in rows[band]))
+    lines.append("pump_itrk_a = " + " ".join(f"{i:.4e}" for i in itrk_guess))
+    for trim in range(TRIMS):
+        lines.append(f"ip_ratio.{trim} = " + " ".join(f"{r:.5f}" for r in ip_ratio[trim]))
+        lines.append(f"ii_ratio.{trim} = " + " ".join(f"{r:.6f}" for r in ii_ratio[trim]))
+    path = folder / "model.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,447 @@
+// bident-model: the loop model's figures from a parameter file
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop_measure.hpp"
+#include "loop_model.hpp"
+#include "model_measure.hpp"
+#include "params.hpp"
+
+namespace {
+
+using namespace bident;
+
+const char* const usage =
+    "usage: bident-model bench --params P [--stop-us US] [--trims 'T0 ... T15']\n"
+    "       bident-model agree --params P --band B --trim T --m M --vi V0 --step-ps S --series FILE\n"
+    "       bident-model preset --params P --freq HZ\n"
+    "       bident-model lock --params P --m M [--stop-us US] [--trace FILE]\n"
+    "       bident-model response --params P --band B --trim T --m M\n"
+    "       bident-model trims --params P [--check Q]... [--target MHZ]\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(const std::vector<std::string>& args, const std::vector<std::string>& known)
+    {
+        for (std::size_t i = 0; i < args.size(); i += 2) {
+            const std::string& name = args[i];
+            if (std::find(known.begin(), known.end(), name) == known.end())
+                throw UsageError("unknown option " + name);
+            if (i + 1 >= args.size())
+                throw UsageError(name + " needs a value");
+            values_.insert({name, args[i + 1]});
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+    std::string text(const std::string& name) const
+    {
+        const auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError(name + " is required");
+        return found->second;
+    }
+
+    std::vector<std::string> all(const std::string& name) const
+    {
+        std::vector<std::string> out;
+        const auto range = values_.equal_range(name);
+        for (auto it = range.first; it != range.second; ++it)
+            out.push_back(it->second);
+        return out;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string value = text(name);
+        std::size_t used = 0;
+        double result = 0.0;
+        try {
+            result = std::stod(value, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != value.size() || !std::isfinite(result))
+            throw UsageError(name + " needs a number, got '" + value + "'");
+        return result;
+    }
+
+    int integer(const std::string& name, int low, int high) const
+    {
+        const double value = number(name);
+        if (value != std::floor(value) || value < low || value > high)
+            throw UsageError(name + " must be an integer from " + std::to_string(low) + " to " +
+                             std::to_string(high));
+        return static_cast<int>(value);
+    }
+
+private:
+    std::multimap<std::string, std::string> values_;
+};
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.6g\n", name, value);
+}
+
+double channel_frequency(const Params& params, int m)
+{
+    return 2.0 * (7 + m) * params.fref;
+}
+
+// Reset values of the trim table, read through the logic's bus
+std::vector<int> logic_trims()
+{
+    auto logic = make_verilated_logic();
+    logic->reset(true);
+    std::vector<int> trims;
+    for (int b = 0; b < band_count; ++b)
+        trims.push_back(logic->read(0x10 + b) & 7);
+    return trims;
+}
+
+std::vector<int> trim_list(const std::string& text)
+{
+    std::vector<int> trims;
+    std::size_t start = 0;
+    while (start < text.size()) {
+        std::size_t end = text.find_first_of(", ", start);
+        if (end == std::string::npos)
+            end = text.size();
+        const std::string word = text.substr(start, end - start);
+        if (!word.empty()) {
+            if (word.size() != 1 || word[0] < '0' || word[0] > '7')
+                throw UsageError("--trims needs 16 trims from 0 to 7, got '" + word + "'");
+            trims.push_back(word[0] - '0');
+        }
+        start = end + 1;
+    }
+    if (trims.size() != band_count)
+        throw UsageError("--trims needs 16 trims, got " + std::to_string(trims.size()));
+    return trims;
+}
+
+struct Case {
+    int m;
+    int band;
+    double vi;
+};
+
+std::vector<Case> covered_cases(const Params& params)
+{
+    std::vector<Case> cases;
+    for (int m = 0; m < 8; ++m)
+        for (int b = 0; b < band_count; ++b)
+            if (const auto vi = channel_vi(params, b, channel_frequency(params, m)))
+                cases.push_back({m, b, *vi});
+    return cases;
+}
+
+int run_bench(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 10.0) * 1e-6;
+
+    // A table on the command line is written into TRIM[b] after reset, to try
+    // it before it becomes the logic's reset values.
+    std::vector<int> written;
+    if (options.has("--trims"))
+        written = trim_list(options.text("--trims"));
+    const std::vector<int> trims = written.empty() ? logic_trims() : written;
+
+    // cold start on every channel
+    std::vector<LockResult> locks;
+    for (int m = 0; m < 8; ++m) {
+        locks.push_back(cold_start_lock(params, m, stop, written));
+        const LockResult& lock = locks.back();
+        if (lock.locked)
+            std::fprintf(stderr, "channel m = %d: lock at %.3f us, static error %.2f ps\n", m,
+                         lock.time * 1e6, lock.static_error * 1e12);
+        else
+            std::fprintf(stderr, "channel m = %d: no lock in %.1f us (%s)\n", m, stop * 1e6,
+                         lock.reason.c_str());
+    }
+    const LockSummary lock = worst_lock(locks, stop);
+
+    // bandwidth over every channel in every band that covers it
+    const auto cases = covered_cases(params);
+    if (cases.empty())
+        throw std::runtime_error("no band covers any channel");
+    std::vector<CaseFigures> figures;
+    for (const Case& c : cases) {
+        const Codes codes{c.band, trims[c.band], c.m, false};
+        const Response model = model_response(params, codes, c.vi);
+        const Response formula = formula_response(params, codes, c.vi);
+        std::fprintf(stderr,
+                     "m %d band %2d trim %d vi %.3f: %.3f MHz, %.2f dB; formula %.3f MHz, %.2f dB\n",
+                     c.m, c.band, codes.trim, c.vi, model.bandwidth / 1e6, model.peaking_db,
+                     formula.bandwidth / 1e6, formula.peaking_db);
+        figures.push_back({model.bandwidth, model.peaking_db, formula.bandwidth});
+    }
+    const BandwidthSummary bw = summarize(figures);
+
+    // A channel without lock reads as the whole run, so the row fails on it.
+    print("lock_time_us", lock.worst_time * 1e6);
+    print("lock_worst_m", lock.worst_index);
+    print("lock_all", lock.all_locked ? 1 : 0);
+    print("bw_min_mhz", bw.bandwidth_min / 1e6);
+    print("bw_max_mhz", bw.bandwidth_max / 1e6);
+    print("peaking_db", bw.peaking_db);
+    print("bw_formula_min_mhz", bw.formula_min / 1e6);
+    print("bw_formula_max_mhz", bw.formula_max / 1e6);
+    print("bw_formula_diff_pct", 100.0 * bw.formula_difference);
+    print("bw_cases", static_cast<double>(cases.size()));
+    return 0;
+}
+
+int run_agree(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    Codes codes;
+    codes.band = options.integer("--band", 0, 15);
+    codes.trim = options.integer("--trim", 0, 7);
+    codes.m = options.integer("--m", 0, 7);
+    codes.hold = false;
+    const double vi = options.number("--vi");
+    const double step = options.number("--step-ps") * 1e-12;
+    const Series transistors = read_series(options.text("--series"));
+
+    if (std::abs(transistors.vi.front() - vi) > 0.02)
+        throw std::runtime_error("vi at the first edge is far from the preset --vi");
+    if (transistors.error.front() / step < 0.5)
+        throw std::runtime_error("the first edge's error is not the step");
+
+    const Series model = model_series(params, codes, transistors);
+    const Agreement a = compare_series(transistors, model, step);
+    print("agreement_pct", a.worst_pct);
+    print("agreement_t50_pct", a.t50_pct);
+    print("agreement_t10_pct", a.t10_pct);
+    print("agreement_edge_pct", a.edge_pct);
+    print("agreement_vi_pct", a.vi_pct);
+    return 0;
+}
+
+int run_preset(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    const double frequency = options.number("--freq");
+    const double middle = 0.5 * (params.window_low + params.window_high);
+    std::optional<int> best;
+    double best_vi = 0.0;
+    for (int b = 0; b < band_count; ++b) {
+        const auto vi = channel_vi(params, b, frequency);
+        if (vi && (!best || std::abs(*vi - middle) < std::abs(best_vi - middle))) {
+            best = b;
+            best_vi = *vi;
+        }
+    }
+    if (!best)
+        throw std::runtime_error("no band holds the frequency inside the vi window");
+    print("band", *best);
+    print("vi", best_vi);
+    return 0;
+}
+
+int run_lock(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    const int m = options.integer("--m", 0, 7);
+    const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 10.0) * 1e-6;
+
+    LoopModel model(params);
+    model.attach_logic(make_verilated_logic());
+    model.cold_start(4);
+    if (m != 7)
+        model.write_register(8.0 / params.fref, 0x00, m);
+    model.run_until(stop);
+
+    const LockTrace trace = lock_trace(model);
+    if (options.has("--trace")) {
+        std::ofstream out(options.text("--trace"));
+        out << "t_ns error_ps vi_v band hold locked freq_ppm\n";
+        const auto& samples = model.ref_samples();
+        for (std::size_t k = 0; k < samples.size(); ++k) {
+            out << samples[k].time * 1e9 << " "
+                << (trace.error[k] ? *trace.error[k] * 1e12 : std::nan("")) << " "
+                << samples[k].vi << " " << samples[k].band << " " << samples[k].hold << " "
+                << samples[k].locked << " " << trace.frequency_error[k] * 1e6 << "\n";
+        }
+    }
+    LockLimits limits;
+    limits.window_low = params.window_low;
+    limits.window_high = params.window_high;
+    const LockResult lock = lock_time(trace, limits);
+    if (!lock.locked)
+        std::fprintf(stderr, "no lock: %s\n", lock.reason.c_str());
+    print("lock_time_us", (lock.locked ? lock.time : stop) * 1e6);
+    print("static_error_ps", lock.static_error * 1e12);
+    print("band", model.codes().band);
+    print("cal_fail", model.cal_fail() ? 1 : 0);
+    return 0;
+}
+
+int run_response(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    Codes codes;
+    codes.band = options.integer("--band", 0, 15);
+    codes.trim = options.integer("--trim", 0, 7);
+    codes.m = options.integer("--m", 0, 7);
+    const auto vi = channel_vi(params, codes.band, channel_frequency(params, codes.m));
+    if (!vi)
+        throw std::runtime_error("the band does not cover the channel");
+    const Response model = model_response(params, codes, *vi);
+    const Response formula = formula_response(params, codes, *vi);
+    print("vi", *vi);
+    print("bw_mhz", model.bandwidth / 1e6);
+    print("peaking_db", model.peaking_db);
+    print("bw_formula_mhz", formula.bandwidth / 1e6);
+    print("peaking_formula_db", formula.peaking_db);
+    return 0;
+}
+
+// Bandwidth of every case of one band at one trim, as (worst distance from
+// target, inside the limits)
+struct TrimScore {
+    double bandwidth_low = 1e30;
+    double bandwidth_high = 0.0;
+    double peaking = 0.0;
+    bool covered = false;   // the band holds a channel here
+};
+
+double distance(const TrimScore& s, double target)
+{
+    return std::max(std::abs(s.bandwidth_low - target), std::abs(s.bandwidth_high - target));
+}
+
+TrimScore score(const Params& params, int band, int trim)
+{
+    TrimScore s;
+    bool any = false;
+    for (int m = 0; m < 8; ++m) {
+        const auto vi = channel_vi(params, band, channel_frequency(params, m));
+        if (!vi)
+            continue;
+        any = true;
+        const Response r = model_response(params, Codes{band, trim, m, false}, *vi);
+        s.bandwidth_low = std::min(s.bandwidth_low, r.bandwidth);
+        s.bandwidth_high = std::max(s.bandwidth_high, r.bandwidth);
+        s.peaking = std::max(s.peaking, r.peaking_db);
+    }
+    s.covered = any;
+    if (!any) {
+        // A band that holds no channel is judged by the loop equation at mid window.
+        const double vi = 0.5 * (params.window_low + params.window_high);
+        const double f = params.frequency(band, vi);
+        const int m = std::clamp(static_cast<int>(std::lround(f / params.fref / 2.0)) - 7, 0, 7);
+        const Response r = formula_response(params, Codes{band, trim, m, false}, vi);
+        s.bandwidth_low = s.bandwidth_high = r.bandwidth;
+        s.peaking = r.peaking_db;
+    }
+    return s;
+}
+
+int run_trims(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    std::vector<Params> checks;
+    for (const auto& path : options.all("--check"))
+        checks.push_back(Params::read(path));
+    const double target = (options.has("--target") ? options.number("--target") : 8.5) * 1e6;
+
+    std::vector<int> table;
+    for (int b = 0; b < band_count; ++b) {
+        // A band that holds no channel at P is ranked by the corners where it
+        // does, against the middle of the 6 to 12 MHz window.
+        std::vector<std::pair<double, int>> order;
+        for (int t = 0; t < trim_count; ++t) {
+            const TrimScore s = score(params, b, t);
+            double rank = distance(s, target);
+            if (!s.covered) {
+                double worst = -1.0;
+                for (const Params& other : checks) {
+                    const TrimScore c = score(other, b, t);
+                    if (c.covered)
+                        worst = std::max(worst, distance(c, 9e6));
+                }
+                if (worst >= 0.0)
+                    rank = worst;
+            }
+            order.push_back({rank, t});
+            std::fprintf(stderr, "band %2d trim %d: %.2f to %.2f MHz, %.2f dB%s\n", b, t,
+                         s.bandwidth_low / 1e6, s.bandwidth_high / 1e6, s.peaking,
+                         s.covered ? "" : " (no channel, loop equation)");
+        }
+        std::sort(order.begin(), order.end());
+        int chosen = order.front().second;
+        for (const auto& [distance, t] : order) {
+            bool inside = true;
+            for (const Params& other : checks) {
+                const TrimScore s = score(other, b, t);
+                std::fprintf(stderr, "  check trim %d: %.2f to %.2f MHz, %.2f dB\n", t,
+                             s.bandwidth_low / 1e6, s.bandwidth_high / 1e6, s.peaking);
+                if (s.covered)
+                    inside = inside && s.bandwidth_low >= 6e6 && s.bandwidth_high <= 12e6 &&
+                             s.peaking <= 2.0;
+            }
+            if (inside) {
+                chosen = t;
+                break;
+            }
+        }
+        table.push_back(chosen);
+        print(("trim_b" + std::to_string(b)).c_str(), chosen);
+    }
+    std::printf("trim_table =");
+    for (int t : table)
+        std::printf(" %d", t);
+    std::printf("\n");
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        if (args.empty())
+            throw UsageError("no command");
+        const std::string command = args[0];
+        const std::vector<std::string> rest(args.begin() + 1, args.end());
+        if (command == "bench")
+            return run_bench(Options(rest, {"--params", "--stop-us", "--trims"}));
+        if (command == "agree")
+            return run_agree(Options(rest, {"--params", "--band", "--trim", "--m", "--vi",
+                                            "--step-ps", "--series"}));
+        if (command == "preset")
+            return run_preset(Options(rest, {"--params", "--freq"}));
+        if (command == "lock")
+            return run_lock(Options(rest, {"--params", "--m", "--stop-us", "--trace"}));
+        if (command == "response")
+            return run_response(Options(rest, {"--params", "--band", "--trim", "--m"}));
+        if (command == "trims")
+            return run_trims(Options(rest, {"--params", "--check", "--target"}));
+        throw UsageError("unknown command " + command);
+    } catch (const UsageError& error) {
+        std::cerr << "bident-model: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "bident-model: " << error.what() << "\n";
+        return 1;
+    }
+}

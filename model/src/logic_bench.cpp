@@ -1,0 +1,690 @@
+// bident-logic-bench: the Verilated control logic closed around the loop model
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "control_logic.hpp"
+#include "loop_model.hpp"
+#include "params.hpp"
+
+namespace {
+
+using namespace bident;
+
+const char* const usage = "usage: bident-logic-bench [--trace FOLDER] PARAMS [PARAMS...]\n";
+
+// Register map
+constexpr int address_ctrl = 0x00;
+constexpr int address_override = 0x01;
+constexpr int address_status = 0x03;
+constexpr int address_count = 0x04;
+constexpr int address_trim = 0x10;
+constexpr int restart_bit = 0x80;
+constexpr int override_enable = 0x10;
+
+constexpr int reset_cycles = 4;
+constexpr int window = 64;
+constexpr int first_write = reset_cycles + 4;
+
+// Case bounds, all in rising ref edges
+constexpr int cold_start_edges = 2000;
+constexpr int relock_edges = 2500;
+constexpr int held_edges = 200;
+constexpr double ppm_limit = 100e-6;
+
+// Logic state after one rising ref edge
+struct Edge {
+    double time = 0.0;
+    double vi = 0.0;
+    double ring_cycles = 0.0;
+    int band = 0;
+    int trim = 0;
+    int m = 0;
+    int count = 0;
+    bool hold = true;
+    bool locked = false;
+    bool cal_fail = false;
+    bool searching = false;
+};
+
+class Run {
+public:
+    explicit Run(const Params& params) : model_(params)
+    {
+        model_.attach_logic(make_verilated_logic());
+        model_.cold_start(reset_cycles);
+    }
+
+    LoopModel& model() { return model_; }
+    const std::vector<Edge>& edges() const { return edges_; }
+    std::size_t now() const { return edges_.size(); }
+
+    // Step in 1 ns so that every rising edge is seen on its own
+    void run_to(std::size_t edge)
+    {
+        while (edges_.size() < edge) {
+            model_.run_until(model_.time() + 1e-9);
+            const auto& samples = model_.ref_samples();
+            if (samples.size() > edges_.size() + 1)
+                throw std::runtime_error("two ref edges inside one observation step");
+            if (samples.size() > edges_.size())
+                record(samples.back());
+        }
+    }
+
+    void run_for(std::size_t edges) { run_to(now() + edges); }
+
+    // Goes out on the next rising edge
+    void write(int address, int data) { model_.write_register(model_.time(), address, data); }
+
+private:
+    void record(const RefSample& sample)
+    {
+        auto& logic = model_.logic();
+        const LogicOutputs out = logic.outputs();
+        Edge edge;
+        edge.time = sample.time;
+        edge.vi = sample.vi;
+        edge.ring_cycles = sample.ring_cycles;
+        edge.band = out.band;
+        edge.trim = out.trim;
+        edge.m = out.m;
+        edge.hold = out.hold;
+        edge.locked = out.locked;
+        edge.cal_fail = out.cal_fail;
+        edge.searching = (logic.read(address_status) >> 3) & 1;
+        edge.count = logic.read(address_count);
+        edges_.push_back(edge);
+    }
+
+    LoopModel model_;
+    std::vector<Edge> edges_;
+};
+
+// Checks
+
+struct Verdict {
+    std::vector<std::string> faults;
+    std::vector<std::string> notes;
+    std::vector<Edge> trace;
+
+    void fail(const std::string& text) { faults.push_back(text); }
+    void note(const std::string& text) { notes.push_back(text); }
+    void keep(const Run& run) { trace = run.edges(); }
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+double channel_frequency(const Params& params, int m)
+{
+    return 2.0 * (7 + m) * params.fref;
+}
+
+bool covers(const Params& params, int band, double frequency)
+{
+    return params.frequency(band, params.window_low) <= frequency &&
+           frequency <= params.frequency(band, params.window_high);
+}
+
+std::vector<int> covering_bands(const Params& params, double frequency)
+{
+    std::vector<int> bands;
+    for (int b = 0; b < band_count; ++b)
+        if (covers(params, b, frequency))
+            bands.push_back(b);
+    return bands;
+}
+
+std::optional<std::size_t> first_where(const std::vector<Edge>& edges, std::size_t from,
+                                       const std::function<bool(const Edge&)>& test)
+{
+    for (std::size_t k = from; k < edges.size(); ++k)
+        if (test(edges[k]))
+            return k;
+    return std::nullopt;
+}
+
+bool always(const std::vector<Edge>& edges, std::size_t from,
+            const std::function<bool(const Edge&)>& test)
+{
+    return !first_where(edges, from, [&](const Edge& e) { return !test(e); });
+}
+
+// Ring cycles per ref cycle over the last window, against N
+double frequency_error(const std::vector<Edge>& edges)
+{
+    const std::size_t last = edges.size() - 1;
+    const std::size_t first = last - window;
+    const double ratio = 2.0 * (7 + edges[last].m);
+    return (edges[last].ring_cycles - edges[first].ring_cycles) / (window * ratio) - 1.0;
+}
+
+// The sequence from a restart at edge `from`: the search's band where the loop first
+// closes, then lock in a covering band that holds to the end
+void check_lock(const Params& params, const std::vector<Edge>& edges, std::size_t from,
+                double channel, Verdict& verdict)
+{
+    if (!always(edges, from, [](const Edge& e) { return !e.cal_fail; }))
+        verdict.fail("cal_fail raised");
+
+    const auto close = first_where(edges, from, [](const Edge& e) { return !e.hold; });
+    const auto lock = first_where(edges, from, [](const Edge& e) { return e.locked; });
+    if (!close || !lock) {
+        verdict.fail(close ? "no lock" : "the loop never closed");
+        return;
+    }
+    const int searched = edges[*close].band;
+    const int final_band = edges[*lock].band;
+    verdict.note(format("closed in band %g, locked in band %g at edge %g (%.3f us)", searched,
+                        final_band, static_cast<double>(*lock - from),
+                        (edges[*lock].time - edges[from].time) * 1e6));
+
+    if (!covers(params, final_band, channel))
+        verdict.fail(format("band %g does not cover %.4g GHz", final_band, channel / 1e9));
+    if (std::abs(searched - final_band) > 1)
+        verdict.fail(format("search ended %g bands from the lock band",
+                            std::abs(searched - final_band)));
+    if (!always(edges, *lock, [](const Edge& e) { return e.locked; }))
+        verdict.fail("lock lost again");
+    if (!always(edges, *lock, [](const Edge& e) { return e.count == window; }))
+        verdict.fail("a window in lock did not count W");
+    if (edges.size() - *lock < static_cast<std::size_t>(held_edges))
+        verdict.fail(format("lock came %g edges before the end, too late to judge",
+                            static_cast<double>(edges.size() - *lock)));
+
+    const Edge& end = edges.back();
+    const double error = frequency_error(edges);
+    verdict.note(format("end: vi %.4f V, %.2f ppm", end.vi, error * 1e6));
+    if (end.vi < params.window_low || end.vi > params.window_high)
+        verdict.fail(format("vi %.4f V outside its window", end.vi));
+    if (std::abs(error) > ppm_limit)
+        verdict.fail(format("output %.1f ppm off", error * 1e6));
+}
+
+// cal_fail raised and held with the loop on hold, never a lock
+void check_cal_fail(const std::vector<Edge>& edges, Verdict& verdict)
+{
+    if (!always(edges, 0, [](const Edge& e) { return !e.locked; }))
+        verdict.fail("locked was asserted");
+    const auto failed = first_where(edges, 0, [](const Edge& e) { return e.cal_fail; });
+    if (!failed) {
+        verdict.fail("cal_fail never raised");
+        return;
+    }
+    verdict.note(format("cal_fail at edge %g in band %g, last count %g",
+                        static_cast<double>(*failed), edges[*failed].band, edges[*failed].count));
+    if (!always(edges, *failed, [](const Edge& e) { return e.cal_fail && e.hold; }))
+        verdict.fail("cal_fail or hold dropped afterwards");
+}
+
+int band_steps(const std::vector<Edge>& edges, std::size_t from)
+{
+    int steps = 0;
+    for (std::size_t k = from + 1; k < edges.size(); ++k)
+        if (!edges[k].searching && !edges[k - 1].searching && edges[k].band != edges[k - 1].band)
+            ++steps;
+    return steps;
+}
+
+// Cases
+
+Run cold_start(const Params& params, int m)
+{
+    Run run(params);
+    if (m != 7) {
+        run.run_to(first_write);
+        run.write(address_ctrl, m);
+    }
+    return run;
+}
+
+void channel_case(const Params& params, int m, Verdict& verdict)
+{
+    const double channel = channel_frequency(params, m);
+    if (covering_bands(params, channel).empty())
+        verdict.fail(format("no band of the set covers %.4g GHz", channel / 1e9));
+    Run run = cold_start(params, m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    check_lock(params, run.edges(), m != 7 ? first_write + 1 : 0, channel, verdict);
+}
+
+// The set's tuning table scaled so that band 15 runs `short_by` under 7 GHz at vi, with
+// `extra` on top of the table (the proportional path's reach)
+Params top_band_short(const Params& params, double vi, double short_by, double extra = 0.0)
+{
+    Params scaled = params;
+    const double top = params.frequency(band_count - 1, vi);
+    const double target = (1.0 - short_by) * channel_frequency(params, 7) - extra;
+    if (!(target > 0.0))
+        throw std::runtime_error("the proportional path alone reaches 7 GHz");
+    scaled.scale_tuning(target / top);
+    return scaled;
+}
+
+// The most that cp_prop adds with up on for the whole cycle, at the highest trim
+double proportional_reach(const Params& params)
+{
+    const int top = band_count - 1;
+    const double vi = params.vi_ceiling;
+    return params.ring_gain(top, vi) * params.prop_current(top, trim_count - 1, vi);
+}
+
+// Even with vi at its rail and cp_prop on throughout, the ring stays 10 % under the
+// channel, so the counts must see it.
+void above_top_case(const Params& params, Verdict& verdict)
+{
+    const double reach = proportional_reach(params);
+    verdict.note(format("proportional reach %.3f GHz", reach / 1e9));
+    Run run(top_band_short(params, params.vi_ceiling, 0.10, reach));
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    const auto& edges = run.edges();
+    check_cal_fail(edges, verdict);
+
+    const auto failed = first_where(edges, 0, [](const Edge& e) { return e.cal_fail; });
+    if (failed && std::abs(edges[*failed].count - window) < 2)
+        verdict.fail(format("the last window counted %g, so the counts never saw it",
+                            edges[*failed].count));
+}
+
+// Case C1 and its milder form: fb stays on frequency with vi past its window, so only
+// the comparators can tell. The windows before cal_fail must count W to show it.
+void vi_outside_case(const Params& params, bool railed, Verdict& verdict)
+{
+    const double vi = railed ? params.vi_ceiling : params.window_high;
+    Run run(top_band_short(params, vi, 0.05));
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    const auto& edges = run.edges();
+    check_cal_fail(edges, verdict);
+
+    const auto failed = first_where(edges, 0, [](const Edge& e) { return e.cal_fail; });
+    if (!failed)
+        return;
+    double highest = 0.0;
+    for (std::size_t k = 0; k < *failed; ++k)
+        highest = std::max(highest, edges[k].vi);
+    verdict.note(format("highest vi %.4f V", highest));
+    if (railed && highest < params.vi_ceiling - 1e-3)
+        verdict.fail(format("vi stopped at %.4f V, short of its rail", highest));
+    if (highest <= params.window_high)
+        verdict.fail("vi never left its window");
+    if (std::abs(edges[*failed].count - window) > 1)
+        verdict.fail(format("the last window counted %g, so the counts alone saw it",
+                            edges[*failed].count));
+}
+
+// A gap between band b and b + 1 right at the channel
+void band_gap_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    const double channel = channel_frequency(params, m);
+    const auto bands = covering_bands(params, channel);
+    if (bands.empty() || bands.front() == band_count - 1) {
+        verdict.fail(format("no band pair around %.4g GHz to open a gap in", channel / 1e9));
+        return;
+    }
+    const int below = bands.front();
+    const double gap = 0.04;
+
+    Params gapped = params;
+    const double down = (1.0 - gap) * channel / params.frequency(below, params.window_high);
+    const double up = (1.0 + gap) * channel / params.frequency(below + 1, params.window_low);
+    for (int b = 0; b < band_count; ++b)
+        for (double& f : gapped.freq[b])
+            f *= b <= below ? down : up;
+
+    Run run = cold_start(gapped, m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    check_cal_fail(run.edges(), verdict);
+    verdict.note(format("gap between bands %g and %g, %g band steps", below, below + 1,
+                        band_steps(run.edges(), first_write + 1)));
+}
+
+// Bands from c up scaled so that the channel sits in band c between window_low and vlow,
+// where the search (vi at vlow) must turn c down, and bands under c scaled to end 3 %
+// short of it. The search lands on c - 1, and one step up must find the lock.
+void band_step_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    const double channel = channel_frequency(params, m);
+    const auto bands = covering_bands(params, channel);
+    if (bands.empty() || bands.back() == 0) {
+        verdict.fail(format("no band pair around %.4g GHz to place the channel in", channel / 1e9));
+        return;
+    }
+    const int upper = bands.back();
+    const double low_vi = 0.5 * (params.window_low + params.vlow);
+
+    Params shifted = params;
+    const double down = 0.97 * channel / params.frequency(upper - 1, params.window_high);
+    const double up = channel / params.frequency(upper, low_vi);
+    for (int b = 0; b < band_count; ++b)
+        for (double& f : shifted.freq[b])
+            f *= b < upper ? down : up;
+
+    Run run = cold_start(shifted, m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    const auto& edges = run.edges();
+    check_lock(shifted, edges, first_write + 1, channel, verdict);
+
+    const auto close = first_where(edges, first_write + 1, [](const Edge& e) { return !e.hold; });
+    const auto lock = first_where(edges, first_write + 1, [](const Edge& e) { return e.locked; });
+    if (close && edges[*close].band != upper - 1)
+        verdict.fail(format("the search ended on band %g, not %g", edges[*close].band, upper - 1));
+    if (lock && edges[*lock].band != upper)
+        verdict.fail(format("locked in band %g, not %g", edges[*lock].band, upper));
+}
+
+std::optional<std::size_t> lock_edge(const Run& run)
+{
+    return first_where(run.edges(), 0, [](const Edge& e) { return e.locked; });
+}
+
+// Lock on channel m first, then hold it for a while
+bool lock_first(Run& run, Verdict& verdict)
+{
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    if (!lock_edge(run) || !run.edges().back().locked) {
+        verdict.fail("no lock before the event");
+        return false;
+    }
+    return true;
+}
+
+// The loop follows a small retune with cp_prop alone, so the new channel is put 3 %
+// under the bottom of the band in use, where vi must leave its window.
+void retune_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+
+    const int band = run.edges().back().band;
+    const double channel = 0.97 * params.frequency(band, params.window_low);
+    const double fref = channel / (2.0 * (7 + m));
+    verdict.note(format("reference from %.2f to %.2f MHz", params.fref / 1e6, fref / 1e6));
+    const std::size_t event = run.now();
+    run.model().frequency_change(run.model().time(), fref);
+    run.run_for(relock_edges);
+    verdict.keep(run);
+
+    const auto& edges = run.edges();
+    const auto lost = first_where(edges, event, [](const Edge& e) { return !e.locked; });
+    if (!lost) {
+        verdict.fail("lock never lost");
+        return;
+    }
+    verdict.note(format("lock lost %g edges after the change", static_cast<double>(*lost - event)));
+    Params retuned = params;
+    retuned.fref = fref;
+    check_lock(retuned, edges, *lost, channel_frequency(retuned, m), verdict);
+}
+
+void phase_step_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+
+    // A step under half a reference period moves no window by two counts, so the lock
+    // must hold through it.
+    const double step = 0.45 / params.fref;
+    const std::size_t event = run.now();
+    run.model().phase_step(run.model().time(), step);
+    run.run_for(relock_edges);
+    verdict.keep(run);
+
+    const auto& edges = run.edges();
+    if (!always(edges, event, [](const Edge& e) { return e.locked && !e.cal_fail; }))
+        verdict.fail("lock dropped after a half-period phase step");
+    const double error = frequency_error(edges);
+    verdict.note(format("end: vi %.4f V, %.2f ppm", edges.back().vi, error * 1e6));
+    if (std::abs(error) > ppm_limit)
+        verdict.fail(format("output %.1f ppm off", error * 1e6));
+}
+
+// Reference edges wandering a few ps either side of their place put the fb edges on
+// both sides of the rising ref edge in lock. A counter read on that edge gives windows of
+// W - 1 and W + 1 now and then, which check_lock flags, so this case covers the
+// falling-edge read.
+void ref_wander_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    Run run = cold_start(params, m);
+    run.model().phase_modulation(0.0, 3e-12, 0.137 * params.fref);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    check_lock(params, run.edges(), first_write + 1, channel_frequency(params, m), verdict);
+}
+
+void m_write_case(const Params& params, Verdict& verdict)
+{
+    Run run(params);
+    if (!lock_first(run, verdict))
+        return;
+
+    const int m = 2;
+    const std::size_t event = run.now();
+    run.write(address_ctrl, m);
+    run.run_for(relock_edges);
+    verdict.keep(run);
+
+    const auto& edges = run.edges();
+    if (edges[event + 1].locked || !edges[event + 1].hold)
+        verdict.fail("the write to m did not restart the sequence");
+    if (edges.back().m != m)
+        verdict.fail(format("m reads %g", edges.back().m));
+    check_lock(params, edges, event + 1, channel_frequency(params, m), verdict);
+}
+
+void override_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    const double channel = channel_frequency(params, m);
+
+    // Another band that covers the channel, neither the searched band nor the start
+    // band 1000, so that neither can pass for the override
+    Run searched_run = cold_start(params, m);
+    searched_run.run_to(cold_start_edges);
+    const auto close = first_where(searched_run.edges(), first_write + 1,
+                                   [](const Edge& e) { return !e.hold; });
+    const int searched = close ? searched_run.edges()[*close].band : -1;
+    const auto bands = covering_bands(params, channel);
+    if (bands.empty()) {
+        verdict.fail(format("no band of the set covers %.4g GHz", channel / 1e9));
+        return;
+    }
+    int chosen = bands.front();
+    for (int b : bands)
+        if (b != searched && b != 8)
+            chosen = b;
+    verdict.note(format("searched band %g, override band %g", searched, chosen));
+    if (chosen == searched || chosen == 8)
+        verdict.note("no other band covers the channel");
+
+    Run run(params);
+    run.run_to(first_write);
+    run.write(address_override, override_enable | chosen);
+    run.run_for(1);
+    run.write(address_ctrl, restart_bit | m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+
+    const auto& edges = run.edges();
+    const std::size_t from = first_write + 3;
+    if (!always(edges, from, [](const Edge& e) { return !e.searching; }))
+        verdict.fail("the search ran");
+    if (!always(edges, from, [&](const Edge& e) { return e.band == chosen; }))
+        verdict.fail("a band other than the override was used");
+    check_lock(params, edges, from, channel, verdict);
+}
+
+void trim_write_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+
+    const int band = run.edges().back().band;
+    const int old_trim = run.edges().back().trim;
+    const int new_trim = old_trim == 6 ? 1 : 6;
+    const std::size_t written = run.now();
+    run.write(address_trim + band, new_trim);
+    run.run_for(held_edges);
+
+    const auto& edges = run.edges();
+    if (!always(edges, written, [&](const Edge& e) { return e.trim == old_trim; }))
+        verdict.fail("trim changed before the next close");
+    if (!always(edges, written, [](const Edge& e) { return e.locked; }))
+        verdict.fail("the trim write disturbed the lock");
+
+    const std::size_t restart = run.now();
+    run.write(address_ctrl, restart_bit | m);
+    run.run_for(cold_start_edges);
+    verdict.keep(run);
+
+    const auto close = first_where(run.edges(), restart + 1, [](const Edge& e) { return !e.hold; });
+    if (!close) {
+        verdict.fail("the loop never closed after the restart");
+        return;
+    }
+    const Edge& closed = run.edges()[*close];
+    verdict.note(format("band %g, trim %g to %g, trim at the close %g", band, old_trim, new_trim,
+                        closed.trim));
+    if (closed.band == band && closed.trim != new_trim)
+        verdict.fail("the new trim was not applied at the close");
+    if (closed.band != band)
+        verdict.fail(format("the restart closed in band %g, so the written entry went unused",
+                            closed.band));
+    check_lock(params, run.edges(), restart + 1, channel_frequency(params, m), verdict);
+}
+
+// Driver
+
+struct Result {
+    int cases = 0;
+    int failures = 0;
+    std::string trace_folder;
+};
+
+void write_trace(const std::string& path, const std::vector<Edge>& edges)
+{
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    std::fprintf(out, "edge t_ns vi_v band trim m hold searching locked cal_fail count ppm\n");
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const Edge& e = edges[k];
+        const double cycles = k > 0 ? e.ring_cycles - edges[k - 1].ring_cycles : 0.0;
+        std::fprintf(out, "%zu %.3f %.5f %d %d %d %d %d %d %d %d %.1f\n", k, e.time * 1e9, e.vi,
+                     e.band, e.trim, e.m, e.hold, e.searching, e.locked, e.cal_fail, e.count,
+                     (cycles / (2.0 * (7 + e.m)) - 1.0) * 1e6);
+    }
+    std::fclose(out);
+}
+
+void run_case(const std::string& name, const std::function<void(Verdict&)>& body, Result& result)
+{
+    Verdict verdict;
+    body(verdict);
+    ++result.cases;
+    if (!result.trace_folder.empty())
+        write_trace(result.trace_folder + "/" + name + ".txt", verdict.trace);
+    for (const auto& note : verdict.notes)
+        std::fprintf(stderr, "%s: %s\n", name.c_str(), note.c_str());
+    if (verdict.faults.empty()) {
+        std::printf("case %s: pass\n", name.c_str());
+        return;
+    }
+    ++result.failures;
+    std::string reason;
+    for (const auto& fault : verdict.faults)
+        reason += (reason.empty() ? "" : "; ") + fault;
+    std::printf("case %s: FAIL %s\n", name.c_str(), reason.c_str());
+    std::fflush(stdout);
+}
+
+std::string set_name(const std::string& path)
+{
+    std::string name = path.substr(path.find_last_of('/') + 1);
+    name = name.substr(0, name.find('.'));
+    for (const std::string prefix : {"model_", "logic_"})
+        if (name.rfind(prefix, 0) == 0)
+            name = name.substr(prefix.size());
+    return name;
+}
+
+void run_set(const std::string& path, Result& result)
+{
+    const Params params = Params::read(path);
+    const std::string set = set_name(path) + ".";
+
+    for (int m = 0; m < 8; ++m)
+        run_case(set + "channel_m" + std::to_string(m),
+                 [&](Verdict& v) { channel_case(params, m, v); }, result);
+    run_case(set + "above_top_band", [&](Verdict& v) { above_top_case(params, v); }, result);
+    run_case(set + "vi_railed", [&](Verdict& v) { vi_outside_case(params, true, v); }, result);
+    run_case(set + "vi_above_window", [&](Verdict& v) { vi_outside_case(params, false, v); },
+             result);
+    run_case(set + "band_step", [&](Verdict& v) { band_step_case(params, v); }, result);
+    run_case(set + "band_gap", [&](Verdict& v) { band_gap_case(params, v); }, result);
+    run_case(set + "ref_retune", [&](Verdict& v) { retune_case(params, v); }, result);
+    run_case(set + "ref_phase_step", [&](Verdict& v) { phase_step_case(params, v); }, result);
+    run_case(set + "ref_wander", [&](Verdict& v) { ref_wander_case(params, v); }, result);
+    run_case(set + "m_write", [&](Verdict& v) { m_write_case(params, v); }, result);
+    run_case(set + "band_override", [&](Verdict& v) { override_case(params, v); }, result);
+    run_case(set + "trim_write", [&](Verdict& v) { trim_write_case(params, v); }, result);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Result result;
+    std::vector<std::string> sets;
+    bool understood = true;
+    for (int i = 1; i < argc; ++i) {
+        const std::string word = argv[i];
+        if (word == "--trace" && i + 1 < argc)
+            result.trace_folder = argv[++i];
+        else if (word.rfind("--", 0) == 0)
+            understood = false;
+        else
+            sets.push_back(word);
+    }
+    if (!understood || sets.empty()) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    try {
+        if (!verilated_logic_available())
+            throw std::runtime_error("built without rtl/bident_ctrl.sv");
+        for (const auto& path : sets)
+            run_set(path, result);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "bident-logic-bench: %s\n", error.what());
+        return 1;
+    }
+    std::printf("cases = %d\n", result.cases);
+    std::printf("failures = %d\n", result.failures);
+    return 0;
+}

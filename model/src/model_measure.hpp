@@ -1,0 +1,122 @@
+// Lock time, bandwidth and agreement figures of the loop model
+#pragma once
+
+#include <functional>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "loop_model.hpp"
+#include "params.hpp"
+
+namespace bident {
+
+// Lock
+
+struct LockTrace {
+    std::vector<double> time;                    // rising ref edges
+    std::vector<std::optional<double>> error;    // t_fb - t_ref, nothing without fb
+    std::vector<double> frequency_error;         // ring over N fref, less 1
+    double final_vi = 0.0;
+    bool final_locked = false;
+};
+
+struct LockLimits {
+    double frequency = 100e-6;
+    double settle = 5e-12;
+    double static_error = 15e-12;
+    double window_low = 0.2;
+    double window_high = 0.5;
+    int final_edges = 20;     // edges averaged for the final phase error
+};
+
+struct LockResult {
+    bool locked = false;
+    double time = 0.0;         // first ref edge from which every later one is settled
+    double static_error = 0.0;
+    std::string reason;        // why it does not count, when not locked
+};
+
+LockResult lock_time(const LockTrace& trace, const LockLimits& limits);
+LockTrace lock_trace(const LoopModel& model);
+
+// Cold start with the logic on channel m, run to stop
+LockResult cold_start_lock(const Params& params, int m, double stop,
+                           std::vector<int> trims = {});
+
+// Worst channel: the longest lock, a channel without lock counting as stop
+struct LockSummary {
+    double worst_time = 0.0;
+    int worst_index = -1;
+    bool all_locked = true;
+};
+LockSummary worst_lock(const std::vector<LockResult>& results, double stop);
+
+// Closed-loop response
+
+struct Response {
+    double bandwidth = 0.0;  // Hz, -3 dB of fb phase over ref phase
+    double peaking_db = 0.0;
+    double peak_frequency = 0.0;
+};
+
+// -3 dB point and peak of a gain curve known at any frequency, searched on a
+// log grid from low to high and refined by bisection
+Response closed_loop_response(const std::function<double(double)>& gain, double low,
+                              double high, int points = 48);
+
+// |fb phase / ref phase| of the event-driven model at one modulation frequency
+double modulation_gain(const Params& params, const Codes& codes, double vi, double frequency,
+                       double amplitude = 1e-12);
+Response model_response(const Params& params, const Codes& codes, double vi);
+
+// |L / (1 + L)| of the loop equation and its response
+double formula_gain(const Params& params, const Codes& codes, double vi, double frequency);
+Response formula_response(const Params& params, const Codes& codes, double vi);
+
+struct CaseFigures {
+    double bandwidth = 0.0;
+    double peaking_db = 0.0;
+    double formula_bandwidth = 0.0;
+};
+
+struct BandwidthSummary {
+    double bandwidth_min = 0.0;
+    double bandwidth_max = 0.0;
+    double peaking_db = 0.0;
+    double formula_min = 0.0;
+    double formula_max = 0.0;
+    double formula_difference = 0.0;   // largest |formula - model| / model
+};
+BandwidthSummary summarize(const std::vector<CaseFigures>& cases);
+
+// vi at which a band runs at frequency with the loop open, or nothing when
+// the window does not hold it
+std::optional<double> channel_vi(const Params& params, int band, double frequency);
+
+// Agreement with a transistor run
+
+struct Series {
+    std::vector<double> time;    // s
+    std::vector<double> error;   // s
+    std::vector<double> vi;      // V
+};
+
+// Rows of t_ns error_ps vi_v after a header line
+Series read_series(const std::string& path);
+
+struct Agreement {
+    double t50_pct = 0.0;
+    double t10_pct = 0.0;
+    double edge_pct = 0.0;
+    double vi_pct = 0.0;
+    double worst_pct = 0.0;
+};
+
+Agreement compare_series(const Series& transistors, const Series& model, double step);
+
+// The model from the transistor run's preset and first-edge state, sampled on
+// the same ref edges
+Series model_series(const Params& params, const Codes& codes, const Series& transistors);
+
+}  // namespace bident

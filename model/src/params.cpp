@@ -1,0 +1,330 @@
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace bident {
+
+namespace {
+
+std::string trim_space(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+double to_number(const std::string& word, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != word.size() || !std::isfinite(value))
+        throw std::runtime_error(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+std::string band_key(const std::string& name, int band)
+{
+    char suffix[8];
+    std::snprintf(suffix, sizeof suffix, ".%02d", band);
+    return name + suffix;
+}
+
+std::string trim_key(const std::string& name, int trim)
+{
+    return name + "." + std::to_string(trim);
+}
+
+// Linear in x over a sorted grid, extrapolated from the end segments
+double interpolate(const std::vector<double>& grid, const std::vector<double>& values, double x)
+{
+    std::size_t upper = 1;
+    while (upper + 1 < grid.size() && x > grid[upper])
+        ++upper;
+    const std::size_t lower = upper - 1;
+    const double share = (x - grid[lower]) / (grid[upper] - grid[lower]);
+    return values[lower] + share * (values[upper] - values[lower]);
+}
+
+double slope(const std::vector<double>& grid, const std::vector<double>& values, double x)
+{
+    std::size_t upper = 1;
+    while (upper + 1 < grid.size() && x > grid[upper])
+        ++upper;
+    const std::size_t lower = upper - 1;
+    return (values[upper] - values[lower]) / (grid[upper] - grid[lower]);
+}
+
+void check_band(int band)
+{
+    if (band < 0 || band >= band_count)
+        throw std::out_of_range("band " + std::to_string(band) + " outside 0 to 15");
+}
+
+void check_trim(int trim)
+{
+    if (trim < 0 || trim >= trim_count)
+        throw std::out_of_range("trim " + std::to_string(trim) + " outside 0 to 7");
+}
+
+}  // namespace
+
+ParameterFile ParameterFile::read(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open parameter file " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse(text.str(), path);
+}
+
+ParameterFile ParameterFile::parse(const std::string& text, const std::string& source)
+{
+    ParameterFile file;
+    file.source_ = source;
+    std::istringstream in(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (number == 1)
+            file.first_line = trim_space(line);
+        const auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        line = trim_space(line);
+        if (line.empty())
+            continue;
+        const std::string where = source + ":" + std::to_string(number);
+        const auto equals = line.find('=');
+        if (equals == std::string::npos)
+            throw std::runtime_error(where + ": expected name = value");
+        const std::string name = trim_space(line.substr(0, equals));
+        const std::string value = trim_space(line.substr(equals + 1));
+        if (name.empty() || value.empty())
+            throw std::runtime_error(where + ": expected name = value");
+        if (file.values_.count(name))
+            throw std::runtime_error(where + ": " + name + " is given twice");
+        file.values_[name] = value;
+    }
+    if (file.first_line.rfind("#", 0) != 0)
+        throw std::runtime_error(source + ": the first line must be a comment saying what made the file");
+    return file;
+}
+
+bool ParameterFile::has(const std::string& name) const
+{
+    return values_.count(name) != 0;
+}
+
+double ParameterFile::number(const std::string& name) const
+{
+    const auto values = array(name, 1);
+    if (values.size() != 1)
+        throw std::runtime_error(source_ + ": " + name + " must be one number");
+    return values[0];
+}
+
+std::vector<double> ParameterFile::array(const std::string& name, std::size_t minimum) const
+{
+    const auto found = values_.find(name);
+    if (found == values_.end())
+        throw std::runtime_error(source_ + ": no " + name);
+    std::vector<double> values;
+    std::istringstream words(found->second);
+    std::string word;
+    while (words >> word)
+        values.push_back(to_number(word, source_ + ": " + name));
+    if (values.size() < minimum)
+        throw std::runtime_error(source_ + ": " + name + " holds " + std::to_string(values.size()) +
+                                 " values, needs " + std::to_string(minimum));
+    return values;
+}
+
+Params Params::read(const std::string& path)
+{
+    return from(ParameterFile::read(path));
+}
+
+Params Params::from(const ParameterFile& file)
+{
+    Params p;
+    p.generated_by = file.first_line;
+    p.fref = file.number("fref_hz");
+    p.vdd = file.number("vdd_v");
+    p.window_low = file.number("window_low_v");
+    p.window_high = file.number("window_high_v");
+    p.ci = file.number("ci_f");
+    p.vi_floor = file.number("vi_floor_v");
+    p.vi_ceiling = file.number("vi_ceiling_v");
+    p.vlow = file.number("vlow_v");
+    p.hold_tau = file.number("hold_tau_s");
+    p.overlap = file.number("overlap_s");
+    p.offset = file.number("offset_s");
+    p.divider_delay = file.number("divider_delay_s");
+
+    p.vi_grid = file.array("vi_grid_v", 6);
+    const std::size_t points = p.vi_grid.size();
+    for (std::size_t i = 1; i < points; ++i)
+        if (!(p.vi_grid[i] > p.vi_grid[i - 1]))
+            throw std::runtime_error("vi_grid_v must rise strictly");
+    for (int b = 0; b < band_count; ++b) {
+        p.freq[b] = file.array(band_key("freq_hz", b), points);
+        p.ki[b] = file.array(band_key("ki_hz_per_a", b), points);
+        p.tau_r[b] = file.array(band_key("tau_r_s", b), points);
+        p.itrk[b] = file.array(band_key("itrk_a", b), points);
+        for (auto* row : {&p.freq[b], &p.ki[b], &p.tau_r[b], &p.itrk[b]})
+            row->resize(points);
+    }
+
+    p.pump_itrk = file.array("pump_itrk_a", 1);
+    for (int t = 0; t < trim_count; ++t) {
+        p.ip_ratio[t] = file.array(trim_key("ip_ratio", t), p.pump_itrk.size());
+        p.ii_ratio[t] = file.array(trim_key("ii_ratio", t), p.pump_itrk.size());
+        p.ip_ratio[t].resize(p.pump_itrk.size());
+        p.ii_ratio[t].resize(p.pump_itrk.size());
+    }
+
+    if (p.fref <= 0 || p.ci <= 0 || p.hold_tau <= 0 || p.overlap <= 0)
+        throw std::runtime_error("fref_hz, ci_f, hold_tau_s and overlap_s must be positive");
+    if (!(p.window_low < p.window_high) || !(p.vi_floor < p.vi_ceiling))
+        throw std::runtime_error("the vi window and the pump's rails must be in order");
+    return p;
+}
+
+void Params::write(const std::string& path) const
+{
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    out.precision(10);
+    out << (generated_by.empty() ? "# loop model parameters" : generated_by) << "\n";
+    auto line = [&out](const std::string& name, const std::vector<double>& values) {
+        out << name << " =";
+        for (double v : values)
+            out << " " << v;
+        out << "\n";
+    };
+    line("fref_hz", {fref});
+    line("vdd_v", {vdd});
+    line("window_low_v", {window_low});
+    line("window_high_v", {window_high});
+    line("ci_f", {ci});
+    line("vi_floor_v", {vi_floor});
+    line("vi_ceiling_v", {vi_ceiling});
+    line("vlow_v", {vlow});
+    line("hold_tau_s", {hold_tau});
+    line("overlap_s", {overlap});
+    line("offset_s", {offset});
+    line("divider_delay_s", {divider_delay});
+    line("vi_grid_v", vi_grid);
+    for (int b = 0; b < band_count; ++b) {
+        line(band_key("freq_hz", b), freq[b]);
+        line(band_key("ki_hz_per_a", b), ki[b]);
+        line(band_key("tau_r_s", b), tau_r[b]);
+        line(band_key("itrk_a", b), itrk[b]);
+    }
+    line("pump_itrk_a", pump_itrk);
+    for (int t = 0; t < trim_count; ++t) {
+        line(trim_key("ip_ratio", t), ip_ratio[t]);
+        line(trim_key("ii_ratio", t), ii_ratio[t]);
+    }
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+double Params::frequency(int band, double vi) const
+{
+    check_band(band);
+    // Below the table the ring slows down but never stops.
+    const double lowest = 0.1 * freq[band].front();
+    return std::max(lowest, interpolate(vi_grid, freq[band], vi));
+}
+
+double Params::frequency_slope(int band, double vi) const
+{
+    check_band(band);
+    return slope(vi_grid, freq[band], vi);
+}
+
+double Params::ring_gain(int band, double vi) const
+{
+    check_band(band);
+    const double v = std::clamp(vi, vi_grid.front(), vi_grid.back());
+    return interpolate(vi_grid, ki[band], v);
+}
+
+double Params::supply_pole(int band, double vi) const
+{
+    check_band(band);
+    const double v = std::clamp(vi, vi_grid.front(), vi_grid.back());
+    return interpolate(vi_grid, tau_r[band], v);
+}
+
+double Params::tracking(int band, double vi) const
+{
+    check_band(band);
+    const double v = std::clamp(vi, vi_grid.front(), vi_grid.back());
+    return interpolate(vi_grid, itrk[band], v);
+}
+
+namespace {
+
+double pump_ratio(const std::vector<double>& itrk_points, const std::vector<double>& ratios,
+                  double itrk)
+{
+    if (itrk_points.size() == 1)
+        return ratios[0];
+    const double i = std::clamp(itrk, itrk_points.front(), itrk_points.back());
+    return interpolate(itrk_points, ratios, i);
+}
+
+}  // namespace
+
+double Params::prop_current(int band, int trim, double vi) const
+{
+    check_trim(trim);
+    const double i = tracking(band, vi);
+    return i * pump_ratio(pump_itrk, ip_ratio[trim], i);
+}
+
+double Params::int_current(int band, int trim, double vi) const
+{
+    check_trim(trim);
+    const double i = tracking(band, vi);
+    return i * pump_ratio(pump_itrk, ii_ratio[trim], i);
+}
+
+void Params::scale_tuning(double factor)
+{
+    for (auto& row : freq)
+        for (double& f : row)
+            f *= factor;
+}
+
+void Params::scale_proportional(double factor)
+{
+    for (auto& row : ip_ratio)
+        for (double& r : row)
+            r *= factor;
+}
+
+void Params::scale_integral(double factor)
+{
+    for (auto& row : ii_ratio)
+        for (double& r : row)
+            r *= factor;
+}
+
+}  // namespace bident

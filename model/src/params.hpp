@@ -1,0 +1,85 @@
+// Fitted loop parameters of one corner
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace bident {
+
+constexpr int band_count = 16;
+constexpr int trim_count = 8;
+
+// name = value lines, arrays as space-separated numbers, # starts a comment
+class ParameterFile {
+public:
+    static ParameterFile read(const std::string& path);
+    static ParameterFile parse(const std::string& text, const std::string& source);
+
+    bool has(const std::string& name) const;
+    double number(const std::string& name) const;
+    // Throws when the array holds fewer than minimum values
+    std::vector<double> array(const std::string& name, std::size_t minimum) const;
+
+    std::string first_line;
+
+private:
+    std::string source_;
+    std::map<std::string, std::string> values_;
+};
+
+struct Params {
+    std::string generated_by;
+
+    // reference, supply and vi window
+    double fref = 250e6;
+    double vdd = 0.7;
+    double window_low = 0.2;
+    double window_high = 0.5;
+
+    // integral path: CI, pump compliance and the hold clamp to vlow
+    double ci = 10e-12;
+    double vi_floor = 0.0;
+    double vi_ceiling = 0.7;
+    double vlow = 0.2375;
+    double hold_tau = 1e-9;
+
+    // detector and dividers
+    double overlap = 20e-12;
+    double offset = 0.0;
+    double divider_delay = 0.0;
+
+    // tables over band and vi_grid (row b holds band b)
+    std::vector<double> vi_grid;
+    std::array<std::vector<double>, band_count> freq;     // Hz
+    std::array<std::vector<double>, band_count> ki;       // Hz/A into vr
+    std::array<std::vector<double>, band_count> tau_r;    // s, pole of vr
+    std::array<std::vector<double>, band_count> itrk;     // A
+
+    // pump current over itrk at each trim, sampled at pump_itrk
+    std::vector<double> pump_itrk;
+    std::array<std::vector<double>, trim_count> ip_ratio;
+    std::array<std::vector<double>, trim_count> ii_ratio;
+
+    static Params read(const std::string& path);
+    static Params from(const ParameterFile& file);
+    void write(const std::string& path) const;
+
+    // Table look-ups, linear in vi and extrapolated from the end segments
+    double frequency(int band, double vi) const;
+    double ring_gain(int band, double vi) const;
+    double supply_pole(int band, double vi) const;
+    double tracking(int band, double vi) const;
+    double prop_current(int band, int trim, double vi) const;
+    double int_current(int band, int trim, double vi) const;
+    // dF/dvi of the table at vi (Hz/V)
+    double frequency_slope(int band, double vi) const;
+
+    // Edits for logic-bench cases and model tests
+    void scale_tuning(double factor);
+    void scale_proportional(double factor);
+    void scale_integral(double factor);
+};
+
+}  // namespace bident

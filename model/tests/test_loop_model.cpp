@@ -1,0 +1,507 @@
+// Unit tests of the loop model, its parameters and its measurements
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+#include "loop_model.hpp"
+#include "model_measure.hpp"
+#include "params.hpp"
+
+using namespace bident;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string cases_dir;
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void check(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure(what);
+}
+
+void near(double value, double expected, double tolerance, const std::string& what)
+{
+    if (!(std::abs(value - expected) <= tolerance)) {
+        char text[256];
+        std::snprintf(text, sizeof text, "%s: %.6g, expected %.6g within %.3g", what.c_str(),
+                      value, expected, tolerance);
+        throw Failure(text);
+    }
+}
+
+template <typename Body>
+void throws(Body body, const std::string& what)
+{
+    try {
+        body();
+    } catch (const Failure&) {
+        throw;
+    } catch (const std::exception&) {
+        return;
+    }
+    throw Failure(what + " did not throw");
+}
+
+Params synthetic()
+{
+    return Params::read(cases_dir + "/model_synthetic.params");
+}
+
+// Flat pumps and a fast vr pole, so the loop equation is the whole story
+Params simple_loop(double crossover, double zero, int m)
+{
+    Params p = synthetic();
+    const double n = 2.0 * (7 + m);
+    for (int b = 0; b < band_count; ++b)
+        for (std::size_t k = 0; k < p.vi_grid.size(); ++k) {
+            p.ki[b][k] = 2e12;
+            p.tau_r[b][k] = 1e-12;
+            p.itrk[b][k] = 100e-6;
+        }
+    p.pump_itrk = {100e-6};
+    const double ip = 2.0 * pi * crossover * n / 2e12;
+    for (int t = 0; t < trim_count; ++t) {
+        p.ip_ratio[t] = {ip / 100e-6};
+        p.ii_ratio[t] = {0.0};
+    }
+    if (zero > 0.0) {
+        // wz = gvi Ii / (CI Ip) with gvi = dF/dvi / KI at band 9, mid window
+        const double gvi = p.frequency_slope(9, 0.35) / 2e12;
+        const double ii = 2.0 * pi * zero * p.ci * ip / gvi;
+        for (int t = 0; t < trim_count; ++t)
+            p.ii_ratio[t] = {ii / 100e-6};
+    }
+    return p;
+}
+
+// Parameters
+
+void test_params_read()
+{
+    const Params p = synthetic();
+    check(p.generated_by.rfind("# Synthetic", 0) == 0, "first line kept");
+    near(p.fref, 250e6, 0, "fref");
+    near(p.vi_grid.size(), 8, 0, "grid points");
+    const double f0 = 2.9e9 * std::pow(1.075, 9);
+    near(p.frequency(9, 0.26), f0 * 1.06, 1e3, "table point");
+    near(p.frequency(9, 0.29), f0 * 1.09, 1e3, "between points");
+    near(p.frequency(9, 0.65), f0 * 1.45, 1e3, "extrapolated above the grid");
+    near(p.prop_current(9, 3, 0.26), 40e-6 * f0 * 1.06 / 3.5e9 * 7.94 * 8 / 8.5, 1e-9,
+         "Ip at trim 3");
+    near(p.int_current(9, 7, 0.26), 40e-6 * f0 * 1.06 / 3.5e9 * 0.17 * 12 / 8.5, 1e-10,
+         "Ii at trim 7");
+
+    Params scaled = p;
+    scaled.scale_tuning(0.5);
+    near(scaled.frequency(9, 0.26), 0.5 * p.frequency(9, 0.26), 1.0, "scaled tuning");
+    scaled.scale_proportional(1.3);
+    near(scaled.prop_current(9, 3, 0.3), 1.3 * p.prop_current(9, 3, 0.3), 1e-12, "scaled Ip");
+}
+
+void test_params_round_trip()
+{
+    Params p = synthetic();
+    p.generated_by = "# round trip";
+    const std::string path = "round_trip.params";
+    p.write(path);
+    const Params q = Params::read(path);
+    near(q.frequency(4, 0.33), p.frequency(4, 0.33), 1e-3, "frequency after write");
+    near(q.overlap, p.overlap, 1e-18, "overlap after write");
+    near(q.ii_ratio[5][0], p.ii_ratio[5][0], 1e-9, "ii ratio after write");
+}
+
+void test_params_bad()
+{
+    throws([] { Params::read(cases_dir + "/model_no_such_file.params"); }, "missing file");
+    throws([] { Params::read(cases_dir + "/model_missing_key.params"); }, "missing key");
+    throws([] { Params::read(cases_dir + "/model_short_array.params"); }, "short array");
+    throws([] { Params::read(cases_dir + "/model_garbled.params"); }, "garbled number");
+    throws([] { ParameterFile::parse("fref_hz = 1\n", "text"); }, "no generator line");
+    throws([] { ParameterFile::parse("# x\nfref_hz 1\n", "text"); }, "line without =");
+    throws([] { ParameterFile::parse("# x\na = 1\na = 2\n", "text"); }, "key twice");
+}
+
+// Open loop and steps
+
+void test_open_loop_divider()
+{
+    // hold high and vi at vlow: the ring runs free at F(band, vlow), fb every N cycles
+    const Params p = synthetic();
+    for (int m : {0, 7}) {
+        LoopModel model(p);
+        model.preset(Codes{6, 3, m, true}, p.vlow);
+        model.set_first_reference(1e-9);
+        model.run_until(200e-9);
+        const auto& fb = model.fb_edges();
+        check(fb.size() > 10, "fb edges in open loop");
+        const double period = (fb.back() - fb[2]) / static_cast<double>(fb.size() - 3);
+        const double expected = 2.0 * (7 + m) / p.frequency(6, p.vlow);
+        near(period, expected, 1e-6 * expected, "fb period m = " + std::to_string(m));
+    }
+}
+
+void test_step_sign()
+{
+    // a step that moves ref earlier leaves fb late, so up wins and vi rises
+    const Params p = synthetic();
+    const auto vi = channel_vi(p, 9, 28 * p.fref);
+    check(vi.has_value(), "band 9 covers 7 GHz");
+    LoopModel model(p);
+    model.preset(Codes{9, 3, 7, false}, *vi);
+    model.set_first_reference(4e-9);
+    model.align_fb(4e-9);
+    model.phase_step(1.0e-6, 100e-12);
+    model.run_until(1.2e-6);
+    const LockTrace trace = lock_trace(model);
+    std::size_t k = 0;
+    while (model.ref_nominal()[k] < 1.0e-6)
+        ++k;
+    check(trace.error[k].has_value(), "fb near the stepped edge");
+    near(*trace.error[k] - *trace.error[k - 1], 100e-12, 2e-12, "error jump at the step");
+    check(model.vi() > *vi + 1e-4, "vi rises after a lagging step");
+
+    // and the other way
+    LoopModel back(p);
+    back.preset(Codes{9, 3, 7, false}, *vi);
+    back.set_first_reference(4e-9);
+    back.align_fb(4e-9);
+    back.phase_step(1.0e-6, -100e-12);
+    back.run_until(1.2e-6);
+    check(back.vi() < *vi - 1e-4, "vi falls after a leading step");
+}
+
+void test_frequency_change()
+{
+    // a 1 % faster reference needs vi where the band runs 1 % faster
+    const Params p = synthetic();
+    const auto vi = channel_vi(p, 9, 28 * p.fref);
+    const auto target = channel_vi(p, 9, 28 * p.fref * 1.01);
+    check(vi && target, "band 9 covers both");
+    LoopModel model(p);
+    model.preset(Codes{9, 3, 7, false}, *vi);
+    model.set_first_reference(4e-9);
+    model.align_fb(4e-9);
+    model.frequency_change(0.5e-6, p.fref * 1.01);
+    model.run_until(6e-6);
+    near(model.vi(), *target, 1e-3, "vi after the frequency change");
+}
+
+// Closed-loop response
+
+void test_formula_first_order()
+{
+    // no integral path and no pole: H = wc / (s + wc), -3 dB at the crossover
+    const Params p = simple_loop(2e6, 0.0, 7);
+    const Codes codes{9, 3, 7, false};
+    const Response r = formula_response(p, codes, 0.35);
+    near(r.bandwidth, 2e6, 2e6 * 1e-3, "first-order bandwidth");
+    near(r.peaking_db, 0.0, 1e-3, "first-order peaking");
+}
+
+void test_formula_second_order()
+{
+    // type II without pole: wn^2 = wc wz, 2 zeta wn = wc
+    const double fc = 6.5e6, fz = 0.6e6;
+    const Params p = simple_loop(fc, fz, 7);
+    const Codes codes{9, 3, 7, false};
+    const double wn = 2.0 * pi * std::sqrt(fc * fz);
+    const double zeta = 2.0 * pi * fc / (2.0 * wn);
+    const double a = 2.0 * zeta * zeta + 1.0;
+    const double expected = wn * std::sqrt(a + std::sqrt(a * a + 1.0)) / (2.0 * pi);
+    const Response r = formula_response(p, codes, 0.35);
+    near(r.bandwidth, expected, expected * 2e-3, "second-order bandwidth");
+    check(r.peaking_db > 0.1, "a type-II loop peaks");
+}
+
+void test_model_first_order()
+{
+    // the event-driven loop with the proportional path alone, far below fref
+    const Params p = simple_loop(1e6, 0.0, 7);
+    const Codes codes{9, 3, 7, false};
+    const auto vi = channel_vi(p, 9, 28 * p.fref);
+    check(vi.has_value(), "channel inside band 9");
+    const Response r = model_response(p, codes, *vi);
+    near(r.bandwidth, 1e6, 0.04e6, "event-driven first-order bandwidth");
+    check(r.peaking_db < 0.1, "first-order loop does not peak");
+    const double half = modulation_gain(p, codes, *vi, 1e6 / std::sqrt(3.0));
+    near(half, std::sqrt(0.75), 0.02, "gain at fc / sqrt(3)");
+}
+
+void test_model_follows_gain()
+{
+    // twice the proportional gain, about twice the bandwidth
+    const Params p = simple_loop(1e6, 0.0, 7);
+    Params doubled = p;
+    doubled.scale_proportional(2.0);
+    const Codes codes{9, 3, 7, false};
+    const auto vi = channel_vi(p, 9, 28 * p.fref);
+    const double ratio = model_response(doubled, codes, *vi).bandwidth /
+                         model_response(p, codes, *vi).bandwidth;
+    near(ratio, 2.0, 0.1, "bandwidth ratio");
+}
+
+void test_response_search()
+{
+    // a known curve: first-order at 3 MHz, and one that peaks 6 dB at 2 MHz
+    const Response first = closed_loop_response(
+        [](double f) { return 1.0 / std::sqrt(1.0 + (f / 3e6) * (f / 3e6)); }, 0.1e6, 100e6);
+    near(first.bandwidth, 3e6, 3e3, "first-order search");
+    near(first.peaking_db, 0.0, 1e-9, "no peaking");
+    const Response peaked = closed_loop_response(
+        [](double f) {
+            const double x = f / 2e6;
+            return x < 1.0 ? 1.0 + x : 2.0 / std::pow(x, 2.0);
+        },
+        0.1e6, 100e6);
+    near(peaked.peaking_db, 20.0 * std::log10(2.0), 0.01, "peak found");
+    near(peaked.bandwidth, 2e6 * std::sqrt(2.0 * std::sqrt(2.0)), 2e3, "-3 dB above the peak");
+    throws([] { closed_loop_response([](double) { return 1.0; }, 1e6, 10e6); },
+           "a flat curve has no bandwidth");
+}
+
+// Worst cases
+
+void test_worst_lock_order()
+{
+    LockResult fast, slow, none;
+    fast.locked = slow.locked = true;
+    fast.time = 1.0e-6;
+    slow.time = 2.5e-6;
+    const LockSummary a = worst_lock({fast, slow}, 10e-6);
+    const LockSummary b = worst_lock({slow, fast}, 10e-6);
+    near(a.worst_time, 2.5e-6, 0, "worst of fast, slow");
+    near(b.worst_time, 2.5e-6, 0, "worst of slow, fast");
+    check(a.worst_index == 1 && b.worst_index == 0, "worst channel index");
+    const LockSummary c = worst_lock({fast, none}, 10e-6);
+    const LockSummary d = worst_lock({none, fast}, 10e-6);
+    near(c.worst_time, 10e-6, 0, "no lock counts as the run");
+    near(d.worst_time, 10e-6, 0, "no lock first counts as the run");
+    check(!c.all_locked && !d.all_locked, "all_locked low");
+}
+
+void test_bandwidth_summary_order()
+{
+    const CaseFigures low{6.5e6, 0.5, 6.0e6};
+    const CaseFigures high{11e6, 1.5, 12.1e6};
+    for (const auto& cases : {std::vector<CaseFigures>{low, high},
+                              std::vector<CaseFigures>{high, low}}) {
+        const BandwidthSummary s = summarize(cases);
+        near(s.bandwidth_min, 6.5e6, 0, "bandwidth min");
+        near(s.bandwidth_max, 11e6, 0, "bandwidth max");
+        near(s.peaking_db, 1.5, 0, "peaking max");
+        near(s.formula_min, 6.0e6, 0, "formula min");
+        near(s.formula_max, 12.1e6, 0, "formula max");
+        near(s.formula_difference, 0.1, 1e-12, "largest relative difference");
+    }
+}
+
+// Lock time of known responses
+
+LockTrace decaying(double start, double tau, double final_error)
+{
+    LockTrace trace;
+    for (int k = 0; k < 2000; ++k) {
+        const double t = 4e-9 * k;
+        trace.time.push_back(t);
+        trace.error.push_back(final_error + start * std::exp(-t / tau));
+        trace.frequency_error.push_back(0.0);
+    }
+    trace.final_vi = 0.35;
+    trace.final_locked = true;
+    return trace;
+}
+
+void test_lock_known()
+{
+    // 100 ps decaying with 200 ns settles within 5 ps at 200 ns ln 20
+    const double expected = 200e-9 * std::log(20.0);
+    LockLimits limits;
+    for (double start : {100e-12, -100e-12}) {
+        const LockResult r = lock_time(decaying(start, 200e-9, 2e-12), limits);
+        check(r.locked, "decaying trace locks");
+        check(r.time >= expected && r.time < expected + 4e-9, "lock time of the decay");
+        near(r.static_error, 2e-12, 1e-15, "static error");
+    }
+
+    // frequency settling later than the phase sets the time
+    LockTrace late = decaying(100e-12, 200e-9, 2e-12);
+    for (std::size_t k = 0; k < late.time.size(); ++k)
+        late.frequency_error[k] = late.time[k] < 1.5e-6 ? 150e-6 : 50e-6;
+    const LockResult r = lock_time(late, limits);
+    check(r.locked && r.time >= 1.5e-6 && r.time < 1.5e-6 + 4e-9, "frequency sets the time");
+}
+
+void test_lock_refused()
+{
+    LockLimits limits;
+    check(!lock_time(decaying(100e-12, 200e-9, 20e-12), limits).locked,
+          "static error over 15 ps");
+    LockTrace outside = decaying(100e-12, 200e-9, 2e-12);
+    outside.final_vi = 0.55;
+    check(!lock_time(outside, limits).locked, "vi above its window");
+    LockTrace unlocked = decaying(100e-12, 200e-9, 2e-12);
+    unlocked.final_locked = false;
+    check(!lock_time(unlocked, limits).locked, "locked low");
+    LockTrace slow = decaying(100e-12, 4e-6, 2e-12);
+    check(!lock_time(slow, limits).locked, "still settling at the end");
+    LockTrace gap = decaying(100e-12, 200e-9, 2e-12);
+    gap.error[gap.error.size() - 3].reset();
+    check(!lock_time(gap, limits).locked, "missing fb edge at the end");
+}
+
+// Agreement
+
+Series exponential(double tau, double step, double vi_move)
+{
+    Series s;
+    for (int k = 0; k < 60; ++k) {
+        const double t = 10e-9 + 4e-9 * k;
+        s.time.push_back(t);
+        s.error.push_back(step * std::exp(-(t - 10e-9) / tau));
+        s.vi.push_back(0.35 + vi_move * (1.0 - std::exp(-(t - 10e-9) / tau)));
+    }
+    return s;
+}
+
+void test_compare_known()
+{
+    const Series transistors = exponential(20e-9, 100e-12, 10e-3);
+    near(compare_series(transistors, transistors, 100e-12).worst_pct, 0.0, 1e-12,
+         "a series agrees with itself");
+    const Agreement slower = compare_series(transistors, exponential(25e-9, 100e-12, 10e-3),
+                                            100e-12);
+    near(slower.t50_pct, 25.0, 1.5, "t50 of a 25 % slower decay");
+    near(slower.t10_pct, 25.0, 1.5, "t10 of a 25 % slower decay");
+    const Agreement vi = compare_series(transistors, exponential(20e-9, 100e-12, 12e-3), 100e-12);
+    near(vi.vi_pct, 20.0, 0.01, "vi moving 20 % further");
+    near(vi.worst_pct, 20.0, 0.01, "worst is the vi share");
+    const Agreement flipped =
+        compare_series(transistors, exponential(20e-9, 100e-12, -10e-3), 100e-12);
+    near(flipped.vi_pct, 200.0, 0.01, "vi moving the wrong way");
+}
+
+void test_agreement_gain()
+{
+    // the model against itself, then with 30 % more proportional gain
+    const Params p = synthetic();
+    const Codes codes{9, 3, 7, false};
+    const auto open = channel_vi(p, 9, 28 * p.fref);
+    Series start;
+    start.time = {20e-9};
+    start.error = {100e-12};
+    start.vi = {*open - 1e-3};
+    for (int k = 1; k < 150; ++k) {
+        start.time.push_back(20e-9 + 4e-9 * k);
+        start.error.push_back(0.0);
+        start.vi.push_back(0.0);
+    }
+    const Series reference = model_series(p, codes, start);
+    const Agreement itself = compare_series(reference, model_series(p, codes, reference), 100e-12);
+    near(itself.worst_pct, 0.0, 0.5, "model against itself");
+
+    Params stronger = p;
+    stronger.scale_proportional(1.3);
+    const Agreement off =
+        compare_series(reference, model_series(stronger, codes, reference), 100e-12);
+    std::printf("agreement with 1.3 Ip: %.1f %%\n", off.worst_pct);
+    check(off.worst_pct > 20.0, "30 % more proportional gain shows");
+}
+
+// With the logic
+
+void test_cold_start()
+{
+    check(verilated_logic_available(), "model built with the logic");
+    const Params p = synthetic();
+    const LockResult r = cold_start_lock(p, 7, 8e-6);
+    check(r.locked, "cold start locks: " + r.reason);
+    check(r.time > 0.5e-6 && r.time < 3e-6, "lock time in range");
+}
+
+void test_cal_fail()
+{
+    // every band far too slow: the search ends at band 15 and the step finds none left
+    Params p = synthetic();
+    p.scale_tuning(0.4);
+    LoopModel model(p);
+    model.attach_logic(make_verilated_logic());
+    model.cold_start(4);
+    model.run_until(8e-6);
+    check(model.cal_fail(), "cal_fail raised");
+    check(!model.locked(), "not locked");
+    check(model.codes().hold, "hold stays high");
+    check((model.read_register(0x03) & 2) != 0, "STATUS shows cal_fail");
+}
+
+void test_register_write()
+{
+    // a write to m restarts and relocks on the new channel
+    const Params p = synthetic();
+    LoopModel model(p);
+    model.attach_logic(make_verilated_logic());
+    model.cold_start(4);
+    model.run_until(5e-6);
+    check(model.locked(), "locked on m = 7");
+    model.write_register(5e-6, 0x00, 5);
+    model.run_until(5.1e-6);
+    check(!model.locked() && model.codes().m == 5, "m written, lock dropped");
+    model.run_until(12e-6);
+    check(model.locked(), "relocked on m = 5");
+    near(lock_trace(model).frequency_error.back(), 0.0, 1e-5, "ring on the new channel");
+    check(model.divide_ratio() == 24, "N = 24");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, std::function<void()>> tests = {
+        {"params_read", test_params_read},
+        {"params_round_trip", test_params_round_trip},
+        {"params_bad", test_params_bad},
+        {"open_loop_divider", test_open_loop_divider},
+        {"step_sign", test_step_sign},
+        {"frequency_change", test_frequency_change},
+        {"formula_first_order", test_formula_first_order},
+        {"formula_second_order", test_formula_second_order},
+        {"model_first_order", test_model_first_order},
+        {"model_follows_gain", test_model_follows_gain},
+        {"response_search", test_response_search},
+        {"worst_lock_order", test_worst_lock_order},
+        {"bandwidth_summary_order", test_bandwidth_summary_order},
+        {"lock_known", test_lock_known},
+        {"lock_refused", test_lock_refused},
+        {"compare_known", test_compare_known},
+        {"agreement_gain", test_agreement_gain},
+        {"cold_start", test_cold_start},
+        {"cal_fail", test_cal_fail},
+        {"register_write", test_register_write},
+    };
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_loop_model CASES_DIR TEST\n");
+        return 2;
+    }
+    cases_dir = argv[1];
+    const auto found = tests.find(argv[2]);
+    if (found == tests.end()) {
+        std::fprintf(stderr, "no test %s\n", argv[2]);
+        return 2;
+    }
+    try {
+        found->second();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "FAIL %s: %s\n", argv[2], error.what());
+        return 1;
+    }
+    std::printf("ok %s\n", argv[2]);
+    return 0;
+}

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Known answers of the fit's own helpers in benches/model_fit.py."""
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+import model_fit  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+
+class HalfPoint(unittest.TestCase):
+    def test_falls_between_points(self):
+        # 10 uA in the middle, 6 and 2 uA at 0.1 and 0.05 V: half is 5 uA at 0.0875 V
+        v = model_fit.half_point([0.15, 0.1, 0.05], [9e-6, 6e-6, 2e-6], 10e-6)
+        self.assertAlmostEqual(v, 0.0875, places=6)
+
+    def test_toward_the_top(self):
+        v = model_fit.half_point([0.55, 0.6, 0.65], [9e-6, 6e-6, 2e-6], 10e-6)
+        self.assertAlmostEqual(v, 0.6125, places=6)
+
+    def test_first_point_already_low(self):
+        self.assertEqual(model_fit.half_point([0.15, 0.1], [4e-6, 1e-6], 10e-6), 0.15)
+
+    def test_never_halves(self):
+        self.assertEqual(model_fit.half_point([0.15, 0.1, 0.05], [9e-6, 8e-6, 7e-6], 10e-6), 0.05)
+
+
+class Derivative(unittest.TestCase):
+    def test_quadratic_exact_at_the_ends(self):
+        xs = [0.12, 0.2, 0.275, 0.35, 0.425, 0.5, 0.58]
+        ys = [3.0 + 2.0 * x - 5.0 * x * x for x in xs]
+        for x, slope in zip(xs, model_fit.derivative(xs, ys)):
+            self.assertAlmostEqual(slope, 2.0 - 10.0 * x, places=9)
+
+
+class Grid(unittest.TestCase):
+    def test_window_and_beyond(self):
+        grid = model_fit.vi_grid(0.7)
+        self.assertEqual(len(grid), 7)
+        self.assertAlmostEqual(grid[1], 0.2)
+        self.assertAlmostEqual(grid[5], 0.5)
+        self.assertAlmostEqual(grid[0], 0.12)
+        self.assertAlmostEqual(grid[6], 0.58)
+
+
+class Capacitor(unittest.TestCase):
+    TEXT = "CI vi vss {10p*cscale} $ zero\nCvr vr vss {5p*cscale}\nCw vr vss {cwire}\n"
+
+    def test_values(self):
+        self.assertAlmostEqual(model_fit.capacitor("CI", self.TEXT), 10e-12, places=18)
+        self.assertAlmostEqual(model_fit.capacitor("Cvr", self.TEXT), 5e-12, places=18)
+
+    def test_missing_or_other_form(self):
+        for name in ("Cnone", "Cw"):
+            with self.assertRaises(BenchError):
+                model_fit.capacitor(name, self.TEXT)
+
+    def test_pll_has_both(self):
+        self.assertGreater(model_fit.capacitor("CI"), 0)
+        self.assertGreater(model_fit.capacitor("Cvr"), 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

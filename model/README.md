@@ -1,3 +1,164 @@
+# Loop model
+
+`bident-model` simulates the loop one event at a time around the Verilated logic
+(`rtl/bident_ctrl.sv`). Between events nothing switches, so the ring's phase is
+integrated in closed form: `f = F(band, vi) + KI(band, vi) * x`, where `F` is the
+fitted tuning table, `x` is the proportional pump current filtered by the supply
+pole `tauR`, and `vi` ramps at `+-Ii/CI` while a pump is on. The events are:
+
+- rising and falling reference edges (250 MHz, with an optional phase step, phase
+  modulation or frequency change),
+- the divider's terminal count, found by Newton steps on the ring's phase, and the
+  `fb` edge one divider delay later,
+- the detector clearing `up` and `dn` one reset overlap after the later of the two
+  (`up` later by the detector's offset).
+
+The ring phase is kept as whole cycles plus a fraction, so a 10 us run keeps
+attosecond resolution. `hold` holds the detector in reset, stops both pumps and lets
+`vi` relax to `vlow`, and `vi` stops at the integral pump's rails. The pumps follow
+`itrk(band, vi)` times their ratio at the trim, interpolated in `itrk`. A new `m`
+takes effect at the divider's next terminal count, as `divm` loads it there.
+
+The logic sees the model as the pins of the logic contract. On a rising ref edge the
+detector takes the edge first, then the logic is clocked with `vi_lo` and `vi_hi`
+from the comparators' previous sample, and its new band, trim, m and hold apply at
+once. Its Gray counter is clocked on every `fb` edge, and the falling ref edge
+clocks the synchroniser. Register writes are queued by time and put on the bus for
+the first rising edge at or after it, one a cycle.
+
+The same parameters give the loop equation of the architecture,
+`L(s) = (KI*Ip/N)(1/s)(1 + wz/s)/(1 + s*tauR)` with `wz = gvi*Ii/(CI*Ip)` and
+`gvi = (dF/dvi)/KI`, and its closed-loop response is printed beside the model's.
+
+## Parameter file
+
+`benches/model_fit.py` writes it at the bench's corner. It is plain text: `name = value`,
+arrays as space-separated numbers, `#` comments, and a first line (a comment) that
+says what made it. A missing file or key, an array shorter than it must be, a key
+given twice or a value that is not a number stops the reader with the file and line.
+
+| Key | Unit | Meaning | Fitted from |
+|---|---|---|---|
+| fref_hz | Hz | reference | |
+| vdd_v | V | corner supply | |
+| window_low_v, window_high_v | V | `viwin` thresholds, 0.2 V and vdd - 0.2 V | |
+| ci_f | F | `CI` of `pll.sp` times cscale, plus cwire | netlist |
+| vi_floor_v, vi_ceiling_v | V | where the integral pump's current halves toward each rail | `cp_int`, trim 3 |
+| vlow_v | V | clamp level of `vi` under hold | `bias` operating point |
+| hold_tau_s | s | release of `vi` toward `vlow` under hold | `cp_int` and `CI` transient |
+| overlap_s, offset_s | s | `dn` width and `up` minus `dn` width at coincident edges | `pfd` loaded by both pumps |
+| divider_delay_s | s | ring clock to `fb` | `restore`, `div2`, `divm` at 2 GHz |
+| vi_grid_v | V | at least six points, here the window's ends, three inside and one 80 mV beyond each end | |
+| freq_hz.BB | Hz | open-loop ring frequency of band BB over the grid | tuning table |
+| ki_hz_per_a.BB | Hz/A | `(dF/dvi) / gvi`, `gvi` the sources' dI/dvi at fixed `vr` | DC run of `bands`, `vi2i` |
+| tau_r_s.BB | s | `Cvr * (dvr/dvi) / gvi`, the `vr` node's pole | the same |
+| itrk_a.BB | A | tracking current into both pump mirrors | the same |
+| pump_itrk_a | A | `itrk` points of the pump ratios | |
+| ip_ratio.T, ii_ratio.T | | `Ip/itrk` and `Ii/itrk` at trim T over `pump_itrk_a` | `cp_prop`, `cp_int` |
+
+Outside the grid the tables are extrapolated from their end segments (the frequency
+never below a tenth of its first point), and `KI`, `tauR` and `itrk` are held at
+their end values.
+
+## Using the model in a logic-bench case
+
+The header `src/loop_model.hpp` holds `LoopModel`, and `src/model_measure.hpp` the
+figures. A case links `bident_model`. For example:
+
+```cpp
+bident::Params params = bident::Params::read("tests/cases/model_ss.params");
+params.scale_tuning(0.9);                          // a slower ring than fitted
+bident::LoopModel model(params);
+model.attach_logic(bident::make_verilated_logic());
+model.cold_start();                                // vi at 0, rst_n low for 4 cycles
+model.write_register(40e-9, 0x00, 3);              // CTRL: m = 3, restarts the sequence
+model.phase_step(6e-6, 100e-12);                   // ref 100 ps early from 6 us on
+model.frequency_change(8e-6, 251e6);
+model.run_until(12e-6);
+bool ok = model.locked() && !model.cal_fail() && model.codes().band == 7;
+int status = model.read_register(0x03);
+```
+
+`preset(codes, vi)` with `align_fb(time)` starts the loop from preset codes with no
+logic acting. `ref_samples()`, `ref_edges()` and `fb_edges()` hold the record of the
+run, and `lock_trace` with `lock_time` turn it into the lock figures. Other edits of
+a parameter set are `scale_proportional` and `scale_integral`, or any public field.
+
+## Commands
+
+| Command | Prints |
+|---|---|
+| `bench --params P [--trims 'T0 ... T15']` | the model bench's figures below, with the logic's reset trims or, to try a table, the one given (written into `TRIM[b]` after reset) |
+| `agree --params P --band B --trim T --m M --vi V0 --step-ps S --series FILE` | `agreement_pct` and its parts |
+| `preset --params P --freq HZ` | the band whose window holds the frequency nearest its middle, and `vi` |
+| `lock --params P --m M [--trace FILE]` | cold-start lock time of one channel, with the trace per ref edge |
+| `response --params P --band B --trim T --m M` | model and equation bandwidth and peaking of one case |
+| `trims --params P [--check Q]...` | the trim table: per band the trim nearest 8.5 MHz at P whose cases stay within 6 to 12 MHz and 2 dB at every Q that holds a channel in the band |
+
+## Figures of the model bench
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us | worst channel (m = 0 to 7) of a cold start, counted from the assertion of `rst_n` |
+| bw_min_mhz, bw_max_mhz | closed-loop -3 dB point over every channel in every band whose window holds it, trims from the logic's reset table |
+| peaking_db | largest peak of the same responses |
+| bw_formula_min_mhz, bw_formula_max_mhz | the same cases from the loop equation |
+| bw_formula_diff_pct | largest `abs(equation - model) / model` over the cases |
+
+A channel counts as locked from the first ref edge after which every edge has its
+ring frequency within 100 ppm of `N*fref` and its phase error within 5 ps of the
+final value (the mean of the last 20 edges), and only when that final value is under
+15 ps, `vi` ends inside its window and `locked` is high. Each run lasts 10 us, and a
+channel that does not lock reads as 10 us, so the row fails on it.
+
+The bandwidth comes from phase modulation of the reference: 1 ps at the modulation
+frequency, applied once the loop has settled for 3 us, read over whole periods after
+2 us more (or three periods). The gain is the ratio of the Fourier components of the
+`fb` and ref deviations on the same nominal edges. A log grid of 36 points from 0.3
+to 60 MHz is refined by golden-section search around the peak and bisection at the
+-3 dB crossing above it.
+
+## Agreement with the transistors
+
+`agree` reads the transistor run's phase error and `vi` at every ref edge (the table
+that `bident-measure phase --vi COLUMN` writes). The model starts from the same
+codes and from `vi` at the first edge, and its first `fb` edge is aimed (by a few
+trial runs) to land on the measured one. `agreement_pct` is the worst of:
+the relative difference of the times at which the error first falls to 50 % and to
+10 % of the step (interpolated between edges), the largest difference at any edge as
+a share of the step, and the difference of `vi`'s movement over the run as a share of
+the transistors'. A transistor run that never falls to 10 % or whose `vi` moves less
+than 10 uV is an error. Where the model never falls to a share, that part reads
+1000 %.
+
+## Fit cost
+
+The tuning table is one transient a band with `vi` stepped through the seven grid
+points, and it is most of the fit. The fits run for this page took 56 CPU minutes at
+tt, 36 at ss and about 60 at ff, far over the plan's 5 minutes a corner. At tt that
+is about 150 CPU seconds a band for the table, 10 s a band for the DC tracking runs,
+9 s a trim for the pumps, and under a minute for the detector, hold, compliance and
+divider runs together. At ff every band's transient first stopped on "timestep too
+small" and passed on the retry at half the step. The model itself takes about 20 s
+for the whole bench.
+
+## Model tests
+
+`tests/test_loop_model.cpp` runs on `tests/cases/model_synthetic.params`, a set made
+by hand from the plan's loop figures. The known answers are: the open-loop `fb`
+period `N/F` at m = 0 and 7; a +100 ps and a -100 ps step moving `vi` up and down; a
+1 % reference change landing `vi` where the table gives 1 % more; the equation's
+-3 dB point of a first-order loop (the crossover) and of a type-II loop (the
+textbook `wn` form); the event-driven loop with the proportional path alone at
+1 MHz, and twice the gain giving twice the bandwidth; the search on two known
+curves; lock times of decaying errors of either sign, with a late frequency; the
+worst channel and the bandwidth extremes in both orders; agreement parts of a 25 %
+slower decay and a 20 % larger `vi` move. 30 % more proportional gain must take
+`agreement_pct` above 20 % (it reads 27 %). With the logic, a cold start must lock,
+a ring far too slow must raise `cal_fail` with `hold` high, and a write of m must
+relock on the new channel. The CLI tests run the reader and `agree` on missing and
+garbled files.
+
 # Loop measurements
 
 `bident-measure` reads the waveform table that the transistor loop bench writes with
@@ -10,6 +171,9 @@ lines. It is built with CMake and has no dependency beyond the C++17 standard li
 
     model/build/bident-measure loop out.txt --vdd 0.7 --fref 250e6 \
         --ref 'v(ref)' --fb 'v(fb)' --clk 'v(clk)' --supply 'i(vdd_meas)' --window 20
+
+`phase` prints the phase error at every ref edge, and with `--vi COLUMN` also that
+column at the edge (`t_ns error_ps vi_v`), which is the input of `bident-model agree`.
 
 `--vdd` and `--fref` are required. The column options default to the names above and the
 window to 20 reference cycles.
