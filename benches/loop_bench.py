@@ -243,7 +243,8 @@ def agreement(params, band, vi, step_ps, loop_folder):
     result = subprocess.run(
         [str(MODEL), "agree", "--params", str(params), "--band", str(band),
          "--trim", str(TRIM), "--m", str(M_CODE), "--vi", f"{vi:.6f}",
-         "--step-ps", f"{step_ps:.3f}", "--series", str(loop_folder / "series.txt")],
+         "--step-ps", f"{step_ps:.3f}", "--series", str(loop_folder / "series.txt"),
+         "--model-series", str(loop_folder / "model_series.txt")],
         capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("bident-model agree: " + result.stderr.strip())

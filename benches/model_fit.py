@@ -370,6 +370,12 @@ def fit(env, folder, workers):
             ki_row.append(dfdvi / gvi)
             tau_row.append(cvr * dvr / gvi)
             itrk_row.append(figures[f"itrk_{k}_0"])
+        # KI and tauR belong to the ring, not to vi2i. Past the window both slopes
+        # of the ratio go to zero and it blew up fivefold at ff, so the two outer
+        # points take the values of their neighbours.
+        for outer, inner in ((0, 1), (len(vis) - 1, len(vis) - 2)):
+            ki_row[outer] = ki_row[inner]
+            tau_row[outer] = tau_row[inner]
         ki.append(ki_row)
         tau_r.append(tau_row)
         itrk.append(itrk_row)

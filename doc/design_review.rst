@@ -30,7 +30,9 @@ First review
      - ``pfd`` bench (``hold_ok``) shows up and dn held low with ``hold`` high, and the
        ``cp`` bench (``hold_vi_ua``) shows no integral current. The loop bench refuses
        a lock with ``vi`` outside its window or a static error over 15 ps. The logic
-       bench channel sweep and the model's lock check are not built yet.
+       bench's channel cases check the searched band against the band that covers
+       each channel on the tt, ss and ff parameter sets, and the model's lock counts
+       only with the static error under 15 ps and ``vi`` inside its window.
    * - R2
      - With ``vi`` at mid window and "keep if the count is 64 or less", 5.5 GHz picked
        band 6, whose top is 5.49 GHz.
@@ -38,8 +40,8 @@ First review
      - Search with ``vi`` at ``vlow``, keep a bit only when the count is below W,
        design the band step at half the ``vi2i`` span (50 % overlap in current, 29 to
        33 % in frequency at tt and 125 C), and step the band once after closing.
-     - ``band_overlap`` row (ring bench). The logic-bench channel sweep and our own
-       band-span row are not built yet.
+     - ``band_overlap`` row and our own ``band_span`` row (ring bench, six points),
+       and the logic bench's channel and ``band_step`` cases.
    * - R3
      - Fixed pump currents moved the crossover 2.7 times across the range and 1.5 times
        between ss and ff.
@@ -47,14 +49,15 @@ First review
      - ``bands`` and ``vi2i`` put 1:32 copies of every leg into ``itrk``, which feeds
        both pump mirrors, and the trim scales both pumps.
      - Ring bench ``ip_tracking_pct`` (Ip over Isrc, band 0 to 15), held to 15 % at tt
-       by our ``pump_tracking`` row. The bandwidth and
-       peaking rows need the model, not built yet.
+       by our ``pump_tracking`` row, and the model's
+       ``bandwidth_min``, ``bandwidth_max`` and ``peaking`` rows at tt, ss and ff.
    * - R4
      - The 8.5 MHz target was the crossover, so the closed loop sat at 11.4 MHz.
      - Serious
      - Target the sampled closed-loop -3 dB point and set the crossover near 6 MHz.
-     - Behavioural loop deck (crossover and closed-loop bandwidth of the step
-       response). The model's bandwidth figure is not built yet.
+     - The model's bandwidth figures, which are the sampled closed-loop -3 dB point
+       found by phase modulation of the reference, and our own ``bandwidth_equation``
+       row against the loop equation.
    * - R5
      - CI of 2 pF could not give both the planned zero and the tuning range. Peaking
        reached 2.7 dB at the steep end of ``vi2i``.
@@ -62,7 +65,8 @@ First review
      - CI of 10 pF times cscale, Ii about Isrc/200, and a complementary degenerated
        ``vi2i`` whose gain varies under 1.3 times across the window.
      - ``vi2i`` gain over the window was simulated at tt, ss and ff during design
-       (1.21, 1.19 and 1.29 times). The ``peaking`` row needs the model, not built yet.
+       (1.21, 1.19 and 1.29 times; 1.66 to 1.79 times since the band-span fix, see the
+       failure notes). The ``peaking`` row over the whole window, from the model.
    * - R6
      - The bias spread alone moved a 3.0 to 8.0 GHz design out of range at ff and ss,
        and the proportional kick adds 20 % to the highest frequency.
@@ -95,7 +99,9 @@ First review
        read 63, 64 or 65.
      - Moderate
      - Read it on the falling edge of ``ref``.
-     - Logic bench, not built yet.
+     - The logic samples the Gray count on the falling edge of ``ref``. Logic bench
+       case ``ref_wander`` (every window in lock counts W under 3 ps of reference
+       phase modulation).
    * - M2
      - Noise of the source legs enters ``vr`` and was not budgeted.
      - Moderate
@@ -113,18 +119,19 @@ First review
      - Moderate
      - A write to ``m`` and a loss of lock restart the sequence, and ``divm`` loads
        ``m`` at its terminal count.
-     - ``divm`` loads ``m`` at terminal count (``div`` bench). The restart is logic, not
-       built yet.
+     - ``divm`` loads ``m`` at terminal count (``div`` bench). Logic bench cases
+       ``m_write`` and ``ref_retune``.
    * - M5
      - A 7-bit ``fb`` counter wraps at ff with N = 14.
      - Moderate
      - 8 bits.
-     - Logic, not built yet.
+     - The logic's counter has 8 bits. Logic bench channel cases at ff.
    * - M6
      - A 20 ps step is lost in the error of the preset.
      - Moderate
      - A 100 ps step, and the model starts from the transistor run's first-edge state.
-     - ``lock_step`` row (loop bench). The model start is not built yet.
+     - ``lock_step`` row (loop bench), and ``model_agreement``, whose model starts from
+       the transistor run's first-edge state.
    * - M7
      - ``vmid`` had no driver.
      - Moderate
@@ -162,8 +169,10 @@ Second review
      - Lock also needs ``vi`` inside its window and a small phase error. The logic will
        read a ``vi`` window comparator and the up/dn pulse width, and a persistent bad
        reading triggers the band step, ``cal_fail`` and loss of lock.
-     - The loop bench refuses a lock with ``vi`` outside its window or a static error
-       over 15 ps. The comparators and the logic are not built yet.
+     - The logic reads ``vi_lo`` and ``vi_hi``. Logic bench cases ``vi_railed`` and
+       ``vi_above_window`` must raise ``cal_fail`` and never lock. The ``viwin``
+       transistor comparators are not built yet (``vi_window_check`` in the pending
+       list).
    * - S2
      - The ring swings only to ``vr`` (0.2 to 0.35 V here), which cannot drive a 0.7 V
        divider or buffer, and only the highest frequency was checked.

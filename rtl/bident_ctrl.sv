@@ -24,10 +24,11 @@ module bident_ctrl (
 
   // Trim table reset values, band 15 down to band 0. The loop model placed each
   // band nearest the 8.5 MHz closed-loop target at tt with ss and ff inside 6 to
-  // 12 MHz; bands 0 and 15 hold no channel at tt.
+  // 12 MHz (bident-model trims on the tt, ss and ff fits); bands 0 and 15 hold no
+  // channel at tt.
   localparam logic [47:0] TRIM_TABLE = {
-    3'd6, 3'd7, 3'd7, 3'd7, 3'd7, 3'd7, 3'd6, 3'd6,
-    3'd6, 3'd6, 3'd6, 3'd5, 3'd5, 3'd5, 3'd5, 3'd4
+    3'd3, 3'd4, 3'd7, 3'd6, 3'd4, 3'd3, 3'd3, 3'd3,
+    3'd3, 3'd3, 3'd2, 3'd3, 3'd2, 3'd2, 3'd2, 3'd2
   };
 
   // Resets

@@ -23,6 +23,7 @@ using namespace bident;
 const char* const usage =
     "usage: bident-model bench --params P [--stop-us US] [--trims 'T0 ... T15']\n"
     "       bident-model agree --params P --band B --trim T --m M --vi V0 --step-ps S --series FILE\n"
+    "                          [--model-series FILE]\n"
     "       bident-model preset --params P --freq HZ\n"
     "       bident-model lock --params P --m M [--stop-us US] [--trace FILE]\n"
     "       bident-model response --params P --band B --trim T --m M\n"
@@ -226,6 +227,15 @@ int run_agree(const Options& options)
         throw std::runtime_error("the first edge's error is not the step");
 
     const Series model = model_series(params, codes, transistors);
+    if (options.has("--model-series")) {
+        std::ofstream out(options.text("--model-series"));
+        out << "t_ns error_ps vi_v\n";
+        for (std::size_t k = 0; k < model.time.size(); ++k)
+            out << model.time[k] * 1e9 << " " << model.error[k] * 1e12 << " " << model.vi[k]
+                << "\n";
+        if (!out)
+            throw std::runtime_error("cannot write " + options.text("--model-series"));
+    }
     const Agreement a = compare_series(transistors, model, step);
     print("agreement_pct", a.worst_pct);
     print("agreement_t50_pct", a.t50_pct);
@@ -427,7 +437,7 @@ int main(int argc, char** argv)
             return run_bench(Options(rest, {"--params", "--stop-us", "--trims"}));
         if (command == "agree")
             return run_agree(Options(rest, {"--params", "--band", "--trim", "--m", "--vi",
-                                            "--step-ps", "--series"}));
+                                            "--step-ps", "--series", "--model-series"}));
         if (command == "preset")
             return run_preset(Options(rest, {"--params", "--freq"}));
         if (command == "lock")

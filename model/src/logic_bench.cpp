@@ -287,6 +287,13 @@ void above_top_case(const Params& params, Verdict& verdict)
 {
     const double reach = proportional_reach(params);
     verdict.note(format("proportional reach %.3f GHz", reach / 1e9));
+    // The model's ring gain is linear in the pump current, so with a large Ip its reach
+    // can pass the channel itself, and no table scaling builds this case.
+    if (reach >= 0.9 * channel_frequency(params, 7)) {
+        verdict.fail(format("the model's proportional reach of %.3f GHz leaves no band 15 "
+                            "that the counts must see", reach / 1e9));
+        return;
+    }
     Run run(top_band_short(params, params.vi_ceiling, 0.10, reach));
     run.run_to(cold_start_edges);
     verdict.keep(run);

@@ -118,8 +118,8 @@ module bident_ctrl_tb;
           "outputs after reset");
     read(5'h00, data); check(data == 8'h07, "CTRL reset");
     read(5'h02, data); check(data == 8'd64, "WINDOW reset");
-    read(5'h13, data); check(data == 8'd5, "TRIM[3] reset");
-    read(5'h1a, data); check(data == 8'd7, "TRIM[10] reset");
+    read(5'h13, data); check(data == 8'd2, "TRIM[3] reset");
+    read(5'h1d, data); check(data == 8'd7, "TRIM[13] reset");
 
     // Search and lock from cold start
     write(5'h19, 8'd5);
