@@ -122,3 +122,25 @@ def kit():
 
 def pll_netlist():
     return (ROOT / "circuits" / "pll.sp").read_text()
+
+
+def divider_chain(swing, period):
+    """restore, div2 and divm (m = 0) on a ring-like clock at p2, with the controls.
+
+    The clock comes from a pulse through 1 kohm, so its edges are real, and it
+    swings like a ring node.
+    """
+    edge = period / 3
+    return f"""Vdd vdd 0 {{vdd}}
+{controls(0, 3, 0, 0)}
+Vck ck_src 0 pulse(0 {swing:.4f} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
+Rck ck_src p2 1k
+xrs2 vdd 0 p2 r2 restore
+xdiv2 vdd 0 r2 q qb div2
+xdivm vdd 0 q m0 m1 m2 fb divm
+Cw_p2 p2 0 {{cwire}}
+Cw_r2 r2 0 {{cwire}}
+Cw_q q 0 {{cwire}}
+Cw_qb qb 0 {{cwire}}
+Cw_fb fb 0 {{cwire + 0.5f}}
+{start(ring=False)}"""

@@ -5,10 +5,8 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
-from pathlib import Path
 
-from spicerun import ROOT, BenchError, entry
+from spicerun import ROOT, BenchError, entry, in_run_folder
 
 BENCH = ROOT / "model" / "build" / "bident-logic-bench"
 SETS = [ROOT / "tests" / "cases" / f"model_{corner}.params" for corner in ("tt", "ss", "ff")]
@@ -77,14 +75,7 @@ def run(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        path = Path(folder)
-        path.mkdir(parents=True, exist_ok=True)
-        run(path)
-    else:
-        with tempfile.TemporaryDirectory(prefix="logic_bench_") as scratch:
-            run(Path(scratch))
+    in_run_folder(run, "logic_bench_")
 
 
 if __name__ == "__main__":

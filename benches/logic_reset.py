@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """Logic reset test: bident_ctrl in Icarus with every input unknown until reset ends."""
 
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
-from pathlib import Path
 
-from spicerun import ROOT, BenchError, entry
+from spicerun import ROOT, BenchError, entry, in_run_folder
 
 RTL = ROOT / "rtl"
 TESTBENCH = RTL / "tb" / "bident_ctrl_reset_tb.sv"
@@ -50,14 +47,7 @@ def run(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        path = Path(folder)
-        path.mkdir(parents=True, exist_ok=True)
-        run(path)
-    else:
-        with tempfile.TemporaryDirectory(prefix="logic_reset_") as scratch:
-            run(Path(scratch))
+    in_run_folder(run, "logic_reset_")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from assembly import DRIVER, LOAD, control, controls, inverter, kit, start
+from assembly import DRIVER, LOAD, control, controls, divider_chain, inverter, kit
 from spicerun import ROOT, BenchError, header, run_many
 from tuning import tuning_table
 
@@ -242,24 +242,11 @@ def divider_deck(env, swing):
     """Delay from a ring-like clock on p2 to fb, at 2 GHz so it stays under a period."""
     f = 2e9
     period = 1 / f
-    edge = period / 3
     half_swing = swing / 2
     half = env["vdd"] / 2
     return f"""divider delay
 {header(env)}{kit()}
-Vdd vdd 0 {{vdd}}
-{controls(0, 3, 0, 0)}
-Vck ck_src 0 pulse(0 {swing:.4f} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
-Rck ck_src p2 1k
-xrs2 vdd 0 p2 r2 restore
-xdiv2 vdd 0 r2 q qb div2
-xdivm vdd 0 q m0 m1 m2 fb divm
-Cw_p2 p2 0 {{cwire}}
-Cw_r2 r2 0 {{cwire}}
-Cw_q q 0 {{cwire}}
-Cw_qb qb 0 {{cwire}}
-Cw_fb fb 0 {{cwire + 0.5f}}
-{start(ring=False)}
+{divider_chain(swing, period)}
 .options method=trap
 .tran 2p 14n 0 2p
 .control

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from assembly import control, controls, kit, start
+from assembly import control, controls, divider_chain, kit
 from spicerun import BenchError, corner, entry, header, run_many
 from tuning import tuning_table
 
@@ -45,28 +45,12 @@ def crossing(vis, freqs, target):
 
 
 def divider_deck(env, f, swing):
-    """restore, div2 and divm on a ring-like clock at frequency f.
-
-    The clock comes from a pulse through 1 kohm, so its edges are real and
-    its swing is the ring's at the top band.
-    """
+    """restore, div2 and divm on a ring-like clock at frequency f, at the
+    ring's swing in the top band."""
     period = 1 / f
-    edge = period / 3
     return f"""dividers at {f / 1e9:.3f} GHz
 {header(env)}{kit()}
-Vdd vdd 0 {{vdd}}
-{controls(0, 3, M_CHECK, 0)}
-Vck ck_src 0 pulse(0 {swing:.4f} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
-Rck ck_src p2 1k
-xrs2 vdd 0 p2 r2 restore
-xdiv2 vdd 0 r2 q qb div2
-xdivm vdd 0 q m0 m1 m2 fb divm
-Cw_p2 p2 0 {{cwire}}
-Cw_r2 r2 0 {{cwire}}
-Cw_q q 0 {{cwire}}
-Cw_qb qb 0 {{cwire}}
-Cw_fb fb 0 {{cwire + 0.5f}}
-{start(ring=False)}.options method=trap
+{divider_chain(swing, period)}.options method=trap
 .tran {min(period / 50, 2.5e-12):.4e} {4e-9 + 50 * period:.4e} 0 {min(period / 50, 2.5e-12):.4e}
 .control
 run

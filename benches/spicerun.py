@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -215,3 +216,15 @@ def entry(main):
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def in_run_folder(run, prefix):
+    """Call run(folder) in $SIGNOFF_DIR, or in a temporary folder outside signoff."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        path = Path(folder)
+        path.mkdir(parents=True, exist_ok=True)
+        run(path)
+    else:
+        with tempfile.TemporaryDirectory(prefix=prefix) as scratch:
+            run(Path(scratch))

@@ -17,6 +17,9 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     apt-get install -y -q "${need_apt[@]}"
 fi
 
+# The model's fit uses NumPy.
+python3 -c "import numpy" 2>/dev/null || python3 -m pip install -q numpy
+
 # The model is built against Verilator 5 and the reset test needs SystemVerilog 2012.
 verilator_major=$(verilator --version | awk '{print $2}' | cut -d. -f1)
 if [ "${verilator_major:-0}" -lt 5 ]; then

@@ -8,6 +8,7 @@
 #include <stdexcept>
 
 #include "loop_measure.hpp"
+#include "params.hpp"
 
 namespace bident {
 
@@ -15,19 +16,6 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-double to_number(const std::string& word, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != word.size() || !std::isfinite(value))
-        throw std::runtime_error(where + ": '" + word + "' is not a number");
-    return value;
-}
 
 }  // namespace
 

@@ -19,20 +19,6 @@ std::string trim_space(const std::string& text)
     return text.substr(first, last - first + 1);
 }
 
-double to_number(const std::string& word, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != word.size() || !std::isfinite(value))
-        throw std::runtime_error(where + ": '" + word + "' is not a number");
-    return value;
-}
-
 std::string band_key(const std::string& name, int band)
 {
     char suffix[8];
@@ -78,6 +64,20 @@ void check_trim(int trim)
 }
 
 }  // namespace
+
+double to_number(const std::string& word, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != word.size() || !std::isfinite(value))
+        throw std::runtime_error(where + ": '" + word + "' is not a number");
+    return value;
+}
 
 ParameterFile ParameterFile::read(const std::string& path)
 {

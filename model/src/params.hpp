@@ -8,6 +8,9 @@
 
 namespace bident {
 
+// A whole word as a finite number, or an error naming where it was read
+double to_number(const std::string& word, const std::string& where);
+
 constexpr int band_count = 16;
 constexpr int trim_count = 8;
 
