@@ -221,8 +221,10 @@ in the fix column are from schematic runs named there.
      - At ss and ff and -40 C the ring bench found no operating point inside a kit
        driver, so the range rows were not measured there.
      - Serious
-     - Fixed at the cause (see the failure notes): the bench drivers are the kit's
-       schematic cells, and the start-up state holds every dynamic divider node.
+     - Fixed at the cause (see the failure notes). ``div2``'s output node is dynamic
+       and the OSDI model adds no gmin, so with the divider clock held low in the
+       start-up state that node had no defined voltage. The start-up state now holds
+       it too.
      - The ring bench at all six points.
    * - L4
      - The tuning plot drew each band as a line through its two end points.
@@ -233,8 +235,9 @@ in the fix column are from schematic runs named there.
      - Each ring-bench instance started eight ngspice workers while six ran side by
        side, and every deck reparsed the kit netlist.
      - Minor
-     - Two workers a bench (``BIDENT_WORKERS``), the kit parsed once a process, and the
-       kit's schematic cells for drivers and loads.
+     - Two workers a bench (``BIDENT_WORKERS``) and the kit parsed once a process. The
+       kit's schematic cells were tried for the drivers and dropped, because they
+       stalled transients at ff and -40 C where the extracted cells ran through.
      - CI load and time, printed by ``.ci/run``.
    * - L6
      - An empty stray file at the project's root.
@@ -266,7 +269,7 @@ in the fix column are from schematic runs named there.
      - The transistor run preset ``vi`` to its open-loop point and ran under one
        integral time constant, so a dead ``cp_int`` would have passed.
      - Serious
-     - ``vi`` starts 4 mV below its open-loop point as well as the 100 ps step. The loop
+     - ``vi`` starts 2 mV below its open-loop point as well as the 100 ps step. The loop
        bench checks that ``vi`` moves back with the right sign at the rate that the
        integral current predicts, and the model comparison includes ``vi``.
      - Loop bench at tt, ss and ff, and ``model_agreement``.

@@ -202,3 +202,58 @@ because a one-sided chord was divided by a local derivative. The fit now takes
 second-order gradients at every point. Verilator never fired the logic's asynchronous
 resets from power-up, since every flop starts at 0, so the wrapper clocks the resets
 high before it asserts ``rst_n``.
+
+Operating point at -40 C
+------------------------
+
+At ss and ff and -40 C the ring-bench decks stopped in the operating point, and
+ngspice named a node inside a kit driver. The driver was not the cause. ``div2``'s
+output node is dynamic: with its clock held low by the start-up state both of its
+drivers are off, and the OSDI model of the kit adds no gmin (the voltage between two
+off devices did not move when gmin went from 1e-12 to 1e-3). Newton steps on that node
+ran the model into NaN, which spread to every node, and the driver's node was simply
+the first that ngspice listed. The start-up state now holds that node at its legal
+level too, and every tuning deck at ss and ff and -40 C solves (32 of 32, against 28
+before). The kit's schematic inverters were tried as bench drivers at the same time and
+stalled transients at ff and -40 C, so the drivers stay the extracted cells.
+
+Later, a fit deck with ``cp_int`` on hold and an ideal ``itrk`` found no operating
+point at tt. ``vlow`` now comes from an operating point of the bias block alone, and
+the hold deck starts from its initial conditions.
+
+Detector start-up in the loop
+-----------------------------
+
+The leaner detector's latches can power up with up or dn asserted, since the operating
+point may pick either state. At tt this gave a first phase error of 425 ps instead of
+100 ps and left ``vi`` 25 mV low, and at ff up stayed on through the whole run. The loop
+deck sets the detector's arm nodes in the start-up state, and fails if the detector
+loses those node names.
+
+Integral path at ss
+-------------------
+
+With ``vi`` started 4 mV below its open-loop point at ss and 125 C (CI of 10 pF, band
+13), ``vi`` moved 3.13 mV in the run where the integral pump's current and the measured
+phase error predict 1.28 mV, so about 110 nA more than expected flowed into ``vi``. The
+loop bench fails such a run. The cause is not found yet (the hold-low leakage of
+``cp_int`` at ss is 0.1 nA, and its up/down mismatch of 7 % accounts for a few nA).
+
+Model fit at the window's ends
+------------------------------
+
+KI and the supply pole are fitted as ratios of slopes against ``vi``. Past the ends of
+the ``vi`` window ``vi2i`` saturates, both slopes go to zero, and at ff the ratio came
+out five times its value inside (a cp_prop reach of 12.9 GHz in the logic bench).
+The two outer grid points now take the values of their neighbours, since both figures
+belong to the ring. The detector's overlap was read from the second pulse of a 5.6 ns
+run, which at ss fell before the first and read -3980 ps, so it is now read from the
+first pulse after 4.5 ns.
+
+Fit cost
+--------
+
+The tuning table is most of the model's fit. It first took 56 CPU minutes at tt (16
+bands, seven ``vi`` points each). Waiting 1.5 cycles for ``vr`` to settle and measuring
+4 cycles, instead of 3 and 6, moved no frequency of bands 0 and 8 at tt by more than
+0.06 % and halved the cost.

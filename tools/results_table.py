@@ -11,7 +11,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-SOURCE = {"model": "model", "logic": "model and logic", "flow": "routed layout"}
+SOURCE = {"model": "model", "logic": "model and logic", "flow": "routed layout",
+          "jitter": "ISF estimate"}
 
 
 def rows(config):

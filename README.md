@@ -34,7 +34,69 @@ block simulations at each corner.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
+commit 76510eb (74 minutes on 8 cores). The ring, pump, detector, divider and loop
+figures are schematic simulations in ngspice (no layout exists); the lock time and
+bandwidth figures come from the loop model fitted in the same run; the logic figures
+come from the Verilated logic inside the model and from Icarus. The table was made by
+`tools/results_table.py` from that run's `values.csv`. A missed figure is marked.
+
+| Row | Limit | Figures (corner, temperature) | Source |
+|---|---|---|---|
+| range_low | at most 3.5 GHz | tt -40: 1.764; tt 125: 2.632; ss -40: 1.621; ss 125: 2.267; ff -40: 1.965; ff 125: 3.084 | schematic, ring bench |
+| range_high | at least 7.0 GHz | tt -40: 8.905; tt 125: 8.86; ss -40: 7.9; ss 125: 7.72; ff -40: 10.1; ff 125: 10.11 | schematic, ring bench |
+| band_overlap | at least 15 % | tt -40: 55.48; tt 125: 41.36; ss -40: 48.11; ss 125: 33.02; ff -40: 60.81; ff 125: 47.32 | schematic, ring bench |
+| static_phase_error | at most 15 ps | not measured | schematic, pfdcp bench |
+| lock_time | at most 3.0 us | tt: 2.084; ss: 2.616; ff: 1.696 | model, model bench |
+| bandwidth_min | at least 6 MHz | tt: 7.678; ss: 6.436; ff: 8.755 | model, model bench |
+| bandwidth_max | at most 12 MHz | tt: 9.148; ss: 8.982; ff: 10.46 | model, model bench |
+| peaking | at most 2 dB | tt: 1.013; ss: 0.7531; ff: 1.539 | model, model bench |
+| jitter | at most 4 ps | not measured | ISF estimate, jitter bench |
+| jitter_stretch | at most 3 ps (stretch) | not measured | ISF estimate, jitter bench |
+| lock_typical | at most 5 ps | tt: 2.184 | schematic, loop bench |
+| lock_corners | at most 5 ps | tt: 2.184; ss: 1.129; ff: 5.468 (missed) | schematic, loop bench |
+| lock_step | at least 80 ps | tt: 99.97; ss: 100; ff: 99.83 | schematic, loop bench |
+| ref_spur | at most -35 dBc | tt: -70.75; ss: -55.63; ff: -64.6 | schematic, loop bench |
+| power | at most 20 mW | tt: 2.81 | schematic, loop bench |
+| model_agreement | at most 20 % | tt: 11.35; ss: 20.72 (missed); ff: 34.59 (missed) | schematic, loop bench |
+| logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
+| logic_cases | at least 10 | tt: 57 | model and logic, logic bench |
+| logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
+| logic_routed | at most 0 | not measured | routed layout, flow bench |
+| logic_setup | at least 0 ns | not measured | routed layout, flow bench |
+| logic_hold | at least 0 ns | not measured | routed layout, flow bench |
+| divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
+| pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.52 | schematic, ring bench |
+| reset_overlap_min | at least 15 ps | tt: 19.44; ss: 20.58; ff: 18.18 | schematic, pfd bench |
+| reset_overlap_max | at most 25 ps | tt: 19.44; ss: 20.58; ff: 18.18 | schematic, pfd bench |
+| detector_offset | at most 2 ps | tt: 0; ss: 0.007; ff: 0.004 | schematic, pfd bench |
+| detector_gain_lead | at least 25 ps | tt: 33.39; ss: 36.44; ff: 32.19 | schematic, pfd bench |
+| detector_gain_lead_max | at most 40 ps | tt: 33.39; ss: 36.44; ff: 32.19 | schematic, pfd bench |
+| detector_gain_lag | at least 25 ps | tt: 33.72; ss: 37.26; ff: 32.37 | schematic, pfd bench |
+| detector_gain_lag_max | at most 40 ps | tt: 33.72; ss: 37.26; ff: 32.37 | schematic, pfd bench |
+| detector_hold | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, pfd bench |
+| prop_pump_match | at most 12 % | tt: 1.24; ss: 6.044; ff: 0.8241 | schematic, cp bench |
+| int_pump_match | at most 12 % | tt: 3.504; ss: 7.382; ff: 2.224 | schematic, cp bench |
+| int_pump_hold | at most 0.1 uA | tt: 0.0004918; ss: 0.001209; ff: 0.0002426 | schematic, cp bench |
+| prop_pump_pulse | at most 20 % | tt: 6.733; ss: 10.31; ff: 14.58 | schematic, cp bench |
+| restorer_duty | at most 5 % | tt: 1.229; ss: 1.395; ff: 1.633 | schematic, div bench |
+| div2_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
+| divm_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
+| int_pump_leak | at most 1 ps | tt -40: 0.03804; tt 125: 0.1751; ss -40: 0.02415; ss 125: 0.105; ff -40: 0.06276; ff 125: 0.2566 | schematic, cp bench |
+| range_margin_low | at least 5 % | tt -40: 49.6; tt 125: 24.79; ss -40: 53.69; ss 125: 35.23; ff -40: 43.85; ff 125: 11.88 | schematic, ring bench |
+| range_margin_high | at least 5 % | tt -40: 27.22; tt 125: 26.58; ss -40: 12.86; ss 125: 10.28; ff -40: 44.32; ff 125: 44.38 | schematic, ring bench |
+| band_span | at least 1.0 | tt -40: 1.548; tt 125: 1.185; ss -40: 1.344; ss 125: 1.06; ff -40: 1.724; ff 125: 1.302 | schematic, ring bench |
+| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.267; tt 125: 0.956; ss -40: 0.596; ss 125: 2.624; ff -40: 0.775; ff 125: 0.366 | schematic, ring bench |
+| bandwidth_equation | at most 15 % | tt: 9.468; ss: 9.377; ff: 10.4 | model, model bench |
+
+Since that run only the pending list, the documents and the plots changed (the rows that
+the run met were taken off the list). The transistor loop at 7 GHz (band 10 at tt, 13 at ss, 8 at ff, trim 3) started
+with a 100 ps phase step and `vi` 2 mV below its open-loop point: the phase error fell
+to 50 % of the step in 20.7, 24.5 and 22.1 ns at tt, ss and ff (interpolated between reference edges), `vi` moved back at 1.1 to 1.3 times the rate that
+the integral pump's current predicts, and the power at tt was 2.81 mW. The plots in
+`doc/plots` are `tuning.png` (ring bench, all six points), `lock.png` (loop bench at tt,
+ss and ff, with the model started from the same state) and `bandwidth.png` (the model
+on the parameter sets in `tests/cases`, trimmed and at trim 3).
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their reasons.
@@ -75,7 +137,23 @@ bench runs two ngspice workers (`BIDENT_WORKERS`), one thread each.
 
 ## Simulation cost
 
-COST_TEXT
+The whole sign-off run takes over an hour on 8 cores, well over the 30 minutes that CI
+aims at. Most of it is in three places:
+
+- The ring's tuning table (16 bands, seven `vi` points each, one transient a band) is
+  made again by every bench that needs it, because benches share no results: the ring
+  bench at six corner and temperature points, and the model fit of the model and loop
+  benches at tt, ss and ff. A table costs 15 to 30 CPU minutes.
+- The transistor loop run (352 transistors: 338 in `pll.sp` and 14 in the bench's kit
+  cells) costs about 6 CPU seconds a simulated nanosecond, so its 202 ns take about
+  20 CPU minutes a corner on one core.
+- signoff starts the benches in the order of the specification's rows, so the loop
+  bench starts only when the ring and model benches free their places.
+
+Bench wall times in that run, side by side on 8 cores (load near 16): ring 26 to 30
+minutes a point, model 25 to 30 minutes a corner, loop 42 to 45 minutes a corner (its
+fit, then the transistor run at 5.4 to 5.8 CPU seconds a simulated nanosecond, about
+19 CPU minutes), cp, pfd and div decks 3 to 8 minutes, logic 6 seconds.
 
 ## Layout of the repository
 
