@@ -236,8 +236,32 @@ Integral path at ss
 With ``vi`` started 4 mV below its open-loop point at ss and 125 C (CI of 10 pF, band
 13), ``vi`` moved 3.13 mV in the run where the integral pump's current and the measured
 phase error predict 1.28 mV, so about 110 nA more than expected flowed into ``vi``. The
-loop bench fails such a run. The cause is not found yet (the hold-low leakage of
-``cp_int`` at ss is 0.1 nA, and its up/down mismatch of 7 % accounts for a few nA).
+loop bench fails such a run. In the clean-clone sign-off run, with CI at 5 pF and ``vi``
+started 2 mV low, ``vi`` moved at 1.30 times the predicted rate at tt and ss and 1.10
+times at ff, inside the bench's 35 % tolerance. The cause of the first run's 2.4 times
+was not found (the hold-low leakage of ``cp_int`` at ss is 0.1 nA, and its up/down
+mismatch of 7 % accounts for a few nA).
+
+Model against the transistor loop
+---------------------------------
+
+In the same run the model's step response differed from the transistors' by 11.4 % at
+tt, 20.7 % at ss and 34.6 % at ff (``agreement_pct``, limit 20 %). The phase error
+follows within a few ps at every corner (``doc/plots/lock.png``). The largest part is
+``vi``: on transistors it keeps rising through the 202 ns run (2.85, 2.46 and 3.80 mV
+at tt, ss and ff), while the model's flattens earlier (2.58, 2.18 and 2.64 mV), and at
+ff the model's phase error also falls faster. The model's integral path (pump current against ``vi``
+and the vr pole at this band) is the first place to look. This row stays in the
+pending list.
+
+Wander at ff
+------------
+
+At ff the transistor loop's phase error wandered 5.47 ps over the last 20 reference
+cycles (limit 5 ps). The bench reads 7.1 ps of the final error as still holding the
+remaining ``vi`` offset, so the 202 ns run ends before the integral path has settled.
+A smaller ``vi`` offset or a longer run would both help. The longer run costs about
+6 CPU seconds a simulated nanosecond.
 
 Model fit at the window's ends
 ------------------------------
