@@ -5,10 +5,9 @@ import subprocess
 import sys
 
 from model_fit import fit
-from spicerun import ROOT, BenchError, FIGURE, corner, entry
+from spicerun import ROOT, BenchError, FIGURE, corner, entry, workers
 
 MODEL = ROOT / "model" / "build" / "bident-model"
-WORKERS = 2
 FIGURES = ["lock_time_us", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_formula_min_mhz",
            "bw_formula_max_mhz", "bw_formula_diff_pct"]
 
@@ -17,7 +16,7 @@ def main():
     env = corner()
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is not built (make -C model)")
-    params = fit(env, env["dir"] / "fit", WORKERS)
+    params = fit(env, env["dir"] / "fit", workers())
     print(f"parameters in {params}", file=sys.stderr)
 
     result = subprocess.run([str(MODEL), "bench", "--params", str(params)],

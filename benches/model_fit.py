@@ -39,6 +39,34 @@ def capacitor(name, text=None):
     return float(match.group(1)) * unit
 
 
+# Parameter files
+
+def interpolate(xs, ys, x, extend=False):
+    """Piecewise linear, and past the ends along the end segments when extend is set."""
+    pairs = sorted(zip(xs, ys))
+    if extend:
+        x_in = min(max(x, pairs[0][0]), pairs[-1][0])
+    else:
+        x_in = x
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x_in <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise BenchError(f"{x:.4g} lies outside {pairs[0][0]:.4g} to {pairs[-1][0]:.4g}")
+
+
+def read_params(path):
+    """Tables of the model's parameter file: name -> list of numbers."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, rest = line.partition("=")
+        if not equals:
+            raise BenchError(f"{path}: line not understood: {line}")
+        values[name.strip()] = [float(word) for word in rest.split()]
+    return values
+
+
 # Decks
 
 def tracking_deck(env, band, vis, vrs):

@@ -11,26 +11,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from model_fit import interpolate, read_params  # noqa: E402
+
 MODEL = ROOT / "model" / "build" / "bident-model"
 CHANNELS = [3.5e9 + 0.5e9 * k for k in range(8)]
 MID_TRIM = 3
-
-
-def read_params(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        name, _, rest = line.partition("=")
-        values[name.strip()] = [float(word) for word in rest.split()]
-    return values
-
-
-def at(xs, ys, x):
-    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
-        if x0 <= x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    raise ValueError(f"{x} outside the grid")
 
 
 def trim_table():
@@ -62,7 +48,7 @@ def cases(params):
     found = []
     for band in range(16):
         row = values[f"freq_hz.{band:02d}"]
-        f_low, f_high = at(grid, row, low), at(grid, row, high)
+        f_low, f_high = interpolate(grid, row, low), interpolate(grid, row, high)
         for m, channel in enumerate(CHANNELS):
             if f_low <= channel <= f_high:
                 found.append((band, m))
