@@ -3,6 +3,10 @@
 SIGNOFF := signoff
 CONFIG := signoff/bident.toml
 
+# ngspice workers of one bench run from make, where it has the machine to itself;
+# signoff run keeps the default of one a bench instance
+loop ring model-bench: export BIDENT_WORKERS ?= 4
+
 .PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots clean
 
 all: model

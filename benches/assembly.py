@@ -52,14 +52,20 @@ def output_load(supply="vdd"):
             "Cw_load_out load_out 0 {cwire}\n")
 
 
-def open_loop(vi):
+def open_loop(vi, divider=True):
     """The oscillator path with its real loads and a forced vi.
 
     vi is a level or the source lines that drive node vi. The pumps sit idle
     with up and dn low, so cp_prop only sinks itrk and loads vr as in the
     loop. The detector and cp_int are left out.
+
+    Without divider, divm is left off div2's output. It sits behind div2 and
+    a restorer, so the ring does not see it: bands 0 and 15 at tt and -40 C
+    gave the same frequency and mean vr to five digits at all seven vi points
+    of the table, in half the CPU time.
     """
     source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
+    divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire}\n" if divider else "")
     return f"""
 {source}xbias vdd 0 ibp vlow bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr itrk bands
@@ -71,8 +77,7 @@ xrs1 vdd 0 p1 r1 restore
 xrs2 vdd 0 p2 r2 restore
 xrs3 vdd 0 p3 r3 restore
 xdiv2 vdd 0 r2 q qb div2
-xdivm vdd 0 q m0 m1 m2 fb divm
-xout vdd 0 r1 clk_out outbuf
+{divm}xout vdd 0 r1 clk_out outbuf
 Cvr vr 0 {{5p*cscale}}
 Cw_ibp ibp 0 {{cwire}}
 Cw_vlow vlow 0 {{cwire}}
@@ -86,11 +91,10 @@ Cw_r2 r2 0 {{cwire}}
 Cw_r3 r3 0 {{cwire}}
 Cw_q q 0 {{cwire}}
 Cw_qb qb 0 {{cwire}}
-Cw_fb fb 0 {{cwire}}
 """
 
 
-def start(prefix="", ring=True):
+def start(prefix="", ring=True, divider=True):
     """Initial conditions for the operating point.
 
     The restorers hold their outputs at mid-rail in DC, which leaves the TSPC
@@ -99,7 +103,7 @@ def start(prefix="", ring=True):
     dynamic nodes of both dividers in one legal state gives a solvable
     operating point, and all are released when the transient starts. The two
     ring nodes are set apart so that the ring starts at once. A deck without
-    the ring takes ring=False.
+    the ring takes ring=False, and one without divm divider=False.
 
     div2's output node t must be on the list. With its clock held low both of
     its drivers are off and only leakage defines it, and the OSDI model adds
@@ -109,7 +113,7 @@ def start(prefix="", ring=True):
     nodes = {"r2": "0", "q": "0", "qb": "{vdd}", "xdiv2.t": "{vdd}"}
     if ring:
         nodes.update({"r1": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"})
-    for bit in range(4):
+    for bit in range(4 if divider else 0):
         nodes.update({f"xdivm.w{bit}": "{vdd}", f"xdivm.y{bit}": "0",
                       f"xdivm.x{bit}": "{vdd}"})
     return ".ic " + " ".join(f"v({prefix}{node})={value}"

@@ -2,9 +2,9 @@
 """Transistor loop bench: preset for 7 GHz, a 100 ps phase step, lock."""
 
 import re
-import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from assembly import (controls, inverter, kit, output_load, pll_netlist,
@@ -35,29 +35,40 @@ def window(vdd):
     return 0.2, vdd - 0.2
 
 
-def choose_band(vis, freqs, vdd):
-    """Band whose 7 GHz point lies nearest the middle of the vi window, and that point."""
+def preset_workers():
+    """The band choice and its table hold up the transistor run, so they take two."""
+    return max(2, workers())
+
+
+def choose_band(env):
+    """Band that runs nearest 7 GHz at the middle of the vi window.
+
+    One short table at that vi over every band; the fit then sweeps only
+    the chosen band.
+    """
+    low, high = window(env["vdd"])
+    table = tuning_table(dict(env, dir=env["dir"] / "fit"), list(range(16)),
+                         [(low + high) / 2], "coarse", preset_workers())
+    errors = [abs(row[0] - F_TARGET) for row in table["f_hz"]]
+    return errors.index(min(errors))
+
+
+def crossing(vis, row, vdd):
+    """vi at which the band's fitted row reaches 7 GHz inside the window, with its slope."""
     low, high = window(vdd)
-    middle = (low + high) / 2
-    best = None
-    for band, row in enumerate(freqs):
-        points = [(v, f) for v, f in zip(vis, row)]
-        for (v0, f0), (v1, f1) in zip(points, points[1:]):
-            if f0 <= F_TARGET <= f1 and f1 > f0:
-                vi = v0 + (v1 - v0) * (F_TARGET - f0) / (f1 - f0)
-                if low <= vi <= high and (best is None or abs(vi - middle) < best[0]):
-                    best = (abs(vi - middle), band, vi, (f1 - f0) / (v1 - v0))
-    if best is None:
-        raise BenchError("no band reaches 7 GHz inside the vi window")
-    return best[1:]
+    for (v0, f0), (v1, f1) in zip(zip(vis, row), zip(vis[1:], row[1:])):
+        if f0 <= F_TARGET <= f1 and f1 > f0:
+            vi = v0 + (v1 - v0) * (F_TARGET - f0) / (f1 - f0)
+            if low <= vi <= high:
+                return vi, (f1 - f0) / (v1 - v0)
+    raise BenchError("the chosen band does not reach 7 GHz inside the vi window")
 
 
-def preset(env, vis, freqs):
-    """Band and open-loop vi for 7 GHz by interpolation and one check run."""
-    band, vi, slope = choose_band(vis, freqs, env["vdd"])
+def preset(env, band, vis, row):
+    """Open-loop vi for 7 GHz by interpolation in the fitted row and one check run."""
+    vi, slope = crossing(vis, row, env["vdd"])
     f = tuning_table(env, [band], [vi], "check")["f_hz"][0][0]
-    vi -= (f - F_TARGET) / slope
-    return band, vi, f
+    return vi - (f - F_TARGET) / slope, vi, f
 
 
 def integral_current(band, vi, params):
@@ -206,11 +217,31 @@ def phase_series(env, folder):
     return rows
 
 
-def fit_model(env):
-    """The model's parameter file for this corner, fitted here."""
-    if not MODEL.is_file():
-        raise BenchError(f"{MODEL} is not built (make model)")
-    return model_fit.fit(env, env["dir"] / "fit", workers())
+class Fit(threading.Thread):
+    """The rest of the model's fit, run beside the transistor run.
+
+    Only the tuning table stands before the preset. The other block decks
+    serve the comparison with the model at the end, so they need not hold
+    up the transistor run.
+    """
+
+    def __init__(self, env, band, table):
+        super().__init__()
+        self.env, self.band, self.table = env, band, table
+        self.path = self.error = None
+
+    def run(self):
+        try:
+            self.path = model_fit.fit(self.env, self.env["dir"] / "fit", workers(),
+                                      bands=[self.band], table=self.table)
+        except BenchError as error:
+            self.error = error
+
+    def result(self):
+        self.join()
+        if self.error:
+            raise self.error
+        return self.path
 
 
 def agreement(params, band, vi, step_ps, loop_folder):
@@ -229,9 +260,12 @@ def agreement(params, band, vi, step_ps, loop_folder):
     raise BenchError("bident-model agree printed no agreement_pct")
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+def cpu_seconds(folder):
+    """CPU time of the run in folder, as spicerun wrote it."""
+    try:
+        return float((folder / "cpu_s.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no CPU time for the run in {folder}: {error}") from None
 
 
 def main():
@@ -240,29 +274,27 @@ def main():
 
     # The fit's tuning table serves the preset as well, so the ring is
     # swept once.
-    fit_params = fit_model(env)
-    params = read_params(fit_params)
-    vis = params["vi_grid_v"]
-    freqs = [params[f"freq_hz.{band:02d}"] for band in range(16)]
-    note(f"model fit done: {fit_params}")
-    band, vi_open, f_check = preset(env, vis, freqs)
-    ii = integral_current(band, vi_open, params)
-    ci = capacitor("CI") * env["cscale"] + env["cwire"]
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is not built (make model)")
+    band = choose_band(env)
+    note(f"band {band} runs nearest 7 GHz at mid window")
+    table = model_fit.ring_table(env, env["dir"] / "fit", workers(), [band])
+    vi_open, vi_check, f_check = preset(env, band, table["vi"], table["f_hz"][0])
     vi_start = vi_open - VI_OFFSET
     print(f"preset_band = {band}")
     print(f"preset_vi = {vi_open:.5f}")
-    print(f"preset_ghz = {f_check / 1e9:.5f}")
-    print(f"integral_ua = {ii * 1e6:.4f}")
-    note(f"preset found: band {band}, vi {vi_open:.4f} V, start {vi_start:.4f} V, "
-         f"Ii {ii * 1e6:.3f} uA")
+    print(f"check_vi = {vi_check:.5f}")
+    print(f"check_ghz = {f_check / 1e9:.5f}")
+    note(f"preset found: band {band}, vi {vi_open:.4f} V, start {vi_start:.4f} V")
+    fit = Fit(env, band, table)
+    fit.start()
 
     # first fb edge with ref idle, so the first ref edge can lead it by STEP
-    before = cpu_seconds()
-    first_stop = 12e-9
+    first_stop = 8e-9
     first = run(loop_deck(env, band, vi_start, None, first_stop, False), env["dir"] / "first")
-    first_cpu = (cpu_seconds() - before) / (first_stop * 1e9)
+    first_cpu = cpu_seconds(env["dir"] / "first") / (first_stop * 1e9)
     if "fb_first_s" not in first:
-        raise BenchError("no fb edge in the first 12 ns")
+        raise BenchError(f"no fb edge in the first {first_stop * 1e9:.0f} ns")
     if "driver_s" not in first:
         raise BenchError("no delay for the ref driver")
     t_fb = first["fb_first_s"]
@@ -277,15 +309,20 @@ def main():
     deck = loop_deck(env, band, vi_start, delay, tstop, True)
     note(f"transistor run started: {tstop * 1e9:.0f} ns, about "
          f"{first_cpu * tstop * 1e9 / 60:.0f} CPU-min at the first run's rate")
-    before = cpu_seconds()
     tail = run(deck, folder)
-    seconds = cpu_seconds() - before
+    seconds = cpu_seconds(folder)
     print(f"loop_devices = {transistors(deck, env)}")
     print(f"loop_run_ns = {tstop * 1e9:.1f}")
     print(f"loop_cpu_s_per_ns = {seconds / (tstop * 1e9):.2f}")
     figures = loop_figures(env, folder)
     series = phase_series(env, folder)
     note("transistor run done")
+    fit_params = fit.result()
+    params = read_params(fit_params)
+    note(f"model fit done: {fit_params}")
+    ii = integral_current(band, vi_open, params)
+    ci = capacitor("CI") * env["cscale"] + env["cwire"]
+    print(f"integral_ua = {ii * 1e6:.4f}")
 
     # The integral pump must pull vi back toward its open-loop point at the
     # rate that its current and the measured phase error give. Edge k's

@@ -322,8 +322,20 @@ def half_point(points, currents, middle):
     return points[-1]
 
 
-def fit(env, folder, workers):
-    """Run the block decks in folder and write the model's parameter file there."""
+def ring_table(env, folder, workers, bands):
+    """The fit's tuning table: the bands over the model's vi grid."""
+    return tuning_table(dict(env, dir=Path(folder)), list(bands), vi_grid(env["vdd"]),
+                        "tuning", workers)
+
+
+def fit(env, folder, workers, bands=None, table=None):
+    """Run the block decks in folder and write the model's parameter file there.
+
+    bands narrows the ring's rows to those bands; the model then refuses to
+    run in any other. A table from ring_table over the same bands may be
+    handed in when the caller needed it first.
+    """
+    bands = list(range(BANDS)) if bands is None else list(bands)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
@@ -332,19 +344,22 @@ def fit(env, folder, workers):
     ci = capacitor("CI") * env["cscale"] + env["cwire"]
 
     # ring over band and vi
-    table = tuning_table(dict(env, dir=folder), list(range(BANDS)), vis, "tuning", workers)
+    if table is None:
+        table = ring_table(env, folder, workers, bands)
+    if table["vi"] != vis or len(table["f_hz"]) != len(bands):
+        raise BenchError("the tuning table handed to the fit does not match its bands and grid")
     freq, vrs = table["f_hz"], table["vr_v"]
-    for band in range(BANDS):
-        if any(b <= a for a, b in zip(freq[band], freq[band][1:])):
-            raise BenchError(f"band {band}: frequency does not rise with vi: {freq[band]}")
+    for row, band in enumerate(bands):
+        if any(b <= a for a, b in zip(freq[row], freq[row][1:])):
+            raise BenchError(f"band {band}: frequency does not rise with vi: {freq[row]}")
 
     # sources, pumps, hold, detector and dividers, the pumps at the ring's typical vr
     middle = (0.2 + vdd - 0.2) / 2
     pump_vr = float(numpy.median([v for row in vrs for v in row[1:-1]]))
     itrk_guess = [30e-6, 80e-6, 160e-6]
     rails = [0.03, 0.06, 0.1, 0.15, vdd - 0.15, vdd - 0.1, vdd - 0.06, vdd - 0.03]
-    jobs = [(tracking_deck(env, b, vis, vrs[b]), folder / f"tracking_b{b:02d}")
-            for b in range(BANDS)]
+    jobs = [(tracking_deck(env, band, vis, vrs[row]), folder / f"tracking_b{band:02d}")
+            for row, band in enumerate(bands)]
     jobs += [(pump_deck(env, t, itrk_guess, middle, pump_vr), folder / f"pump_t{t}")
              for t in range(TRIMS)]
     jobs.append((compliance_deck(env, itrk_guess[1], [middle] + rails, pump_vr),
@@ -352,45 +367,45 @@ def fit(env, folder, workers):
     jobs.append((hold_deck(env, itrk_guess[1], ci), folder / "hold"))
     jobs.append((vlow_deck(env), folder / "vlow"))
     jobs.append((detector_deck(env, itrk_guess[1], middle, pump_vr), folder / "detector"))
-    swing = sum(vrs[9]) / len(vrs[9])
+    nearest = min(range(len(bands)), key=lambda row: abs(bands[row] - 9))
+    swing = sum(vrs[nearest]) / len(vrs[nearest])
     jobs.append((divider_deck(env, swing), folder / "divider"))
     results = run_many(jobs, workers)
-    tracking = results[:BANDS]
-    pumps = results[BANDS:BANDS + TRIMS]
-    compliance, hold, vlow_figures, detector, divider = results[BANDS + TRIMS:]
+    count = len(bands)
+    tracking = results[:count]
+    pumps = results[count:count + TRIMS]
+    compliance, hold, vlow_figures, detector, divider = results[count + TRIMS:]
     need(vlow_figures, ["vlow"], "vlow")
     hold = dict(hold, vlow=vlow_figures["vlow"])
 
     # ring gain and supply pole from the source transconductance
     ki, tau_r, itrk = [], [], []
-    for band, figures in enumerate(tracking):
-        ki_row, tau_row, itrk_row = [], [], []
-        dvr_row = derivative(vis, vrs[band])
-        dfdvi_row = derivative(vis, freq[band])
-        # Past the window's ends vi2i saturates, so vr and f stop moving and
-        # their slopes there are noise of either sign. Those two grid points
-        # take the slopes of their neighbours inside the window.
-        for outer, inner in ((0, 1), (len(vis) - 1, len(vis) - 2)):
-            if dvr_row[outer] <= 0 or dfdvi_row[outer] <= 0:
-                dvr_row[outer] = dvr_row[inner]
-                dfdvi_row[outer] = dfdvi_row[inner]
+    for row, (band, figures) in enumerate(zip(bands, tracking)):
+        dvr_row = derivative(vis, vrs[row])
+        dfdvi_row = derivative(vis, freq[row])
+        itrk_row = []
         for k in range(len(vis)):
             need(figures, [f"isrc_{k}_0", f"isrc_{k}_1", f"itrk_{k}_0"], f"tracking band {band}")
+            if figures[f"itrk_{k}_0"] <= 0:
+                raise BenchError(f"band {band} vi {vis[k]:.3f}: itrk {figures[f'itrk_{k}_0']:.3e} A")
+            itrk_row.append(figures[f"itrk_{k}_0"])
+
+        # Past the window's ends vi2i saturates, so vr and f stop moving and their
+        # slopes there are noise of either sign (KI blew up fivefold at ff). KI and
+        # tauR belong to the ring, not to vi2i, so the two outer points take the
+        # values of their neighbours.
+        ki_row, tau_row = [], []
+        for k in range(1, len(vis) - 1):
             gvi = (figures[f"isrc_{k}_1"] - figures[f"isrc_{k}_0"]) / K_COPY
             dvr = dvr_row[k]
             dfdvi = dfdvi_row[k]
-            if gvi <= 0 or dvr <= 0 or figures[f"itrk_{k}_0"] <= 0:
+            if gvi <= 0 or dvr <= 0 or dfdvi <= 0:
                 raise BenchError(f"band {band} vi {vis[k]:.3f}: gvi {gvi:.3e} A/V, "
-                                 f"dvr/dvi {dvr:.3f}, itrk {figures[f'itrk_{k}_0']:.3e} A")
+                                 f"dvr/dvi {dvr:.3f}, df/dvi {dfdvi:.3e} Hz/V")
             ki_row.append(dfdvi / gvi)
             tau_row.append(cvr * dvr / gvi)
-            itrk_row.append(figures[f"itrk_{k}_0"])
-        # KI and tauR belong to the ring, not to vi2i. Past the window both slopes
-        # of the ratio go to zero and it blew up fivefold at ff, so the two outer
-        # points take the values of their neighbours.
-        for outer, inner in ((0, 1), (len(vis) - 1, len(vis) - 2)):
-            ki_row[outer] = ki_row[inner]
-            tau_row[outer] = tau_row[inner]
+        ki_row = [ki_row[0]] + ki_row + [ki_row[-1]]
+        tau_row = [tau_row[0]] + tau_row + [tau_row[-1]]
         ki.append(ki_row)
         tau_r.append(tau_row)
         itrk.append(itrk_row)
@@ -449,10 +464,10 @@ def fit(env, folder, workers):
              f"offset_s = {offset:.4e}",
              f"divider_delay_s = {delay:.4e}",
              "vi_grid_v = " + " ".join(f"{v:.4f}" for v in vis)]
-    for band in range(BANDS):
+    for row, band in enumerate(bands):
         for name, rows in (("freq_hz", freq), ("ki_hz_per_a", ki), ("tau_r_s", tau_r),
                            ("itrk_a", itrk)):
-            lines.append(f"{name}.{band:02d} = " + " ".join(f"{v:.6e}" for v in rows[band]))
+            lines.append(f"{name}.{band:02d} = " + " ".join(f"{v:.6e}" for v in rows[row]))
     lines.append("pump_itrk_a = " + " ".join(f"{i:.4e}" for i in itrk_guess))
     for trim in range(TRIMS):
         lines.append(f"ip_ratio.{trim} = " + " ".join(f"{r:.5f}" for r in ip_ratio[trim]))

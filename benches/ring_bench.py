@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from assembly import control, controls, divider_chain, kit
-from spicerun import BenchError, corner, entry, header, run_many
+from spicerun import BenchError, corner, entry, header, run, run_many
 from tuning import tuning_table
 
 BANDS = 16
@@ -19,9 +19,13 @@ SUPPLY_STEP = 0.010
 
 
 def window_points(vdd):
-    """vi points over the window: both ends, vlow and four more."""
+    """vi at both ends of the window and at vlow.
+
+    The rows need no more. The tuning curves at seven points come from the
+    model bench's fit at tt, ss and ff.
+    """
     low, high = 0.2, vdd - 0.2
-    return [low + (high - low) * x for x in (0, 1 / 8, 1 / 4, 1 / 2, 3 / 4, 7 / 8, 1)]
+    return [low + (high - low) * x for x in (0, 1 / 8, 1)]
 
 
 def shifted(env, delta, tag):
@@ -105,14 +109,19 @@ def main():
     freqs = table["f_hz"]
     note("tuning table done")
 
+    # the dividers on the ring's own clock, at its slowest and fastest
     n_expected = 2 * (7 + M_CHECK)
-    for band in range(BANDS):
-        counts = table["fb_counts"][band]
+    for band, point, tag in ((0, 0, "count_low"), (BANDS - 1, -1, "count_high")):
+        counts = tuning_table(env, [band], [vis[point]], tag, fb_periods=2,
+                              expected_hz=freqs[band][point])["fb_counts"][0]
         if len(counts) < 2:
             raise BenchError(f"band {band}: {len(counts)} whole fb periods, not 2 or more")
         wrong = [count for count in counts if count != n_expected]
         if wrong:
             raise BenchError(f"band {band}: fb periods of {wrong} ring cycles, not {n_expected}")
+    note("divider counts done")
+
+    for band in range(BANDS):
         out_lo, out_hi = table["out_v"][band]
         if out_hi < 0.9 * vdd or out_lo > 0.1 * vdd:
             raise BenchError(f"band {band}: clk_out swings only {out_lo:.3f} to {out_hi:.3f} V")
@@ -136,7 +145,7 @@ def main():
         ratios.append((high[b] - low[b]) / (step + at_vlow[b + 1] / COUNT_WINDOW))
 
     # supply: the band holding 7 GHz nearest mid window, vi held there
-    middle = vis[3]
+    middle = (vis[0] + vis[-1]) / 2
     candidates = []
     for band in range(BANDS):
         vi = crossing(vis, freqs[band], F_TOP)
@@ -156,15 +165,23 @@ def main():
     rating = 1.3 * high[-1]
     scales = [0.7 + 0.1 * k for k in range(8)]
     swing = table["p1_high_v"][-1]
-    counts = run_many([(divider_deck(env, rating * scale, swing), env["dir"] / f"div{k}")
-                       for k, scale in enumerate(scales)])
-    margin = 0.0
-    for scale, figures in zip(scales, counts):
+
+    def counts_right(k):
+        figures = run(divider_deck(env, rating * scales[k], swing), env["dir"] / f"div{k}")
         if "count" not in figures:
-            raise BenchError(f"no divider count at {scale:.1f} times the rating")
-        if abs(figures["count"] - n_expected) > 0.25:
-            break
-        margin = scale
+            raise BenchError(f"no divider count at {scales[k]:.1f} times the rating")
+        return abs(figures["count"] - n_expected) <= 0.25
+
+    # They count right up to some clock and miss above it, so a bisection over the
+    # grid finds the highest scale that passes in three runs.
+    passing, failing = -1, len(scales)
+    while failing - passing > 1:
+        k = (passing + failing) // 2
+        if counts_right(k):
+            passing = k
+        else:
+            failing = k
+    margin = scales[passing] if passing >= 0 else 0.0
     note("divider check done")
 
     # proportional pump against the source current, every band at vi high

@@ -103,10 +103,11 @@ def kit_instance(instance, cell, pins, library="R"):
 def workers():
     """ngspice runs that one bench instance may keep going at once.
 
-    signoff runs every corner and temperature point side by side, so each
-    instance keeps a small fixed share of the machine.
+    signoff runs up to eight bench instances side by side, one for each core,
+    so each keeps one worker unless told otherwise. The make targets, which
+    run one bench at one corner, give it more.
     """
-    value = os.environ.get("BIDENT_WORKERS", "2")
+    value = os.environ.get("BIDENT_WORKERS", "1")
     try:
         count = int(value)
     except ValueError:
@@ -183,13 +184,17 @@ def _scaled(deck, scale):
 
 
 def _attempt(deck, folder):
+    """One ngspice run; its CPU seconds go to cpu_s.txt beside the log."""
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        text += f"\nerror: ngspice exited with {result.returncode}\n"
+    if process.returncode != 0:
+        text += f"\nerror: ngspice exited with {process.returncode}\n"
     return text
 
 

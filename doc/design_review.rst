@@ -229,15 +229,20 @@ in the fix column are from schematic runs named there.
    * - L4
      - The tuning plot drew each band as a line through its two end points.
      - Minor
-     - Seven ``vi`` points a band in one transient each.
-     - ``doc/plots/tuning.png`` from the ring bench.
+     - Seven ``vi`` points a band in one transient each, in the model bench's fit at
+       tt, ss and ff. The ring bench measures the three points that its rows need (both
+       ends of the window and ``vlow``).
+     - ``doc/plots/tuning.png`` from the fitted tables in ``tests/cases``.
    * - L5
      - Each ring-bench instance started eight ngspice workers while six ran side by
        side, and every deck reparsed the kit netlist.
      - Minor
-     - Two workers a bench (``BIDENT_WORKERS``) and the kit parsed once a process. The
-       kit's schematic cells were tried for the drivers and dropped, because they
-       stalled transients at ff and -40 C where the extracted cells ran through.
+     - One ngspice worker a bench instance by default (``BIDENT_WORKERS``) and the kit
+       parsed once a process. The kit's schematic cells were tried for the drivers and
+       dropped, because they stalled transients at ff and -40 C where the extracted
+       cells ran through. The fits leave ``divm`` out of the tuning decks, the ring
+       bench measures three ``vi`` points, and the loop bench fits only its own band
+       and runs the rest of its fit beside the transistor run.
      - CI load and time, printed by ``.ci/run``.
    * - L6
      - An empty stray file at the project's root.

@@ -281,3 +281,34 @@ The tuning table is most of the model's fit. It first took 56 CPU minutes at tt 
 bands, seven ``vi`` points each). Waiting 1.5 cycles for ``vr`` to settle and measuring
 4 cycles, instead of 3 and 6, moved no frequency of bands 0 and 8 at tt by more than
 0.06 % and halved the cost.
+
+CI time
+-------
+
+The clean-clone run of commit 76510eb took 74 minutes on 8 cores, against the 30 that
+CI aims at. The tuning table was made eleven times (ring bench at six points, model and
+loop benches at three corners each), every bench instance ran two workers while eight
+instances ran side by side (load near 16), and the loop bench, which signoff starts
+after the ring and model benches, ran its whole fit before its 20-minute transistor run.
+
+- ``divm`` sits behind div2 and a restorer, so the ring does not see it. Without it,
+  bands 0 and 15 at tt and -40 C gave the same frequencies and mean ``vr`` to five
+  digits at all seven points, and each deck took half the CPU time (59 against 104 s,
+  35 against 69 s). The fits now leave it out, and the ring bench counts the dividers
+  on the ring's own clock in two decks of their own (band 0 at the bottom of the window
+  and band 15 at the top).
+- The ring bench measures the three ``vi`` points that its rows use (both ends of the
+  window and ``vlow``). The step from ``vlow`` to the top of the window is seven times
+  the fit grid's, and with the same wait band 0 read 0.3 % low at ss and 125 C
+  (3.009 against 3.018 GHz). The wait after a step now grows with the log of its size.
+  The tuning plot takes its seven points a band from the model bench's fits.
+- The divider margin is found by bisection over the same eight clocks (three or four
+  runs instead of eight).
+- The loop bench tables every band at one ``vi`` (mid window) to pick its band, fits
+  only that band, and runs the pumps, detector, hold and divider decks beside the
+  transistor run.
+- One worker a bench instance by default.
+
+After these changes a ring-bench point took about 10 CPU minutes, the model bench
+14 CPU minutes a corner, and the loop bench's tuning work before its transistor run
+about 3 CPU minutes.

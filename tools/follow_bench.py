@@ -26,41 +26,56 @@ def main():
     args = parser.parse_args()
 
     name = Path(args.config).stem
-    log = Path("build/signoff") / f"{name}.sim.{args.bench}" / "spec" / args.bench / args.corner / "command.log"
+    runs = Path("build/signoff") / f"{name}.sim.{args.bench}" / "spec" / args.bench
     summary = Path("build") / f"{args.bench}.{args.corner}.sim.txt"
     summary.parent.mkdir(parents=True, exist_ok=True)
-    if log.exists():
-        log.unlink()
+
+    def logs():
+        """The corner's own log, or one a temperature point (ring: tt_temp_-40 and so on)."""
+        if not runs.is_dir():
+            return []
+        return sorted(folder / "command.log" for folder in runs.iterdir()
+                      if folder.name == args.corner
+                      or folder.name.startswith(args.corner + "_temp_"))
+
+    for old in logs():
+        if old.exists():
+            old.unlink()
 
     with open(summary, "w") as out:
         sim = subprocess.Popen(["signoff", "sim", args.config, args.bench, "--corner", args.corner],
                                stdout=out, stderr=subprocess.STDOUT)
-        shown = 0
+        shown = {}
         while True:
             done = sim.poll() is not None
-            if log.exists():
-                text = log.read_text(errors="replace")
-                sys.stdout.write(text[shown:])
-                sys.stdout.flush()
-                shown = len(text)
+            for log in logs():
+                if log.exists():
+                    text = log.read_text(errors="replace")
+                    end = text.rfind("\n") + 1 if not done else len(text)
+                    for line in text[shown.get(log, 0):end].splitlines():
+                        print(f"{log.parent.name}: {line}")
+                    sys.stdout.flush()
+                    shown[log] = max(shown.get(log, 0), end)
             if done:
                 break
             time.sleep(2)
 
     print(summary.read_text(), end="")
-    if not log.exists():
-        sys.exit(f"{args.bench}: no bench log at {log}")
-    text = log.read_text(errors="replace")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if "bench failed" in text:
-        sys.exit(f"{args.bench}: the bench failed at {args.corner}")
-    missing = [figure for figure in args.need if figure not in figures]
-    if missing:
-        sys.exit(f"{args.bench}: no {', '.join(missing)} in the log")
+    found = [log for log in logs() if log.exists()]
+    if not found:
+        sys.exit(f"{args.bench}: no bench log under {runs} for {args.corner}")
+    for log in found:
+        text = log.read_text(errors="replace")
+        figures = {}
+        for line in text.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        if "bench failed" in text:
+            sys.exit(f"{args.bench}: the bench failed at {log.parent.name}")
+        missing = [figure for figure in args.need if figure not in figures]
+        if missing:
+            sys.exit(f"{args.bench}: no {', '.join(missing)} in the log at {log.parent.name}")
     print(f"{args.bench} at {args.corner}: ran, every needed figure printed")
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning curves from the ring bench: tt and the slowest and fastest points."""
+"""Tuning curves at tt, ss and ff from the model bench's fitted tables (schematic)."""
 
-import json
 import sys
 from pathlib import Path
 
@@ -9,47 +8,48 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-RUNS = Path("build/signoff/bident.sim.ring/spec/ring")
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from model_fit import read_params  # noqa: E402
+
+CORNERS = [("tt", "0.55", "tt, 25 C"), ("ss", "C0", "ss, 125 C"), ("ff", "C3", "ff, -40 C")]
 
 
-def load(folder):
-    tables = []
-    for path in sorted(folder.glob("*/tuning.json")):
-        table = json.loads(path.read_text())
-        freqs = table["f_hz"]
-        if len(freqs) != 16 or any(len(row) != len(table["vi"]) for row in freqs):
-            sys.exit(f"{path}: not a complete tuning table")
-        table["mean_hz"] = sum(map(sum, freqs)) / sum(map(len, freqs))
-        table["label"] = f"{table['corner']}, {table['temp']:g} C"
-        tables.append(table)
-    return tables
+def tables(source):
+    """Parameter files of the three corners: tests/cases, or a signoff run's model folder."""
+    paths = {}
+    for corner, _, _ in CORNERS:
+        if source is None:
+            paths[corner] = ROOT / "tests" / "cases" / f"model_{corner}.params"
+        else:
+            paths[corner] = source / corner / "fit" / "model.params"
+        if not paths[corner].is_file():
+            sys.exit(f"no fitted table at {paths[corner]}")
+    return paths
 
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/tuning.png")
-    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else RUNS
-    tables = load(folder)
-    typical = [t for t in tables if t["corner"] == "tt"]
-    slow = [t for t in tables if t["corner"] == "ss"]
-    fast = [t for t in tables if t["corner"] == "ff"]
-    if not typical or not slow or not fast:
-        sys.exit(f"{folder}: the ring bench has not run at tt, ss and ff")
-
-    # extremes by measurement, over the whole table
-    chosen = [(table, "0.55", "-" if k == 0 else ":")
-              for k, table in enumerate(sorted(typical, key=lambda t: t["temp"]))]
-    chosen.append((min(slow, key=lambda t: t["mean_hz"]), "C0", "-"))
-    chosen.append((max(fast, key=lambda t: t["mean_hz"]), "C3", "-"))
+    source = Path(sys.argv[2]) if len(sys.argv) > 2 else None
+    paths = tables(source)
 
     fig, axis = plt.subplots(figsize=(6, 4.5), dpi=100)
-    for table, colour, style in chosen:
-        for band, row in enumerate(table["f_hz"]):
-            axis.plot(table["vi"], [f / 1e9 for f in row], style, color=colour, linewidth=0.9,
-                      marker=".", markersize=3, label=table["label"] if band == 0 else None)
+    for corner, colour, label in CORNERS:
+        params = read_params(paths[corner])
+        vis = params["vi_grid_v"]
+        for band in range(16):
+            row = params.get(f"freq_hz.{band:02d}")
+            if row is None or len(row) != len(vis):
+                sys.exit(f"{paths[corner]}: band {band} missing or short")
+            axis.plot(vis, [f / 1e9 for f in row], "-", color=colour, linewidth=0.9,
+                      marker=".", markersize=3, label=label if band == 0 else None)
+        low, high = params["window_low_v"][0], params["window_high_v"][0]
+        axis.axvline(low, color=colour, linewidth=0.5, linestyle=":")
+        axis.axvline(high, color=colour, linewidth=0.5, linestyle=":")
     axis.axhspan(3.5, 7.0, color="0.92", zorder=0)
     axis.set_xlabel("vi (V)")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("Bands 0 to 15, ring bench, schematic", fontsize=10)
+    axis.set_title("Bands 0 to 15, model bench fit tables, schematic", fontsize=10)
     axis.legend(loc="upper left", fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -152,9 +152,18 @@ std::vector<Case> covered_cases(const Params& params)
     return cases;
 }
 
+// Commands that search bands need every band in the fit
+Params full_params(const std::string& path)
+{
+    Params params = Params::read(path);
+    if (!params.all_bands())
+        throw std::runtime_error(path + ": this command needs all 16 bands fitted");
+    return params;
+}
+
 int run_bench(const Options& options)
 {
-    const Params params = Params::read(options.text("--params"));
+    const Params params = full_params(options.text("--params"));
     const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 10.0) * 1e-6;
 
     // A table on the command line is written into TRIM[b] after reset, to try
@@ -247,7 +256,7 @@ int run_agree(const Options& options)
 
 int run_preset(const Options& options)
 {
-    const Params params = Params::read(options.text("--params"));
+    const Params params = full_params(options.text("--params"));
     const double frequency = options.number("--freq");
     const double middle = 0.5 * (params.window_low + params.window_high);
     std::optional<int> best;
@@ -268,7 +277,7 @@ int run_preset(const Options& options)
 
 int run_lock(const Options& options)
 {
-    const Params params = Params::read(options.text("--params"));
+    const Params params = full_params(options.text("--params"));
     const int m = options.integer("--m", 0, 7);
     const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 10.0) * 1e-6;
 
@@ -367,10 +376,10 @@ TrimScore score(const Params& params, int band, int trim)
 
 int run_trims(const Options& options)
 {
-    const Params params = Params::read(options.text("--params"));
+    const Params params = full_params(options.text("--params"));
     std::vector<Params> checks;
     for (const auto& path : options.all("--check"))
-        checks.push_back(Params::read(path));
+        checks.push_back(full_params(path));
     const double target = (options.has("--target") ? options.number("--target") : 8.5) * 1e6;
 
     std::vector<int> table;

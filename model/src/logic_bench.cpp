@@ -643,6 +643,8 @@ std::string set_name(const std::string& path)
 void run_set(const std::string& path, Result& result)
 {
     const Params params = Params::read(path);
+    if (!params.all_bands())
+        throw std::runtime_error(path + ": the logic bench needs all 16 bands fitted");
     const std::string set = set_name(path) + ".";
 
     for (int m = 0; m < 8; ++m)

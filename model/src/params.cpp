@@ -179,14 +179,28 @@ Params Params::from(const ParameterFile& file)
     for (std::size_t i = 1; i < points; ++i)
         if (!(p.vi_grid[i] > p.vi_grid[i - 1]))
             throw std::runtime_error("vi_grid_v must rise strictly");
+    // A fit may hold only some bands (the loop bench fits the one it runs)
+    int fitted = 0;
     for (int b = 0; b < band_count; ++b) {
+        const char* names[] = {"freq_hz", "ki_hz_per_a", "tau_r_s", "itrk_a"};
+        int present = 0;
+        for (const char* name : names)
+            present += file.has(band_key(name, b)) ? 1 : 0;
+        if (present == 0)
+            continue;
+        if (present != 4)
+            throw std::runtime_error("band " + std::to_string(b) +
+                                     " needs freq_hz, ki_hz_per_a, tau_r_s and itrk_a together");
         p.freq[b] = file.array(band_key("freq_hz", b), points);
         p.ki[b] = file.array(band_key("ki_hz_per_a", b), points);
         p.tau_r[b] = file.array(band_key("tau_r_s", b), points);
         p.itrk[b] = file.array(band_key("itrk_a", b), points);
         for (auto* row : {&p.freq[b], &p.ki[b], &p.tau_r[b], &p.itrk[b]})
             row->resize(points);
+        ++fitted;
     }
+    if (fitted == 0)
+        throw std::runtime_error("the parameter file holds no band");
 
     p.pump_itrk = file.array("pump_itrk_a", 1);
     for (int t = 0; t < trim_count; ++t) {
@@ -230,6 +244,8 @@ void Params::write(const std::string& path) const
     line("divider_delay_s", {divider_delay});
     line("vi_grid_v", vi_grid);
     for (int b = 0; b < band_count; ++b) {
+        if (!has_band(b))
+            continue;
         line(band_key("freq_hz", b), freq[b]);
         line(band_key("ki_hz_per_a", b), ki[b]);
         line(band_key("tau_r_s", b), tau_r[b]);
@@ -244,9 +260,29 @@ void Params::write(const std::string& path) const
         throw std::runtime_error("cannot write " + path);
 }
 
-double Params::frequency(int band, double vi) const
+bool Params::has_band(int band) const
 {
     check_band(band);
+    return !freq[band].empty();
+}
+
+bool Params::all_bands() const
+{
+    for (int b = 0; b < band_count; ++b)
+        if (!has_band(b))
+            return false;
+    return true;
+}
+
+void Params::need_band(int band) const
+{
+    if (!has_band(band))
+        throw std::runtime_error("band " + std::to_string(band) + " was not fitted");
+}
+
+double Params::frequency(int band, double vi) const
+{
+    need_band(band);
     // Below the table the ring slows down but never stops.
     const double lowest = 0.1 * freq[band].front();
     return std::max(lowest, interpolate(vi_grid, freq[band], vi));
@@ -254,27 +290,27 @@ double Params::frequency(int band, double vi) const
 
 double Params::frequency_slope(int band, double vi) const
 {
-    check_band(band);
+    need_band(band);
     return slope(vi_grid, freq[band], vi);
 }
 
 double Params::ring_gain(int band, double vi) const
 {
-    check_band(band);
+    need_band(band);
     const double v = std::clamp(vi, vi_grid.front(), vi_grid.back());
     return interpolate(vi_grid, ki[band], v);
 }
 
 double Params::supply_pole(int band, double vi) const
 {
-    check_band(band);
+    need_band(band);
     const double v = std::clamp(vi, vi_grid.front(), vi_grid.back());
     return interpolate(vi_grid, tau_r[band], v);
 }
 
 double Params::tracking(int band, double vi) const
 {
-    check_band(band);
+    need_band(band);
     const double v = std::clamp(vi, vi_grid.front(), vi_grid.back());
     return interpolate(vi_grid, itrk[band], v);
 }

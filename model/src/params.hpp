@@ -69,6 +69,11 @@ struct Params {
     static Params from(const ParameterFile& file);
     void write(const std::string& path) const;
 
+    // Bands that the fit holds; a look-up in any other throws
+    bool has_band(int band) const;
+    bool all_bands() const;
+    void need_band(int band) const;
+
     // Table look-ups, linear in vi and extrapolated from the end segments
     double frequency(int band, double vi) const;
     double ring_gain(int band, double vi) const;

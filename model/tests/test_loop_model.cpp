@@ -1,6 +1,7 @@
 // Unit tests of the loop model, its parameters and its measurements
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <stdexcept>
@@ -128,6 +129,23 @@ void test_params_bad()
     throws([] { ParameterFile::parse("fref_hz = 1\n", "text"); }, "no generator line");
     throws([] { ParameterFile::parse("# x\nfref_hz 1\n", "text"); }, "line without =");
     throws([] { ParameterFile::parse("# x\na = 1\na = 2\n", "text"); }, "key twice");
+}
+
+void test_params_one_band()
+{
+    const Params full = synthetic();
+    const Params one = Params::read(cases_dir + "/model_synthetic_band9.params");
+    check(one.has_band(9) && !one.has_band(8) && !one.all_bands(), "only band 9 fitted");
+    near(one.frequency(9, 0.33), full.frequency(9, 0.33), 1e-3, "band 9 as in the full set");
+    throws([&one] { one.frequency(8, 0.33); }, "look-up in a band not fitted");
+
+    std::ifstream in(cases_dir + "/model_synthetic_band9.params");
+    std::string text, line;
+    while (std::getline(in, line))
+        if (line.rfind("ki_hz_per_a.09", 0) != 0)
+            text += line + "\n";
+    throws([&text] { Params::from(ParameterFile::parse(text, "text")); },
+           "a band without its gain row");
 }
 
 // Open loop and steps
@@ -468,6 +486,7 @@ int main(int argc, char** argv)
         {"params_read", test_params_read},
         {"params_round_trip", test_params_round_trip},
         {"params_bad", test_params_bad},
+        {"params_one_band", test_params_one_band},
         {"open_loop_divider", test_open_loop_divider},
         {"step_sign", test_step_sign},
         {"frequency_change", test_frequency_change},

@@ -124,8 +124,8 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
     make loop        # the 7 GHz lock at tt on transistors, with the model's agreement
     make test        # unit tests, then signoff run on the whole configuration
 
-`make loop` prints the bench's progress as it goes (model fit, preset, the transistor
-run with its expected length, figures) and ends with status 0 when the loop ran and
+`make loop` prints the bench's progress as it goes (band, preset, the transistor run
+with its expected length, model fit, figures) and ends with status 0 when the loop ran and
 locked. Other targets: `make ring`, `make model-bench` and `make logic` (one bench at
 tt), `make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
 `make behavioural` (the behavioural loop deck) and `make plots`.
@@ -133,27 +133,27 @@ tt), `make params` (the logic bench's parameter sets, a model fit at tt, ss and 
 `tools/setup.sh` (run by every target) installs CMake, a C++ compiler, Python 3,
 Verilator and Icarus Verilog where they are missing, and stops when ngspice with OSDI,
 the ASAP7 kit under `$PDK_ROOT` or the `signoff` command is not there. Each command
-bench runs two ngspice workers (`BIDENT_WORKERS`), one thread each.
+bench runs its ngspice workers (`BIDENT_WORKERS`) one thread each.
 
 ## Simulation cost
 
-The whole sign-off run takes over an hour on 8 cores, well over the 30 minutes that CI
-aims at. Most of it is in three places:
+signoff runs up to eight bench instances side by side and starts them in the order of
+the specification's rows, so the ring bench (six points) and the model bench come first
+and the loop bench starts when the first of them ends. Each instance keeps one ngspice
+worker (`BIDENT_WORKERS`, default 1; the make targets give a single bench 4). The
+costs that set the length of a sign-off run, in ngspice CPU time:
 
-- The ring's tuning table (16 bands, seven `vi` points each, one transient a band) is
-  made again by every bench that needs it, because benches share no results: the ring
-  bench at six corner and temperature points, and the model fit of the model and loop
-  benches at tt, ss and ff. A table costs 15 to 30 CPU minutes.
-- The transistor loop run (352 transistors: 338 in `pll.sp` and 14 in the bench's kit
-  cells) costs about 6 CPU seconds a simulated nanosecond, so its 202 ns take about
-  20 CPU minutes a corner on one core.
-- signoff starts the benches in the order of the specification's rows, so the loop
-  bench starts only when the ring and model benches free their places.
+| Part | Cost | Why |
+|---|---|---|
+| ring bench, one point | about 10 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
+| model bench, one corner | about 14 CPU minutes | tuning table at seven `vi` points over 16 bands (10 minutes), then the block decks |
+| loop bench, one corner | about 25 CPU minutes | band choice and one band's table (3 minutes), then the transistor run, 202 ns at about 5.6 CPU seconds a nanosecond |
 
-Bench wall times in that run, side by side on 8 cores (load near 16): ring 26 to 30
-minutes a point, model 25 to 30 minutes a corner, loop 42 to 45 minutes a corner (its
-fit, then the transistor run at 5.4 to 5.8 CPU seconds a simulated nanosecond, about
-19 CPU minutes), cp, pfd and div decks 3 to 8 minutes, logic 6 seconds.
+The tuning decks of the fits leave `divm` off div2's output: the ring does not see it,
+and the frequencies and mean `vr` came out the same to five digits in half the time. The
+loop bench fits only the band it runs, and runs the rest of its fit (pumps, detector,
+hold, dividers) beside the transistor run, which it does not hold up. `.ci/run` prints
+each instance's start, wall time and ngspice CPU time after the sign-off.
 
 ## Layout of the repository
 
