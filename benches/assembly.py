@@ -52,7 +52,7 @@ def output_load(supply="vdd"):
             "Cw_load_out load_out 0 {cwire}\n")
 
 
-def open_loop(vi, divider=True):
+def open_loop(vi, divider=True, hold_ibp=True):
     """The oscillator path with its real loads and a forced vi.
 
     vi is a level or the source lines that drive node vi. The pumps sit idle
@@ -63,7 +63,17 @@ def open_loop(vi, divider=True):
     a restorer, so the ring does not see it: bands 0 and 15 at tt and -40 C
     gave the same frequency and mean vr to five digits at all seven vi points
     of the table, in half the CPU time.
+
+    With hold_ibp, a 1 uF capacitor from ibp to vdd keeps the legs' gate at
+    its operating-point value. Nothing draws DC from ibp, so that value is
+    the static one, and the hold only stops the vr step at start-up (from the
+    stopped ring's vr to the running one, 31 mV at ff) from kicking ibp
+    through the legs' drain capacitance. Without it, Rf and Cf let the kick
+    decay over some 100 ns: band 8 at ff read 7.0012 GHz 1 ns after start and
+    6.9949 GHz at 160 ns, while with the hold it read 6.9949 GHz from 1 ns on
+    (scratch decks, vi 0.3287 V).
     """
+    hold = "Chold_ibp ibp vdd 1u\n" if hold_ibp else ""
     source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
     divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire}\n" if divider else "")
     return f"""
@@ -78,7 +88,7 @@ xrs2 vdd 0 p2 r2 restore
 xrs3 vdd 0 p3 r3 restore
 xdiv2 vdd 0 r2 q qb div2
 {divm}xout vdd 0 r1 clk_out outbuf
-Cvr vr 0 {{5p*cscale}}
+{hold}Cvr vr 0 {{5p*cscale}}
 Cw_ibp ibp 0 {{cwire}}
 Cw_vlow vlow 0 {{cwire}}
 Cw_itrk itrk 0 {{cwire}}
@@ -94,7 +104,7 @@ Cw_qb qb 0 {{cwire}}
 """
 
 
-def start(prefix="", ring=True, divider=True):
+def start(prefix="", ring=True, divider=True, vr=None):
     """Initial conditions for the operating point.
 
     The restorers hold their outputs at mid-rail in DC, which leaves the TSPC
@@ -103,7 +113,9 @@ def start(prefix="", ring=True, divider=True):
     dynamic nodes of both dividers in one legal state gives a solvable
     operating point, and all are released when the transient starts. The two
     ring nodes are set apart so that the ring starts at once. A deck without
-    the ring takes ring=False, and one without divm divider=False.
+    the ring takes ring=False, and one without divm divider=False. vr, where
+    given, is the running ring's mean vr: the operating point then starts the
+    ring at it, and the filtered bias gate ibp sees no step when it starts.
 
     div2's output node t must be on the list. With its clock held low both of
     its drivers are off and only leakage defines it, and the OSDI model adds
@@ -113,6 +125,8 @@ def start(prefix="", ring=True, divider=True):
     nodes = {"r2": "0", "q": "0", "qb": "{vdd}", "xdiv2.t": "{vdd}"}
     if ring:
         nodes.update({"r1": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"})
+    if vr is not None:
+        nodes["vr"] = f"{vr:.5f}"
     for bit in range(4 if divider else 0):
         nodes.update({f"xdivm.w{bit}": "{vdd}", f"xdivm.y{bit}": "0",
                       f"xdivm.x{bit}": "{vdd}"})

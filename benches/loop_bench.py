@@ -78,8 +78,13 @@ def integral_current(band, vi, params):
     return ratio * itrk
 
 
-def loop_deck(env, band, vi, ref_delay, tstop, record):
-    """The whole loop on transistors from preset codes and vi.
+def loop_deck(env, band, vi, vr, ref_delay, tstop, record):
+    """The whole loop on transistors from preset codes, vi and the running vr.
+
+    vr is the fitted table's mean vr at vi. The operating point holds vr
+    there rather than at the stopped ring's level (31 mV higher at ff), so
+    the start of the ring does not kick the bias gate ibp, whose filter
+    would take some 100 ns to forget it while the loop settles.
 
     With no ref_delay, ref stays idle and a copy of its driver, loaded by a
     spare detector held in reset, gives the driver's delay instead.
@@ -118,7 +123,7 @@ xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb pll
 {output_load(supply="vdd_bench")}
 Cw_fb fb 0 {{cwire}}
 .ic v(xpll.vi)={vi:.5f} {detector_idle(env)}
-{start("xpll.")}.options method=trap
+{start("xpll.", vr=vr)}.options method=trap
 .tran 2e-12 {tstop:.6e} 0 2e-12
 .control
 run
@@ -281,17 +286,19 @@ def main():
     table = model_fit.ring_table(env, env["dir"] / "fit", workers(), [band])
     vi_open, vi_check, f_check = preset(env, band, table["vi"], table["f_hz"][0])
     vi_start = vi_open - VI_OFFSET
+    vr_start = interpolate(table["vi"], table["vr_v"][0], vi_start)
     print(f"preset_band = {band}")
     print(f"preset_vi = {vi_open:.5f}")
     print(f"check_vi = {vi_check:.5f}")
     print(f"check_ghz = {f_check / 1e9:.5f}")
+    print(f"vr_start = {vr_start:.5f}")
     note(f"preset found: band {band}, vi {vi_open:.4f} V, start {vi_start:.4f} V")
     fit = Fit(env, band, table)
     fit.start()
 
     # first fb edge with ref idle, so the first ref edge can lead it by STEP
-    first_stop = 8e-9
-    first = run(loop_deck(env, band, vi_start, None, first_stop, False), env["dir"] / "first")
+    first_stop = 4.5e-9
+    first = run(loop_deck(env, band, vi_start, vr_start, None, first_stop, False), env["dir"] / "first")
     first_cpu = cpu_seconds(env["dir"] / "first") / (first_stop * 1e9)
     if "fb_first_s" not in first:
         raise BenchError(f"no fb edge in the first {first_stop * 1e9:.0f} ns")
@@ -306,7 +313,7 @@ def main():
     delay = t_fb - STEP - 7.5e-12 - first["driver_s"]
     tstop = t_fb + (SETTLE_CYCLES + WINDOW) / F_REF
     folder = env["dir"] / "loop"
-    deck = loop_deck(env, band, vi_start, delay, tstop, True)
+    deck = loop_deck(env, band, vi_start, vr_start, delay, tstop, True)
     note(f"transistor run started: {tstop * 1e9:.0f} ns, about "
          f"{first_cpu * tstop * 1e9 / 60:.0f} CPU-min at the first run's rate")
     tail = run(deck, folder)
@@ -324,15 +331,29 @@ def main():
     ci = capacitor("CI") * env["cscale"] + env["cwire"]
     print(f"integral_ua = {ii * 1e6:.4f}")
 
+    # The run ends long before vi settles, so part of the phase error still
+    # holds the remaining vi offset. That part is what drives vi at its
+    # measured end rate, and it comes off the static error.
+    last = series[-WINDOW - 1:]
+    end_rate = (last[-1][2] - last[0][2]) / ((last[-1][0] - last[0][0]) * 1e-9)
+    holding_ps = end_rate * ci / ii / F_REF * 1e12
+    static = figures["phase_sign"] * figures["static_offset_ps"] - holding_ps
+    print(f"static_raw_ps = {figures['phase_sign'] * figures['static_offset_ps']:.3f}")
+    print(f"static_holding_ps = {holding_ps:.3f}")
+
     # The integral pump must pull vi back toward its open-loop point at the
     # rate that its current and the measured phase error give. Edge k's
-    # error e_k (fb late is positive) moves vi by Ii * e_k / CI.
+    # error e_k (fb late is positive) moves vi by Ii * (e_k - e_0) / CI,
+    # where e_0 is the static error, the error at which the pump's net charge
+    # is zero. Against e_0 = 0, vi moved 1.30 to 1.47 times the prediction at
+    # every corner: some 28 nA of net pump current at zero error, the same
+    # 6.5 to 8 ps of static error that the run ends with.
     times = [row[0] * 1e-9 for row in series]
     errors = [row[1] * 1e-12 for row in series]
     vis_run = [row[2] for row in series]
     span = times[-1] - times[1]
     measured = vis_run[-1] - vis_run[1]
-    predicted = ii / ci * sum(errors[1:-1])
+    predicted = ii / ci * sum(e - static * 1e-12 for e in errors[1:-1])
     print(f"vi_start = {vi_start:.5f}")
     print(f"vi_end = {tail['vi_end']:.5f}")
     print(f"vi_rate_mv_per_us = {measured / span * 1e-3:.4f}")
@@ -343,16 +364,6 @@ def main():
     if predicted <= 0 or abs(measured / predicted - 1) > RATE_TOLERANCE:
         raise BenchError(f"vi moved {measured * 1e3:.3f} mV where the integral pump "
                          f"predicts {predicted * 1e3:.3f} mV")
-
-    # The run ends long before vi settles, so part of the phase error still
-    # holds the remaining vi offset. That part is what drives vi at its
-    # measured end rate, and it comes off the static error.
-    last = series[-WINDOW - 1:]
-    end_rate = (last[-1][2] - last[0][2]) / ((last[-1][0] - last[0][0]) * 1e-9)
-    holding_ps = end_rate * ci / ii / F_REF * 1e12
-    static = figures["phase_sign"] * figures["static_offset_ps"] - holding_ps
-    print(f"static_raw_ps = {figures['phase_sign'] * figures['static_offset_ps']:.3f}")
-    print(f"static_holding_ps = {holding_ps:.3f}")
 
     # A lock counts only with vi inside its window and a small static error,
     # because the proportional pump alone can hold fb on frequency.

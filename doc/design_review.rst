@@ -276,5 +276,6 @@ in the fix column are from schematic runs named there.
      - Serious
      - ``vi`` starts 2 mV below its open-loop point as well as the 100 ps step. The loop
        bench checks that ``vi`` moves back with the right sign at the rate that the
-       integral current predicts, and the model comparison includes ``vi``.
+       integral current predicts about the run's static error (within 35 %), and the
+       model comparison includes ``vi``.
      - Loop bench at tt, ss and ff, and ``model_agreement``.

@@ -147,7 +147,7 @@ costs that set the length of a sign-off run, in ngspice CPU time:
 |---|---|---|
 | ring bench, one point | about 10 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
 | model bench, one corner | about 14 CPU minutes | tuning table at seven `vi` points over 16 bands (10 minutes), then the block decks |
-| loop bench, one corner | about 25 CPU minutes | band choice and one band's table (3 minutes), then the transistor run, 202 ns at about 5.6 CPU seconds a nanosecond |
+| loop bench, one corner | about 25 CPU minutes | band choice and one band's table (3 minutes), then the transistor run, 202 ns at about 3.2 CPU seconds a nanosecond (5.6 before the start-up fix of the failure notes) |
 
 The tuning decks of the fits leave `divm` off div2's output: the ring does not see it,
 and the frequencies and mean `vr` came out the same to five digits in half the time. The
