@@ -282,7 +282,11 @@ Model against the transistor loop
    transistor run (commit abe7fcf, ``signoff sim`` at each corner): 10.3 % at tt,
    15.9 % at ss and 35.6 % at ff.
 3. The start-up fix above (working tree of this change, ``signoff sim`` at each
-   corner): 10.41 % at tt, 19.99 % at ss and 11.25 % at ff, all met.
+   corner): 10.41 % at tt, 19.99 % at ss and 11.25 % at ff, all met. The clean-clone
+   sign-off run of commit 8e0646f gave the same three figures. What remains is mostly
+   ``vi``: on transistors it keeps rising by the 28 nA of net integral current at zero
+   error (see the integral path above), which the model does not carry, so the model's
+   ``vi`` flattens 0.2 to 0.5 mV lower (``doc/plots/lock.png``).
 
 Wander at ff
 ------------
@@ -350,4 +354,13 @@ after the ring and model benches, ran its whole fit before its 20-minute transis
 
 After these changes a ring-bench point took about 10 CPU minutes, the model bench
 14 CPU minutes a corner, and the loop bench's tuning work before its transistor run
-about 3 CPU minutes.
+about 3 CPU minutes. The clean-clone run that followed took 36.5 minutes, still over
+the 30, because the loop benches could start only when the first ring points ended
+(about 10 minutes in).
+
+With the start-up fix (bias gate held in the tuning decks, ``vr`` started at its
+running value in the loop deck) a ring point took 5 to 6 CPU minutes, a model corner
+8 to 9 and a loop corner 12 to 14, and the clean-clone run of commit 8e0646f took
+18.5 minutes on 8 cores (17.8 minutes from the first bench's start to the last one's
+end, bench times printed by ``.ci/run``). The decks stopped following a slow drift,
+which is the likely reason why ngspice took fewer steps; this was not measured.

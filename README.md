@@ -35,7 +35,7 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit 76510eb (74 minutes on 8 cores). The ring, pump, detector, divider and loop
+commit 8e0646f (18.5 minutes on 8 cores). The ring, pump, detector, divider and loop
 figures are schematic simulations in ngspice (no layout exists); the lock time and
 bandwidth figures come from the loop model fitted in the same run; the logic figures
 come from the Verilated logic inside the model and from Icarus. The table was made by
@@ -43,22 +43,22 @@ come from the Verilated logic inside the model and from Icarus. The table was ma
 
 | Row | Limit | Figures (corner, temperature) | Source |
 |---|---|---|---|
-| range_low | at most 3.5 GHz | tt -40: 1.764; tt 125: 2.632; ss -40: 1.621; ss 125: 2.267; ff -40: 1.965; ff 125: 3.084 | schematic, ring bench |
-| range_high | at least 7.0 GHz | tt -40: 8.905; tt 125: 8.86; ss -40: 7.9; ss 125: 7.72; ff -40: 10.1; ff 125: 10.11 | schematic, ring bench |
-| band_overlap | at least 15 % | tt -40: 55.48; tt 125: 41.36; ss -40: 48.11; ss 125: 33.02; ff -40: 60.81; ff 125: 47.32 | schematic, ring bench |
+| range_low | at most 3.5 GHz | tt -40: 1.763; tt 125: 2.631; ss -40: 1.62; ss 125: 2.266; ff -40: 1.963; ff 125: 3.082 | schematic, ring bench |
+| range_high | at least 7.0 GHz | tt -40: 8.909; tt 125: 8.861; ss -40: 7.905; ss 125: 7.723; ff -40: 10.1; ff 125: 10.11 | schematic, ring bench |
+| band_overlap | at least 15 % | tt -40: 55.53; tt 125: 41.54; ss -40: 48.16; ss 125: 33.22; ff -40: 60.98; ff 125: 47.43 | schematic, ring bench |
 | static_phase_error | at most 15 ps | not measured | schematic, pfdcp bench |
-| lock_time | at most 3.0 us | tt: 2.084; ss: 2.616; ff: 1.696 | model, model bench |
-| bandwidth_min | at least 6 MHz | tt: 7.678; ss: 6.436; ff: 8.755 | model, model bench |
-| bandwidth_max | at most 12 MHz | tt: 9.148; ss: 8.982; ff: 10.46 | model, model bench |
-| peaking | at most 2 dB | tt: 1.013; ss: 0.7531; ff: 1.539 | model, model bench |
+| lock_time | at most 3.0 us | tt: 2.12; ss: 2.612; ff: 1.708 | model, model bench |
+| bandwidth_min | at least 6 MHz | tt: 7.678; ss: 6.437; ff: 8.772 | model, model bench |
+| bandwidth_max | at most 12 MHz | tt: 9.166; ss: 9.03; ff: 10.5 | model, model bench |
+| peaking | at most 2 dB | tt: 1.01; ss: 0.7524; ff: 1.538 | model, model bench |
 | jitter | at most 4 ps | not measured | ISF estimate, jitter bench |
 | jitter_stretch | at most 3 ps (stretch) | not measured | ISF estimate, jitter bench |
-| lock_typical | at most 5 ps | tt: 2.184 | schematic, loop bench |
-| lock_corners | at most 5 ps | tt: 2.184; ss: 1.129; ff: 5.468 (missed) | schematic, loop bench |
-| lock_step | at least 80 ps | tt: 99.97; ss: 100; ff: 99.83 | schematic, loop bench |
-| ref_spur | at most -35 dBc | tt: -70.75; ss: -55.63; ff: -64.6 | schematic, loop bench |
+| lock_typical | at most 5 ps | tt: 1.565 | schematic, loop bench |
+| lock_corners | at most 5 ps | tt: 1.565; ss: 1.197; ff: 1.349 | schematic, loop bench |
+| lock_step | at least 80 ps | tt: 99.98; ss: 100; ff: 99.81 | schematic, loop bench |
+| ref_spur | at most -35 dBc | tt: -47.4; ss: -50.42; ff: -38.67 | schematic, loop bench |
 | power | at most 20 mW | tt: 2.81 | schematic, loop bench |
-| model_agreement | at most 20 % | tt: 11.35; ss: 20.72 (missed); ff: 34.59 (missed) | schematic, loop bench |
+| model_agreement | at most 20 % | tt: 10.41; ss: 19.99; ff: 11.25 | schematic, loop bench |
 | logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
 | logic_cases | at least 10 | tt: 57 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
@@ -66,7 +66,7 @@ come from the Verilated logic inside the model and from Icarus. The table was ma
 | logic_setup | at least 0 ns | not measured | routed layout, flow bench |
 | logic_hold | at least 0 ns | not measured | routed layout, flow bench |
 | divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
-| pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.52 | schematic, ring bench |
+| pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.5 | schematic, ring bench |
 | reset_overlap_min | at least 15 ps | tt: 19.44; ss: 20.58; ff: 18.18 | schematic, pfd bench |
 | reset_overlap_max | at most 25 ps | tt: 19.44; ss: 20.58; ff: 18.18 | schematic, pfd bench |
 | detector_offset | at most 2 ps | tt: 0; ss: 0.007; ff: 0.004 | schematic, pfd bench |
@@ -83,18 +83,17 @@ come from the Verilated logic inside the model and from Icarus. The table was ma
 | div2_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
 | divm_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
 | int_pump_leak | at most 1 ps | tt -40: 0.03804; tt 125: 0.1751; ss -40: 0.02415; ss 125: 0.105; ff -40: 0.06276; ff 125: 0.2566 | schematic, cp bench |
-| range_margin_low | at least 5 % | tt -40: 49.6; tt 125: 24.79; ss -40: 53.69; ss 125: 35.23; ff -40: 43.85; ff 125: 11.88 | schematic, ring bench |
-| range_margin_high | at least 5 % | tt -40: 27.22; tt 125: 26.58; ss -40: 12.86; ss 125: 10.28; ff -40: 44.32; ff 125: 44.38 | schematic, ring bench |
-| band_span | at least 1.0 | tt -40: 1.548; tt 125: 1.185; ss -40: 1.344; ss 125: 1.06; ff -40: 1.724; ff 125: 1.302 | schematic, ring bench |
-| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.267; tt 125: 0.956; ss -40: 0.596; ss 125: 2.624; ff -40: 0.775; ff 125: 0.366 | schematic, ring bench |
-| bandwidth_equation | at most 15 % | tt: 9.468; ss: 9.377; ff: 10.4 | model, model bench |
+| range_margin_low | at least 5 % | tt -40: 49.64; tt 125: 24.83; ss -40: 53.71; ss 125: 35.25; ff -40: 43.91; ff 125: 11.95 | schematic, ring bench |
+| range_margin_high | at least 5 % | tt -40: 27.27; tt 125: 26.58; ss -40: 12.93; ss 125: 10.32; ff -40: 44.35; ff 125: 44.37 | schematic, ring bench |
+| band_span | at least 1.0 | tt -40: 1.553; tt 125: 1.192; ss -40: 1.346; ss 125: 1.06; ff -40: 1.735; ff 125: 1.315 | schematic, ring bench |
+| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.287; tt 125: 1.018; ss -40: 0.556; ss 125: 2.577; ff -40: 0.814; ff 125: 0.142 | schematic, ring bench |
+| bandwidth_equation | at most 15 % | tt: 9.395; ss: 9.452; ff: 10.43 | model, model bench |
 
-Since that run only the pending list, the documents and the plots changed (the rows that
-the run met were taken off the list). The transistor loop at 7 GHz (band 10 at tt, 13 at ss, 8 at ff, trim 3) started
-with a 100 ps phase step and `vi` 2 mV below its open-loop point: the phase error fell
-to 50 % of the step in 20.7, 24.5 and 22.1 ns at tt, ss and ff (interpolated between reference edges), `vi` moved back at 1.1 to 1.3 times the rate that
-the integral pump's current predicts, and the power at tt was 2.81 mW. The plots in
-`doc/plots` are `tuning.png` (ring bench, all six points), `lock.png` (loop bench at tt,
+The transistor loop at 7 GHz (band 10 at tt, 13 at ss, 8 at ff, trim 3) started
+with a 100 ps phase step and `vi` 2 mV below its open-loop point; `vi` moved back at 0.86,
+0.87 and 0.73 times the rate that the integral pump's current predicts about the run's
+static error, and the power at tt was 2.81 mW (same run). The plots in
+`doc/plots` are `tuning.png` (the model's fitted tuning tables in `tests/cases`, seven `vi` points a band at tt 25 C, ss 125 C and ff -40 C), `lock.png` (loop bench at tt,
 ss and ff, with the model started from the same state) and `bandwidth.png` (the model
 on the parameter sets in `tests/cases`, trimmed and at trim 3).
 
@@ -145,9 +144,9 @@ costs that set the length of a sign-off run, in ngspice CPU time:
 
 | Part | Cost | Why |
 |---|---|---|
-| ring bench, one point | about 10 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
-| model bench, one corner | about 14 CPU minutes | tuning table at seven `vi` points over 16 bands (10 minutes), then the block decks |
-| loop bench, one corner | about 25 CPU minutes | band choice and one band's table (3 minutes), then the transistor run, 202 ns at about 3.2 CPU seconds a nanosecond (5.6 before the start-up fix of the failure notes) |
+| ring bench, one point | about 5 to 6 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
+| model bench, one corner | about 8 to 9 CPU minutes | tuning table at seven `vi` points over 16 bands, then the block decks |
+| loop bench, one corner | about 12 to 14 CPU minutes | band choice and one band's table (about 2 minutes), then the transistor run, 202 ns at about 3.2 CPU seconds a nanosecond (5.6 before the start-up fix of the failure notes) |
 
 The tuning decks of the fits leave `divm` off div2's output: the ring does not see it,
 and the frequencies and mean `vr` came out the same to five digits in half the time. The
