@@ -52,7 +52,7 @@ def output_load(supply="vdd"):
             "Cw_load_out load_out 0 {cwire}\n")
 
 
-def open_loop(vi, divider=True, hold_ibp=True):
+def open_loop(vi, divider=True):
     """The oscillator path with its real loads and a forced vi.
 
     vi is a level or the source lines that drive node vi. The pumps sit idle
@@ -64,7 +64,7 @@ def open_loop(vi, divider=True, hold_ibp=True):
     gave the same frequency and mean vr to five digits at all seven vi points
     of the table, in half the CPU time.
 
-    With hold_ibp, a 1 uF capacitor from ibp to vdd keeps the legs' gate at
+    A 1 uF capacitor from ibp to vdd keeps the legs' gate at
     its operating-point value. Nothing draws DC from ibp, so that value is
     the static one, and the hold only stops the vr step at start-up (from the
     stopped ring's vr to the running one, 31 mV at ff) from kicking ibp
@@ -73,7 +73,6 @@ def open_loop(vi, divider=True, hold_ibp=True):
     6.9949 GHz at 160 ns, while with the hold it read 6.9949 GHz from 1 ns on
     (scratch decks, vi 0.3287 V).
     """
-    hold = "Chold_ibp ibp vdd 1u\n" if hold_ibp else ""
     source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
     divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire}\n" if divider else "")
     return f"""
@@ -88,7 +87,8 @@ xrs2 vdd 0 p2 r2 restore
 xrs3 vdd 0 p3 r3 restore
 xdiv2 vdd 0 r2 q qb div2
 {divm}xout vdd 0 r1 clk_out outbuf
-{hold}Cvr vr 0 {{5p*cscale}}
+Chold_ibp ibp vdd 1u
+Cvr vr 0 {{5p*cscale}}
 Cw_ibp ibp 0 {{cwire}}
 Cw_vlow vlow 0 {{cwire}}
 Cw_itrk itrk 0 {{cwire}}
