@@ -24,14 +24,14 @@ def drivers(supply="vdd"):
             + inverter("xctl_hi", DRIVER, supply, "ctl_hi_in", "ctl_hi")
             + f"Vctl_lo_in ctl_lo_in 0 {{vdd}}\n"
             + inverter("xctl_lo", DRIVER, supply, "ctl_lo_in", "ctl_lo")
-            + "Cw_ctl_hi ctl_hi 0 {cwire}\nCw_ctl_lo ctl_lo 0 {cwire}\n")
+            + "Cw_ctl_hi ctl_hi 0 {cwire*wirescale}\nCw_ctl_lo ctl_lo 0 {cwire*wirescale}\n")
 
 
 def control(name, level):
     """A static control wired to the high or the low driver."""
     rail = "ctl_hi" if level else "ctl_lo"
     return (f"Rw_{name} {name} {rail} 20\n"
-            f"Cw_{name} {name} 0 {{cwire}}\n")
+            f"Cw_{name} {name} 0 {{cwire*wirescale}}\n")
 
 
 def controls(band, trim, m, hold, supply="vdd"):
@@ -48,8 +48,8 @@ def controls(band, trim, m, hold, supply="vdd"):
 
 def output_load(supply="vdd"):
     return (inverter("xload", LOAD, supply, "clk_out", "load_out")
-            + "Cw_clk_out clk_out 0 {1f + cwire}\n"
-            "Cw_load_out load_out 0 {cwire}\n")
+            + "Cw_clk_out clk_out 0 {1f + cwire*wirescale}\n"
+            "Cw_load_out load_out 0 {cwire*wirescale}\n")
 
 
 def open_loop(vi, divider=True):
@@ -74,7 +74,7 @@ def open_loop(vi, divider=True):
     (scratch decks, vi 0.3287 V).
     """
     source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
-    divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire}\n" if divider else "")
+    divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire*wirescale}\n" if divider else "")
     return f"""
 {source}xbias vdd 0 ibp vlow bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr itrk bands
@@ -89,18 +89,18 @@ xdiv2 vdd 0 r2 q qb div2
 {divm}xout vdd 0 r1 clk_out outbuf
 Chold_ibp ibp vdd 1u
 Cvr vr 0 {{5p*cscale}}
-Cw_ibp ibp 0 {{cwire}}
-Cw_vlow vlow 0 {{cwire}}
-Cw_itrk itrk 0 {{cwire}}
-Cw_vr vr 0 {{cwire}}
-Cw_p1 p1 0 {{cwire}}
-Cw_p2 p2 0 {{cwire}}
-Cw_p3 p3 0 {{cwire}}
-Cw_r1 r1 0 {{cwire}}
-Cw_r2 r2 0 {{cwire}}
-Cw_r3 r3 0 {{cwire}}
-Cw_q q 0 {{cwire}}
-Cw_qb qb 0 {{cwire}}
+Cw_ibp ibp 0 {{cwire*wirescale}}
+Cw_vlow vlow 0 {{cwire*wirescale}}
+Cw_itrk itrk 0 {{cwire*wirescale}}
+Cw_vr vr 0 {{cwire*wirescale}}
+Cw_p1 p1 0 {{cwire*wirescale}}
+Cw_p2 p2 0 {{cwire*wirescale}}
+Cw_p3 p3 0 {{cwire*wirescale}}
+Cw_r1 r1 0 {{cwire*wirescale}}
+Cw_r2 r2 0 {{cwire*wirescale}}
+Cw_r3 r3 0 {{cwire*wirescale}}
+Cw_q q 0 {{cwire*wirescale}}
+Cw_qb qb 0 {{cwire*wirescale}}
 """
 
 
@@ -156,9 +156,9 @@ Rck ck_src p2 1k
 xrs2 vdd 0 p2 r2 restore
 xdiv2 vdd 0 r2 q qb div2
 xdivm vdd 0 q m0 m1 m2 fb divm
-Cw_p2 p2 0 {{cwire}}
-Cw_r2 r2 0 {{cwire}}
-Cw_q q 0 {{cwire}}
-Cw_qb qb 0 {{cwire}}
-Cw_fb fb 0 {{cwire + 0.5f}}
+Cw_p2 p2 0 {{cwire*wirescale}}
+Cw_r2 r2 0 {{cwire*wirescale}}
+Cw_q q 0 {{cwire*wirescale}}
+Cw_qb qb 0 {{cwire*wirescale}}
+Cw_fb fb 0 {{cwire*wirescale + 0.5f}}
 {start(ring=False)}"""

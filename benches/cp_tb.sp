@@ -45,12 +45,12 @@ Xdn 0 vdd dab dn INVx4_ASAP7_75t_R
 Xprop vddp 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 Xint vddi 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 
-Cw_itrk itrk 0 {cwire}
-Cw_up up 0 {cwire}
-Cw_upb upb 0 {cwire}
-Cw_dn dn 0 {cwire}
-Cw_dnb dnb 0 {cwire}
-Cw_vlow vlow 0 {cwire}
+Cw_itrk itrk 0 {cwire*wirescale}
+Cw_up up 0 {cwire*wirescale}
+Cw_upb upb 0 {cwire*wirescale}
+Cw_dn dn 0 {cwire*wirescale}
+Cw_dnb dnb 0 {cwire*wirescale}
+Cw_vlow vlow 0 {cwire*wirescale}
 
 .options method=trap
 

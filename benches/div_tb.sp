@@ -17,17 +17,17 @@ Vlow low 0 0
 Vvr vr 0 0.5
 Vring ringsrc 0 PULSE(0 0.5 0 36p 36p 35.43p 142.86p)
 Xring 0 vr ringsrc ring INVx2_ASAP7_75t_SL
-Cring ring 0 {cwire}
+Cring ring 0 {cwire*wirescale}
 
 Vvrslow vrslow 0 0.25
 Vslow slowsrc 0 PULSE(0 0.25 0 120p 120p 80p 400p)
 Xslow 0 vrslow slowsrc slow INVx2_ASAP7_75t_SL
-Cslow slow 0 {cwire}
+Cslow slow 0 {cwire*wirescale}
 
 Vvrfast vrfast 0 0.55
 Vfast fastsrc 0 PULSE(0 0.55 0 25p 25p 16.67p 83.33p)
 Xfast 0 vrfast fastsrc fast INVx2_ASAP7_75t_SL
-Cfast fast 0 {cwire}
+Cfast fast 0 {cwire*wirescale}
 
 * m bits through kit inverters: m = 0 and m = 7
 Xmzero0 0 vdd high mzero0 INVx1_ASAP7_75t_R
@@ -43,26 +43,26 @@ Xdiv2 vdiv2 0 rck q qb div2
 Xdivm vdivm 0 q mzero0 mzero1 mzero2 fb divm
 * The detector's fb input is a single small inverter, so a kit INVx1 is a heavier stand-in.
 Xfbload 0 vdd fb fbload INVx1_ASAP7_75t_R
-Crck rck 0 {cwire}
-Cq q 0 {cwire}
-Cqb qb 0 {cwire}
-Cfb fb 0 {cwire}
+Crck rck 0 {cwire*wirescale}
+Cq q 0 {cwire*wirescale}
+Cqb qb 0 {cwire*wirescale}
+Cfb fb 0 {cwire*wirescale}
 
 * divider chain at m = 7
 Xrestore7 vdd 0 ring rck7 restore
 Xdiv27 vdd 0 rck7 q7 qb7 div2
 Xdivm7 vdd 0 q7 mseven0 mseven1 mseven2 fb7 divm
 Xfbload7 0 vdd fb7 fbload7 INVx1_ASAP7_75t_R
-Crck7 rck7 0 {cwire}
-Cq7 q7 0 {cwire}
-Cqb7 qb7 0 {cwire}
-Cfb7 fb7 0 {cwire}
+Crck7 rck7 0 {cwire*wirescale}
+Cq7 q7 0 {cwire*wirescale}
+Cqb7 qb7 0 {cwire*wirescale}
+Cfb7 fb7 0 {cwire*wirescale}
 
 * output path with its kit INVx4 and 1 fF of wire
 Xrestoreb vdd 0 ring bck restore
 Xbuffer vbuffer 0 bck clkout outbuf
 Xclkload 0 vdd clkout clkload INVx4_ASAP7_75t_R
-Cbck bck 0 {cwire}
+Cbck bck 0 {cwire*wirescale}
 Cclkout clkout 0 1f
 
 * restorers at the two ends of the input range, each into a div2 as in the ring
@@ -70,12 +70,12 @@ Xrestslow vdd 0 slow slowck restore
 Xdiv2slow vdd 0 slowck slowq slowqb div2
 Xrestfast vdd 0 fast fastck restore
 Xdiv2fast vdd 0 fastck fastq fastqb div2
-Cslowck slowck 0 {cwire}
-Cslowq slowq 0 {cwire}
-Cslowqb slowqb 0 {cwire}
-Cfastck fastck 0 {cwire}
-Cfastq fastq 0 {cwire}
-Cfastqb fastqb 0 {cwire}
+Cslowck slowck 0 {cwire*wirescale}
+Cslowq slowq 0 {cwire*wirescale}
+Cslowqb slowqb 0 {cwire*wirescale}
+Cfastck fastck 0 {cwire*wirescale}
+Cfastq fastq 0 {cwire*wirescale}
+Cfastqb fastqb 0 {cwire*wirescale}
 
 .options method=trap
 

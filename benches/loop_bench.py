@@ -94,7 +94,7 @@ def loop_deck(env, band, vi, vr, ref_delay, tstop, record):
         source = ("Vref_src ref_src 0 {vdd}\n"
                   "Vprobe_src probe_src 0 pulse({vdd} 0 1n 15p 15p 2n 4n)\n"
                   + inverter("xprobe_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "probe_src", "probe")
-                  + "Cw_probe probe 0 {cwire}\n"
+                  + "Cw_probe probe 0 {cwire*wirescale}\n"
                   "xprobe_load vdd_bench 0 probe 0 ctl_hi pu pub pd pdb pfd\n")
         probe = (f"meas tran src_fall when v(probe_src)={vdd / 2} fall=1\n"
                  f"meas tran drv_rise when v(probe)={vdd / 2} rise=1\n"
@@ -105,7 +105,7 @@ def loop_deck(env, band, vi, vr, ref_delay, tstop, record):
                   f"{0.5 / F_REF - 15e-12:.6e} {1 / F_REF:.6e})\n")
         probe = ""
     ref = (source + inverter("xref_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "ref_src", "ref")
-           + "Cw_ref ref 0 {cwire}\nCw_ref_src ref_src 0 {cwire}\n")
+           + "Cw_ref ref 0 {cwire*wirescale}\nCw_ref_src ref_src 0 {cwire*wirescale}\n")
     drivers = controls(band, TRIM, M_CODE, 0, supply="vdd_bench")
     save = final = ""
     if record:
@@ -121,7 +121,7 @@ Vdd_bench vdd_bench 0 {{vdd}}
 {ref}{drivers}
 xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb pll
 {output_load(supply="vdd_bench")}
-Cw_fb fb 0 {{cwire}}
+Cw_fb fb 0 {{cwire*wirescale}}
 .ic v(xpll.vi)={vi:.5f} {detector_idle(env)}
 {start("xpll.", vr=vr)}.options method=trap
 .tran 2e-12 {tstop:.6e} 0 2e-12

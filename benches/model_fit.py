@@ -94,10 +94,10 @@ xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
 xvi2i vdd 0 vi ibp vr_src itrk vi2i
 xcpp vdd 0 up upb dn dnb itrk_pump t0 t1 t2 vr cp_prop
 xcpi vdd 0 up upb dn dnb hold vlow itrk_pump t0 t1 t2 vi cp_int
-Cw_ibp ibp 0 {{cwire}}
-Cw_vlow vlow 0 {{cwire}}
-Cw_itrk itrk 0 {{cwire}}
-Cw_itrk_pump itrk_pump 0 {{cwire}}
+Cw_ibp ibp 0 {{cwire*wirescale}}
+Cw_vlow vlow 0 {{cwire*wirescale}}
+Cw_itrk itrk 0 {{cwire*wirescale}}
+Cw_itrk_pump itrk_pump 0 {{cwire*wirescale}}
 .control
 {''.join(lines)}.endc
 .end
@@ -114,7 +114,7 @@ def pulses():
             + inverter("xup", LOAD, "vdd", "uab", "up")
             + inverter("xdnb", LOAD, "vdd", "da", "dnb")
             + inverter("xdn", LOAD, "vdd", "dab", "dn")
-            + "".join(f"Cw_{n} {n} 0 {{cwire}}\n" for n in ("up", "upb", "dn", "dnb")))
+            + "".join(f"Cw_{n} {n} 0 {{cwire*wirescale}}\n" for n in ("up", "upb", "dn", "dnb")))
 
 
 def pump_block(itrk, vi, vr):
@@ -124,9 +124,9 @@ Vvi vi 0 dc {vi:.4f}
 xbias vdd 0 ibp vlow bias
 xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
-Cw_itrk itrk 0 {{cwire}}
-Cw_ibp ibp 0 {{cwire}}
-Cw_vlow vlow 0 {{cwire}}
+Cw_itrk itrk 0 {{cwire*wirescale}}
+Cw_ibp ibp 0 {{cwire*wirescale}}
+Cw_vlow vlow 0 {{cwire*wirescale}}
 """
 
 
@@ -201,10 +201,10 @@ Itrk vdd itrk dc {itrk:.4e}
 xbias vdd 0 ibp vlow bias
 xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 CI vi 0 {ci:.4e}
-Cw_vi vi 0 {{cwire}}
-Cw_itrk itrk 0 {{cwire}}
-Cw_ibp ibp 0 {{cwire}}
-Cw_vlow vlow 0 {{cwire}}
+Cw_vi vi 0 {{cwire*wirescale}}
+Cw_itrk itrk 0 {{cwire*wirescale}}
+Cw_ibp ibp 0 {{cwire*wirescale}}
+Cw_vlow vlow 0 {{cwire*wirescale}}
 .ic v(vi)={top:.4f}
 .options method=trap
 .control
@@ -226,8 +226,8 @@ def vlow_deck(env):
 {header(env)}
 Vdd vdd 0 {{vdd}}
 xbias vdd 0 ibp vlow bias
-Cw_ibp ibp 0 {{cwire}}
-Cw_vlow vlow 0 {{cwire}}
+Cw_ibp ibp 0 {{cwire*wirescale}}
+Cw_vlow vlow 0 {{cwire*wirescale}}
 .control
 op
 let vlow_op = v(vlow)
@@ -246,13 +246,13 @@ Vdd vdd 0 {{vdd}}
 {controls(0, 3, 0, 0)}
 Vref_src ref_src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} 1.985n 4n)
 Vfb_src fb_src 0 pulse({{vdd}} 0 1n {EDGE} {EDGE} 1.985n 4n)
-{inverter("xref", DRIVER, "vdd", "ref_src", "ref")}{inverter("xfb", DRIVER, "vdd", "fb_src", "fb")}Cw_ref ref 0 {{cwire}}
-Cw_fb fb 0 {{cwire}}
+{inverter("xref", DRIVER, "vdd", "ref_src", "ref")}{inverter("xfb", DRIVER, "vdd", "fb_src", "fb")}Cw_ref ref 0 {{cwire*wirescale}}
+Cw_fb fb 0 {{cwire*wirescale}}
 xpfd vdd 0 ref fb hold up upb dn dnb pfd
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
+Cw_up up 0 {{cwire*wirescale}}
+Cw_upb upb 0 {{cwire*wirescale}}
+Cw_dn dn 0 {{cwire*wirescale}}
+Cw_dnb dnb 0 {{cwire*wirescale}}
 {pump_block(itrk, vi, vr)}.options method=trap
 .tran 1p 5.6n 0 1p
 .control

@@ -39,30 +39,30 @@ Xheld vdd 0 refh fbh holdon uph upbh dnh dnbh pfd
 
 * pump switch gates
 .param cgate=3f
-Cup0 up0 0 {cgate+cwire}
-Cupb0 upb0 0 {cgate+cwire}
-Cdn0 dn0 0 {cgate+cwire}
-Cdnb0 dnb0 0 {cgate+cwire}
-Cupl upl 0 {cgate+cwire}
-Cupbl upbl 0 {cgate+cwire}
-Cdnl dnl 0 {cgate+cwire}
-Cdnbl dnbl 0 {cgate+cwire}
-Cupe upe 0 {cgate+cwire}
-Cupbe upbe 0 {cgate+cwire}
-Cdne dne 0 {cgate+cwire}
-Cdnbe dnbe 0 {cgate+cwire}
-Cuph uph 0 {cgate+cwire}
-Cupbh upbh 0 {cgate+cwire}
-Cdnh dnh 0 {cgate+cwire}
-Cdnbh dnbh 0 {cgate+cwire}
-Cref0 ref0 0 {cwire}
-Cfb0 fb0 0 {cwire}
-Crefl refl 0 {cwire}
-Cfbl fbl 0 {cwire}
-Crefe refe 0 {cwire}
-Cfbe fbe 0 {cwire}
-Crefh refh 0 {cwire}
-Cfbh fbh 0 {cwire}
+Cup0 up0 0 {cgate+cwire*wirescale}
+Cupb0 upb0 0 {cgate+cwire*wirescale}
+Cdn0 dn0 0 {cgate+cwire*wirescale}
+Cdnb0 dnb0 0 {cgate+cwire*wirescale}
+Cupl upl 0 {cgate+cwire*wirescale}
+Cupbl upbl 0 {cgate+cwire*wirescale}
+Cdnl dnl 0 {cgate+cwire*wirescale}
+Cdnbl dnbl 0 {cgate+cwire*wirescale}
+Cupe upe 0 {cgate+cwire*wirescale}
+Cupbe upbe 0 {cgate+cwire*wirescale}
+Cdne dne 0 {cgate+cwire*wirescale}
+Cdnbe dnbe 0 {cgate+cwire*wirescale}
+Cuph uph 0 {cgate+cwire*wirescale}
+Cupbh upbh 0 {cgate+cwire*wirescale}
+Cdnh dnh 0 {cgate+cwire*wirescale}
+Cdnbh dnbh 0 {cgate+cwire*wirescale}
+Cref0 ref0 0 {cwire*wirescale}
+Cfb0 fb0 0 {cwire*wirescale}
+Crefl refl 0 {cwire*wirescale}
+Cfbl fbl 0 {cwire*wirescale}
+Crefe refe 0 {cwire*wirescale}
+Cfbe fbe 0 {cwire*wirescale}
+Crefh refh 0 {cwire*wirescale}
+Cfbh fbh 0 {cwire*wirescale}
 
 .options method=trap
 

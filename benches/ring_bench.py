@@ -86,7 +86,7 @@ xbias vdd 0 ibp vlow bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
 xvi2i vdd 0 vi ibp vr_src itrk vi2i
 xcpp vdd 0 up upb dn dnb itrk t0 t1 t2 vr_pump cp_prop
-Cw_itrk itrk 0 {{cwire}}
+Cw_itrk itrk 0 {{cwire*wirescale}}
 .op
 .control
 run

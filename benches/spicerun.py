@@ -30,7 +30,28 @@ def corner():
         env[name] = float(env[name])
     env["seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
     env["dir"] = Path(env["dir"])
+    env["wirescale"] = wire_scale(env["header"])
+    env["cwire"] *= env["wirescale"]
     return env
+
+
+WIRESCALE = re.compile(r"(?im)^\.param\s+wirescale\s*=\s*([0-9.]+)\s*$")
+INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
+
+
+def wire_scale(header):
+    """The wire-load scale that the header's includes set (2 in the layout step).
+
+    The netlists write every wire load as cwire*wirescale, and env["cwire"] is
+    the load that they then carry.
+    """
+    found = []
+    for path in [header] + INCLUDE.findall(Path(header).read_text()):
+        if Path(path).suffix == ".spice" and Path(path).is_file():
+            found += WIRESCALE.findall(Path(path).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} wirescale definitions in its includes, not 1")
+    return float(found[0])
 
 
 @functools.lru_cache(maxsize=None)

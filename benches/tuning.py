@@ -76,7 +76,7 @@ def staircase(vis, times):
     pairs = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
     return (f"Vvi_src vi_src 0 pwl({pairs})\n"
             "Rvi vi_src vi 1k\n"
-            "Cw_vi vi 0 {cwire}\n")
+            "Cw_vi vi 0 {cwire*wirescale}\n")
 
 
 def tuning_deck(env, band, vis, fb_periods=0, expected_hz=None):

@@ -56,28 +56,28 @@ Np3c2 y3c ibp x3c vdd pmos_slvt nfin=16 $ stacked twin
 Np3c3 itrk bb3 y3c vdd pmos_slvt nfin=16 $ switch
 
 * wire load
-Cw_bb0 bb0 vss {cwire}
-Cw_bb1 bb1 vss {cwire}
-Cw_bb2 bb2 vss {cwire}
-Cw_bb3 bb3 vss {cwire}
-Cw_xb xb vss {cwire}
-Cw_yb yb vss {cwire}
-Cw_xbc xbc vss {cwire}
-Cw_ybc ybc vss {cwire}
-Cw_x0 x0 vss {cwire}
-Cw_y0 y0 vss {cwire}
-Cw_x0c x0c vss {cwire}
-Cw_y0c y0c vss {cwire}
-Cw_x1 x1 vss {cwire}
-Cw_y1 y1 vss {cwire}
-Cw_x1c x1c vss {cwire}
-Cw_y1c y1c vss {cwire}
-Cw_x2 x2 vss {cwire}
-Cw_y2 y2 vss {cwire}
-Cw_x2c x2c vss {cwire}
-Cw_y2c y2c vss {cwire}
-Cw_x3 x3 vss {cwire}
-Cw_y3 y3 vss {cwire}
-Cw_x3c x3c vss {cwire}
-Cw_y3c y3c vss {cwire}
+Cw_bb0 bb0 vss {cwire*wirescale}
+Cw_bb1 bb1 vss {cwire*wirescale}
+Cw_bb2 bb2 vss {cwire*wirescale}
+Cw_bb3 bb3 vss {cwire*wirescale}
+Cw_xb xb vss {cwire*wirescale}
+Cw_yb yb vss {cwire*wirescale}
+Cw_xbc xbc vss {cwire*wirescale}
+Cw_ybc ybc vss {cwire*wirescale}
+Cw_x0 x0 vss {cwire*wirescale}
+Cw_y0 y0 vss {cwire*wirescale}
+Cw_x0c x0c vss {cwire*wirescale}
+Cw_y0c y0c vss {cwire*wirescale}
+Cw_x1 x1 vss {cwire*wirescale}
+Cw_y1 y1 vss {cwire*wirescale}
+Cw_x1c x1c vss {cwire*wirescale}
+Cw_y1c y1c vss {cwire*wirescale}
+Cw_x2 x2 vss {cwire*wirescale}
+Cw_y2 y2 vss {cwire*wirescale}
+Cw_x2c x2c vss {cwire*wirescale}
+Cw_y2c y2c vss {cwire*wirescale}
+Cw_x3 x3 vss {cwire*wirescale}
+Cw_y3 y3 vss {cwire*wirescale}
+Cw_x3c x3c vss {cwire*wirescale}
+Cw_y3c y3c vss {cwire*wirescale}
 .ends bands

@@ -40,12 +40,12 @@ Rl1 vdd vlow {6.57k*rscale} $ 70 uA divider
 Rl2 vlow vss {3.43k*rscale} $ 0.343 of vdd
 
 * wire load
-Cw_gr gr vss {cwire}
-Cw_qr qr vss {cwire}
-Cw_qm qm vss {cwire}
-Cw_g g vss {cwire}
-Cw_xr xr vss {cwire}
-Cw_xc xc vss {cwire}
-Cw_xs xs vss {cwire}
-Cw_s s vss {cwire}
+Cw_gr gr vss {cwire*wirescale}
+Cw_qr qr vss {cwire*wirescale}
+Cw_qm qm vss {cwire*wirescale}
+Cw_g g vss {cwire*wirescale}
+Cw_xr xr vss {cwire*wirescale}
+Cw_xc xc vss {cwire*wirescale}
+Cw_xs xs vss {cwire*wirescale}
+Cw_s s vss {cwire*wirescale}
 .ends bias

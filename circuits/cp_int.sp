@@ -57,19 +57,19 @@ Nbp pg ma vdd vdd pmos_slvt nfin=2 $ mirror load
 * The pg capacitor sets the dominant pole of the replica loop.
 Cpg pg vdd {2p*cscale}
 
-Cw_pa pa vss {cwire}
-Cw_na na vss {cwire}
-Cw_pd pd vss {cwire}
-Cw_pu pu vss {cwire}
-Cw_po po vss {cwire}
-Cw_pm pm vss {cwire}
-Cw_sb sb vss {cwire}
-Cw_s0 s0 vss {cwire}
-Cw_s1 s1 vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_pg pg vss {cwire}
-Cw_dummy dummy vss {cwire}
-Cw_holdb holdb vss {cwire}
-Cw_ma ma vss {cwire}
-Cw_tail tail vss {cwire}
+Cw_pa pa vss {cwire*wirescale}
+Cw_na na vss {cwire*wirescale}
+Cw_pd pd vss {cwire*wirescale}
+Cw_pu pu vss {cwire*wirescale}
+Cw_po po vss {cwire*wirescale}
+Cw_pm pm vss {cwire*wirescale}
+Cw_sb sb vss {cwire*wirescale}
+Cw_s0 s0 vss {cwire*wirescale}
+Cw_s1 s1 vss {cwire*wirescale}
+Cw_s2 s2 vss {cwire*wirescale}
+Cw_pg pg vss {cwire*wirescale}
+Cw_dummy dummy vss {cwire*wirescale}
+Cw_holdb holdb vss {cwire*wirescale}
+Cw_ma ma vss {cwire*wirescale}
+Cw_tail tail vss {cwire*wirescale}
 .ends

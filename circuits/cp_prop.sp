@@ -54,19 +54,19 @@ Nbp pg ma vdd vdd pmos_slvt nfin=6 $ mirror load
 Cpg pg vdd {8p*cscale}
 Cdm dummy vss {2p*cscale}
 
-Cw_pd pd vss {cwire}
-Cw_pu pu vss {cwire}
-Cw_sd0 sd0 vss {cwire}
-Cw_sb sb vss {cwire}
-Cw_s0 s0 vss {cwire}
-Cw_s1 s1 vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_pg pg vss {cwire}
-Cw_dummy dummy vss {cwire}
-Cw_su su vss {cwire}
-Cw_sub sub vss {cwire}
-Cw_sd sd vss {cwire}
-Cw_sdb sdb vss {cwire}
-Cw_ma ma vss {cwire}
-Cw_tail tail vss {cwire}
+Cw_pd pd vss {cwire*wirescale}
+Cw_pu pu vss {cwire*wirescale}
+Cw_sd0 sd0 vss {cwire*wirescale}
+Cw_sb sb vss {cwire*wirescale}
+Cw_s0 s0 vss {cwire*wirescale}
+Cw_s1 s1 vss {cwire*wirescale}
+Cw_s2 s2 vss {cwire*wirescale}
+Cw_pg pg vss {cwire*wirescale}
+Cw_dummy dummy vss {cwire*wirescale}
+Cw_su su vss {cwire*wirescale}
+Cw_sub sub vss {cwire*wirescale}
+Cw_sd sd vss {cwire*wirescale}
+Cw_sdb sdb vss {cwire*wirescale}
+Cw_ma ma vss {cwire*wirescale}
+Cw_tail tail vss {cwire*wirescale}
 .ends

@@ -21,10 +21,10 @@ Np6 q t vdd vdd pmos_slvt nfin=2      $ matched to Nn6
 Nn7 qb q vss vss nmos_slvt nfin=1     $ 1 fin: qb is only a matched load
 Np7 qb q vdd vdd pmos_slvt nfin=1     $ matched to Nn7
 
-Cw_s1 s1 vss {cwire}
-Cw_x x vss {cwire}
-Cw_y y vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_t t vss {cwire}
-Cw_s3 s3 vss {cwire}
+Cw_s1 s1 vss {cwire*wirescale}
+Cw_x x vss {cwire*wirescale}
+Cw_y y vss {cwire*wirescale}
+Cw_s2 s2 vss {cwire*wirescale}
+Cw_t t vss {cwire*wirescale}
+Cw_s3 s3 vss {cwire*wirescale}
 .ends

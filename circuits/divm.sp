@@ -120,52 +120,52 @@ Npd3a hd3p tc vdd vdd pmos_slvt nfin=1
 Npd3b d3 out hd3p vdd pmos_slvt nfin=1
 Npd3c d3 any hd3p vdd pmos_slvt nfin=1
 
-Cw_any any vss {cwire}
-Cw_d0 d0 vss {cwire}
-Cw_d1 d1 vss {cwire}
-Cw_d2 d2 vss {cwire}
-Cw_d3 d3 vss {cwire}
-Cw_h0a h0a vss {cwire}
-Cw_h0b h0b vss {cwire}
-Cw_h0c h0c vss {cwire}
-Cw_h1a h1a vss {cwire}
-Cw_h1b h1b vss {cwire}
-Cw_h1c h1c vss {cwire}
-Cw_h2a h2a vss {cwire}
-Cw_h2b h2b vss {cwire}
-Cw_h2c h2c vss {cwire}
-Cw_h3a h3a vss {cwire}
-Cw_h3b h3b vss {cwire}
-Cw_h3c h3c vss {cwire}
-Cw_hany hany vss {cwire}
-Cw_hd3 hd3 vss {cwire}
-Cw_hd3p hd3p vss {cwire}
-Cw_htc1 htc1 vss {cwire}
-Cw_htc2 htc2 vss {cwire}
-Cw_hz hz vss {cwire}
-Cw_q0 q0 vss {cwire}
-Cw_q0b q0b vss {cwire}
-Cw_q1 q1 vss {cwire}
-Cw_q1b q1b vss {cwire}
-Cw_q2 q2 vss {cwire}
-Cw_q2b q2b vss {cwire}
-Cw_q3b q3b vss {cwire}
-Cw_tc tc vss {cwire}
-Cw_tcb tcb vss {cwire}
-Cw_u1 u1 vss {cwire}
-Cw_u2 u2 vss {cwire}
-Cw_w0 w0 vss {cwire}
-Cw_w1 w1 vss {cwire}
-Cw_w2 w2 vss {cwire}
-Cw_w3 w3 vss {cwire}
-Cw_x0 x0 vss {cwire}
-Cw_x1 x1 vss {cwire}
-Cw_x2 x2 vss {cwire}
-Cw_x3 x3 vss {cwire}
-Cw_y0 y0 vss {cwire}
-Cw_y1 y1 vss {cwire}
-Cw_y2 y2 vss {cwire}
-Cw_y3 y3 vss {cwire}
-Cw_z z vss {cwire}
-Cw_zb zb vss {cwire}
+Cw_any any vss {cwire*wirescale}
+Cw_d0 d0 vss {cwire*wirescale}
+Cw_d1 d1 vss {cwire*wirescale}
+Cw_d2 d2 vss {cwire*wirescale}
+Cw_d3 d3 vss {cwire*wirescale}
+Cw_h0a h0a vss {cwire*wirescale}
+Cw_h0b h0b vss {cwire*wirescale}
+Cw_h0c h0c vss {cwire*wirescale}
+Cw_h1a h1a vss {cwire*wirescale}
+Cw_h1b h1b vss {cwire*wirescale}
+Cw_h1c h1c vss {cwire*wirescale}
+Cw_h2a h2a vss {cwire*wirescale}
+Cw_h2b h2b vss {cwire*wirescale}
+Cw_h2c h2c vss {cwire*wirescale}
+Cw_h3a h3a vss {cwire*wirescale}
+Cw_h3b h3b vss {cwire*wirescale}
+Cw_h3c h3c vss {cwire*wirescale}
+Cw_hany hany vss {cwire*wirescale}
+Cw_hd3 hd3 vss {cwire*wirescale}
+Cw_hd3p hd3p vss {cwire*wirescale}
+Cw_htc1 htc1 vss {cwire*wirescale}
+Cw_htc2 htc2 vss {cwire*wirescale}
+Cw_hz hz vss {cwire*wirescale}
+Cw_q0 q0 vss {cwire*wirescale}
+Cw_q0b q0b vss {cwire*wirescale}
+Cw_q1 q1 vss {cwire*wirescale}
+Cw_q1b q1b vss {cwire*wirescale}
+Cw_q2 q2 vss {cwire*wirescale}
+Cw_q2b q2b vss {cwire*wirescale}
+Cw_q3b q3b vss {cwire*wirescale}
+Cw_tc tc vss {cwire*wirescale}
+Cw_tcb tcb vss {cwire*wirescale}
+Cw_u1 u1 vss {cwire*wirescale}
+Cw_u2 u2 vss {cwire*wirescale}
+Cw_w0 w0 vss {cwire*wirescale}
+Cw_w1 w1 vss {cwire*wirescale}
+Cw_w2 w2 vss {cwire*wirescale}
+Cw_w3 w3 vss {cwire*wirescale}
+Cw_x0 x0 vss {cwire*wirescale}
+Cw_x1 x1 vss {cwire*wirescale}
+Cw_x2 x2 vss {cwire*wirescale}
+Cw_x3 x3 vss {cwire*wirescale}
+Cw_y0 y0 vss {cwire*wirescale}
+Cw_y1 y1 vss {cwire*wirescale}
+Cw_y2 y2 vss {cwire*wirescale}
+Cw_y3 y3 vss {cwire*wirescale}
+Cw_z z vss {cwire*wirescale}
+Cw_zb zb vss {cwire*wirescale}
 .ends

@@ -112,34 +112,34 @@ Nrstn reset both vss vss nmos_slvt nfin=2
 Nrstp reset both vdd vdd pmos_slvt nfin=2
 
 * wire load
-Cw_uarm uarm vss {cwire}
-Cw_uarms uarms vss {cwire}
-Cw_useen useen vss {cwire}
-Cw_useens useens vss {cwire}
-Cw_ulatch ulatch vss {cwire}
-Cw_ulatchs ulatchs vss {cwire}
-Cw_uclear uclear vss {cwire}
-Cw_uclears uclears vss {cwire}
-Cw_uslow uslow vss {cwire}
-Cw_usetd usetd vss {cwire}
-Cw_upstate upstate vss {cwire}
-Cw_upstates upstates vss {cwire}
-Cw_upmid upmid vss {cwire}
-Cw_darm darm vss {cwire}
-Cw_darms darms vss {cwire}
-Cw_dseen dseen vss {cwire}
-Cw_dseens dseens vss {cwire}
-Cw_dlatch dlatch vss {cwire}
-Cw_dlatchs dlatchs vss {cwire}
-Cw_dclear dclear vss {cwire}
-Cw_dclears dclears vss {cwire}
-Cw_dslow dslow vss {cwire}
-Cw_dsetd dsetd vss {cwire}
-Cw_dnstate dnstate vss {cwire}
-Cw_dnstates dnstates vss {cwire}
-Cw_dnmid dnmid vss {cwire}
-Cw_both both vss {cwire}
-Cw_boths boths vss {cwire}
-Cw_bothp bothp vss {cwire}
-Cw_reset reset vss {cwire}
+Cw_uarm uarm vss {cwire*wirescale}
+Cw_uarms uarms vss {cwire*wirescale}
+Cw_useen useen vss {cwire*wirescale}
+Cw_useens useens vss {cwire*wirescale}
+Cw_ulatch ulatch vss {cwire*wirescale}
+Cw_ulatchs ulatchs vss {cwire*wirescale}
+Cw_uclear uclear vss {cwire*wirescale}
+Cw_uclears uclears vss {cwire*wirescale}
+Cw_uslow uslow vss {cwire*wirescale}
+Cw_usetd usetd vss {cwire*wirescale}
+Cw_upstate upstate vss {cwire*wirescale}
+Cw_upstates upstates vss {cwire*wirescale}
+Cw_upmid upmid vss {cwire*wirescale}
+Cw_darm darm vss {cwire*wirescale}
+Cw_darms darms vss {cwire*wirescale}
+Cw_dseen dseen vss {cwire*wirescale}
+Cw_dseens dseens vss {cwire*wirescale}
+Cw_dlatch dlatch vss {cwire*wirescale}
+Cw_dlatchs dlatchs vss {cwire*wirescale}
+Cw_dclear dclear vss {cwire*wirescale}
+Cw_dclears dclears vss {cwire*wirescale}
+Cw_dslow dslow vss {cwire*wirescale}
+Cw_dsetd dsetd vss {cwire*wirescale}
+Cw_dnstate dnstate vss {cwire*wirescale}
+Cw_dnstates dnstates vss {cwire*wirescale}
+Cw_dnmid dnmid vss {cwire*wirescale}
+Cw_both both vss {cwire*wirescale}
+Cw_boths boths vss {cwire*wirescale}
+Cw_bothp bothp vss {cwire*wirescale}
+Cw_reset reset vss {cwire*wirescale}
 .ends

@@ -28,21 +28,21 @@ CI vi vss {5p*cscale} $ integral zero near 1.2 MHz: settles a cold start within 
 Cvr vr vss {5p*cscale} $ supply pole above 250 MHz with the ring's 12 mS at 3.5 GHz, ss and 125 C
 
 * wire load
-Cw_ibp ibp vss {cwire}
-Cw_vlow vlow vss {cwire}
-Cw_up up vss {cwire}
-Cw_upb upb vss {cwire}
-Cw_dn dn vss {cwire}
-Cw_dnb dnb vss {cwire}
-Cw_itrk itrk vss {cwire}
-Cw_vi vi vss {cwire}
-Cw_vr vr vss {cwire}
-Cw_p1 p1 vss {cwire}
-Cw_p2 p2 vss {cwire}
-Cw_p3 p3 vss {cwire}
-Cw_r1 r1 vss {cwire}
-Cw_r2 r2 vss {cwire}
-Cw_r3 r3 vss {cwire}
-Cw_q q vss {cwire}
-Cw_qb qb vss {cwire}
+Cw_ibp ibp vss {cwire*wirescale}
+Cw_vlow vlow vss {cwire*wirescale}
+Cw_up up vss {cwire*wirescale}
+Cw_upb upb vss {cwire*wirescale}
+Cw_dn dn vss {cwire*wirescale}
+Cw_dnb dnb vss {cwire*wirescale}
+Cw_itrk itrk vss {cwire*wirescale}
+Cw_vi vi vss {cwire*wirescale}
+Cw_vr vr vss {cwire*wirescale}
+Cw_p1 p1 vss {cwire*wirescale}
+Cw_p2 p2 vss {cwire*wirescale}
+Cw_p3 p3 vss {cwire*wirescale}
+Cw_r1 r1 vss {cwire*wirescale}
+Cw_r2 r2 vss {cwire*wirescale}
+Cw_r3 r3 vss {cwire*wirescale}
+Cw_q q vss {cwire*wirescale}
+Cw_qb qb vss {cwire*wirescale}
 .ends pll

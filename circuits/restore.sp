@@ -14,7 +14,7 @@ Np2 a2 a1 vdd vdd pmos_slvt nfin=1    $ matched to Nn2
 Nn3 out a2 vss vss nmos_slvt nfin=3   $ 3 fins: drives a divider clock or buffer input
 Np3 out a2 vdd vdd pmos_slvt nfin=3   $ matched to Nn3
 
-Cw_x x vss {cwire}
-Cw_a1 a1 vss {cwire}
-Cw_a2 a2 vss {cwire}
+Cw_x x vss {cwire*wirescale}
+Cw_a1 a1 vss {cwire*wirescale}
+Cw_a2 a2 vss {cwire*wirescale}
 .ends

@@ -22,10 +22,10 @@ Np3a p1 p3 q3 vr pmos_slvt nfin=2000 $ as stage 1
 Np3b q3 p3 vr vr pmos_slvt nfin=2000 $ as stage 1
 
 * wire load
-Cw_n1 n1 vss {cwire}
-Cw_n2 n2 vss {cwire}
-Cw_n3 n3 vss {cwire}
-Cw_q1 q1 vss {cwire}
-Cw_q2 q2 vss {cwire}
-Cw_q3 q3 vss {cwire}
+Cw_n1 n1 vss {cwire*wirescale}
+Cw_n2 n2 vss {cwire*wirescale}
+Cw_n3 n3 vss {cwire*wirescale}
+Cw_q1 q1 vss {cwire*wirescale}
+Cw_q2 q2 vss {cwire*wirescale}
+Cw_q3 q3 vss {cwire*wirescale}
 .ends ring

@@ -36,16 +36,16 @@ Npct1 xct ibp vdd vdd pmos_slvt nfin=2 $ Ic/32
 Npct2 itrk ibp xct vdd pmos_slvt nfin=2 $ stacked twin
 
 * wire load
-Cw_a a vss {cwire}
-Cw_b b vss {cwire}
-Cw_sn sn vss {cwire}
-Cw_sp sp vss {cwire}
-Cw_xa xa vss {cwire}
-Cw_xb xb vss {cwire}
-Cw_xo xo vss {cwire}
-Cw_xn xn vss {cwire}
-Cw_xc xc vss {cwire}
-Cw_xt xt vss {cwire}
-Cw_xnt xnt vss {cwire}
-Cw_xct xct vss {cwire}
+Cw_a a vss {cwire*wirescale}
+Cw_b b vss {cwire*wirescale}
+Cw_sn sn vss {cwire*wirescale}
+Cw_sp sp vss {cwire*wirescale}
+Cw_xa xa vss {cwire*wirescale}
+Cw_xb xb vss {cwire*wirescale}
+Cw_xo xo vss {cwire*wirescale}
+Cw_xn xn vss {cwire*wirescale}
+Cw_xc xc vss {cwire*wirescale}
+Cw_xt xt vss {cwire*wirescale}
+Cw_xnt xnt vss {cwire*wirescale}
+Cw_xct xct vss {cwire*wirescale}
 .ends vi2i
