@@ -7,7 +7,7 @@ CONFIG := signoff/bident.toml
 # signoff run keeps the default of one a bench instance
 loop ring model-bench: export BIDENT_WORKERS ?= 4
 
-.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots clean
+.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots wire-loads clean
 
 all: model
 
@@ -46,6 +46,15 @@ behavioural: setup
 	mkdir -p build/behavioural
 	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp
+
+# Layout step: the whole sign-off again with every wire load doubled, then
+# doc/wire_loads.rst against the last run at the specified loads (make signoff).
+# Name both runs, e.g. SINGLE_RUN="the sign-off run of commit abc1234".
+# The doubled run may fail rows, so its verdict does not stop the table.
+wire-loads: model
+	@test -n "$(SINGLE_RUN)" -a -n "$(DOUBLE_RUN)" || { echo "set SINGLE_RUN and DOUBLE_RUN"; exit 2; }
+	-$(SIGNOFF) run $(CONFIG) -D wire=2 --out build/signoff/bident-wire2
+	python3 tools/wire_loads.py --single-run "$(SINGLE_RUN)" --double-run "$(DOUBLE_RUN)"
 
 # PNGs in doc/plots from the ring and loop runs at tt (make ring, make loop) and the
 # model's parameter sets in tests/cases
