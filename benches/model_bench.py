@@ -9,7 +9,7 @@ from spicerun import ROOT, BenchError, FIGURE, corner, entry, workers
 
 MODEL = ROOT / "model" / "build" / "bident-model"
 FIGURES = ["lock_time_us", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_formula_min_mhz",
-           "bw_formula_max_mhz", "bw_formula_diff_pct"]
+           "bw_formula_max_mhz", "bw_formula_diff_pct", "static_offset_model_ps"]
 
 
 def main():

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy
@@ -15,6 +16,17 @@ TRIMS = 8
 FREF = 250e6
 K_COPY = 5e-3          # vi and vr perturbation of the DC runs, V
 EDGE = "15p"
+# Net charge at coincident edges: reference cycles before the first read
+# window, cycles in each window, and how far apart the two windows' charge
+# per cycle may be (1 aC is 0.25 nA, under 0.1 ps of static error).
+NET_WAIT = 25
+NET_WINDOW = 5
+NET_SETTLED = 1e-18
+NET_NAMES = ["int_a", "int_b", "prop_a", "prop_b"]
+# A point still settling runs again with a wait this many times longer, at most
+# NET_RETRIES times.
+NET_STRETCH = 3
+NET_RETRIES = 2
 
 
 def vi_grid(vdd):
@@ -237,10 +249,36 @@ echo "vlow = $&vlow_op"
 """
 
 
-def detector_deck(env, itrk, vi, vr):
-    """Detector with coincident ref and fb, loaded by both pumps."""
+def idle_detector(env):
+    """.ic line that arms both detector arms with no edge pending.
+
+    The detector's latches have two stable states in DC. Without this the
+    operating point at ff and -40 C found no solution (NaN from the first
+    node on) with either pump.
+    """
+    text = Path(env["netlist"]).read_text()
+    body = text[text.find(".subckt pfd "):]
+    body = body[:body.find(".ends")]
+    nodes = {"uarm": "{vdd}", "useen": "0", "darm": "{vdd}", "dseen": "0"}
+    for node in nodes:
+        if not re.search(rf"\s{node}\s", body):
+            raise BenchError(f"no node {node} in the detector for its idle state")
+    return ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in nodes.items()) + "\n"
+
+
+def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW):
+    """Both pumps behind the detector with coincident ref and fb, vi and vr held.
+
+    The charge into vi and vr is read over two windows of window reference
+    cycles each, the first from cycle wait on, so the caller can see whether
+    cp_int's replica amplifier had settled. Window edges fall 1 ns before a
+    rising edge. The detector's up and dn widths come from the last cycle.
+    """
     half = env["vdd"] / 2
-    return f"""detector
+    period = 1 / FREF
+    first, middle, end = wait * period, (wait + window) * period, (wait + 2 * window) * period
+    last = end - period + 0.5e-9
+    return f"""net charge at coincident edges
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
 {controls(0, 3, 0, 0)}
@@ -253,12 +291,29 @@ Cw_up up 0 {{cwire*wirescale}}
 Cw_upb upb 0 {{cwire*wirescale}}
 Cw_dn dn 0 {{cwire*wirescale}}
 Cw_dnb dnb 0 {{cwire*wirescale}}
-{pump_block(itrk, vi, vr)}.options method=trap
-.tran 1p 5.6n 0 1p
+{pump_block(itrk, vi, vr)}{idle_detector(env)}.options method=trap
+* The net is a small part of each pump's pulse charge and far below the default
+* chgtol of 10 fC, so the step control is told to resolve it. With 4 ps steps
+* this reads within 0.5 % of 0.5 ps steps, in a sixth of their time. A tighter
+* reltol read closer still but lost the operating point at 30 uA of itrk.
+.options chgtol=1e-18
+.tran 1p {end + 0.1e-9:.4e} 0 4p
 .control
 run
-meas tran up_width trig v(up) val={half:.4f} rise=1 td=4.5n targ v(up) val={half:.4f} fall=1 td=4.5n
-meas tran dn_width trig v(dn) val={half:.4f} rise=1 td=4.5n targ v(dn) val={half:.4f} fall=1 td=4.5n
+let tlast = time[length(time)-1]
+if tlast < {end:.4e}
+  echo "error: net charge run stopped at $&tlast"
+end
+meas tran int_a integ i(vvi) from={first:.4e} to={middle:.4e}
+meas tran int_b integ i(vvi) from={middle:.4e} to={end:.4e}
+meas tran prop_a integ i(vvr) from={first:.4e} to={middle:.4e}
+meas tran prop_b integ i(vvr) from={middle:.4e} to={end:.4e}
+meas tran up_width trig v(up) val={half:.4f} rise=1 td={last:.4e} targ v(up) val={half:.4f} fall=1 td={last:.4e}
+meas tran dn_width trig v(dn) val={half:.4f} rise=1 td={last:.4e} targ v(dn) val={half:.4f} fall=1 td={last:.4e}
+echo "int_a = $&int_a"
+echo "int_b = $&int_b"
+echo "prop_a = $&prop_a"
+echo "prop_b = $&prop_b"
 echo "up_width = $&up_width"
 echo "dn_width = $&dn_width"
 .endc
@@ -322,18 +377,57 @@ def half_point(points, currents, middle):
     return points[-1]
 
 
+def net_settled(figures, window=NET_WINDOW):
+    """Whether both pumps' charge a cycle agrees over the two windows of a net charge run.
+
+    The limit is NET_SETTLED or 1 % of the later window, whichever is larger.
+    """
+    for name in ("int", "prop"):
+        early = figures[f"{name}_a"] / window
+        late = figures[f"{name}_b"] / window
+        if abs(late - early) > max(NET_SETTLED, 0.01 * abs(late)):
+            return False
+    return True
+
+
+def net_charges(runs, vis, window=NET_WINDOW):
+    """Net charge per cycle into vi at each point and into vr, from net_charge_deck runs.
+
+    The later window counts, and a run that net_settled refuses stops the fit,
+    because the replica amplifier was still moving. The integral pump's charge
+    keeps one value for each point only when they differ by more than
+    NET_SETTLED.
+    """
+    integral, proportional = [], []
+    for vi, figures in zip(vis, runs):
+        need(figures, NET_NAMES, f"net charge at vi {vi:.3f}")
+        if not net_settled(figures, window):
+            readings = ", ".join(f"{name} {figures[name] / window * 1e18:.2f}"
+                                 for name in NET_NAMES)
+            raise BenchError(f"net charge at vi {vi:.3f} not settled after the wait "
+                             f"(aC a cycle: {readings})")
+        integral.append(figures["int_b"] / window)
+        proportional.append(figures["prop_b"] / window)
+    if max(integral) - min(integral) <= NET_SETTLED:
+        points, integral = [vis[len(vis) // 2]], [sum(integral) / len(integral)]
+    else:
+        points = list(vis)
+    return points, integral, sum(proportional) / len(proportional)
+
+
 def ring_table(env, folder, workers, bands):
     """The fit's tuning table: the bands over the model's vi grid."""
     return tuning_table(dict(env, dir=Path(folder)), list(bands), vi_grid(env["vdd"]),
                         "tuning", workers)
 
 
-def fit(env, folder, workers, bands=None, table=None):
+def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT):
     """Run the block decks in folder and write the model's parameter file there.
 
     bands narrows the ring's rows to those bands; the model then refuses to
     run in any other. A table from ring_table over the same bands may be
-    handed in when the caller needed it first.
+    handed in when the caller needed it first. net_wait is the number of
+    reference cycles that the net charge runs wait before they read.
     """
     bands = list(range(BANDS)) if bands is None else list(bands)
     folder = Path(folder)
@@ -366,7 +460,9 @@ def fit(env, folder, workers, bands=None, table=None):
                  folder / "compliance"))
     jobs.append((hold_deck(env, itrk_guess[1], ci), folder / "hold"))
     jobs.append((vlow_deck(env), folder / "vlow"))
-    jobs.append((detector_deck(env, itrk_guess[1], middle, pump_vr), folder / "detector"))
+    net_vis = [0.2, middle, vdd - 0.2]
+    jobs += [(net_charge_deck(env, itrk_guess[1], vi, pump_vr, net_wait), folder / f"net_{k}")
+             for k, vi in enumerate(net_vis)]
     nearest = min(range(len(bands)), key=lambda row: abs(bands[row] - 9))
     swing = sum(vrs[nearest]) / len(vrs[nearest])
     jobs.append((divider_deck(env, swing), folder / "divider"))
@@ -374,7 +470,9 @@ def fit(env, folder, workers, bands=None, table=None):
     count = len(bands)
     tracking = results[:count]
     pumps = results[count:count + TRIMS]
-    compliance, hold, vlow_figures, detector, divider = results[count + TRIMS:]
+    compliance, hold, vlow_figures = results[count + TRIMS:count + TRIMS + 3]
+    net_runs = results[count + TRIMS + 3:-1]
+    divider = results[-1]
     need(vlow_figures, ["vlow"], "vlow")
     hold = dict(hold, vlow=vlow_figures["vlow"])
 
@@ -439,10 +537,28 @@ def fit(env, folder, workers, bands=None, table=None):
     span = hold["vi_start"] - vlow
     hold_tau = times[last] / math.log(span / (hold[f"vi_{last}"] - vlow))
 
+    # net charge runs still settling run again with a longer wait
+    waits = [net_wait] * len(net_vis)
+    for _ in range(NET_RETRIES):
+        again = [k for k, figures in enumerate(net_runs)
+                 if all(name in figures for name in NET_NAMES) and not net_settled(figures)]
+        if not again:
+            break
+        for k in again:
+            waits[k] *= NET_STRETCH
+            print(f"net charge at vi {net_vis[k]:.3f} still settling, again with a wait of "
+                  f"{waits[k]} cycles", file=sys.stderr)
+        redo = run_many([(net_charge_deck(env, itrk_guess[1], net_vis[k], pump_vr, waits[k]),
+                          folder / f"net_{k}_wait{waits[k]}") for k in again], workers)
+        for k, figures in zip(again, redo):
+            net_runs[k] = figures
+
+    # detector widths at mid window, net charges at every point
+    detector = net_runs[1]
     need(detector, ["up_width", "dn_width"], "detector")
     need(divider, ["delay"], "divider")
     overlap = detector["dn_width"]
-    offset = detector["up_width"] - detector["dn_width"]
+    net_points, int_net, prop_net = net_charges(net_runs, net_vis)
     if not 0 < overlap < 100e-12:
         raise BenchError(f"detector: overlap {overlap * 1e12:.1f} ps")
     delay = divider["delay"]
@@ -461,8 +577,10 @@ def fit(env, folder, workers, bands=None, table=None):
              f"vlow_v = {vlow:.5f}",
              f"hold_tau_s = {hold_tau:.4e}",
              f"overlap_s = {overlap:.4e}",
-             f"offset_s = {offset:.4e}",
              f"divider_delay_s = {delay:.4e}",
+             "net_charge_vi_v = " + " ".join(f"{v:.4f}" for v in net_points),
+             "int_net_charge_c = " + " ".join(f"{q:.4e}" for q in int_net),
+             f"prop_net_charge_c = {prop_net:.4e}",
              "vi_grid_v = " + " ".join(f"{v:.4f}" for v in vis)]
     for row, band in enumerate(bands):
         for name, rows in (("freq_hz", freq), ("ki_hz_per_a", ki), ("tau_r_s", tau_r),

@@ -17,18 +17,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/bident.toml")
     parser.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("--out", help="run folder of each corner's bench under this one")
     args = parser.parse_args()
 
     name = Path(args.config).stem
     failed = []
     for corner in args.corners:
         command = ["signoff", "sim", args.config, "model", "--corner", corner]
+        runs = ROOT / "build" / "signoff" / f"{name}.sim.model"
+        if args.out:
+            runs = Path(args.out).resolve() / corner
+            command += ["--out", str(runs)]
         print(" ".join(command), flush=True)
         # signoff sim can exit non-zero while a row of the bench has no value yet,
         # so the fitted file decides.
         subprocess.run(command, cwd=ROOT)
-        fitted = (ROOT / "build" / "signoff" / f"{name}.sim.model" / "spec" / "model" / corner
-                  / "fit" / "model.params")
+        fitted = runs / "spec" / "model" / corner / "fit" / "model.params"
         if not fitted.is_file():
             print(f"{corner}: no parameter file at {fitted}", file=sys.stderr)
             failed.append(corner)

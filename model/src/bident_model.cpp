@@ -27,7 +27,9 @@ const char* const usage =
     "       bident-model preset --params P --freq HZ\n"
     "       bident-model lock --params P --m M [--stop-us US] [--trace FILE]\n"
     "       bident-model response --params P --band B --trim T --m M\n"
-    "       bident-model trims --params P [--check Q]... [--target MHZ]\n";
+    "       bident-model trims --params P [--check Q]... [--target MHZ]\n"
+    "       bident-model trim --band B\n"
+    "       bident-model settle --params P --band B --trim T --m M --vi V [--stop-us US]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -186,6 +188,10 @@ int run_bench(const Options& options)
                          lock.reason.c_str());
     }
     const LockSummary lock = worst_lock(locks, stop);
+    double worst_offset = 0.0;
+    for (const LockResult& result : locks)
+        if (std::abs(result.static_error) > std::abs(worst_offset))
+            worst_offset = result.static_error;
 
     // bandwidth over every channel in every band that covers it
     const auto cases = covered_cases(params);
@@ -215,6 +221,7 @@ int run_bench(const Options& options)
     print("bw_formula_max_mhz", bw.formula_max / 1e6);
     print("bw_formula_diff_pct", 100.0 * bw.formula_difference);
     print("bw_cases", static_cast<double>(cases.size()));
+    print("static_offset_model_ps", worst_offset * 1e12);
     return 0;
 }
 
@@ -432,6 +439,35 @@ int run_trims(const Options& options)
     return 0;
 }
 
+// Settled state of a preset loop. The offset is the mean t_fb - t_ref,
+// positive when fb lags, as bident-measure's phase_sign counts it.
+int run_settle(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    Codes codes;
+    codes.band = options.integer("--band", 0, 15);
+    codes.trim = options.integer("--trim", 0, 7);
+    codes.m = options.integer("--m", 0, 7);
+    const double vi = options.number("--vi");
+    const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 100.0) * 1e-6;
+    const SettledState state = settle(params, codes, vi, stop);
+    print("vi_settled_v", state.vi);
+    print("static_offset_ps", state.offset * 1e12);
+    print("static_offset_formula_ps", static_offset_formula(params, codes, state.vi) * 1e12);
+    print("prop_charge_ac", state.prop_charge * 1e18);
+    print("spur_predicted_dbc", state.spur_dbc);
+    print("settle_time_us", state.time * 1e6);
+    return 0;
+}
+
+// Operating trim of one band, the logic's reset value
+int run_trim(const Options& options)
+{
+    const int band = options.integer("--band", 0, band_count - 1);
+    print("trim", logic_trims()[band]);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -455,6 +491,11 @@ int main(int argc, char** argv)
             return run_response(Options(rest, {"--params", "--band", "--trim", "--m"}));
         if (command == "trims")
             return run_trims(Options(rest, {"--params", "--check", "--target"}));
+        if (command == "trim")
+            return run_trim(Options(rest, {"--band"}));
+        if (command == "settle")
+            return run_settle(Options(rest, {"--params", "--band", "--trim", "--m", "--vi",
+                                             "--stop-us"}));
         throw UsageError("unknown command " + command);
     } catch (const UsageError& error) {
         std::cerr << "bident-model: " << error.what() << "\n" << usage;

@@ -308,11 +308,17 @@ void LoopModel::run_until(double time)
 
 // Detector, logic and reference events
 
+// The pumps' net charge at coincident edges lands once a cycle, when the
+// detector sees both edges. It goes to CI directly and to the proportional
+// current through the vr pole as an impulse.
 void LoopModel::detector_reset_check()
 {
     if (up_ && dn_ && up_clear_ < 0.0 && dn_clear_ < 0.0) {
         dn_clear_ = time_ + params_.overlap;
-        up_clear_ = time_ + params_.overlap + params_.offset;
+        up_clear_ = dn_clear_;
+        vi_ = std::clamp(vi_ + params_.int_charge(vi_) / params_.ci, params_.vi_floor,
+                         params_.vi_ceiling);
+        x_ += params_.prop_net_charge / params_.supply_pole(codes_.band, vi_);
     }
 }
 

@@ -316,6 +316,74 @@ std::optional<double> channel_vi(const Params& params, int band, double frequenc
     return 0.5 * (low + high);
 }
 
+// Settled state
+
+double static_offset_formula(const Params& params, const Codes& codes, double vi)
+{
+    return -params.int_charge(vi) / params.int_current(codes.band, codes.trim, vi);
+}
+
+// A charge q once a cycle into vr, less its mean, which the integral path
+// takes over, moves the ring's phase in a sawtooth of 2 pi KI q peak to peak.
+// Its component at fref has a peak deviation of beta = 2 KI q, and the
+// sideband is beta / 2, attenuated by the vr pole at fref.
+double spur_dbc(const Params& params, const Codes& codes, double vi, double charge)
+{
+    const double ki = params.ring_gain(codes.band, vi);
+    const double tau = params.supply_pole(codes.band, vi);
+    const double pole = 1.0 / std::abs(std::complex<double>(1.0, 2.0 * pi * params.fref * tau));
+    const double beta = std::max(2.0 * ki * std::abs(charge) * pole, 1e-12);
+    return 20.0 * std::log10(beta / 2.0);
+}
+
+SettledState settle(const Params& params, const Codes& codes, double vi, double limit)
+{
+    const double period = 1.0 / params.fref;
+    LoopModel model(params);
+    Codes closed = codes;
+    closed.hold = false;
+    model.preset(closed, vi, 0.0);
+    const double first = 2.0 * period;
+    model.set_first_reference(first);
+    model.align_fb(first);
+
+    // Means over 100 edges, 1 us apart, must agree to 0.01 ps and 10 uV. Each
+    // chunk stops half a period after a ref edge, so that edge has its fb.
+    const std::size_t edges = 100;
+    const int chunk = 250;
+    double last_offset = 0.0;
+    double last_vi = -1.0;
+    for (int cycles = 2 * chunk; cycles * period <= limit; cycles += chunk) {
+        model.run_until(first + (cycles + 0.5) * period);
+        const auto trace = lock_trace(model);
+        const std::size_t count = trace.error.size();
+        double sum = 0.0;
+        double vi_sum = 0.0;
+        for (std::size_t k = count - edges; k < count; ++k) {
+            if (!trace.error[k])
+                throw std::runtime_error("settle: no fb edge near a ref edge");
+            sum += *trace.error[k];
+            vi_sum += model.ref_samples()[k].vi;
+        }
+        const double offset = sum / static_cast<double>(edges);
+        const double vi_mean = vi_sum / static_cast<double>(edges);
+        if (std::abs(offset - last_offset) < 0.01e-12 && std::abs(vi_mean - last_vi) < 10e-6) {
+            SettledState state;
+            state.vi = vi_mean;
+            state.offset = offset;
+            state.prop_charge =
+                params.prop_current(codes.band, codes.trim, state.vi) * offset +
+                params.prop_net_charge;
+            state.spur_dbc = spur_dbc(params, codes, state.vi, state.prop_charge);
+            state.time = model.time();
+            return state;
+        }
+        last_offset = offset;
+        last_vi = vi_mean;
+    }
+    throw std::runtime_error("settle: the loop does not settle within the run");
+}
+
 // Agreement
 
 Series read_series(const std::string& path)

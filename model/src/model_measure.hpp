@@ -94,6 +94,26 @@ BandwidthSummary summarize(const std::vector<CaseFigures>& cases);
 // the window does not hold it
 std::optional<double> channel_vi(const Params& params, int band, double frequency);
 
+// Settled state of a preset loop
+
+struct SettledState {
+    double vi = 0.0;
+    double offset = 0.0;          // mean t_fb - t_ref, positive when fb lags
+    double prop_charge = 0.0;     // proportional pump's net charge per cycle there
+    double spur_dbc = 0.0;
+    double time = 0.0;            // run length at which it counted as settled
+};
+
+// Offset at which the integral pump nets no charge, -Q / Ii
+double static_offset_formula(const Params& params, const Codes& codes, double vi);
+
+// Reference sideband of the sawtooth that a net charge q per cycle into vr
+// makes, at the supply pole of band and vi
+double spur_dbc(const Params& params, const Codes& codes, double vi, double charge);
+
+// Runs the preset loop from vi until the mean phase error and vi stop moving
+SettledState settle(const Params& params, const Codes& codes, double vi, double limit = 100e-6);
+
 // Agreement with a transistor run
 
 struct Series {

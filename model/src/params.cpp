@@ -171,8 +171,16 @@ Params Params::from(const ParameterFile& file)
     p.vlow = file.number("vlow_v");
     p.hold_tau = file.number("hold_tau_s");
     p.overlap = file.number("overlap_s");
-    p.offset = file.number("offset_s");
     p.divider_delay = file.number("divider_delay_s");
+
+    p.net_charge_vi = file.array("net_charge_vi_v", 1);
+    p.int_net_charge = file.array("int_net_charge_c", p.net_charge_vi.size());
+    if (p.int_net_charge.size() != p.net_charge_vi.size())
+        throw std::runtime_error("int_net_charge_c needs one value for each net_charge_vi_v point");
+    for (std::size_t i = 1; i < p.net_charge_vi.size(); ++i)
+        if (!(p.net_charge_vi[i] > p.net_charge_vi[i - 1]))
+            throw std::runtime_error("net_charge_vi_v must rise strictly");
+    p.prop_net_charge = file.number("prop_net_charge_c");
 
     p.vi_grid = file.array("vi_grid_v", 6);
     const std::size_t points = p.vi_grid.size();
@@ -240,8 +248,10 @@ void Params::write(const std::string& path) const
     line("vlow_v", {vlow});
     line("hold_tau_s", {hold_tau});
     line("overlap_s", {overlap});
-    line("offset_s", {offset});
     line("divider_delay_s", {divider_delay});
+    line("net_charge_vi_v", net_charge_vi);
+    line("int_net_charge_c", int_net_charge);
+    line("prop_net_charge_c", {prop_net_charge});
     line("vi_grid_v", vi_grid);
     for (int b = 0; b < band_count; ++b) {
         if (!has_band(b))
@@ -292,6 +302,14 @@ double Params::frequency_slope(int band, double vi) const
 {
     need_band(band);
     return slope(vi_grid, freq[band], vi);
+}
+
+double Params::int_charge(double vi) const
+{
+    if (net_charge_vi.size() == 1)
+        return int_net_charge[0];
+    const double v = std::clamp(vi, net_charge_vi.front(), net_charge_vi.back());
+    return interpolate(net_charge_vi, int_net_charge, v);
 }
 
 double Params::ring_gain(int band, double vi) const

@@ -50,8 +50,14 @@ struct Params {
 
     // detector and dividers
     double overlap = 20e-12;
-    double offset = 0.0;
     double divider_delay = 0.0;
+
+    // Net charge of each pump per reference cycle at coincident ref and fb
+    // edges, positive into vi or vr. It holds the detector's up and dn width
+    // difference too, so the model's up and dn clear together.
+    std::vector<double> net_charge_vi;    // V, one point or more
+    std::vector<double> int_net_charge;   // C, over net_charge_vi
+    double prop_net_charge = 0.0;         // C
 
     // tables over band and vi_grid (row b holds band b)
     std::vector<double> vi_grid;
@@ -83,6 +89,8 @@ struct Params {
     double int_current(int band, int trim, double vi) const;
     // dF/dvi of the table at vi (Hz/V)
     double frequency_slope(int band, double vi) const;
+    // Integral pump's net charge per cycle, held at the ends of its points
+    double int_charge(double vi) const;
 
     // Edits for logic-bench cases and model tests
     void scale_tuning(double factor);

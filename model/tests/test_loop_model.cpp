@@ -69,6 +69,9 @@ Params simple_loop(double crossover, double zero, int m)
             p.itrk[b][k] = 100e-6;
         }
     p.pump_itrk = {100e-6};
+    p.net_charge_vi = {0.35};
+    p.int_net_charge = {0.0};
+    p.prop_net_charge = 0.0;
     const double ip = 2.0 * pi * crossover * n / 2e12;
     for (int t = 0; t < trim_count; ++t) {
         p.ip_ratio[t] = {ip / 100e-6};
@@ -118,6 +121,8 @@ void test_params_round_trip()
     near(q.frequency(4, 0.33), p.frequency(4, 0.33), 1e-3, "frequency after write");
     near(q.overlap, p.overlap, 1e-18, "overlap after write");
     near(q.ii_ratio[5][0], p.ii_ratio[5][0], 1e-9, "ii ratio after write");
+    near(q.int_charge(0.35), p.int_charge(0.35), 1e-24, "integral net charge after write");
+    near(q.prop_net_charge, p.prop_net_charge, 1e-24, "proportional net charge after write");
 }
 
 void test_params_bad()
@@ -146,6 +151,45 @@ void test_params_one_band()
             text += line + "\n";
     throws([&text] { Params::from(ParameterFile::parse(text, "text")); },
            "a band without its gain row");
+}
+
+// The synthetic set with the lines that start with each name replaced
+Params edited(const std::map<std::string, std::string>& replacements)
+{
+    std::ifstream in(cases_dir + "/model_synthetic.params");
+    std::string text, line;
+    while (std::getline(in, line)) {
+        for (const auto& [name, replacement] : replacements)
+            if (line.rfind(name + " ", 0) == 0)
+                line = replacement;
+        text += line + "\n";
+    }
+    return Params::from(ParameterFile::parse(text, "edited"));
+}
+
+void test_params_net_charge()
+{
+    for (const char* name : {"int_net_charge_c", "prop_net_charge_c", "net_charge_vi_v"})
+        throws([name] { edited({{name, ""}}); }, std::string("a file without ") + name);
+    throws([] { edited({{"int_net_charge_c", "int_net_charge_c = 1e-18 2e-18"}}); },
+           "more charges than points");
+    throws([] { edited({{"net_charge_vi_v", "net_charge_vi_v = 0.2 0.35 0.5"}}); },
+           "fewer charges than points");
+    throws([] {
+        edited({{"net_charge_vi_v", "net_charge_vi_v = 0.35 0.35"},
+                {"int_net_charge_c", "int_net_charge_c = 1e-18 2e-18"}});
+    }, "points not rising");
+
+    // one value holds everywhere, three are interpolated and held at their ends
+    const Params one = synthetic();
+    near(one.int_charge(0.1), 6.4e-18, 1e-30, "one value below");
+    near(one.int_charge(0.6), 6.4e-18, 1e-30, "one value above");
+    const Params three = edited({{"net_charge_vi_v", "net_charge_vi_v = 0.2 0.35 0.5"},
+                                 {"int_net_charge_c", "int_net_charge_c = 10e-18 20e-18 -40e-18"}});
+    near(three.int_charge(0.275), 15e-18, 1e-30, "between the first two");
+    near(three.int_charge(0.45), -20e-18, 1e-30, "between the last two");
+    near(three.int_charge(0.1), 10e-18, 1e-30, "held below");
+    near(three.int_charge(0.6), -40e-18, 1e-30, "held above");
 }
 
 // Open loop and steps
@@ -211,6 +255,63 @@ void test_frequency_change()
     model.frequency_change(0.5e-6, p.fref * 1.01);
     model.run_until(6e-6);
     near(model.vi(), *target, 1e-3, "vi after the frequency change");
+}
+
+// Settled state with net charge
+
+Params with_charges(double integral, double proportional)
+{
+    Params p = synthetic();
+    p.net_charge_vi = {0.35};
+    p.int_net_charge = {integral};
+    p.prop_net_charge = proportional;
+    return p;
+}
+
+void test_net_current_offset()
+{
+    // 20 nA into CI: fb must lead by 20 nA Tref / Ii (6.25 ps) for dn to take it back
+    const Codes codes{9, 3, 7, false};
+    const auto vi = channel_vi(synthetic(), 9, 28 * 250e6);
+    check(vi.has_value(), "band 9 covers 7 GHz");
+    for (double current : {20e-9, -20e-9}) {
+        const Params p = with_charges(current * 4e-9, 0.0);
+        const SettledState state = settle(p, codes, *vi);
+        const double expected = -current * 4e-9 / p.int_current(9, 3, state.vi);
+        near(expected, current > 0 ? -6.25e-12 : 6.25e-12, 0.1e-12, "expected offset");
+        near(state.offset, expected, 0.03 * std::abs(expected), "settled offset");
+        near(static_offset_formula(p, codes, state.vi), expected, 1e-18, "offset formula");
+        near(state.prop_charge, p.prop_current(9, 3, state.vi) * state.offset, 1e-21,
+             "proportional charge at the offset");
+        check(state.vi > p.window_low && state.vi < p.window_high, "vi inside its window");
+    }
+
+    // a charge that falls with vi is taken where vi settles
+    Params p = with_charges(0.0, 0.0);
+    p.net_charge_vi = {0.2, 0.5};
+    p.int_net_charge = {160e-18, -80e-18};
+    const SettledState state = settle(p, codes, *vi);
+    const double expected = -p.int_charge(state.vi) / p.int_current(9, 3, state.vi);
+    near(state.offset, expected, 0.03 * std::abs(expected), "offset at the settled vi");
+}
+
+void test_prop_net_charge()
+{
+    // 10 fC a cycle into vr is 2.5 uA more in the ring's sources, so vi settles
+    // where the table runs KI times that slower, with no phase offset
+    const Codes codes{9, 3, 7, false};
+    const Params p = with_charges(0.0, 10e-15);
+    const auto vi = channel_vi(p, 9, 28 * p.fref);
+    const SettledState state = settle(p, codes, *vi);
+    const double shift = -p.ring_gain(9, *vi) * 10e-15 * p.fref / p.frequency_slope(9, *vi);
+    near(state.vi - *vi, shift, 0.03 * std::abs(shift), "vi shift");
+    near(state.offset, 0.0, 0.01e-12, "no offset");
+
+    // sideband of a known charge: 20 log10(KI q / |1 + j 2 pi fref tauR|)
+    near(spur_dbc(p, codes, 0.35, 1e-15), -56.648, 0.005, "spur of 1 fC");
+    near(state.spur_dbc, -36.648, 0.01, "spur of 10 fC");
+    check(spur_dbc(p, codes, 0.35, -1e-15) == spur_dbc(p, codes, 0.35, 1e-15), "either sign");
+    near(spur_dbc(p, codes, 0.35, 0.0), -246.02, 0.01, "no charge reads at the floor");
 }
 
 // Closed-loop response
@@ -487,9 +588,12 @@ int main(int argc, char** argv)
         {"params_round_trip", test_params_round_trip},
         {"params_bad", test_params_bad},
         {"params_one_band", test_params_one_band},
+        {"params_net_charge", test_params_net_charge},
         {"open_loop_divider", test_open_loop_divider},
         {"step_sign", test_step_sign},
         {"frequency_change", test_frequency_change},
+        {"net_current_offset", test_net_current_offset},
+        {"prop_net_charge", test_prop_net_charge},
         {"formula_first_order", test_formula_first_order},
         {"formula_second_order", test_formula_second_order},
         {"model_first_order", test_model_first_order},

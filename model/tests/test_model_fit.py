@@ -2,6 +2,7 @@
 """Known answers of the fit's own helpers in benches/model_fit.py."""
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -34,6 +35,77 @@ class Derivative(unittest.TestCase):
         ys = [3.0 + 2.0 * x - 5.0 * x * x for x in xs]
         for x, slope in zip(xs, model_fit.derivative(xs, ys)):
             self.assertAlmostEqual(slope, 2.0 - 10.0 * x, places=9)
+
+
+class NetCharges(unittest.TestCase):
+    VIS = [0.2, 0.35, 0.5]
+
+    @staticmethod
+    def figures(integral, proportional, drift=0.0):
+        # two windows of five cycles, the first drift per cycle away from the second
+        return {"int_a": 5 * (integral + drift), "int_b": 5 * integral,
+                "prop_a": 5 * proportional, "prop_b": 5 * proportional}
+
+    def test_flat_gives_one_value(self):
+        runs = [self.figures(q, 40e-18) for q in (10.0e-18, 10.4e-18, 10.8e-18)]
+        points, integral, proportional = model_fit.net_charges(runs, self.VIS)
+        self.assertEqual(points, [0.35])
+        self.assertAlmostEqual(integral[0] * 1e18, 10.4, places=9)
+        self.assertAlmostEqual(proportional * 1e18, 40.0, places=9)
+
+    def test_varying_keeps_every_point(self):
+        runs = [self.figures(q, 40e-18) for q in (10e-18, 4e-18, -3e-18)]
+        points, integral, _ = model_fit.net_charges(runs, self.VIS)
+        self.assertEqual(points, self.VIS)
+        for got, expected in zip(integral, (10, 4, -3)):
+            self.assertAlmostEqual(got * 1e18, expected, places=9)
+
+    def test_unsettled_refused(self):
+        runs = [self.figures(10e-18, 40e-18), self.figures(10e-18, 40e-18, drift=2e-18),
+                self.figures(10e-18, 40e-18)]
+        with self.assertRaises(BenchError):
+            model_fit.net_charges(runs, self.VIS)
+
+    def test_large_charge_within_one_percent(self):
+        runs = [self.figures(10e-18, -800e-18) for _ in self.VIS]
+        runs[1]["prop_a"] = 5 * -805e-18
+        points, _, proportional = model_fit.net_charges(runs, self.VIS)
+        self.assertAlmostEqual(proportional * 1e18, -800.0, places=9)
+        runs[1]["prop_a"] = 5 * -810e-18
+        with self.assertRaises(BenchError):
+            model_fit.net_charges(runs, self.VIS)
+
+    def test_missing_measure_refused(self):
+        runs = [self.figures(10e-18, 40e-18) for _ in self.VIS]
+        del runs[2]["prop_b"]
+        with self.assertRaises(BenchError):
+            model_fit.net_charges(runs, self.VIS)
+
+
+class IdleDetector(unittest.TestCase):
+    def netlist(self, body):
+        path = Path(self.folder.name) / "cells.spice"
+        path.write_text(body)
+        return {"netlist": str(path)}
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_arms_both(self):
+        env = self.netlist(".subckt pfd vdd vss ref fb\nN1 uarm useen vss vss n\n"
+                           "N2 darm dseen vss vss n\n.ends\n")
+        line = model_fit.idle_detector(env)
+        self.assertEqual(line, ".ic v(xpfd.uarm)={vdd} v(xpfd.useen)=0 "
+                               "v(xpfd.darm)={vdd} v(xpfd.dseen)=0\n")
+
+    def test_renamed_node_refused(self):
+        env = self.netlist(".subckt pfd vdd vss ref fb\nN1 uarm useen vss vss n\n.ends\n"
+                           ".subckt other a\nN2 darm dseen vss vss n\n.ends\n")
+        with self.assertRaises(BenchError):
+            model_fit.idle_detector(env)
 
 
 class Grid(unittest.TestCase):

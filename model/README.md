@@ -10,8 +10,15 @@ pole `tauR`, and `vi` ramps at `+-Ii/CI` while a pump is on. The events are:
   modulation or frequency change),
 - the divider's terminal count, found by Newton steps on the ring's phase, and the
   `fb` edge one divider delay later,
-- the detector clearing `up` and `dn` one reset overlap after the later of the two
-  (`up` later by the detector's offset).
+- the detector clearing `up` and `dn` together one reset overlap after the later of
+  the two.
+
+Each time the detector has seen both edges, the pumps' measured net charge at
+coincident edges is added once: to `CI` for the integral pump, and to `x` through
+the supply pole for the proportional pump. That charge holds the detector's up and
+dn width difference as well, so the widths themselves are kept equal. The loop
+therefore settles where the integral pump's net is zero, with `fb` relative to `ref`
+at `-Q/Ii` (a positive charge into `vi` leaves `fb` early).
 
 The ring phase is kept as whole cycles plus a fraction, so a 10 us run keeps
 attosecond resolution. `hold` holds the detector in reset, stops both pumps and lets
@@ -46,7 +53,10 @@ given twice or a value that is not a number stops the reader with the file and l
 | vi_floor_v, vi_ceiling_v | V | where the integral pump's current halves toward each rail | `cp_int`, trim 3 |
 | vlow_v | V | clamp level of `vi` under hold | `bias` operating point |
 | hold_tau_s | s | release of `vi` toward `vlow` under hold | `cp_int` and `CI` transient |
-| overlap_s, offset_s | s | `dn` width and `up` minus `dn` width at coincident edges | `pfd` loaded by both pumps |
+| overlap_s | s | `dn` width at coincident edges | `pfd` loaded by both pumps |
+| net_charge_vi_v | V | `vi` points of the integral pump's net charge, one or three | |
+| int_net_charge_c | C | net charge into `vi` per reference cycle at coincident edges, over those points | `pfd` with both pumps, trim 3, the middle `itrk` |
+| prop_net_charge_c | C | the same into `vr` | the same |
 | divider_delay_s | s | ring clock to `fb` | `restore`, `div2`, `divm` at 2 GHz |
 | vi_grid_v | V | at least six points, here the window's ends, three inside and one 80 mV beyond each end | |
 | freq_hz.BB | Hz | open-loop ring frequency of band BB over the grid | tuning table |
@@ -55,6 +65,15 @@ given twice or a value that is not a number stops the reader with the file and l
 | itrk_a.BB | A | tracking current into both pump mirrors | the same |
 | pump_itrk_a | A | `itrk` points of the pump ratios | |
 | ip_ratio.T, ii_ratio.T | | `Ip/itrk` and `Ii/itrk` at trim T over `pump_itrk_a` | `cp_prop`, `cp_int` |
+
+The net charges come from the detector driven by coincident `ref` and `fb` at
+250 MHz with `vi` and `vr` held, at `vi` of 0.2 V, mid supply and vdd - 0.2 V. They
+are read over two windows of 5 cycles after 25 cycles (100 ns), while `cp_int`'s
+replica amplifier settles. When the windows differ by more than 1 aC or 1 %, that
+point runs again with three times the wait, twice at most, and then the fit stops.
+The first wait is the `net_wait` argument of the fit. The integral pump's
+charge keeps all three points when they spread by more than 1 aC, and one value
+otherwise. Both charges are held at their fitted values at every band and trim.
 
 Outside the grid the tables are extrapolated from their end segments (the frequency
 never below a tenth of its first point), and `KI`, `tauR` and `itrk` are held at
@@ -94,6 +113,31 @@ a parameter set are `scale_proportional` and `scale_integral`, or any public fie
 | `lock --params P --m M [--trace FILE]` | cold-start lock time of one channel, with the trace per ref edge |
 | `response --params P --band B --trim T --m M` | model and equation bandwidth and peaking of one case |
 | `trims --params P [--check Q]...` | the trim table: per band the trim nearest 8.5 MHz at P whose cases stay within 6 to 12 MHz and 2 dB at every Q that holds a channel in the band |
+| `trim --band B` | `trim`, the band's operating trim (its reset value in the logic's trim table) |
+| `settle --params P --band B --trim T --m M --vi V [--stop-us US]` | the settled state of the preset loop started at `vi` (below) |
+
+`settle` runs until the mean phase error over 100 edges and the mean `vi` at those
+edges move by less than 0.01 ps and 10 uV from one microsecond to the next (at most
+`--stop-us`, 100 us by default). It prints:
+
+| Figure | Meaning |
+|---|---|
+| vi_settled_v | mean `vi` at the ref edges |
+| static_offset_ps | mean `t_fb - t_ref`, positive when `fb` lags (as `bident-measure`'s `phase_sign`) |
+| static_offset_formula_ps | `-Q/Ii` at the settled `vi` |
+| prop_charge_ac | the proportional pump's net charge per cycle there, `Ip` times the offset plus its own coincident-edge charge |
+| spur_predicted_dbc | `20 log10(KI Qp / abs(1 + j 2 pi fref tauR))` |
+| settle_time_us | run length at which it counted as settled |
+
+The spur follows from the proportional charge `Qp` landing once a cycle. Less its
+mean, which the integral path takes over, it moves the ring's phase in a sawtooth of
+`2 pi KI Qp` peak to peak, whose component at `fref` has a peak deviation of
+`2 KI Qp`. The supply pole attenuates it at `fref`, and the loop does not act at
+250 MHz. For example, `tests/cases/model_tt.params` puts 16.3 aC a cycle into `vi`
+at mid window. On band 10 at trim 3 (7 GHz) the loop settles with `fb` 1.15 ps early,
+`Qp` is -1.35 fC and the spur reads -53.1 dBc. A pump that nets 97 aC (25 nA) left
+`fb` 15.1 ps early at 3.5 GHz (band 2, trim 2, a third of band 10's current), and
+that channel's cold start did not count as a lock.
 
 ## Figures of the model bench
 
@@ -104,6 +148,7 @@ a parameter set are `scale_proportional` and `scale_integral`, or any public fie
 | peaking_db | largest peak of the same responses |
 | bw_formula_min_mhz, bw_formula_max_mhz | the same cases from the loop equation |
 | bw_formula_diff_pct | largest `abs(equation - model) / model` over the cases |
+| static_offset_model_ps | the cold-start static phase error of largest size over the channels, signed as in `settle` |
 
 A channel counts as locked from the first ref edge after which every edge has its
 ring frequency within 100 ppm of `N*fref` and its phase error within 5 ps of the
@@ -133,14 +178,16 @@ than 10 uV is an error. Where the model never falls to a share, that part reads
 
 ## Fit cost
 
-The tuning table is one transient a band with `vi` stepped through the seven grid
-points, and it is most of the fit. The fits run for this page took 56 CPU minutes at
-tt, 36 at ss and about 60 at ff, far over the plan's 5 minutes a corner. At tt that
-is about 150 CPU seconds a band for the table, 10 s a band for the DC tracking runs,
-9 s a trim for the pumps, and under a minute for the detector, hold, compliance and
-divider runs together. At ff every band's transient first stopped on "timestep too
-small" and passed on the retry at half the step. The model itself takes about 20 s
-for the whole bench.
+The tuning table is one transient a band with `vi` stepped through the grid, and
+with the net charge runs it is most of the fit. The fits behind `tests/cases` took
+838 CPU seconds at tt, 821 at ss and 932 at ff. At tt that is 450 for the tuning
+table (with its start runs), 98 for the DC tracking runs, 56 for the pumps, 29 for
+compliance, hold, `vlow` and divider, and 206 for the three net charge runs. With a
+pump whose replica amplifier still moved after 100 ns, the point at `vi` = 0.2 V ran
+again with the longer wait (59 and 149 s). A pump that settles within 30 ns lets
+`net_wait` fall to about 10 cycles, some 40 s a point. At ff every band's tuning
+transient once stopped on "timestep too small" and passed on the retry at half the
+step. The model itself takes about 5 s for the whole bench.
 
 ## Model tests
 
@@ -158,6 +205,17 @@ slower decay and a 20 % larger `vi` move. 30 % more proportional gain must take
 a ring far too slow must raise `cal_fail` with `hold` high, and a write of m must
 relock on the new channel. The CLI tests run the reader and `agree` on missing and
 garbled files.
+
+The synthetic set's net charges (6.4 aC into `vi`, 299 aC into `vr`) match `up`
+0.5 ps longer than `dn` at band 9, so `settle` on it reads -0.5 ps and its own
+`agree` series still holds. The net charge cases are: a file without any of the
+three keys, or with charges and points that differ in number, fails to load; one
+value holds at every `vi`, three are interpolated and held at their ends; 20 nA into
+`CI` settles at `-20 nA Tref / Ii` (-6.25 ps, within 3 %) and -20 nA at +6.25 ps; a
+charge that varies with `vi` is taken at the settled `vi`; 10 fC a cycle into `vr`
+moves the settled `vi` by `-KI Qp fref / (dF/dvi)` with no offset, and the spur of
+1 fC reads -56.65 dBc at `KI` = 1.914 THz/A and `tauR` = 0.53 ns. Doubling the
+integral charge, turning its sign or that of the proportional charge fails them.
 
 # Loop measurements
 
