@@ -37,32 +37,75 @@ Xlate vdd 0 refl fbl holdoff upl upbl dnl dnbl pfd
 Xearly vdd 0 refe fbe holdoff upe upbe dne dnbe pfd
 Xheld vdd 0 refh fbh holdon uph upbh dnh dnbh pfd
 
-* pump switch gates
-.param cgate=3f
-Cup0 up0 0 {cgate+cwire*wirescale}
-Cupb0 upb0 0 {cgate+cwire*wirescale}
-Cdn0 dn0 0 {cgate+cwire*wirescale}
-Cdnb0 dnb0 0 {cgate+cwire*wirescale}
-Cupl upl 0 {cgate+cwire*wirescale}
-Cupbl upbl 0 {cgate+cwire*wirescale}
-Cdnl dnl 0 {cgate+cwire*wirescale}
-Cdnbl dnbl 0 {cgate+cwire*wirescale}
-Cupe upe 0 {cgate+cwire*wirescale}
-Cupbe upbe 0 {cgate+cwire*wirescale}
-Cdne dne 0 {cgate+cwire*wirescale}
-Cdnbe dnbe 0 {cgate+cwire*wirescale}
-Cuph uph 0 {cgate+cwire*wirescale}
-Cupbh upbh 0 {cgate+cwire*wirescale}
-Cdnh dnh 0 {cgate+cwire*wirescale}
-Cdnbh dnbh 0 {cgate+cwire*wirescale}
-Cref0 ref0 0 {cwire*wirescale}
-Cfb0 fb0 0 {cwire*wirescale}
-Crefl refl 0 {cwire*wirescale}
-Cfbl fbl 0 {cwire*wirescale}
-Crefe refe 0 {cwire*wirescale}
-Cfbe fbe 0 {cwire*wirescale}
-Crefh refh 0 {cwire*wirescale}
-Cfbh fbh 0 {cwire*wirescale}
+* Both pumps on every detector, biased as in the loop: trim 3, hold low, outputs held
+* near mid-rail, itrk from a bench source. Source levels are the inverse of the controls.
+Vvr vr 0 dc 0.35
+Vvi vi 0 dc 0.35
+Vvlow vlow 0 dc 0.24
+Vt0 t0src 0 dc 0
+Vt1 t1src 0 dc 0
+Vt2 t2src 0 dc {vdd}
+Vpumphold pumpholdsrc 0 dc {vdd}
+Xt0 0 vdd t0src t0 INVx1_ASAP7_75t_R
+Xt1 0 vdd t1src t1 INVx1_ASAP7_75t_R
+Xt2 0 vdd t2src t2 INVx1_ASAP7_75t_R
+Xpumphold 0 vdd pumpholdsrc pumphold INVx1_ASAP7_75t_R
+
+Itrk0 vdd itrk0 dc 130u
+Itrkl vdd itrkl dc 130u
+Itrke vdd itrke dc 130u
+Itrkh vdd itrkh dc 130u
+Xprop0 vdd 0 up0 upb0 dn0 dnb0 itrk0 t0 t1 t2 vr cp_prop
+Xint0 vdd 0 up0 upb0 dn0 dnb0 pumphold vlow itrk0 t0 t1 t2 vi cp_int
+Xpropl vdd 0 upl upbl dnl dnbl itrkl t0 t1 t2 vr cp_prop
+Xintl vdd 0 upl upbl dnl dnbl pumphold vlow itrkl t0 t1 t2 vi cp_int
+Xprope vdd 0 upe upbe dne dnbe itrke t0 t1 t2 vr cp_prop
+Xinte vdd 0 upe upbe dne dnbe pumphold vlow itrke t0 t1 t2 vi cp_int
+Xproph vdd 0 uph upbh dnh dnbh itrkh t0 t1 t2 vr cp_prop
+Xinth vdd 0 uph upbh dnh dnbh pumphold vlow itrkh t0 t1 t2 vi cp_int
+
+* wire load
+Cw_up0 up0 0 {cwire*wirescale}
+Cw_upb0 upb0 0 {cwire*wirescale}
+Cw_dn0 dn0 0 {cwire*wirescale}
+Cw_dnb0 dnb0 0 {cwire*wirescale}
+Cw_upl upl 0 {cwire*wirescale}
+Cw_upbl upbl 0 {cwire*wirescale}
+Cw_dnl dnl 0 {cwire*wirescale}
+Cw_dnbl dnbl 0 {cwire*wirescale}
+Cw_upe upe 0 {cwire*wirescale}
+Cw_upbe upbe 0 {cwire*wirescale}
+Cw_dne dne 0 {cwire*wirescale}
+Cw_dnbe dnbe 0 {cwire*wirescale}
+Cw_uph uph 0 {cwire*wirescale}
+Cw_upbh upbh 0 {cwire*wirescale}
+Cw_dnh dnh 0 {cwire*wirescale}
+Cw_dnbh dnbh 0 {cwire*wirescale}
+Cw_itrk0 itrk0 0 {cwire*wirescale}
+Cw_itrkl itrkl 0 {cwire*wirescale}
+Cw_itrke itrke 0 {cwire*wirescale}
+Cw_itrkh itrkh 0 {cwire*wirescale}
+Cw_t0 t0 0 {cwire*wirescale}
+Cw_t1 t1 0 {cwire*wirescale}
+Cw_t2 t2 0 {cwire*wirescale}
+Cw_pumphold pumphold 0 {cwire*wirescale}
+Cw_vlow vlow 0 {cwire*wirescale}
+Cw_holdoff holdoff 0 {cwire*wirescale}
+Cw_holdon holdon 0 {cwire*wirescale}
+Cw_ref0 ref0 0 {cwire*wirescale}
+Cw_fb0 fb0 0 {cwire*wirescale}
+Cw_refl refl 0 {cwire*wirescale}
+Cw_fbl fbl 0 {cwire*wirescale}
+Cw_refe refe 0 {cwire*wirescale}
+Cw_fbe fbe 0 {cwire*wirescale}
+Cw_refh refh 0 {cwire*wirescale}
+Cw_fbh fbh 0 {cwire*wirescale}
+
+* Running detectors start idle, as in the loop. Their latches have more than one
+* DC state, and a free operating point with the pumps attached failed at ff.
+.ic v(xcoincident.uarm)={vdd} v(xcoincident.useen)=0 v(xcoincident.darm)={vdd} v(xcoincident.dseen)=0
+.ic v(xlate.uarm)={vdd} v(xlate.useen)=0 v(xlate.darm)={vdd} v(xlate.dseen)=0
+.ic v(xearly.uarm)={vdd} v(xearly.useen)=0 v(xearly.darm)={vdd} v(xearly.dseen)=0
 
 .options method=trap
 

@@ -1,58 +1,59 @@
 * phase-frequency detector
 .subckt pfd vdd vss ref fb hold up upb dn dnb
 
-* Up arm, high while ref is low and no edge is pending. A 1-fin NOR2, so ref sees one
-* small gate load. Arming follows a falling ref with half a period to spare, so the
-* stacked 1-fin pull-up is enough.
-Nuarmn1 uarm ref vss vss nmos_slvt nfin=1
-Nuarmn2 uarm useen vss vss nmos_slvt nfin=1
-Nuarmp1 uarms ref vdd vdd pmos_slvt nfin=1
-Nuarmp2 uarm useen uarms vdd pmos_slvt nfin=1
+* The overlap at coincident edges is the reset delay less the set delay. The reset
+* delay is mostly gate delay and the set delay mostly a capacitor that follows cscale,
+* so the set delay grows more at ss and less at ff and the overlap stays near 20 ps at
+* every corner. Every node on either path carries far more device capacitance than
+* wire, and the wire that is left adds about as much to the set path as to the reset
+* path, so doubled wire moves the overlap by well under a picosecond.
+
+* up arm, high while ref is low and no edge is pending
+Nuarmn1 uarm ref vss vss nmos_slvt nfin=1 $ ref sees one small gate
+Nuarmn2 uarm useen vss vss nmos_slvt nfin=1 $ the fall from ref is the common start of both paths
+Nuarmp1 uarms ref vdd vdd pmos_slvt nfin=1 $ arming has half a period to spare
+Nuarmp2 uarm useen uarms vdd pmos_slvt nfin=1 $ arming has half a period to spare
 
 * up edge seen, undelayed, for the reset detect and the arm lockout
-* (1-fin pull-downs, 2-fin stacked pull-up for the edge that starts the reset)
-Nuseenn1 useen uarm vss vss nmos_slvt nfin=1
-Nuseenn2 useen ulatch vss vss nmos_slvt nfin=1
-Nuseenp1 useens ulatch vdd vdd pmos_slvt nfin=2
-Nuseenp2 useen uarm useens vdd pmos_slvt nfin=2
+Nuseenn1 useen uarm vss vss nmos_slvt nfin=4 $ clears the flag after the reset
+Nuseenn2 useen ulatch vss vss nmos_slvt nfin=4 $ clears the flag after the reset
+Nuseenp1 useens ulatch vdd vdd pmos_slvt nfin=12 $ stacked rise starts the reset, 12 fins against the wire
+Nuseenp2 useen uarm useens vdd pmos_slvt nfin=12 $ stacked rise starts the reset, 12 fins against the wire
 
-* up latch, 1-fin pull-downs, 2-fin stacked pull-ups for the edges in the reset loop
-Nulatn1 ulatch uarm vss vss nmos_slvt nfin=1
-Nulatn2 ulatch uclear vss vss nmos_slvt nfin=1
-Nulatp1 ulatchs uarm vdd vdd pmos_slvt nfin=2
-Nulatp2 ulatch uclear ulatchs vdd pmos_slvt nfin=2
-Nuclrn1 uclear ulatch vss vss nmos_slvt nfin=1
-Nuclrn2 uclear reset vss vss nmos_slvt nfin=1
-Nuclrp1 uclears reset vdd vdd pmos_slvt nfin=2
-Nuclrp2 uclear ulatch uclears vdd pmos_slvt nfin=2
+* up latch, set by the reset, cleared by the arm
+Nulatn1 ulatch uarm vss vss nmos_slvt nfin=3 $ clears the latch on rearm, off the timed edges
+Nulatn2 ulatch uclear vss vss nmos_slvt nfin=3 $ as Nulatn1
+Nulatp1 ulatchs uarm vdd vdd pmos_slvt nfin=12 $ stacked rise on the reset path
+Nulatp2 ulatch uclear ulatchs vdd pmos_slvt nfin=12 $ stacked rise on the reset path
+Nuclrn1 uclear ulatch vss vss nmos_slvt nfin=3 $ holds the latch
+Nuclrn2 uclear reset vss vss nmos_slvt nfin=6 $ fall on the reset path
+Nuclrp1 uclears reset vdd vdd pmos_slvt nfin=8 $ releases after the reset, off the timed edge
+Nuclrp2 uclear ulatch uclears vdd pmos_slvt nfin=8 $ releases after the reset, off the timed edge
 
-* Up set delay. The 1-fin pull-up charges a capacitor that follows cscale, so the set
-* edge is held back most at ss and least at ff, and the overlap (reset delay less set
-* delay) spreads less over the corners than a gate delay would. The 2-fin pull-down
-* rearms it quickly, and the 2-fin inverter squares the ramp before the state gate.
-Nuslown uslow uarm vss vss nmos_slvt nfin=2
-Nuslowp uslow uarm vdd vdd pmos_slvt nfin=1
-Cd_uslow uslow vss {0.6f*cscale}
-Nusetdn usetd uslow vss vss nmos_slvt nfin=2
-Nusetdp usetd uslow vdd vdd pmos_slvt nfin=2
+* Up set delay. A 2-fin pull-up charges 2.55 fF, over three times the wire and gate
+* load on the node. The 4-fin pull-down rearms it before the latch lets go after ref
+* falls. With 2 fins that race left a 0.17 V bump on upstate at ss.
+Nuslown uslow uarm vss vss nmos_slvt nfin=4 $ fast rearm, see above
+Nuslowp uslow uarm vdd vdd pmos_slvt nfin=2 $ sets the ramp with Cd_uslow
+Cd_uslow uslow vss {2.55f*cscale}
+Nusetdn usetd uslow vss vss nmos_slvt nfin=4 $ squares the ramp
+Nusetdp usetd uslow vdd vdd pmos_slvt nfin=4 $ squares the ramp
 
-* Up state, high while up is asserted, 2-fin pull-downs and 4-fin stacked pull-up for
-* 30 fins of driver gates. The latch resets it directly, so the reset edge does not
-* depend on how far the delay node has ramped.
-Nustn1 upstate usetd vss vss nmos_slvt nfin=2
-Nustn2 upstate ulatch vss vss nmos_slvt nfin=2
-Nustp1 upstates ulatch vdd vdd pmos_slvt nfin=4
-Nustp2 upstate usetd upstates vdd pmos_slvt nfin=4
+* Up state, high while up is asserted. The latch resets it directly, so the reset
+* edge does not depend on how far the delay node has ramped.
+Nustn1 upstate usetd vss vss nmos_slvt nfin=2 $ only holds the state low while armed
+Nustn2 upstate ulatch vss vss nmos_slvt nfin=12 $ reset edge into 24 fins of output gates
+Nustp1 upstates ulatch vdd vdd pmos_slvt nfin=8 $ stacked set edge into the output gates
+Nustp2 upstate usetd upstates vdd pmos_slvt nfin=8 $ stacked set edge into the output gates
 
-* Up outputs into the 3 fF pump switches. upb is driven straight from the state by
-* 6 fins and up through a 5/7-fin stage into a 10/12-fin driver, so both cross within
-* 2.5 ps and a short pulse still swings the whole rail on both.
-Nuboutn upb upstate vss vss nmos_slvt nfin=6
-Nuboutp upb upstate vdd vdd pmos_slvt nfin=6
-Numidn upmid upstate vss vss nmos_slvt nfin=5
-Numidp upmid upstate vdd vdd pmos_slvt nfin=7
-Nuoutn up upmid vss vss nmos_slvt nfin=10
-Nuoutp up upmid vdd vdd pmos_slvt nfin=12
+* Up outputs into the pump switch drivers. upb is driven straight from the state and
+* up through one more stage, so both cross within a few picoseconds.
+Nuboutn upb upstate vss vss nmos_slvt nfin=6 $ one stage to upb
+Nuboutp upb upstate vdd vdd pmos_slvt nfin=6 $ one stage to upb
+Nupmidn upmid upstate vss vss nmos_slvt nfin=5 $ first of two stages to up
+Nupmidp upmid upstate vdd vdd pmos_slvt nfin=7 $ first of two stages to up
+Nuoutn up upmid vss vss nmos_slvt nfin=10 $ up driver
+Nuoutp up upmid vdd vdd pmos_slvt nfin=12 $ up driver
 
 * down arm, sized as up
 Ndarmn1 darm fb vss vss nmos_slvt nfin=1
@@ -61,55 +62,59 @@ Ndarmp1 darms fb vdd vdd pmos_slvt nfin=1
 Ndarmp2 darm dseen darms vdd pmos_slvt nfin=1
 
 * down edge seen, sized as up
-Ndseenn1 dseen darm vss vss nmos_slvt nfin=1
-Ndseenn2 dseen dlatch vss vss nmos_slvt nfin=1
-Ndseenp1 dseens dlatch vdd vdd pmos_slvt nfin=2
-Ndseenp2 dseen darm dseens vdd pmos_slvt nfin=2
+Ndseenn1 dseen darm vss vss nmos_slvt nfin=4
+Ndseenn2 dseen dlatch vss vss nmos_slvt nfin=4
+Ndseenp1 dseens dlatch vdd vdd pmos_slvt nfin=12
+Ndseenp2 dseen darm dseens vdd pmos_slvt nfin=12
 
 * down latch, sized as up
-Ndlatn1 dlatch darm vss vss nmos_slvt nfin=1
-Ndlatn2 dlatch dclear vss vss nmos_slvt nfin=1
-Ndlatp1 dlatchs darm vdd vdd pmos_slvt nfin=2
-Ndlatp2 dlatch dclear dlatchs vdd pmos_slvt nfin=2
-Ndclrn1 dclear dlatch vss vss nmos_slvt nfin=1
-Ndclrn2 dclear reset vss vss nmos_slvt nfin=1
-Ndclrp1 dclears reset vdd vdd pmos_slvt nfin=2
-Ndclrp2 dclear dlatch dclears vdd pmos_slvt nfin=2
+Ndlatn1 dlatch darm vss vss nmos_slvt nfin=3
+Ndlatn2 dlatch dclear vss vss nmos_slvt nfin=3
+Ndlatp1 dlatchs darm vdd vdd pmos_slvt nfin=12
+Ndlatp2 dlatch dclear dlatchs vdd pmos_slvt nfin=12
+Ndclrn1 dclear dlatch vss vss nmos_slvt nfin=3
+Ndclrn2 dclear reset vss vss nmos_slvt nfin=6
+Ndclrp1 dclears reset vdd vdd pmos_slvt nfin=8
+Ndclrp2 dclear dlatch dclears vdd pmos_slvt nfin=8
 
 * down set delay, sized as up
-Ndslown dslow darm vss vss nmos_slvt nfin=2
-Ndslowp dslow darm vdd vdd pmos_slvt nfin=1
-Cd_dslow dslow vss {0.6f*cscale}
-Ndsetdn dsetd dslow vss vss nmos_slvt nfin=2
-Ndsetdp dsetd dslow vdd vdd pmos_slvt nfin=2
+Ndslown dslow darm vss vss nmos_slvt nfin=4
+Ndslowp dslow darm vdd vdd pmos_slvt nfin=2
+Cd_dslow dslow vss {2.55f*cscale}
+Ndsetdn dsetd dslow vss vss nmos_slvt nfin=4
+Ndsetdp dsetd dslow vdd vdd pmos_slvt nfin=4
 
 * down state, sized as up
 Ndstn1 dnstate dsetd vss vss nmos_slvt nfin=2
-Ndstn2 dnstate dlatch vss vss nmos_slvt nfin=2
-Ndstp1 dnstates dlatch vdd vdd pmos_slvt nfin=4
-Ndstp2 dnstate dsetd dnstates vdd pmos_slvt nfin=4
+Ndstn2 dnstate dlatch vss vss nmos_slvt nfin=12
+Ndstp1 dnstates dlatch vdd vdd pmos_slvt nfin=8
+Ndstp2 dnstate dsetd dnstates vdd pmos_slvt nfin=8
 
 * down outputs, sized as up
 Ndboutn dnb dnstate vss vss nmos_slvt nfin=6
 Ndboutp dnb dnstate vdd vdd pmos_slvt nfin=6
-Ndmidn dnmid dnstate vss vss nmos_slvt nfin=5
-Ndmidp dnmid dnstate vdd vdd pmos_slvt nfin=7
+Ndnmidn dnmid dnstate vss vss nmos_slvt nfin=5
+Ndnmidp dnmid dnstate vdd vdd pmos_slvt nfin=7
 Ndoutn dn dnmid vss vss nmos_slvt nfin=10
 Ndoutp dn dnmid vdd vdd pmos_slvt nfin=12
 
-* Reset detect, low when both edges are seen or hold is high. The two edge inputs get
-* 2 fins so the stacked pull-down matches a 1-fin inverter. Hold is static, so its
-* pull-down is 1 fin and its 2-fin pull-up matches the stack above it.
-Nbothn1 both useen boths vss nmos_slvt nfin=2
-Nbothn2 boths dseen vss vss nmos_slvt nfin=2
-Nbothn3 both hold vss vss nmos_slvt nfin=1
-Nbothp1 bothp useen vdd vdd pmos_slvt nfin=2
-Nbothp2 bothp dseen vdd vdd pmos_slvt nfin=2
-Nbothp3 both hold bothp vdd pmos_slvt nfin=2
+* reset detect, low when both edges are seen or hold is high
+Nbothn1 both useen boths vss nmos_slvt nfin=12 $ stacked fall on the reset path
+Nbothn2 boths dseen vss vss nmos_slvt nfin=12 $ stacked fall on the reset path
+Nbothn3 both hold vss vss nmos_slvt nfin=2 $ hold is static
+Nbothp1 bothp useen vdd vdd pmos_slvt nfin=12 $ releases after the reset
+Nbothp2 bothp dseen vdd vdd pmos_slvt nfin=12 $ releases after the reset
+Nbothp3 both hold bothp vdd pmos_slvt nfin=12 $ in series with the pair above
 
-* reset driver, 2 fins for the two clear gates and their wire
-Nrstn reset both vss vss nmos_slvt nfin=2
-Nrstp reset both vdd vdd pmos_slvt nfin=2
+* Reset delay. A 3-fin inverter drives the 128 fins of gate of the next one, about
+* 8 fF against 0.15 fF of wire. Gate capacitance keeps this delay a gate delay over
+* the corners, which the set delay's capacitor then cancels.
+Nrrampn rramp both vss vss nmos_slvt nfin=3 $ ends the reset pulse
+Nrrampp rramp both vdd vdd pmos_slvt nfin=3 $ sets the reset delay with the load below
+Nresetbn resetb rramp vss vss nmos_slvt nfin=64 $ gate is the delay load
+Nresetbp resetb rramp vdd vdd pmos_slvt nfin=64 $ gate is the delay load
+Nresetn reset resetb vss vss nmos_slvt nfin=16 $ two clear gates, 28 fins
+Nresetp reset resetb vdd vdd pmos_slvt nfin=16 $ two clear gates, 28 fins
 
 * wire load
 Cw_uarm uarm vss {cwire*wirescale}
@@ -141,5 +146,7 @@ Cw_dnmid dnmid vss {cwire*wirescale}
 Cw_both both vss {cwire*wirescale}
 Cw_boths boths vss {cwire*wirescale}
 Cw_bothp bothp vss {cwire*wirescale}
+Cw_rramp rramp vss {cwire*wirescale}
+Cw_resetb resetb vss {cwire*wirescale}
 Cw_reset reset vss {cwire*wirescale}
 .ends
