@@ -31,11 +31,16 @@ Xhold 0 vdd holdsrc hold INVx1_ASAP7_75t_R
 
 * A 200 ps up at 0.3 ns, a 200 ps down at 0.8 ns and a 20 ps up at 1.3 ns, with
 * 15 ps edges. Each output has its own driver from complementary sources. The short
-* pulse's width is taken as the mean of the up and upb widths at the pump.
-Vua ua 0 PWL(0 0 0.3n 0 0.315n {vdd} 0.5n {vdd} 0.515n 0 1.3n 0 1.315n {vdd} 1.324n {vdd} 1.339n 0)
-Vuab uab 0 PWL(0 {vdd} 0.3n {vdd} 0.315n 0 0.5n 0 0.515n {vdd} 1.3n {vdd} 1.315n 0 1.324n 0 1.339n {vdd})
-Vda da 0 PWL(0 0 0.8n 0 0.815n {vdd} 1n {vdd} 1.015n 0)
-Vdab dab 0 PWL(0 {vdd} 0.8n {vdd} 0.815n 0 1n 0 1.015n {vdd})
+* pulse's width is taken as the mean of the up and upb widths at the pump. The pulse
+* sources in series stay flat until the coincident-pulse run switches them on.
+Vua ua uap PWL(0 0 0.3n 0 0.315n {vdd} 0.5n {vdd} 0.515n 0 1.3n 0 1.315n {vdd} 1.324n {vdd} 1.339n 0)
+Vuab uab uabp PWL(0 {vdd} 0.3n {vdd} 0.315n 0 0.5n 0 0.515n {vdd} 1.3n {vdd} 1.315n 0 1.324n 0 1.339n {vdd})
+Vda da dap PWL(0 0 0.8n 0 0.815n {vdd} 1n {vdd} 1.015n 0)
+Vdab dab dabp PWL(0 {vdd} 0.8n {vdd} 0.815n 0 1n 0 1.015n {vdd})
+Vuap uap 0 PULSE(0 0 1n 15p 15p 5p 4n)
+Vuabp uabp 0 PULSE(0 0 1n 15p 15p 5p 4n)
+Vdap dap 0 PULSE(0 0 1n 15p 15p 5p 4n)
+Vdabp dabp 0 PULSE(0 0 1n 15p 15p 5p 4n)
 Xupb 0 vdd ua upb INVx4_ASAP7_75t_R
 Xup 0 vdd uab up INVx4_ASAP7_75t_R
 Xdnb 0 vdd da dnb INVx4_ASAP7_75t_R
@@ -44,6 +49,12 @@ Xdn 0 vdd dab dn INVx4_ASAP7_75t_R
 * pumps
 Xprop vddp 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 Xint vddi 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
+
+* Time grid for the coincident-pulse run. The pump's devices do not hold the time
+* step down, and with 20 ps steps the net charge came out up to 15 aC off. This
+* unconnected source puts breakpoints 1 ps apart over each pulse.
+Vgrid grid 0 PWL(0 0 1n 0)
+Rgrid grid 0 1k
 
 Cw_itrk itrk 0 {cwire*wirescale}
 Cw_up up 0 {cwire*wirescale}
@@ -87,6 +98,7 @@ let iilow = 1e9
 let leakvi = 1e9
 let leak_na = 1e9
 let leak_ps = 1e9
+let pulse_ac = 1e9
 
 alter vhold dc=$&supply
 
@@ -248,6 +260,78 @@ alter vvi dc=$&v2
 op
 let pwr = supply*(abs(i(vprop)) + abs(i(vint)))/1u
 
+* Net charge of cp_int per reference cycle with up and dn both 20 ps long and together,
+* every 4 ns, at itrk 130 uA (near 7 GHz) and trim 3, at three vi points. The replica
+* amplifier settles in a few ns after switching starts, and the last of six cycles is
+* read. The cycle before it is printed beside it to show that the figure has settled.
+setplot const
+alter vhold dc=$&supply
+alter itrk dc=130u
+alter vvr dc=0.4
+alter vt0 dc=0
+alter vt1 dc=0
+alter vt2 dc=$&supply
+alter @vua[pwl] = [ 0 0 1n 0 ]
+alter @vuab[pwl] = [ 0 $&supply 1n $&supply ]
+alter @vda[pwl] = [ 0 0 1n 0 ]
+alter @vdab[pwl] = [ 0 $&supply 1n $&supply ]
+let rise = supply
+let fall = -supply
+alter @vuap[pulse] = [ 0 $&rise 1n 15p 15p 5p 4n ]
+alter @vuabp[pulse] = [ 0 $&fall 1n 15p 15p 5p 4n ]
+alter @vdap[pulse] = [ 0 $&rise 1n 15p 15p 5p 4n ]
+alter @vdabp[pulse] = [ 0 $&fall 1n 15p 15p 5p 4n ]
+let ncyc = 6
+let npt = 81
+let grid = vector(2*ncyc*npt)
+let c = 0
+while c < ncyc
+  let j = 0
+  while j < npt
+    let g = 2*(c*npt + j)
+    let grid[g] = 1n + c*4n + (j - 5)*1p
+    let grid[g+1] = 0
+    let j = j + 1
+  end
+  let c = c + 1
+end
+alter @vgrid[pwl] = grid
+let tstop = 0.5n + ncyc*4n
+let pulse_ac = 0
+let k = 0
+while k < 3
+  let v2 = vipoint[k]
+  alter vvi dc=$&v2
+  tran 1p $&tstop 0 20p
+  let tlast = time[length(time)-1]
+  if tlast < tstop - 1p
+    echo "run stopped at $&tlast s"
+    let pulse_ac = 1e9
+  end
+  let ta = tstop - 8n
+  let tb = tstop - 4n
+  let qprev = 1e9
+  let qlast = 1e9
+  let wup = 1e9
+  let wdn = 1e9
+  let wupb = 1e9
+  let wdnb = 1e9
+  meas tran qprev integ i(vvi) from=$&ta to=$&tb
+  meas tran qlast integ i(vvi) from=$&tb to=$&tstop
+  meas tran wup trig v(up) val=$&half rise=$&ncyc targ v(up) val=$&half fall=$&ncyc
+  meas tran wdn trig v(dn) val=$&half rise=$&ncyc targ v(dn) val=$&half fall=$&ncyc
+  meas tran wupb trig v(upb) val=$&half fall=$&ncyc targ v(upb) val=$&half rise=$&ncyc
+  meas tran wdnb trig v(dnb) val=$&half fall=$&ncyc targ v(dnb) val=$&half rise=$&ncyc
+  let qa = abs(qlast)/1e-18
+  let qpa = qprev/1e-18
+  let qla = qlast/1e-18
+  echo "pulse vi=$&v2: $&qla aC (cycle before $&qpa aC), widths up $&wup upb $&wupb dn $&wdn dnb $&wdnb s"
+  if qa > pulse_ac
+    let pulse_ac = qa
+  end
+  let k = k + 1
+end
+
 echo "ip_ratio_t0 = $&ipt0"
 echo "ip_ratio_t7 = $&ipt7"
 echo "prop_mismatch_pct = $&prop_mm"
@@ -259,5 +343,6 @@ echo "hold_vi_ua = $&hold_ua"
 echo "pump_power_uw = $&pwr"
 echo "leak_vi_na = $&leak_na"
 echo "leak_phase_ps = $&leak_ps"
+echo "int_pulse_ac = $&pulse_ac"
 .endc
 .end

@@ -6,6 +6,8 @@ Nm1 pa itrk vss vss nmos_slvt nfin=1 $ itrk/8 against the 8-fin sink in cp_prop
 Npa pa pa vdd vdd pmos_slvt nfin=2 $ 2:1 down
 Npc na pa vdd vdd pmos_slvt nfin=1 $ 2:1 down
 Nna na na vss vss nmos_slvt nfin=13 $ 13, not 10, because Nm1 copies above 1:8 without the sink's source drop
+Npt nt pa vdd vdd pmos_slvt nfin=1 $ second 2:1 copy, for the amplifier's tail
+Nnt nt nt vss vss nmos_slvt nfin=13 $ as Nna
 
 * trimmed sink, 3 fins a unit
 Nk0 pd na sb vss nmos_slvt nfin=15 $ base, five units
@@ -20,21 +22,31 @@ Ns2 s2 t2 vss vss nmos_slvt nfin=12 $ trim switch sized with its unit
 * source, gate set by the replica amplifier
 Nup pu pg vdd vdd pmos_slvt nfin=24 $ 40 uA with 0.15 V of drain headroom
 
-* Both sources run all the time and are steered between the output and the dummy
-* node. The amplifier sets pg so that the idle current nets to zero with dummy at vi,
-* which matches up to down at the actual vi for any device mismatch.
-Ntun pu up po vss nmos_slvt nfin=8 $ 8 fins keep the drop near 20 mV at 40 uA
-Ntup pu upb po vdd pmos_slvt nfin=8 $ 8 fins keep the drop near 20 mV at 40 uA
-Nton pu upb pm vss nmos_slvt nfin=8 $ mirror of the up gate
-Ntop pu up pm vdd pmos_slvt nfin=8 $ mirror of the up gate
-Ntdn pd dn po vss nmos_slvt nfin=8 $ same as the up gates
-Ntdp pd dnb po vdd pmos_slvt nfin=8 $ same as the up gates
-Ntbn pd dnb pm vss nmos_slvt nfin=8 $ mirror of the down gate
-Ntbp pd dn pm vdd pmos_slvt nfin=8 $ mirror of the down gate
+* Both currents run all the time and are steered between the output and the dummy
+* node, each through a same-type pair. The amplifier sets pg so that the idle current
+* nets to zero with dummy at vi, which matches up to down at the actual vi.
+* A transmission gate here, with vi mid-rail, let its two halves switch at different
+* times, and their channel charge put about 21 nA into CI at coincident edges. In a
+* same-type pair the channel that forms on one side is the one that goes on the
+* other, at the shared node.
+Nsup pu sub po vdd pmos_slvt nfin=6 $ 6 fins: Nup keeps 0.11 V of headroom at the top of the window at ss
+Nsud pu su pm vdd pmos_slvt nfin=6 $ mirror of the up switch
+Nsdn pd sd po vss nmos_slvt nfin=6 $ as the up pair
+Nsdd pd sdb pm vss nmos_slvt nfin=6 $ mirror of the down switch
+
+* gate drivers, one equal inverter on each input so the detector sees four equal loads
+Nbun su upb vss vss nmos_slvt nfin=8 $ fall
+Nbup su upb vdd vdd pmos_slvt nfin=8 $ rise, as wide as the fall
+Nbbn sub up vss vss nmos_slvt nfin=8 $ fall
+Nbbp sub up vdd vdd pmos_slvt nfin=8 $ rise, as wide as the fall
+Nbdn sd dnb vss vss nmos_slvt nfin=8 $ as the up drivers
+Nbdp sd dnb vdd vdd pmos_slvt nfin=8 $ as the up drivers
+Nbcn sdb dn vss vss nmos_slvt nfin=8 $ as the up drivers
+Nbcp sdb dn vdd vdd pmos_slvt nfin=8 $ as the up drivers
 
 * always-on copy of the output gate, so the dummy path drops as much as the output
-Nrgn pm vdd dummy vss nmos_slvt nfin=8 $ same as the output gate
-Nrgp pm vss dummy vdd pmos_slvt nfin=8 $ same as the output gate
+Nrgn pm vdd dummy vss nmos_slvt nfin=16 $ same as the output gate
+Nrgp pm vss dummy vdd pmos_slvt nfin=16 $ same as the output gate
 
 * hold: output gate opens, the output is parked on dummy and vi is tied to vlow
 * The park device goes to dummy, not vss. With hold low it is off with dummy and po
@@ -42,23 +54,45 @@ Nrgp pm vss dummy vdd pmos_slvt nfin=8 $ same as the output gate
 * at ff and 125 C, some 27 ps of static phase error at 3.5 GHz.
 Nhn holdb hold vss vss nmos_slvt nfin=1 $ static inverter
 Nhp holdb hold vdd vdd pmos_slvt nfin=1 $ static inverter
-Nogn po holdb vi vss nmos_slvt nfin=8 $ as wide as the steering gates
-Nogp po hold vi vdd pmos_slvt nfin=8 $ as wide as the steering gates
+
+* The output gate carries the whole current of a lone up or down pulse, while the
+* dummy path's copy carries the two currents in opposite directions. At 8 fins it
+* dropped 39 mV at the top of the window at ss, Nup left saturation and a long up
+* pulse ran 8 % short of a long down pulse.
+Nogn po holdb vi vss nmos_slvt nfin=16 $ 16 fins: about 20 mV at 32 uA with vi at the top
+Nogp po hold vi vdd pmos_slvt nfin=16 $ 16 fins: about 20 mV at 32 uA with vi at the top
 Ntie vi hold vlow vss nmos_slvt nfin=2 $ vlow is low in the window, an NMOS passes it
 Npark po hold dummy vss nmos_slvt nfin=2 $ keeps the open output from floating
 
-* replica amplifier, tail from the sink bias so its load sits near the source's gate
-Nat tail na vss vss nmos_slvt nfin=4 $ about itrk/50
-Nan ma dummy tail vss nmos_slvt nfin=4 $ 4 fins: weak inversion down to vi = 0.2 V
-Nbn pg vi tail vss nmos_slvt nfin=4 $ pair with Nan
-Nap ma ma vdd vdd pmos_slvt nfin=2 $ half the tail in 2 fins, near the source's density at mid trim
-Nbp pg ma vdd vdd pmos_slvt nfin=2 $ mirror load
+* replica amplifier tail, a 1-fin-a-unit copy of the trimmed sink
+* The tail follows the trim as well as itrk, so the load carries the source's current
+* density at every trim and pg sits where the diode side does. With a fixed tail the
+* dummy node stood up to 5.6 mV off vi (ss, trim 0, low itrk). The tail has its own
+* gate node. On na, its drain kicked the sink's gate whenever a long down pulse threw
+* the dummy node up, and the down current read 8 % high at low itrk.
+Nat0 tail nt tb vss nmos_slvt nfin=5 $ base, five units
+Nat1 tail nt tx0 vss nmos_slvt nfin=1 $ t0, one unit
+Nat2 tail nt tx1 vss nmos_slvt nfin=2 $ t1, two units
+Nat4 tail nt tx2 vss nmos_slvt nfin=4 $ t2, four units
+Ntb tb vdd vss vss nmos_slvt nfin=5 $ always on, as in the sink
+Ntx0 tx0 t0 vss vss nmos_slvt nfin=1 $ trim switch sized with its unit
+Ntx1 tx1 t1 vss vss nmos_slvt nfin=2 $ trim switch sized with its unit
+Ntx2 tx2 t2 vss vss nmos_slvt nfin=4 $ trim switch sized with its unit
 
-* The pg capacitor sets the dominant pole of the replica loop.
-Cpg pg vdd {2p*cscale}
+* replica amplifier
+Nan ma dummy tail vss nmos_slvt nfin=8 $ 8 fins: more headroom for the tail at vi = 0.2 V
+Nbn pg vi tail vss nmos_slvt nfin=8 $ pair with Nan
+Nap ma ma vdd vdd pmos_slvt nfin=4 $ a sixth of the source's current in a sixth of its fins
+Nbp pg ma vdd vdd pmos_slvt nfin=4 $ mirror load
+
+* The pg capacitor sets the dominant pole of the replica loop, about 2 ns to settle at
+* mid trim near 7 GHz. At half this value a long lone pulse slewed pg far enough to
+* move the up current by about 3 % at ff.
+Cpg pg vdd {1p*cscale}
 
 Cw_pa pa vss {cwire*wirescale}
 Cw_na na vss {cwire*wirescale}
+Cw_nt nt vss {cwire*wirescale}
 Cw_pd pd vss {cwire*wirescale}
 Cw_pu pu vss {cwire*wirescale}
 Cw_po po vss {cwire*wirescale}
@@ -67,9 +101,17 @@ Cw_sb sb vss {cwire*wirescale}
 Cw_s0 s0 vss {cwire*wirescale}
 Cw_s1 s1 vss {cwire*wirescale}
 Cw_s2 s2 vss {cwire*wirescale}
+Cw_su su vss {cwire*wirescale}
+Cw_sub sub vss {cwire*wirescale}
+Cw_sd sd vss {cwire*wirescale}
+Cw_sdb sdb vss {cwire*wirescale}
 Cw_pg pg vss {cwire*wirescale}
 Cw_dummy dummy vss {cwire*wirescale}
 Cw_holdb holdb vss {cwire*wirescale}
 Cw_ma ma vss {cwire*wirescale}
 Cw_tail tail vss {cwire*wirescale}
+Cw_tb tb vss {cwire*wirescale}
+Cw_tx0 tx0 vss {cwire*wirescale}
+Cw_tx1 tx1 vss {cwire*wirescale}
+Cw_tx2 tx2 vss {cwire*wirescale}
 .ends

@@ -28,19 +28,34 @@ Nsud pu su dummy vdd pmos_slvt nfin=310 $ mirror of the up switch
 Nsdn pd sd vr vss nmos_slvt nfin=210 $ full gate drive at the bottom of vr, headroom at the top
 Nsdd pd sdb dummy vss nmos_slvt nfin=210 $ mirror of the down switch
 
-* gate drivers, one inverter on each input so the detector sees four equal loads
+* input stage, one equal inverter on each input
+* The drivers below differ (21/21 for the PMOS pair, 8/32 for the NMOS pair), and
+* loaded straight onto the detector they made its up pulse 0.9 ps longer than down.
+* Extra gates that only matched the fin counts still left upb and dnb 0.6 ps apart,
+* which moved cp_int's net charge by about 10 aC, so every input now sees the same
+* inverter and the drivers hang behind it.
+Nfun xu up vss vss nmos_slvt nfin=8 $ 8 fins: fan-out of five into the drivers
+Nfup xu up vdd vdd pmos_slvt nfin=6 $ 6 fins: pulls the PMOS pair's pulse back to its old width
+Nfbn xub upb vss vss nmos_slvt nfin=8 $ as the up input
+Nfbp xub upb vdd vdd pmos_slvt nfin=6 $ as the up input
+Nfdn xd dn vss vss nmos_slvt nfin=8 $ as the up input
+Nfdp xd dn vdd vdd pmos_slvt nfin=6 $ as the up input
+Nfcn xdb dnb vss vss nmos_slvt nfin=8 $ as the up input
+Nfcp xdb dnb vdd vdd pmos_slvt nfin=6 $ as the up input
+
+* gate drivers
 * The NMOS pair's drivers rise fast, so that pair crosses with both halves conducting.
 * The PMOS pair's drivers have equal fins, so their rise trails the fall only by the
 * weaker PMOS. A 16-fin rise stretched the up pulse with vr, to 24 % extra charge at
 * vr = 0.55 V at ff, and a 16-fin fall cut it by 22 % at ss.
-Nbun su upb vss vss nmos_slvt nfin=21 $ fall
-Nbup su upb vdd vdd pmos_slvt nfin=21 $ rise, as wide as the fall
-Nbbn sub up vss vss nmos_slvt nfin=21 $ fall
-Nbbp sub up vdd vdd pmos_slvt nfin=21 $ rise, as wide as the fall
-Nbdn sd dnb vss vss nmos_slvt nfin=8 $ slow fall
-Nbdp sd dnb vdd vdd pmos_slvt nfin=32 $ fast rise
-Nbcn sdb dn vss vss nmos_slvt nfin=8 $ slow fall
-Nbcp sdb dn vdd vdd pmos_slvt nfin=32 $ fast rise
+Nbun su xu vss vss nmos_slvt nfin=21 $ fall
+Nbup su xu vdd vdd pmos_slvt nfin=21 $ rise, as wide as the fall
+Nbbn sub xub vss vss nmos_slvt nfin=21 $ fall
+Nbbp sub xub vdd vdd pmos_slvt nfin=21 $ rise, as wide as the fall
+Nbdn sd xd vss vss nmos_slvt nfin=8 $ slow fall
+Nbdp sd xd vdd vdd pmos_slvt nfin=32 $ fast rise
+Nbcn sdb xdb vss vss nmos_slvt nfin=8 $ slow fall
+Nbcp sdb xdb vdd vdd pmos_slvt nfin=32 $ fast rise
 
 * replica amplifier, tail from itrk so its load sits near the source's gate voltage
 Nat tail itrk vss vss nmos_slvt nfin=2 $ itrk/4
@@ -69,4 +84,8 @@ Cw_sd sd vss {cwire*wirescale}
 Cw_sdb sdb vss {cwire*wirescale}
 Cw_ma ma vss {cwire*wirescale}
 Cw_tail tail vss {cwire*wirescale}
+Cw_xu xu vss {cwire*wirescale}
+Cw_xub xub vss {cwire*wirescale}
+Cw_xd xd vss {cwire*wirescale}
+Cw_xdb xdb vss {cwire*wirescale}
 .ends
