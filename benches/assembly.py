@@ -4,6 +4,7 @@ from spicerun import ROOT, kit_cells, kit_instance
 
 DRIVER = "INVx1_ASAP7_75t_R"
 LOAD = "INVx4_ASAP7_75t_R"
+RING_SPLIT = 0.04          # p1 this far under the ring nodes' running mean at start
 
 
 def bits(value, width):
@@ -64,14 +65,12 @@ def open_loop(vi, divider=True):
     gave the same frequency and mean vr to five digits at all seven vi points
     of the table, in half the CPU time.
 
-    A 1 uF capacitor from ibp to vdd keeps the legs' gate at
-    its operating-point value. Nothing draws DC from ibp, so that value is
-    the static one, and the hold only stops the vr step at start-up (from the
-    stopped ring's vr to the running one, 31 mV at ff) from kicking ibp
-    through the legs' drain capacitance. Without it, Rf and Cf let the kick
-    decay over some 100 ns: band 8 at ff read 7.0012 GHz 1 ns after start and
-    6.9949 GHz at 160 ns, while with the hold it read 6.9949 GHz from 1 ns on
-    (scratch decks, vi 0.3287 V).
+    Nothing holds the bias gate ibp, so a supply step moves the legs through
+    the bias block as in the product. A step of vr kicks ibp through the
+    legs' drain capacitance, and Rf and Cf let the kick decay over some
+    100 ns: band 8 at ff read 7.0012 GHz 1 ns after start and 6.9949 GHz at
+    160 ns. Callers start the ring at its running vr (start(vr=...)) to
+    avoid the largest such step.
     """
     source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
     divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire*wirescale}\n" if divider else "")
@@ -87,7 +86,6 @@ xrs2 vdd 0 p2 r2 restore
 xrs3 vdd 0 p3 r3 restore
 xdiv2 vdd 0 r2 q qb div2
 {divm}xout vdd 0 r1 clk_out outbuf
-Chold_ibp ibp vdd 1u
 Cvr vr 0 {{5p*cscale}}
 Cw_ibp ibp 0 {{cwire*wirescale}}
 Cw_vlow vlow 0 {{cwire*wirescale}}
@@ -117,6 +115,12 @@ def start(prefix="", ring=True, divider=True, vr=None):
     given, is the running ring's mean vr: the operating point then starts the
     ring at it, and the filtered bias gate ibp sees no step when it starts.
 
+    With vr given, p2 starts at the ring nodes' running mean (about vr/2) and
+    p1 a little under it. Each restorer's self-biased input sits behind a
+    coupling capacitor and Rf, so a node that starts far from its mean (p1 at
+    0 and p2 at vdd/2) shifts the restorer's delay for some 10 ns: fb moved
+    6 ps that way at tt, and 1 ps from this start.
+
     div2's output node t must be on the list. With its clock held low both of
     its drivers are off and only leakage defines it, and the OSDI model adds
     no gmin. At -40 C in ss and ff the Newton steps on t then ran the model
@@ -127,6 +131,8 @@ def start(prefix="", ring=True, divider=True, vr=None):
         nodes.update({"r1": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"})
     if vr is not None:
         nodes["vr"] = f"{vr:.5f}"
+        if ring:
+            nodes.update({"p1": f"{vr / 2 - RING_SPLIT:.5f}", "p2": f"{vr / 2:.5f}"})
     for bit in range(4 if divider else 0):
         nodes.update({f"xdivm.w{bit}": "{vdd}", f"xdivm.y{bit}": "0",
                       f"xdivm.x{bit}": "{vdd}"})

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor loop bench: preset for 7 GHz, a 100 ps phase step, lock."""
+"""Transistor loop bench: preset for 7 GHz, a 100 ps phase step, lock, and the settled spur."""
 
 import re
 import subprocess
@@ -12,17 +12,18 @@ from assembly import (controls, inverter, kit, output_load, pll_netlist,
 from spicerun import ROOT, BenchError, corner, entry, header, run, workers
 import model_fit
 from model_fit import capacitor, interpolate, read_params
-from tuning import tuning_table
+from tuning import running_point, tuning_table
 
 F_TARGET = 7.0e9
 F_REF = 250e6
 M_CODE = 7                 # N = 28
-TRIM = 3                   # mid trim, (5 + 3) / 8.5
 STEP = 100e-12             # ref leads fb by this much on its first edge
 VI_OFFSET = 0.002          # vi starts this far below its open-loop point
 SETTLE_CYCLES = 30         # reference cycles for the step to settle
 WINDOW = 20                # reference cycles judged at the end
+SETTLED_LEAD = 2           # reference cycles of the settled run before its window
 RATE_TOLERANCE = 0.35      # measured vi rate against the integral pump's
+FIRST_STOP = 3e-9          # run that finds the first fb edge with ref idle
 MEASURE = ROOT / "model" / "build" / "bident-measure"
 MODEL = ROOT / "model" / "build" / "bident-model"
 
@@ -43,14 +44,55 @@ def preset_workers():
 def choose_band(env):
     """Band that runs nearest 7 GHz at the middle of the vi window.
 
-    One short table at that vi over every band; the fit then sweeps only
-    the chosen band.
+    The short start runs of the tables serve: their frequency is within
+    0.1 % of the settled one. The bands rise in frequency, so a bisection
+    needs five of them where a sweep took sixteen, and the fit then sweeps
+    only the chosen band.
     """
     low, high = window(env["vdd"])
-    table = tuning_table(dict(env, dir=env["dir"] / "fit"), list(range(16)),
-                         [(low + high) / 2], "coarse", preset_workers())
-    errors = [abs(row[0] - F_TARGET) for row in table["f_hz"]]
-    return errors.index(min(errors))
+    folder = dict(env, dir=env["dir"] / "fit")
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            found[band] = running_point(folder, [band], (low + high) / 2, "coarse", 1)[0][0]
+        return found[band]
+
+    below, above = -1, 16
+    while above - below > 1:
+        band = (below + above) // 2
+        if frequency(band) < F_TARGET:
+            below = band
+        else:
+            above = band
+    nearest = [band for band in (below, above) if 0 <= band < 16]
+    return min(nearest, key=lambda band: abs(frequency(band) - F_TARGET))
+
+
+def model_figures(command, *options):
+    """name = value lines of one bident-model command."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is not built (make model)")
+    result = subprocess.run([str(MODEL), command, *options], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"bident-model {command}: " + result.stderr.strip())
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return figures
+
+
+def operating_trim(band):
+    """The trim that the logic applies to band, from its reset table."""
+    figures = model_figures("trim", "--band", str(band))
+    if "trim" not in figures:
+        raise BenchError("bident-model trim printed no trim")
+    return int(figures["trim"])
 
 
 def crossing(vis, row, vdd):
@@ -64,21 +106,23 @@ def crossing(vis, row, vdd):
     raise BenchError("the chosen band does not reach 7 GHz inside the vi window")
 
 
-def preset(env, band, vis, row):
+def preset(env, band, trim, table):
     """Open-loop vi for 7 GHz by interpolation in the fitted row and one check run."""
+    vis, row, vrs = table["vi"], table["f_hz"][0], table["vr_v"][0]
     vi, slope = crossing(vis, row, env["vdd"])
-    f = tuning_table(env, [band], [vi], "check")["f_hz"][0][0]
+    f = tuning_table(env, [band], [vi], "check", vr_start=[interpolate(vis, vrs, vi)],
+                     trim=trim)["f_hz"][0][0]
     return vi - (f - F_TARGET) / slope, vi, f
 
 
-def integral_current(band, vi, params):
+def integral_current(band, trim, vi, params):
     """Integral pump current at this band, trim and vi, in amperes, from the fit."""
     itrk = interpolate(params["vi_grid_v"], params[f"itrk_a.{band:02d}"], vi)
-    ratio = interpolate(params["pump_itrk_a"], params[f"ii_ratio.{TRIM}"], itrk, extend=True)
+    ratio = interpolate(params["pump_itrk_a"], params[f"ii_ratio.{trim}"], itrk, extend=True)
     return ratio * itrk
 
 
-def loop_deck(env, band, vi, vr, ref_delay, tstop, record):
+def loop_deck(env, codes, vi, vr, ref_delay, tstop, record):
     """The whole loop on transistors from preset codes, vi and the running vr.
 
     vr is the fitted table's mean vr at vi. The operating point holds vr
@@ -89,6 +133,7 @@ def loop_deck(env, band, vi, vr, ref_delay, tstop, record):
     With no ref_delay, ref stays idle and a copy of its driver, loaded by a
     spare detector held in reset, gives the driver's delay instead.
     """
+    band, trim = codes
     vdd = env["vdd"]
     if ref_delay is None:
         source = ("Vref_src ref_src 0 {vdd}\n"
@@ -106,15 +151,12 @@ def loop_deck(env, band, vi, vr, ref_delay, tstop, record):
         probe = ""
     ref = (source + inverter("xref_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "ref_src", "ref")
            + "Cw_ref ref 0 {cwire*wirescale}\nCw_ref_src ref_src 0 {cwire*wirescale}\n")
-    drivers = controls(band, TRIM, M_CODE, 0, supply="vdd_bench")
-    save = final = ""
+    drivers = controls(band, trim, M_CODE, 0, supply="vdd_bench")
+    save = ""
     if record:
         save = ("set wr_singlescale\nset wr_vecnames\n"
                 "wrdata wave.txt v(ref) v(fb) v(clk_out) i(Vdd) v(xpll.vi) v(xpll.vr)\n")
-        begin = tstop - WINDOW / F_REF
-        final = (f"meas tran vi_end avg v(xpll.vi) from={begin:.6e} to={tstop:.6e}\n"
-                 'echo "vi_end = $&vi_end"\n')
-    return f"""loop band {band} vi {vi:.4f}
+    return f"""loop band {band} trim {trim} vi {vi:.4f}
 {header(env)}{kit()}{pll_netlist()}
 Vdd vdd 0 {{vdd}}
 Vdd_bench vdd_bench 0 {{vdd}}
@@ -129,7 +171,7 @@ Cw_fb fb 0 {{cwire*wirescale}}
 run
 meas tran fb_first when v(fb)={vdd / 2} rise=1
 echo "fb_first_s = $&fb_first"
-{probe}{save}{final}.endc
+{probe}{save}.endc
 .end
 """
 
@@ -217,28 +259,22 @@ def phase_series(env, folder):
         if len(words) != 3:
             raise BenchError(f"phase series row not understood: {line}")
         rows.append(tuple(float(word) for word in words))
-    if len(rows) < WINDOW + 2:
+    if len(rows) < WINDOW + 1:
         raise BenchError(f"only {len(rows)} matched reference edges")
     return rows
 
 
-class Fit(threading.Thread):
-    """The rest of the model's fit, run beside the transistor run.
+class Background(threading.Thread):
+    """A call run beside the main thread, whose result or BenchError is kept."""
 
-    Only the tuning table stands before the preset. The other block decks
-    serve the comparison with the model at the end, so they need not hold
-    up the transistor run.
-    """
-
-    def __init__(self, env, band, table):
+    def __init__(self, call, *args, **kwargs):
         super().__init__()
-        self.env, self.band, self.table = env, band, table
-        self.path = self.error = None
+        self.call, self.args, self.kwargs = call, args, kwargs
+        self.value = self.error = None
 
     def run(self):
         try:
-            self.path = model_fit.fit(self.env, self.env["dir"] / "fit", workers(),
-                                      bands=[self.band], table=self.table)
+            self.value = self.call(*self.args, **self.kwargs)
         except BenchError as error:
             self.error = error
 
@@ -246,23 +282,59 @@ class Fit(threading.Thread):
         self.join()
         if self.error:
             raise self.error
-        return self.path
+        return self.value
 
 
-def agreement(params, band, vi, step_ps, loop_folder):
-    result = subprocess.run(
-        [str(MODEL), "agree", "--params", str(params), "--band", str(band),
-         "--trim", str(TRIM), "--m", str(M_CODE), "--vi", f"{vi:.6f}",
-         "--step-ps", f"{step_ps:.3f}", "--series", str(loop_folder / "series.txt"),
-         "--model-series", str(loop_folder / "model_series.txt")],
-        capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("bident-model agree: " + result.stderr.strip())
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == "agreement_pct":
-            return float(value)
-    raise BenchError("bident-model agree printed no agreement_pct")
+def first_edge(env, codes, vi, vr, folder):
+    """Time of the first fb edge with ref idle, and the delay of ref's driver."""
+    figures = run(loop_deck(env, codes, vi, vr, None, FIRST_STOP, False), folder)
+    if "fb_first_s" not in figures:
+        raise BenchError(f"no fb edge in the first {FIRST_STOP * 1e9:.1f} ns ({folder.name})")
+    if "driver_s" not in figures:
+        raise BenchError(f"no delay for the ref driver ({folder.name})")
+    if figures["fb_first_s"] < 1e-9 + STEP:
+        raise BenchError(f"first fb edge at {figures['fb_first_s'] * 1e9:.3f} ns, "
+                         "before the ring settles")
+    return figures["fb_first_s"], figures["driver_s"]
+
+
+def closed_run(env, codes, vi, vr, offset, cycles, folder):
+    """The loop from vi with the first ref edge offset ahead of fb, for cycles reference cycles.
+
+    ref crosses mid-rail at the detector offset ahead of fb: the source's own
+    edge takes half of its 15 ps fall, and the kit driver adds its delay. The
+    run ends a tenth of a cycle after the last fb edge is due, so that edge
+    is matched.
+    """
+    t_fb, driver = first_edge(env, codes, vi, vr, folder.with_name(folder.name + "_first"))
+    delay = t_fb - offset - 7.5e-12 - driver
+    tstop = t_fb + (cycles + 0.1) / F_REF
+    deck = loop_deck(env, codes, vi, vr, delay, tstop, True)
+    run(deck, folder)
+    return deck, tstop
+
+
+def agreement(params, codes, vi, step_ps, loop_folder):
+    band, trim = codes
+    figures = model_figures(
+        "agree", "--params", str(params), "--band", str(band), "--trim", str(trim),
+        "--m", str(M_CODE), "--vi", f"{vi:.6f}", "--step-ps", f"{step_ps:.3f}",
+        "--series", str(loop_folder / "series.txt"),
+        "--model-series", str(loop_folder / "model_series.txt"))
+    if "agreement_pct" not in figures:
+        raise BenchError("bident-model agree printed no agreement_pct")
+    return figures["agreement_pct"]
+
+
+def settled_state(params, codes, vi):
+    """vi, static offset (fb late positive) and predicted spur of the settled loop."""
+    band, trim = codes
+    figures = model_figures("settle", "--params", str(params), "--band", str(band),
+                            "--trim", str(trim), "--m", str(M_CODE), "--vi", f"{vi:.6f}")
+    for name in ("vi_settled_v", "static_offset_ps", "spur_predicted_dbc"):
+        if name not in figures:
+            raise BenchError(f"bident-model settle printed no {name}")
+    return figures
 
 
 def cpu_seconds(folder):
@@ -273,61 +345,85 @@ def cpu_seconds(folder):
         raise BenchError(f"no CPU time for the run in {folder}: {error}") from None
 
 
+def cpu_total(folder):
+    """CPU time of every run under folder."""
+    return sum(cpu_seconds(path.parent) for path in Path(folder).rglob("cpu_s.txt"))
+
+
 def main():
     env = corner()
     vdd = env["vdd"]
-
-    # The fit's tuning table serves the preset as well, so the ring is
-    # swept once.
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is not built (make model)")
+
+    # band, its operating trim, and the fit's tuning table, which serves the
+    # preset as well, so the ring is swept once. The table runs each vi on
+    # its own: on the staircase the model's ring read 0.03 % slow, which put
+    # its settled vi 0.6 mV high and its vi movement after the step 38 %
+    # over the transistors' at tt.
     band = choose_band(env)
-    note(f"band {band} runs nearest 7 GHz at mid window")
-    table = model_fit.ring_table(env, env["dir"] / "fit", workers(), [band])
-    vi_open, vi_check, f_check = preset(env, band, table["vi"], table["f_hz"][0])
+    trim = operating_trim(band)
+    codes = (band, trim)
+    note(f"band {band} runs nearest 7 GHz at mid window, trim {trim}")
+    table = tuning_table(dict(env, dir=env["dir"] / "fit"), [band], model_fit.vi_grid(vdd),
+                         "tuning", preset_workers(), separate=True)
+    vi_open, vi_check, f_check = preset(env, band, trim, table)
     vi_start = vi_open - VI_OFFSET
     vr_start = interpolate(table["vi"], table["vr_v"][0], vi_start)
     print(f"preset_band = {band}")
+    print(f"trim = {trim}")
     print(f"preset_vi = {vi_open:.5f}")
     print(f"check_vi = {vi_check:.5f}")
     print(f"check_ghz = {f_check / 1e9:.5f}")
     print(f"vr_start = {vr_start:.5f}")
+    print(f"preset_cpu_s = {cpu_total(env['dir']):.1f}")
+    table_cpu = cpu_total(env["dir"] / "fit")
     note(f"preset found: band {band}, vi {vi_open:.4f} V, start {vi_start:.4f} V")
-    fit = Fit(env, band, table)
+
+    # The rest of the fit runs beside the step run, on one worker fewer, and
+    # the settled run starts as soon as the fitted model gives its state.
+    fit = Background(model_fit.fit, env, env["dir"] / "fit", max(1, workers() - 1),
+                     bands=[band], table=table)
     fit.start()
-
-    # first fb edge with ref idle, so the first ref edge can lead it by STEP
-    first_stop = 4.5e-9
-    first = run(loop_deck(env, band, vi_start, vr_start, None, first_stop, False), env["dir"] / "first")
-    first_cpu = cpu_seconds(env["dir"] / "first") / (first_stop * 1e9)
-    if "fb_first_s" not in first:
-        raise BenchError(f"no fb edge in the first {first_stop * 1e9:.0f} ns")
-    if "driver_s" not in first:
-        raise BenchError("no delay for the ref driver")
-    t_fb = first["fb_first_s"]
-    if t_fb < 1e-9 + STEP:
-        raise BenchError(f"first fb edge at {t_fb * 1e9:.3f} ns, before the ring settles")
-
-    # ref crosses mid-rail at the detector STEP ahead of fb: the source's own
-    # edge takes half of its 15 ps fall, and the kit driver adds its delay
-    delay = t_fb - STEP - 7.5e-12 - first["driver_s"]
-    tstop = t_fb + (SETTLE_CYCLES + WINDOW) / F_REF
     folder = env["dir"] / "loop"
-    deck = loop_deck(env, band, vi_start, vr_start, delay, tstop, True)
-    note(f"transistor run started: {tstop * 1e9:.0f} ns, about "
-         f"{first_cpu * tstop * 1e9 / 60:.0f} CPU-min at the first run's rate")
-    tail = run(deck, folder)
+    note(f"transistor run started: about "
+         f"{(FIRST_STOP + (SETTLE_CYCLES + WINDOW) / F_REF) * 1e9:.0f} ns")
+    step_run = Background(closed_run, env, codes, vi_start, vr_start, STEP,
+                          SETTLE_CYCLES + WINDOW, folder)
+    step_run.start()
+    fit_params = fit.result()
+    params = read_params(fit_params)
+    fit_cpu = cpu_total(env["dir"] / "fit") - table_cpu
+    note(f"model fit done: {fit_params}")
+
+    # Settled run: the model's settled vi and offset, with its fit carrying the
+    # measured net charge of both pumps, start a short run that reads the spur.
+    # The model interpolates its table linearly between points 75 mV apart,
+    # so near 7 GHz its ring runs off by what the check run measured there
+    # (0.013 % slow at tt), and the transistors settle that much lower in vi.
+    state = settled_state(fit_params, codes, vi_open)
+    vi_settled = state["vi_settled_v"] - (vi_check - vi_open)
+    offset = state["static_offset_ps"] * 1e-12
+    vr_settled = interpolate(table["vi"], table["vr_v"][0], vi_settled)
+    note(f"settled run started from the model's state: vi {vi_settled:.5f} V, "
+         f"offset {offset * 1e12:.2f} ps")
+    settled_folder = env["dir"] / "settled"
+    closed_run(env, codes, vi_settled, vr_settled, offset, SETTLED_LEAD + WINDOW,
+               settled_folder)
+    settled = loop_figures(env, settled_folder)
+    settled_series = phase_series(env, settled_folder)
+
+    deck, tstop = step_run.result()
     seconds = cpu_seconds(folder)
     print(f"loop_devices = {transistors(deck, env)}")
     print(f"loop_run_ns = {tstop * 1e9:.1f}")
+    print(f"loop_cpu_s = {seconds:.1f}")
     print(f"loop_cpu_s_per_ns = {seconds / (tstop * 1e9):.2f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
     figures = loop_figures(env, folder)
     series = phase_series(env, folder)
-    note("transistor run done")
-    fit_params = fit.result()
-    params = read_params(fit_params)
-    note(f"model fit done: {fit_params}")
-    ii = integral_current(band, vi_open, params)
+    note("transistor runs done")
+    ii = integral_current(band, trim, vi_open, params)
     ci = capacitor("CI") * env["cscale"] + env["cwire"]
     print(f"integral_ua = {ii * 1e6:.4f}")
 
@@ -354,8 +450,9 @@ def main():
     span = times[-1] - times[1]
     measured = vis_run[-1] - vis_run[1]
     predicted = ii / ci * sum(e - static * 1e-12 for e in errors[1:-1])
+    vi_end = sum(row[2] for row in series[-WINDOW:]) / WINDOW
     print(f"vi_start = {vi_start:.5f}")
-    print(f"vi_end = {tail['vi_end']:.5f}")
+    print(f"vi_end = {vi_end:.5f}")
     print(f"vi_rate_mv_per_us = {measured / span * 1e-3:.4f}")
     print(f"vi_rate_predicted_mv_per_us = {predicted / span * 1e-3:.4f}")
     if measured <= 0:
@@ -368,8 +465,8 @@ def main():
     # A lock counts only with vi inside its window and a small static error,
     # because the proportional pump alone can hold fb on frequency.
     low, high = window(vdd)
-    if not low <= tail["vi_end"] <= high:
-        raise BenchError(f"vi ends at {tail['vi_end']:.3f} V, outside its window")
+    if not low <= vi_end <= high:
+        raise BenchError(f"vi ends at {vi_end:.3f} V, outside its window")
     if abs(static) > 15:
         raise BenchError(f"static phase error {static:.1f} ps")
     if abs(figures["fout_ghz"] / (F_TARGET / 1e9) - 1) > 100e-6:
@@ -378,11 +475,26 @@ def main():
     print(f"step_ps = {figures['step_ps']:.3f}")
     print(f"wander_ps = {figures['wander_ps']:.3f}")
     print(f"static_offset_ps = {abs(static):.3f}")
-    print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"power_mw = {figures['power_mw']:.4f}")
+    print(f"spur_long_dbc = {figures['spur_dbc']:.2f}")
 
-    score = agreement(fit_params, band, vi_start, figures["step_ps"], folder)
+    # settled run: its start, how far it moved, and the spur
+    settled_cpu = cpu_seconds(settled_folder)
+    drift = settled_series[-1][2] - settled_series[0][2]
+    print(f"settled_vi_model = {state['vi_settled_v']:.5f}")
+    print(f"settled_vi_start = {vi_settled:.5f}")
+    print(f"settled_offset_start_ps = {offset * 1e12:.3f}")
+    print(f"settled_offset_ps = {settled['phase_sign'] * settled['static_offset_ps']:.3f}")
+    print(f"settled_vi_drift_mv = {drift * 1e3:.4f}")
+    print(f"settled_wander_ps = {settled['wander_ps']:.3f}")
+    print(f"settled_fout_ghz = {settled['fout_ghz']:.6f}")
+    print(f"settled_cpu_s = {settled_cpu:.1f}")
+    print(f"spur_predicted_dbc = {state['spur_predicted_dbc']:.2f}")
+    print(f"spur_dbc = {settled['spur_dbc']:.2f}")
+
+    score = agreement(fit_params, codes, vi_start, figures["step_ps"], folder)
     print(f"agreement_pct = {score:.2f}")
+    print(f"bench_cpu_min = {cpu_total(env['dir']) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -113,7 +113,8 @@ def main():
     n_expected = 2 * (7 + M_CHECK)
     for band, point, tag in ((0, 0, "count_low"), (BANDS - 1, -1, "count_high")):
         counts = tuning_table(env, [band], [vis[point]], tag, fb_periods=2,
-                              expected_hz=freqs[band][point])["fb_counts"][0]
+                              expected_hz=freqs[band][point],
+                              vr_start=[table["vr_v"][band][point]])["fb_counts"][0]
         if len(counts) < 2:
             raise BenchError(f"band {band}: {len(counts)} whole fb periods, not 2 or more")
         wrong = [count for count in counts if count != n_expected]
@@ -154,10 +155,12 @@ def main():
     if not candidates:
         raise BenchError("no band reaches 7 GHz inside the vi window")
     _, supply_band, supply_vi = min(candidates)
+    supply_vr = crossing(table["vr_v"][supply_band], freqs[supply_band], F_TOP)
     moved = []
     for sign, tag in ((-1, "supply_lo"), (1, "supply_hi")):
         shifted_env = shifted(env, sign * SUPPLY_STEP, tag)
-        moved.append(tuning_table(shifted_env, [supply_band], [supply_vi], tag)["f_hz"][0][0])
+        moved.append(tuning_table(shifted_env, [supply_band], [supply_vi], tag,
+                                  vr_start=[supply_vr])["f_hz"][0][0])
     supply = (moved[1] - moved[0]) / 1e6 / (2 * SUPPLY_STEP * 1e3)
     note(f"supply sensitivity done (band {supply_band}, vi {supply_vi:.3f} V)")
 

@@ -254,3 +254,34 @@ def in_run_folder(run, prefix):
     else:
         with tempfile.TemporaryDirectory(prefix=prefix) as scratch:
             run(Path(scratch))
+
+
+def run_first(decks, folder):
+    """Run the decks in turn in one folder until one runs through; return its figures.
+
+    Each deck is one attempt with no step retry, for decks whose steps are set
+    by their own pacing rather than by the maximum step. The logs of the
+    decks that failed are kept as run_failed_N.log, and cpu_s.txt holds the
+    CPU time of every attempt.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    seconds = 0.0
+    for attempt, deck in enumerate(decks):
+        text = _attempt(deck, folder)
+        seconds += float((folder / "cpu_s.txt").read_text())
+        (folder / "cpu_s.txt").write_text(f"{seconds:.1f}\n")
+        bad = [line for line in text.splitlines() if FATAL.search(line)]
+        if not bad:
+            break
+        print(f"{folder.name}: deck {attempt} failed: {bad[0].strip()}", file=sys.stderr)
+        (folder / "run.log").replace(folder / f"run_failed_{attempt}.log")
+    else:
+        raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3]))
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures

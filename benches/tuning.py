@@ -9,6 +9,7 @@ TRIM = 3
 M_CODE = 0                 # N = 14, the shortest fb period for the count check
 FB_CYCLES = 14
 CYCLES = 4                 # ring cycles measured at each vi
+PROBE_CYCLES = 1           # ring cycles of the start run that finds the running vr
 START = 1e-9               # ring start-up from the initial conditions
 EDGE = 20e-12              # vi step edge
 STEP_REF = 0.08            # largest vi step of the model fit's grid, V
@@ -79,17 +80,21 @@ def staircase(vis, times):
             "Cw_vi vi 0 {cwire*wirescale}\n")
 
 
-def tuning_deck(env, band, vis, fb_periods=0, expected_hz=None):
-    times = schedule(band, vis, fb_periods, expected_hz)
+def tuning_deck(env, band, vis, times, vr_start, divider=False, trim=TRIM):
+    """The ring path of one band with vi stepped through vis on the schedule times.
+
+    vr_start is the running ring's mean vr at the first vi. The operating
+    point starts the ring there, so the bias gate ibp, which nothing holds,
+    sees no step when the ring starts (see running_point).
+    """
     tstop = times[-1][2]
     step = min(1 / (50 * ceiling_hz(band)), MAX_STEP)
-    divider = fb_periods > 0
     vectors = "v(p1) v(vr) v(clk_out)" + (" v(fb)" if divider else "")
     return f"""tuning band {band}
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
-{controls(band, TRIM, M_CODE, 0)}{open_loop(staircase(vis, times), divider)}{output_load()}
-{start(divider=divider)}.options method=trap
+{controls(band, trim, M_CODE, 0)}{open_loop(staircase(vis, times), divider)}{output_load()}
+{start(divider=divider, vr=vr_start)}.options method=trap
 .tran {step:.4e} {tstop:.6e} 0 {step:.4e}
 .control
 run
@@ -123,7 +128,7 @@ def rising(time, values, level):
     return edges
 
 
-def measure(wave, times, band, vdd):
+def measure(wave, times, band, vdd, cycles=CYCLES):
     """Frequency and mean vr in each segment, fb counts, clk_out levels and
     the ring's top level at the last vi."""
     time, p1, vr = wave["time"], wave["v(p1)"], wave["v(vr)"]
@@ -131,11 +136,11 @@ def measure(wave, times, band, vdd):
     f_hz, vr_v = [], []
     for k, (begin, settled, end) in enumerate(times):
         inside = [t for t in edges if settled <= t <= end]
-        if len(inside) < CYCLES + 1:
+        if len(inside) < cycles + 1:
             raise BenchError(f"band {band} segment {k}: {len(inside)} ring edges "
-                             f"after settling, not {CYCLES + 1}")
-        first, last = inside[0], inside[CYCLES]
-        f_hz.append(CYCLES / (last - first))
+                             f"after settling, not {cycles + 1}")
+        first, last = inside[0], inside[cycles]
+        f_hz.append(cycles / (last - first))
         total = weight = 0.0
         for j in range(1, len(time)):
             if first <= time[j - 1] and time[j] <= last:
@@ -158,7 +163,39 @@ def measure(wave, times, band, vdd):
     return f_hz, vr_v, counts, (min(clk), max(clk)), top
 
 
-def tuning_table(env, bands, vis, tag, workers=None, fb_periods=0, expected_hz=None):
+def running_point(env, bands, vi, tag, workers=None, trim=TRIM):
+    """Frequency and mean vr of the running ring at one vi, from a short start.
+
+    The bias gate ibp sits behind a filter of some 60 ns, and the step of vr
+    from the stopped ring's level to the running one (97 mV at tt in band 9)
+    kicks it through the legs' drain capacitance. Started that way, band 9
+    at tt ran 0.04 % fast for tens of nanoseconds, so the tables start the
+    ring at the running vr that this short run gives. Its own frequency
+    carries the kick and serves only where 0.1 % does not matter.
+    """
+    points = running_points(env, [(band, vi) for band in bands], tag, workers, trim)
+    return [f for f, _ in points], [vr for _, vr in points]
+
+
+def running_points(env, cases, tag, workers=None, trim=TRIM):
+    """running_point for a list of (band, vi) cases, as (f_hz, vr_v) pairs."""
+    def times(band):
+        return [(0.0, START, START + 1.2 * (PROBE_CYCLES + 1) / floor_hz(band))]
+
+    jobs = [(tuning_deck(env, band, [vi], times(band), None, trim=trim),
+             env["dir"] / f"{tag}_b{band:02d}_{k}")
+            for k, (band, vi) in enumerate(cases)]
+    run_many(jobs, workers)
+    points = []
+    for (band, _), (_, folder) in zip(cases, jobs):
+        wave = read_wave(folder / "wave.txt")
+        f, vr, _, _, _ = measure(wave, times(band), band, env["vdd"], PROBE_CYCLES)
+        points.append((f[0], vr[0]))
+    return points
+
+
+def tuning_table(env, bands, vis, tag, workers=None, fb_periods=0, expected_hz=None,
+                 vr_start=None, trim=TRIM, separate=False):
     """Open-loop ring frequency and mean vr of each band at each vi.
 
     Each band is one transient that steps vi through the points and counts
@@ -169,24 +206,86 @@ def tuning_table(env, bands, vis, tag, workers=None, fb_periods=0, expected_hz=N
     whole fb periods; fb_counts then holds the ring cycles of each one (14
     with m = 0), and is empty otherwise. expected_hz shortens such a run to
     the frequency that an earlier table measured at the same point.
+
+    vr_start holds each band's running vr at the first vi, where an earlier
+    table measured it. Without it a short start run measures it first.
+
+    Each vi step moves vr, and through it ibp, which forgets the kick only
+    over some 100 ns. The kicks add up along the staircase: against decks
+    whose ibp was held at its static value, band 9 at tt read 0.003 % low at
+    the first point of the model's grid and 0.03 % low at the last, and
+    band 15 at ff and -40 C 0.06 % low at the top of the window after the
+    step from vlow. Where that matters, separate runs each vi in a deck of
+    its own, started at a vr interpolated between start runs at the first
+    and last vi. It costs about one and a half times the staircase.
     """
     vis = [float(v) for v in vis]
     if not vis or not bands:
         raise BenchError("tuning table with no band or no vi")
-    jobs = [(tuning_deck(env, band, vis, fb_periods, expected_hz),
+    if separate:
+        if fb_periods:
+            raise BenchError("a separate tuning table runs no dividers")
+        return _separate_table(env, bands, vis, tag, workers, trim)
+    if vr_start is None:
+        _, vr_start = running_point(env, bands, vis[0], f"{tag}_start", workers, trim)
+    if len(vr_start) != len(bands):
+        raise BenchError("tuning table with a start vr count unlike its band count")
+    times = [schedule(band, vis, fb_periods, expected_hz) for band in bands]
+    jobs = [(tuning_deck(env, band, vis, steps, vr, fb_periods > 0, trim),
              env["dir"] / f"{tag}_b{band:02d}")
-            for band in bands]
+            for band, steps, vr in zip(bands, times, vr_start)]
     run_many(jobs, workers)
     table = {"vi": vis, "f_hz": [], "vr_v": [], "fb_counts": [], "out_v": [], "p1_high_v": []}
-    for band, (_, folder) in zip(bands, jobs):
+    for band, steps, (_, folder) in zip(bands, times, jobs):
         wave = read_wave(folder / "wave.txt")
-        times = schedule(band, vis, fb_periods, expected_hz)
-        f_hz, vr_v, counts, out, top = measure(wave, times, band, env["vdd"])
+        f_hz, vr_v, counts, out, top = measure(wave, steps, band, env["vdd"])
         if any(math.isnan(f) for f in f_hz):
             raise BenchError(f"band {band}: NaN frequency")
         table["f_hz"].append(f_hz)
         table["vr_v"].append(vr_v)
         table["fb_counts"].append(counts)
         table["out_v"].append(list(out))
+        table["p1_high_v"].append(top)
+    return table
+
+
+def interpolate_line(xs, ys, x):
+    """The straight line through two points, at x."""
+    return ys[0] + (ys[1] - ys[0]) * (x - xs[0]) / (xs[1] - xs[0])
+
+
+def _separate_table(env, bands, vis, tag, workers, trim):
+    """tuning_table with one deck for each band and vi."""
+    ends = sorted({vis[0], vis[-1]})
+    starts = running_points(env, [(band, vi) for band in bands for vi in ends],
+                            f"{tag}_start", workers, trim)
+    jobs, cases = [], []
+    for row, band in enumerate(bands):
+        vrs = [vr for _, vr in starts[len(ends) * row:len(ends) * (row + 1)]]
+        for k, vi in enumerate(vis):
+            vr = vrs[0] if len(ends) == 1 else interpolate_line(ends, vrs, vi)
+            times = schedule(band, [vi])
+            jobs.append((tuning_deck(env, band, [vi], times, vr, trim=trim),
+                         env["dir"] / f"{tag}_b{band:02d}_{k}"))
+            cases.append((band, times))
+    run_many(jobs, workers)
+    table = {"vi": vis, "f_hz": [], "vr_v": [], "fb_counts": [], "out_v": [], "p1_high_v": []}
+    points = iter(zip(cases, jobs))
+    for band in bands:
+        f_hz, vr_v, lows, highs = [], [], [], []
+        for _ in vis:
+            (_, times), (_, folder) = next(points)
+            wave = read_wave(folder / "wave.txt")
+            f, vr, _, (low, high), top = measure(wave, times, band, env["vdd"])
+            if math.isnan(f[0]):
+                raise BenchError(f"band {band}: NaN frequency")
+            f_hz += f
+            vr_v += vr
+            lows.append(low)
+            highs.append(high)
+        table["f_hz"].append(f_hz)
+        table["vr_v"].append(vr_v)
+        table["fb_counts"].append([])
+        table["out_v"].append([min(lows), max(highs)])
         table["p1_high_v"].append(top)
     return table
