@@ -201,6 +201,9 @@ def hold_deck(env, itrk, ci):
 
     vlow comes from an operating point of its own (vlow_deck), because the
     current that the clamp draws from CI lifts vlow during the release.
+    cp_prop's sink diode is the only DC path of itrk, so the proportional pump
+    sits on it as in the loop. Without it the ideal itrk charged cp_int's mirror
+    gate far past the rail.
     """
     top = env["vdd"] - 0.2
     reads = "".join(f"meas tran v{k} find v(vi) at={t}n\n" for k, t in enumerate((1, 3, 10, 30)))
@@ -210,8 +213,10 @@ def hold_deck(env, itrk, ci):
 Vdd vdd 0 {{vdd}}
 {controls(0, 3, 0, 1)}{control('up', 0)}{control('dn', 0)}{control('upb', 1)}{control('dnb', 1)}
 Itrk vdd itrk dc {itrk:.4e}
+Vvr vr 0 dc {{vdd/2}}
 xbias vdd 0 ibp vlow bias
 xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
+xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 CI vi 0 {ci:.4e}
 Cw_vi vi 0 {{cwire*wirescale}}
 Cw_itrk itrk 0 {{cwire*wirescale}}

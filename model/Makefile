@@ -15,7 +15,7 @@ test: all
 
 # Model parameters at tt, ss and ff for the logic bench (long: a fit per corner)
 params: all
-	python3 make_params.py
+	python3 make_params.py $(if $(FROM),--from-run $(FROM))
 
 clean:
 	rm -rf $(BUILD)
