@@ -51,7 +51,7 @@ Xprop vddp 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 Xint vddi 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 
 * Time grid for the coincident-pulse run. The pump's devices do not hold the time
-* step down, and with 20 ps steps the net charge came out up to 15 aC off. This
+* step down, and with 20 ps steps the net charge came out 20 to 80 aC off. This
 * unconnected source puts breakpoints 1 ps apart over each pulse.
 Vgrid grid 0 PWL(0 0 1n 0)
 Rgrid grid 0 1k

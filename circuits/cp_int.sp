@@ -26,16 +26,16 @@ Nup pu pg vdd vdd pmos_slvt nfin=24 $ 40 uA with 0.15 V of drain headroom
 * node, each through a same-type pair. The amplifier sets pg so that the idle current
 * nets to zero with dummy at vi, which matches up to down at the actual vi.
 * A transmission gate here, with vi mid-rail, let its two halves switch at different
-* times, and their channel charge put about 21 nA into CI at coincident edges. In a
-* same-type pair the channel that forms on one side is the one that goes on the
-* other, at the shared node.
+* times, and at coincident 20 ps pulses the pump netted up to 67 aC a cycle (17 nA,
+* ff). In a same-type pair the channel that forms on one side is the one that goes on
+* the other, at the shared node.
 Nsup pu sub po vdd pmos_slvt nfin=6 $ 6 fins: Nup keeps 0.11 V of headroom at the top of the window at ss
 Nsud pu su pm vdd pmos_slvt nfin=6 $ mirror of the up switch
 Nsdn pd sd po vss nmos_slvt nfin=6 $ as the up pair
 Nsdd pd sdb pm vss nmos_slvt nfin=6 $ mirror of the down switch
 
 * gate drivers, one equal inverter on each input so the detector sees four equal loads
-Nbun su upb vss vss nmos_slvt nfin=8 $ fall
+Nbun su upb vss vss nmos_slvt nfin=8 $ 8 fins: least net charge over the window and corners against 4 and 6
 Nbup su upb vdd vdd pmos_slvt nfin=8 $ rise, as wide as the fall
 Nbbn sub up vss vss nmos_slvt nfin=8 $ fall
 Nbbp sub up vdd vdd pmos_slvt nfin=8 $ rise, as wide as the fall
