@@ -275,8 +275,9 @@ def run_first(decks, folder):
         bad = [line for line in text.splitlines() if FATAL.search(line)]
         if not bad:
             break
-        print(f"{folder.name}: deck {attempt} failed: {bad[0].strip()}", file=sys.stderr)
         (folder / "run.log").replace(folder / f"run_failed_{attempt}.log")
+        print(f"{folder.name}: deck {attempt} did not run through, log kept as "
+              f"run_failed_{attempt}.log", file=sys.stderr)
     else:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3]))
     figures = {}
