@@ -279,3 +279,107 @@ in the fix column are from schematic runs named there.
        integral current predicts about the run's static error (within 35 %), and the
        model comparison includes ``vi``.
      - Loop bench at tt, ss and ff, and ``model_agreement``.
+Review of the corners landing
+-----------------------------
+
+The landing of the logic, model and corners was read block by block, and two further
+readings worked with short simulations of the landed netlists. The fixes below are in
+the blocks and benches named, and their figures come from the sign-off run named in the
+README. P3 and P7 to P10 are covered by later parts that are not built yet, and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The loop bench read the reference spur in its 202 ns run while ``vi`` still
+       moved, so part of the static offset was cancelled and the spur read low.
+     - Serious
+     - The loop bench reads ``spur_dbc`` in a short transistor run of about 20
+       reference cycles that starts from the model's settled ``vi`` and phase offset.
+       The long run still gives wander, step, power and agreement.
+     - ``ref_spur`` at tt, ss and ff from the settled run, printed beside the long
+       run's figure and the model's prediction; the ``pfdcp`` bench's predicted spur at
+       the worst mismatch offset.
+   * - P2
+     - ``cp_int`` put about 24 nA into ``CI`` with ``ref`` and ``fb`` edges together,
+       from the channel charge of its transmission-gate steering and unequal detector
+       loads, 6.5 to 8 ps of static error before any mismatch.
+     - Serious
+     - Same-type steering pairs with their own equal gate drivers, a replica amplifier
+       that settles within a few nanoseconds, and equal loads on up and dn in both
+       pumps.
+     - Our own ``int_pump_pulse`` row (cp bench, 20 ps pulses on both inputs, three
+       ``vi`` points, read after the replica settles) and the ``pfdcp`` bench's nominal
+       net charge at coincident edges.
+   * - P3
+     - Noise of the bias into ``vr`` alone exceeds the jitter limit.
+     - Serious
+     - Not built yet: a filter corner far below the loop bandwidth with a start-up
+       bypass, and a quieter core.
+     - The jitter bench's term for sources into ``vr``, not built yet (``jitter`` in
+       the pending list).
+   * - P4
+     - The detector bench loaded up and dn with 3 fF lumped capacitors, so its offset
+       read zero, and the overlap reached 28 ps with doubled wire loads.
+     - Moderate
+     - The pfd bench loads every detector with both real pumps, and the reset path was
+       made less sensitive to wire load.
+     - The pfd rows at tt, ss and ff, in the sign-off run and in the doubled-wire run
+       (``doc/wire_loads.rst``).
+   * - P5
+     - Every tuning deck held the bias gate with a 1 uF capacitor, so the supply figure,
+       the range and the fit were measured on a circuit that is not the product.
+     - Moderate
+     - The tuning decks start at the running ``vr`` with a free ``ibp``. A free deck
+       with a real supply step was run once against the ring bench's figure.
+     - ``supply_sensitivity``, the range rows and the model's fit, on the product's
+       bias.
+   * - P6
+     - The model had no net integral current, so it could predict neither the static
+       error nor the spur.
+     - Serious
+     - The fit measures the net charge of both pumps per reference cycle at coincident
+       edges at three ``vi`` points, and the model adds it every cycle.
+     - A unit test with a known net current, ``model_agreement``, and the model's
+       settled offset and spur printed by the loop bench.
+   * - P7
+     - The logic bench never checked the searched band.
+     - Serious
+     - Not built yet.
+     - The logic bench's searched-band check, not built yet (``fault_logic`` in the
+       pending list).
+   * - P8
+     - ``locked`` stayed high when the reference stopped.
+     - Serious
+     - Not built yet: a watchdog clocked by ``fb``.
+     - A stopped-reference case in the logic bench, not built yet.
+   * - P9
+     - The reset test ended before the first search window.
+     - Moderate
+     - Not built yet.
+     - ``logic_reset`` over a whole search, not built yet.
+   * - P10
+     - The window register took any 8-bit W while the count wraps at 256.
+     - Moderate
+     - Not built yet.
+     - Logic-bench cases at the largest and one past the largest W, not built yet.
+   * - P11
+     - The transistor loop ran every corner at trim 3, while the trim table gives band
+       13 at ss trim 7.
+     - Moderate
+     - The loop bench takes the band's trim from the logic's reset table
+       (``bident-model trim``), which is written once in the RTL.
+     - The loop bench and ``model_agreement`` at the operating trim.
+   * - P12
+     - The whole transistor loop found no operating point at ss, 0.665 V and -40 C.
+     - Moderate
+     - Not built yet.
+     - The loop bench at the slow, cold, low-supply crossing, not built yet
+       (``crossings`` in the pending list).

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first loop was built, with its cause and the fix that was
+Each failure met while the loop was built and repaired, with its cause and the fix that was
 kept. Figures are from schematic simulations at the corner named.
 
 Control source gain
@@ -364,3 +364,124 @@ running value in the loop deck) a ring point took 5 to 6 CPU minutes, a model co
 18.5 minutes on 8 cores (17.8 minutes from the first bench's start to the last one's
 end, bench times printed by ``.ci/run``). The decks stopped following a slow drift,
 which is the likely reason why ngspice took fewer steps; this was not measured.
+
+Integral pump charge at coincident edges
+----------------------------------------
+
+With ``ref`` and ``fb`` edges together, the transmission-gate steering of ``cp_int`` put
+about 100 aC a cycle (25 nA) into ``CI`` at tt, because with ``vi`` mid-rail the NMOS
+and PMOS halves of each gate switch at different times and their channel charge does
+not cancel. The pump now steers its source through a PMOS pair and its sink through an
+NMOS pair, as ``cp_prop`` does, each gate with its own 8/8-fin inverter, and the cp
+bench reads 4.3, 6.8 and 5.9 aC a cycle at tt, ss and ff (30.9 and 66.9 aC with the old
+steering at ss and ff). Several steps on the way failed:
+
+- Scratch decks of ``cp_int`` alone had no DC path on ``itrk``, whose only other
+  device is a mirror gate, so the node ran far past the rail and every early figure
+  was wrong. Every pump deck now puts ``cp_prop`` on ``itrk``.
+- With the default time step the net charge read +12.9 aC against +1.6 aC with a
+  fixed 0.1 ps step, because the pump's devices do not limit ngspice's step. The cp
+  bench places a grid of time points 1 ps apart around each pulse with a PWL source
+  on a resistor of its own.
+- A cross-coupled gate driver that guarantees make-before-break cut the sensitivity to
+  skew between ``up`` and ``upb``, but its edges do not complete within a 20 ps pulse,
+  and the net charge ran from -53 to +1 aC over the window at tt. Plain inverters are
+  kept.
+- With 4-fin PMOS switches and the 8-fin output gate, ``int_pump_match`` reached 11.6 %
+  at ss: a lone long up pulse sends the whole source current through the output gate,
+  which dropped 39 mV, and the replica cannot see that drop. The output gate and its
+  copy now have 16 fins and the PMOS switches 6 (3.3 % at ss).
+- The amplifier's tail on the sink's gate node kicked that node when a long down pulse
+  threw ``dummy`` up (down current 8 % high at 30 uA of ``itrk``). The tail has its own
+  gate node now. A fixed tail left ``dummy`` up to 5.6 mV off ``vi`` at ss, trim 0, so
+  the tail is a trimmed copy of the sink.
+- ``Cpg`` of 0.5 pF settled in 1.5 ns, but a lone 200 ps pulse slewed ``pg`` enough to
+  move the up current by 3 %. It is 1 pF, and the replica settles within 2 to 8 ns.
+- Extra gates to balance ``cp_prop``'s loads gave singular-matrix warnings with source
+  and drain on a rail, and hung on the drivers they left ``upb`` and ``dnb`` 0.6 ps
+  apart. ``cp_prop`` now has one equal 8N/6P inverter on each input (8N/8P widened its
+  20 ps pulse to 19.4 % at ff), so each detector output sees 16 N and 14 P fins of
+  pump gate, about 0.6 times the landed load, with ``up`` and ``dn`` within 0.03 ps.
+
+Static error found by the model
+-------------------------------
+
+Once the model carried the measured net charge of the pumps, the model bench at tt
+failed ``lock_time`` with the transmission-gate ``cp_int``: the pump netted about
+97 aC a cycle (25 nA), so channel m = 0 (band 2, trim 2, a third of band 10's integral
+current) settled at -15.1 ps and never met the 15 ps lock condition. The 7 GHz channel
+settled at -6.65 ps with a predicted spur of -41.4 dBc. With the same-type pump the
+same bench read a worst settled offset of -1.6 ps at tt, -9.5 ps at ss and 0.7 ps at ff,
+and every model row was met. The lock condition was left as it is.
+
+Net charge read with coarse steps
+---------------------------------
+
+The fit's first net charge deck (1 ps maximum step, default tolerances) took 210 CPU
+seconds a point, and a 4 ps step read the proportional pump's charge twice too large
+(-1515 against -754 aC a cycle at tt). The default ``chgtol`` of 10 fC lies far above
+the net charge (each pulse moves about 11 fC), so the step control never looked at it.
+With ``chgtol=1e-18`` a 4 ps step reads within 0.5 % of a 0.5 ps run at a sixth of its
+cost. A tighter ``reltol`` lost the operating point at 30 uA of ``itrk``, so it stays
+at its default.
+
+The ``pfdcp`` bench met three more traps. The net charge is not linear in the ref-to-fb
+offset near coincident edges, because which edge resets the detector changes there, so
+a line through 0 and 10 ps put the zero 1.3 ps off. The bench sweeps the nominal
+circuit first and interpolates each sample within the segment that holds its zero. With
+100 to 200 ps maximum steps the OSDI model stalled 30 to 60 ps after a source edge, and
+breakpoints after each edge dropped trap to first order and read the charge 40 % wrong
+at 0.2 V. Small sine sources on capacitors of their own, gated on after each edge, now
+keep the step near 10 ps there without touching the circuit. With those sources in the
+deck, ngspice's ``meas ... integ`` read the window charge wrong (66 against 50 aC), so
+the bench sums the waveform itself, with a time point placed on each window boundary.
+
+Detector reset path and wire load
+---------------------------------
+
+Loaded by both real pumps, the landed detector's overlap went from 18.5 to 27.3 ps at tt
+and from 19.8 to 32.7 ps at ss when the wire loads doubled, because its reset loop ran on
+1-fin devices whose nodes carried about as much wire as gate. Widening the reset loop
+alone left no pulse at all, since the reset then came before the set edge. The reset
+loop now uses 6 to 16-fin devices with a delay from a 3-fin inverter into the 64/64-fin
+gate of the next one (about 8 fF against 0.15 fF of wire), and the set delay is a 2-fin
+pull-up into 2.55 fF that follows ``cscale``. Gate delay and the capacitor move in
+different ways over the corners, and their difference holds near 20 ps. Three attempts
+on the way failed: a capacitor on the reset node followed ``cscale`` like the set
+capacitor, so the overlap spread to 11.2 to 19.7 ps; a MOS capacitor with tied terminals
+gave "singular matrix" warnings; and with the larger set capacitor a 2-fin rearm
+pull-down left a 0.17 V bump on ``upstate`` at ss (4 fins bring it under 5 mV).
+
+With the pumps attached, the detector bench found no operating point at ff, with the
+landed detector as well as the new one, because the latches have several DC states.
+More gmin, source steps and a 1 Tohm shunt did not help. The benches now start the
+running detectors idle through ``.ic``, as the loop bench already did.
+
+Tuning decks with a free bias gate
+----------------------------------
+
+Without ``Chold_ibp`` the start of the ring kicked ``ibp``: the operating point has the
+stopped ring's ``vr`` (0.3885 V at band 9, tt) and the running ring sits at 0.291 V, and
+the step reaches ``ibp`` through the legs' drain capacitance, which the bias filter
+forgets over about 60 ns. Band 9 ran 0.04 % fast 2 ns after the start. The tuning
+decks now start the ring at its running ``vr``, taken from a short start run or from a
+table that was already made. Each ``vi`` step of a staircase kicks ``ibp`` as well, and
+the kicks add up to 0.03 to 0.06 % by the last point. The ring and model benches keep the
+staircase, whose rows have margins of several percent. The loop bench needs its table
+to 0.01 %, so it runs each ``vi`` in a deck of its own.
+
+The settled spur run at first started 0.5 to 1 mV high in ``vi`` and read -35.1 dBc
+against -41.4 predicted, because the staircase table read 0.03 % low and the model
+interpolates its table linearly between points 75 mV apart. With one deck a point and
+the model's ``vi`` corrected by the check run's own error at 7 GHz, the tt run held its
+phase within 0.1 ps and ``vi`` drifted 0.04 mV in 88 ns. The same run showed a 5.6 ps
+jump after the first edge, from the restorers' self-biased nodes: the start state held
+``p2`` 150 to 200 mV from its running mean. It now starts ``p2`` at ``vr/2``, and the
+jump is 1.2 ps.
+
+The fit's hold deck drove ``itrk`` from an ideal current source with ``cp_int`` alone,
+whose only load on that node is a mirror gate, so the node ran far past the rail in
+the transient. The same deck with ``cp_prop``'s sink diode on ``itrk``, as in the loop,
+released ``vi`` from 0.5 V to 0.35712 V in 30 ns at tt against 0.35711 V before, so
+the fitted hold time constant did not move, and the deck now keeps the product's
+bias.

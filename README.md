@@ -114,9 +114,17 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 |---|---|---|---|
 | `ring` | command, transistors | tt, ss, ff at -40 and 125 C | range, overlap, band span, supply sensitivity, divider margin, pump tracking |
 | `model` | command, fit from block runs, then the model | tt, ss, ff | lock time, bandwidth, peaking, and the loop equation's bandwidth |
-| `loop` | command, the whole loop on transistors, then the model | tt, ss, ff | wander, step, spur, power, agreement with the model |
+| `pfdcp` | command, detector and both pumps with threshold mismatch from 16 fixed seeds | tt, ss, ff | static phase error at three `vi` points, net charge at coincident edges, predicted spur |
+| `loop` | command, the whole loop on transistors at the band's operating trim, then the model | tt, ss, ff | wander, step, power, agreement with the model, and the spur of a short run started settled |
 | `logic` | command, Verilated logic around the model, and Icarus | none | failures, cases, unknown outputs after reset |
-| `pfd`, `cp`, `div` | ngspice decks | tt, ss, ff (cp also at -40 and 125 C) | detector, pumps, dividers and restorer |
+| `pfd`, `cp`, `div` | ngspice decks | tt, ss, ff (cp also at -40 and 125 C) | detector loaded by both pumps, pumps (with the 20 ps pulse rows), dividers and restorer |
+
+Nothing analog is drawn on ASAP7, so the layout step doubles every wire load instead:
+`make wire-loads` runs the whole sign-off again with `-D wire=2` (0.30 fF on every
+local net, against the specified 0.15 fF) and writes `doc/wire_loads.rst`, which lists
+every row's figure and margin at both loads. Every netlist writes its wire loads as
+`{cwire*wirescale}`, and the `[vars]` entry `wire` picks the file that sets
+`wirescale` (`signoff/wire_1.spice` or `signoff/wire_2.spice`).
 
 ## Running
 
@@ -127,7 +135,8 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 with its expected length, model fit, figures) and ends with status 0 when the loop ran and
 locked. Other targets: `make ring`, `make model-bench` and `make logic` (one bench at
 tt), `make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
-`make behavioural` (the behavioural loop deck) and `make plots`.
+`make behavioural` (the behavioural loop deck), `make wire-loads` (the layout step) and
+`make plots`.
 
 `tools/setup.sh` (run by every target) installs CMake, a C++ compiler, Python 3,
 Verilator and Icarus Verilog where they are missing, and stops when ngspice with OSDI,
