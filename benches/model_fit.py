@@ -22,6 +22,7 @@ EDGE = "15p"
 NET_WAIT = 25
 NET_WINDOW = 5
 NET_SETTLED = 1e-18
+PROP_SETTLED = 5e-18
 NET_NAMES = ["int_a", "int_b", "prop_a", "prop_b"]
 # A point still settling runs again with a wait this many times longer, at most
 # NET_RETRIES times.
@@ -385,12 +386,15 @@ def half_point(points, currents, middle):
 def net_settled(figures, window=NET_WINDOW):
     """Whether both pumps' charge a cycle agrees over the two windows of a net charge run.
 
-    The limit is NET_SETTLED or 1 % of the later window, whichever is larger.
+    The limit is each pump's floor or 1 % of the later window, whichever is
+    larger. The proportional pump moves some 40 fC a pulse, and its windows
+    scatter by about 1 aC from step to step even when settled (tt, vi 0.2 V:
+    -94.7 and -95.9 aC), so its floor is PROP_SETTLED.
     """
-    for name in ("int", "prop"):
+    for name, floor in (("int", NET_SETTLED), ("prop", PROP_SETTLED)):
         early = figures[f"{name}_a"] / window
         late = figures[f"{name}_b"] / window
-        if abs(late - early) > max(NET_SETTLED, 0.01 * abs(late)):
+        if abs(late - early) > max(floor, 0.01 * abs(late)):
             return False
     return True
 
