@@ -485,3 +485,15 @@ the transient. The same deck with ``cp_prop``'s sink diode on ``itrk``, as in th
 released ``vi`` from 0.5 V to 0.35712 V in 30 ns at tt against 0.35711 V before, so
 the fitted hold time constant did not move, and the deck now keeps the product's
 bias.
+
+Model agreement at the operating trim
+-------------------------------------
+
+With the loop bench at the trim that the logic's table gives for its band, the ss run
+(band 13, trim 7) read a model agreement of 22.6 % against the 20 % row, where the run
+at trim 3 had read 20.0 %. Over the 202 ns run the transistor ``vi`` moved at 0.76 of the
+rate that the fitted integral current predicts, while the model's ``vi`` follows the fit,
+so the model settles about 5 ps sooner. The fitted current agrees with the slope of the
+integral pump's charge against the ref-to-fb offset in the ``pfdcp`` bench (20.3 uA
+both), so the cause lies elsewhere in the loop and has not been found yet. The row
+stands in the pending list.
