@@ -493,7 +493,7 @@ With the loop bench at the trim that the logic's table gives for its band, the s
 (band 13, trim 7) read a model agreement of 22.6 % against the 20 % row, where the run
 at trim 3 had read 20.0 %. Over the 202 ns run the transistor ``vi`` moved at 0.76 of the
 rate that the fitted integral current predicts, while the model's ``vi`` follows the fit,
-so the model settles about 5 ps sooner. The fitted current agrees with the slope of the
+and the model's phase error fell faster (19.2 against 24.4 ps 32 ns after the step). The fitted current agrees with the slope of the
 integral pump's charge against the ref-to-fb offset in the ``pfdcp`` bench (20.3 uA
 both), so the cause lies elsewhere in the loop and has not been found yet. The row
 stands in the pending list.
