@@ -331,7 +331,7 @@ def settled_state(params, codes, vi):
     band, trim = codes
     figures = model_figures("settle", "--params", str(params), "--band", str(band),
                             "--trim", str(trim), "--m", str(M_CODE), "--vi", f"{vi:.6f}")
-    for name in ("vi_settled_v", "static_offset_ps", "spur_predicted_dbc"):
+    for name in ("vi_settled_v", "vi_open_model_v", "static_offset_ps", "spur_predicted_dbc"):
         if name not in figures:
             raise BenchError(f"bident-model settle printed no {name}")
     return figures
@@ -382,8 +382,10 @@ def main():
 
     # The rest of the fit runs beside the step run, on one worker fewer, and
     # the settled run starts as soon as the fitted model gives its state.
+    # Its net charge runs, 1 ps steps over 45 reference cycles each, read at the
+    # open-loop vi alone, where this loop settles.
     fit = Background(model_fit.fit, env, env["dir"] / "fit", max(1, workers() - 1),
-                     bands=[band], table=table)
+                     bands=[band], table=table, net_vis=[vi_open])
     fit.start()
     folder = env["dir"] / "loop"
     note(f"transistor run started: about "
@@ -398,11 +400,12 @@ def main():
 
     # Settled run: the model's settled vi and offset, with its fit carrying the
     # measured net charge of both pumps, start a short run that reads the spur.
-    # The model interpolates its table linearly between points 75 mV apart,
-    # so near 7 GHz its ring runs off by what the check run measured there
-    # (0.013 % slow at tt), and the transistors settle that much lower in vi.
+    # The model's ring meets 7 GHz where its table puts it, a tenth of a
+    # millivolt or so off the point that the check run corrected, and the
+    # transistors settle that much away in vi.
     state = settled_state(fit_params, codes, vi_open)
-    vi_settled = state["vi_settled_v"] - (vi_check - vi_open)
+    vi_settled = state["vi_settled_v"] - (state["vi_open_model_v"] - vi_open)
+    print(f"model_open_vi = {state['vi_open_model_v']:.5f}")
     offset = state["static_offset_ps"] * 1e-12
     vr_settled = interpolate(table["vi"], table["vr_v"][0], vi_settled)
     note(f"settled run started from the model's state: vi {vi_settled:.5f} V, "

@@ -17,17 +17,20 @@ FREF = 250e6
 K_COPY = 5e-3          # vi and vr perturbation of the DC runs, V
 EDGE = "15p"
 # Net charge at coincident edges: reference cycles before the first read
-# window, cycles in each window, and how far apart the two windows' charge
-# per cycle may be (1 aC is 0.25 nA, under 0.1 ps of static error).
+# window, cycles in each window, the largest time step, and how far apart the
+# two windows' charge per cycle may be (1 aC is 0.25 nA, under 0.1 ps of
+# static error). With 4 ps steps the integral pump's windows at ff wandered by
+# 4 aC a cycle from window to window over 120 ns (vi 0.2 V, -22.1 to -26.6 aC),
+# which is the step's error: at 1 ps the same run read -23.2 to -24.3 aC, and
+# five-cycle windows at 1 ps still differed by up to 1.0 aC.
 NET_WAIT = 25
-NET_WINDOW = 5
+NET_WINDOW = 10
+NET_STEP = "1p"
 NET_SETTLED = 1e-18
 PROP_SETTLED = 5e-18
 NET_NAMES = ["int_a", "int_b", "prop_a", "prop_b"]
-# A point still settling runs again with a wait this many times longer, at most
-# NET_RETRIES times.
-NET_STRETCH = 3
-NET_RETRIES = 2
+# A point whose two windows disagree runs again with a wait three times longer.
+NET_RETRIES = [(3 * NET_WAIT, NET_WINDOW, NET_STEP)]
 
 
 def vi_grid(vdd):
@@ -165,7 +168,10 @@ def pump_deck(env, trim, itrks, vi, vr):
     """Both pumps at one trim over the itrk points, by 200 ps up and dn pulses.
 
     itrk comes from a bench current source standing for the copies of bands
-    and vi2i, as in the pump testbench.
+    and vi2i, as in the pump testbench. At ff and -40 C the deck at trim 2
+    found no operating point (gmin and source stepping both failed) with both
+    pumps on itrk, while either pump alone found one; a 100 Tohm shunt on
+    every node (7 fA at the supply) lets it converge.
     """
     body = []
     for k, itrk in enumerate(itrks):
@@ -175,6 +181,7 @@ def pump_deck(env, trim, itrks, vi, vr):
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
 {controls(0, trim, 0, 0)}{pulses()}{pump_block(itrks[0], vi, vr)}.options method=trap
+.options rshunt=1e14
 .control
 {''.join(body)}.endc
 .end
@@ -272,13 +279,14 @@ def idle_detector(env):
     return ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in nodes.items()) + "\n"
 
 
-def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW):
+def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW, step=NET_STEP):
     """Both pumps behind the detector with coincident ref and fb, vi and vr held.
 
     The charge into vi and vr is read over two windows of window reference
     cycles each, the first from cycle wait on, so the caller can see whether
     cp_int's replica amplifier had settled. Window edges fall 1 ns before a
     rising edge. The detector's up and dn widths come from the last cycle.
+    step is the largest time step.
     """
     half = env["vdd"] / 2
     period = 1 / FREF
@@ -299,11 +307,11 @@ Cw_dn dn 0 {{cwire*wirescale}}
 Cw_dnb dnb 0 {{cwire*wirescale}}
 {pump_block(itrk, vi, vr)}{idle_detector(env)}.options method=trap
 * The net is a small part of each pump's pulse charge and far below the default
-* chgtol of 10 fC, so the step control is told to resolve it. With 4 ps steps
-* this reads within 0.5 % of 0.5 ps steps, in a sixth of their time. A tighter
-* reltol read closer still but lost the operating point at 30 uA of itrk.
+* chgtol of 10 fC, so the step control is told to resolve it. 4 ps steps read
+* within 0.5 % of 0.5 ps steps at tt, but wandered at ff (NET_STEP). A tighter
+* reltol lost the operating point at 30 uA of itrk.
 .options chgtol=1e-18
-.tran 1p {end + 0.1e-9:.4e} 0 4p
+.tran 1p {end + 0.1e-9:.4e} 0 {step}
 .control
 run
 let tlast = time[length(time)-1]
@@ -384,6 +392,7 @@ def half_point(points, currents, middle):
 
 
 def net_settled(figures, window=NET_WINDOW):
+    window = figures.get("window", window)
     """Whether both pumps' charge a cycle agrees over the two windows of a net charge run.
 
     The limit is each pump's floor or 1 % of the later window, whichever is
@@ -410,13 +419,14 @@ def net_charges(runs, vis, window=NET_WINDOW):
     integral, proportional = [], []
     for vi, figures in zip(vis, runs):
         need(figures, NET_NAMES, f"net charge at vi {vi:.3f}")
-        if not net_settled(figures, window):
-            readings = ", ".join(f"{name} {figures[name] / window * 1e18:.2f}"
+        span = figures.get("window", window)
+        if not net_settled(figures, span):
+            readings = ", ".join(f"{name} {figures[name] / span * 1e18:.2f}"
                                  for name in NET_NAMES)
             raise BenchError(f"net charge at vi {vi:.3f} not settled after the wait "
                              f"(aC a cycle: {readings})")
-        integral.append(figures["int_b"] / window)
-        proportional.append(figures["prop_b"] / window)
+        integral.append(figures["int_b"] / span)
+        proportional.append(figures["prop_b"] / span)
     if max(integral) - min(integral) <= NET_SETTLED:
         points, integral = [vis[len(vis) // 2]], [sum(integral) / len(integral)]
     else:
@@ -430,13 +440,14 @@ def ring_table(env, folder, workers, bands):
                         "tuning", workers)
 
 
-def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT):
+def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT, net_vis=None):
     """Run the block decks in folder and write the model's parameter file there.
 
     bands narrows the ring's rows to those bands; the model then refuses to
     run in any other. A table from ring_table over the same bands may be
     handed in when the caller needed it first. net_wait is the number of
-    reference cycles that the net charge runs wait before they read.
+    reference cycles that the net charge runs wait before they read, and
+    net_vis their vi points (by default the window's ends and middle).
     """
     bands = list(range(BANDS)) if bands is None else list(bands)
     folder = Path(folder)
@@ -469,7 +480,7 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT):
                  folder / "compliance"))
     jobs.append((hold_deck(env, itrk_guess[1], ci), folder / "hold"))
     jobs.append((vlow_deck(env), folder / "vlow"))
-    net_vis = [0.2, middle, vdd - 0.2]
+    net_vis = [0.2, middle, vdd - 0.2] if net_vis is None else list(net_vis)
     jobs += [(net_charge_deck(env, itrk_guess[1], vi, pump_vr, net_wait), folder / f"net_{k}")
              for k, vi in enumerate(net_vis)]
     nearest = min(range(len(bands)), key=lambda row: abs(bands[row] - 9))
@@ -546,24 +557,24 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT):
     span = hold["vi_start"] - vlow
     hold_tau = times[last] / math.log(span / (hold[f"vi_{last}"] - vlow))
 
-    # net charge runs still settling run again with a longer wait
-    waits = [net_wait] * len(net_vis)
-    for _ in range(NET_RETRIES):
+    # net charge runs whose windows disagree run again with a longer wait
+    for wait, window, step in NET_RETRIES:
         again = [k for k, figures in enumerate(net_runs)
                  if all(name in figures for name in NET_NAMES) and not net_settled(figures)]
         if not again:
             break
         for k in again:
-            waits[k] *= NET_STRETCH
-            print(f"net charge at vi {net_vis[k]:.3f} still settling, again with a wait of "
-                  f"{waits[k]} cycles", file=sys.stderr)
-        redo = run_many([(net_charge_deck(env, itrk_guess[1], net_vis[k], pump_vr, waits[k]),
-                          folder / f"net_{k}_wait{waits[k]}") for k in again], workers)
+            print(f"net charge at vi {net_vis[k]:.3f} not settled, again with {step} steps, "
+                  f"a wait of {wait} cycles and windows of {window}", file=sys.stderr)
+        redo = run_many([(net_charge_deck(env, itrk_guess[1], net_vis[k], pump_vr, wait,
+                                          window, step),
+                          folder / f"net_{k}_wait{wait}_{step}") for k in again], workers)
         for k, figures in zip(again, redo):
+            figures["window"] = window
             net_runs[k] = figures
 
     # detector widths at mid window, net charges at every point
-    detector = net_runs[1]
+    detector = net_runs[len(net_runs) // 2]
     need(detector, ["up_width", "dn_width"], "detector")
     need(divider, ["delay"], "divider")
     overlap = detector["dn_width"]

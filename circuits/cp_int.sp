@@ -90,6 +90,16 @@ Nbp pg ma vdd vdd pmos_slvt nfin=4 $ mirror load
 * move the up current by about 3 % at ff.
 Cpg pg vdd {1p*cscale}
 
+* The dummy capacitor holds the dummy node while only one current is steered to the
+* output, as in cp_prop. Without it a lone up pulse left the sink pulling the dummy
+* node and the sink's drain pd down by some 250 mV (tt), and when dn then steered pd
+* onto the output it took back up to 0.5 fC: at ss a 100 ps offset netted 1.53 fC, three
+* quarters of the 2.07 fC that it nets with the dummy held, and in the loop vi moved at
+* 0.76 of the rate that the integral current predicts. With it the charge at ss is
+* within 5 % of the slope between -10 and 10 ps out to 100 ps either way, and the dummy
+* node moves by about 4 mV after a lone 100 ps pulse (tt).
+Cdm dummy vss {200f*cscale} $ a fifth of Cpg, as cp_prop's is a quarter of its own
+
 Cw_pa pa vss {cwire*wirescale}
 Cw_na na vss {cwire*wirescale}
 Cw_nt nt vss {cwire*wirescale}

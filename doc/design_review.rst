@@ -314,7 +314,10 @@ README. P3 and P7 to P10 are covered by later parts that are not built yet, and 
      - Serious
      - Same-type steering pairs with their own equal gate drivers, a replica amplifier
        that settles within a few nanoseconds, and equal loads on up and dn in both
-       pumps.
+       pumps. Running the loop at the operating trim (P11) then showed that a lone
+       pulse lost up to 0.4 fC when the other current was switched back, so the dummy
+       node got a capacitor as in ``cp_prop`` (failure notes, lone pulses in the
+       integral pump).
      - Our own ``int_pump_pulse`` row (cp bench, 20 ps pulses on both inputs, three
        ``vi`` points, read after the replica settles) and the ``pfdcp`` bench's nominal
        net charge at coincident edges.
@@ -376,7 +379,9 @@ README. P3 and P7 to P10 are covered by later parts that are not built yet, and 
      - Moderate
      - The loop bench takes the band's trim from the logic's reset table
        (``bident-model trim``), which is written once in the RTL.
-     - The loop bench and ``model_agreement`` at the operating trim.
+     - The loop bench and ``model_agreement`` at the operating trim, which also led
+       to the integral pump's dummy capacitor (P2) and to the model's curved tuning
+       table (failure notes, model agreement at the operating trim).
    * - P12
      - The whole transistor loop found no operating point at ss, 0.665 V and -40 C.
      - Moderate

@@ -489,11 +489,78 @@ bias.
 Model agreement at the operating trim
 -------------------------------------
 
-With the loop bench at the trim that the logic's table gives for its band, the ss run
-(band 13, trim 7) read a model agreement of 22.6 % against the 20 % row, where the run
-at trim 3 had read 20.0 %. Over the 202 ns run the transistor ``vi`` moved at 0.76 of the
-rate that the fitted integral current predicts, while the model's ``vi`` follows the fit,
-and the model's phase error fell faster (19.2 against 24.4 ps 32 ns after the step). The fitted current agrees with the slope of the
-integral pump's charge against the ref-to-fb offset in the ``pfdcp`` bench (20.3 uA
-both), so the cause lies elsewhere in the loop and has not been found yet. The row
-stands in the pending list.
+With the loop bench at the trim that the logic's table gives for its band,
+``agreement_pct`` (limit 20 %) read, in the order tried:
+
+1. Sign-off run of commit 5a1f4df: 22.6 % at ss (band 13, trim 7), where the run at
+   trim 3 had read 20.0 %. The sign-off run of commit 63579e0, with the same circuits,
+   read 31.7 % at tt (band 10, trim 3) and 22.6 % at ss, and gave no figure at ff
+   (see the two notes that follow this one). Over the 202 ns run the transistor ``vi``
+   moved at 0.69 (tt) and 0.76 (ss) of the rate that the fitted integral current
+   predicts, while the model's ``vi`` follows the fit. The cause was in ``cp_int``
+   (next note).
+2. ``cp_int`` with its dummy capacitor (working tree of this change, ``signoff sim``
+   of the loop bench at ss): the transistor ``vi`` moved at 11.21 mV/us against 11.32
+   predicted, but the agreement read 29.5 %, all of it from ``vi``: the model's ``vi``
+   stopped 0.7 mV under the transistors'. The model read its ring's frequency
+   linearly between table points 66 mV apart, which put band 13's 7 GHz point at
+   0.28859 V, where the check run found 0.28910 V.
+3. The model's table read as a cubic Hermite through its points (``bident-model agree``
+   again on the transistor series of attempt 2, with the model built from this
+   change): 15.8 % at ss, with the 7 GHz point at 0.28921 V. The same curve on the tt
+   table of the sign-off run of commit 63579e0 puts band 10's point at 0.35806 V,
+   against 0.35831 V linear and 0.35797 V from the check run. The loop bench now
+   starts its settled run from the model's settled ``vi`` moved by the model's own
+   open-loop error (``vi_open_model_v`` of ``bident-model settle``), no longer by
+   the linear table's.
+
+Lone pulses in the integral pump
+--------------------------------
+
+``cp_int`` steers both of its currents between the output and a dummy node, and its
+replica amplifier holds the dummy node at ``vi`` over some nanoseconds. During a lone
+up pulse the sink still pulls on the dummy node, which had only its wiring and
+junctions to hold it: in a scratch deck of the detector and both pumps at tt, a lone
+100 ps pulse pulled the dummy node 250 mV under ``vi`` and the sink's drain ``pd`` down
+to 53 mV. When ``dn`` then steered ``pd`` onto the output, the output gave back the
+charge of ``pd`` and its switches. At ss and trim 7 a 100 ps ref-to-fb offset netted
+1.53 fC, 0.38 fC of it lost at the end of the pulse, against 2.07 fC with the fix, and a
+20 ps offset 0.31 fC against 0.45 fC. The pump's charge per cycle was far from
+proportional to the offset, so the loop's integral path after a phase step ran at
+about three quarters of the fitted gain, while the fit's 200 ps pulses and the
+``pfdcp`` bench's few-picosecond offsets read the full current.
+
+The fix is a 200 fF capacitor on the dummy node (times ``cscale``), as ``cp_prop``
+has. In the same deck the charge at ss is within 5 % of the slope between -10 and
+10 ps out to 100 ps either way, and the dummy node moves by about 4 mV after a lone
+100 ps pulse at tt. At 100 fF the charge was nearly as straight and the dummy node
+moved twice as far; 300 fF and 1 pF read the same as 200 fF. At ff the net charge at
+coincident edges behind the detector moved from -23 to -44 aC a cycle (vi 0.2 V, 1 ps
+steps), while the ``cp`` bench's 20 ps pulse row at ff moved from 5.9 to 5.0 aC.
+
+Pump deck without an operating point at ff and -40 C
+----------------------------------------------------
+
+In the sign-off run of commit 63579e0, the model bench at ff stopped in its fit: the
+pump deck at trim 2 found no operating point (gmin and source stepping both failed,
+"timestep too small" on a control driver's node). Either pump alone on ``itrk`` found
+one, and more gmin or source steps did not help. A 100 Tohm shunt on every node
+(``rshunt``, 7 fA at the supply) lets it converge. The deck that did converge before
+(the loop bench's fit at ff) read the same pump currents to six digits with and
+without the shunt. Only the pump decks carry it.
+
+Net charge windows at ff
+------------------------
+
+In the same run the loop bench at ff stopped in its fit: the net charge at coincident
+edges at ``vi`` = 0.2 V did not settle after waits of 25, 75 and 225 reference cycles
+(-24.9 against -22.4 aC a cycle in the last). Six windows of five cycles of one run
+read -22.1, -21.7, -20.6, -23.7, -26.6 and -25.7 aC a cycle with 4 ps steps, a wander
+that waiting does not remove, and -23.3, -23.2, -23.4, -23.6, -23.4 and -24.3 aC with
+1 ps steps. Breakpoints at the window edges left the 4 ps run wandering as much, and at
+1 ps two windows of five cycles still differed by up to 1.0 aC a cycle, at the check's
+floor. The net charge runs now take 1 ps steps and windows of ten cycles after the same
+wait of 25 cycles, and a run whose windows disagree runs again after a wait three times
+longer; the check on the two windows is unchanged. Each run costs some four times
+what a 4 ps run did, so the loop bench's fit reads the net charge at its open-loop
+``vi`` alone, where its loop settles, and the model bench's fit at the three points.

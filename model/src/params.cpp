@@ -51,6 +51,51 @@ double slope(const std::vector<double>& grid, const std::vector<double>& values,
     return (values[upper] - values[lower]) / (grid[upper] - grid[lower]);
 }
 
+// Slope at node i of the parabola through its neighbours (Bessel's end-free
+// choice), or of the end segment at either end
+double node_slope(const std::vector<double>& grid, const std::vector<double>& values,
+                  std::size_t i)
+{
+    const std::size_t last = grid.size() - 1;
+    if (i == 0)
+        return (values[1] - values[0]) / (grid[1] - grid[0]);
+    if (i == last)
+        return (values[last] - values[last - 1]) / (grid[last] - grid[last - 1]);
+    const double h0 = grid[i] - grid[i - 1];
+    const double h1 = grid[i + 1] - grid[i];
+    const double s0 = (values[i] - values[i - 1]) / h0;
+    const double s1 = (values[i + 1] - values[i]) / h1;
+    return (h1 * s0 + h0 * s1) / (h0 + h1);
+}
+
+// Cubic Hermite in x between the grid's ends, through every node with the
+// slopes of node_slope, and linear past the ends along the end segments. The
+// ring's frequency bends between points 66 to 84 mV apart, and a straight line
+// there put the 7 GHz point of band 13 at ss 0.5 mV under the transistors'.
+double hermite(const std::vector<double>& grid, const std::vector<double>& values, double x,
+               double* derivative)
+{
+    if (x <= grid.front() || x >= grid.back()) {
+        if (derivative)
+            *derivative = slope(grid, values, x);
+        return interpolate(grid, values, x);
+    }
+    std::size_t upper = 1;
+    while (x > grid[upper])
+        ++upper;
+    const std::size_t lower = upper - 1;
+    const double h = grid[upper] - grid[lower];
+    const double t = (x - grid[lower]) / h;
+    const double y0 = values[lower], y1 = values[upper];
+    const double m0 = node_slope(grid, values, lower) * h;
+    const double m1 = node_slope(grid, values, upper) * h;
+    if (derivative)
+        *derivative = ((6 * t * t - 6 * t) * y0 + (3 * t * t - 4 * t + 1) * m0 +
+                       (-6 * t * t + 6 * t) * y1 + (3 * t * t - 2 * t) * m1) / h;
+    return (2 * t * t * t - 3 * t * t + 1) * y0 + (t * t * t - 2 * t * t + t) * m0 +
+           (-2 * t * t * t + 3 * t * t) * y1 + (t * t * t - t * t) * m1;
+}
+
 void check_band(int band)
 {
     if (band < 0 || band >= band_count)
@@ -295,13 +340,15 @@ double Params::frequency(int band, double vi) const
     need_band(band);
     // Below the table the ring slows down but never stops.
     const double lowest = 0.1 * freq[band].front();
-    return std::max(lowest, interpolate(vi_grid, freq[band], vi));
+    return std::max(lowest, hermite(vi_grid, freq[band], vi, nullptr));
 }
 
 double Params::frequency_slope(int band, double vi) const
 {
     need_band(band);
-    return slope(vi_grid, freq[band], vi);
+    double derivative = 0.0;
+    hermite(vi_grid, freq[band], vi, &derivative);
+    return derivative;
 }
 
 double Params::int_charge(double vi) const

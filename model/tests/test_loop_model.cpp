@@ -153,6 +153,29 @@ void test_params_one_band()
            "a band without its gain row");
 }
 
+// The ring's table is a cubic Hermite through its points: exact at each point,
+// exact for a parabola on the inner segments, with the slope its derivative,
+// and straight past the ends.
+void test_frequency_curve()
+{
+    Params p = synthetic();
+    const auto parabola = [](double v) { return 5e9 + 8e9 * v - 6e9 * v * v; };
+    const auto rise = [](double v) { return 8e9 - 12e9 * v; };
+    for (std::size_t k = 0; k < p.vi_grid.size(); ++k)
+        p.freq[9][k] = parabola(p.vi_grid[k]);
+    for (std::size_t k = 0; k < p.vi_grid.size(); ++k)
+        near(p.frequency(9, p.vi_grid[k]), parabola(p.vi_grid[k]), 1.0, "through each point");
+    for (std::size_t k = 1; k + 2 < p.vi_grid.size(); ++k) {
+        const double v = 0.5 * (p.vi_grid[k] + p.vi_grid[k + 1]);
+        near(p.frequency(9, v), parabola(v), 1.0, "a parabola on an inner segment");
+        near(p.frequency_slope(9, v), rise(v), 1e3, "slope of a parabola on an inner segment");
+    }
+    const double front = p.vi_grid[0], second = p.vi_grid[1];
+    const double secant = (parabola(second) - parabola(front)) / (second - front);
+    near(p.frequency(9, front - 0.01), parabola(front) - 0.01 * secant, 1.0,
+         "straight below the table");
+}
+
 // The synthetic set with the lines that start with each name replaced
 Params edited(const std::map<std::string, std::string>& replacements)
 {
@@ -588,6 +611,7 @@ int main(int argc, char** argv)
         {"params_round_trip", test_params_round_trip},
         {"params_bad", test_params_bad},
         {"params_one_band", test_params_one_band},
+        {"frequency_curve", test_frequency_curve},
         {"params_net_charge", test_params_net_charge},
         {"open_loop_divider", test_open_loop_divider},
         {"step_sign", test_step_sign},

@@ -42,9 +42,10 @@ class NetCharges(unittest.TestCase):
 
     @staticmethod
     def figures(integral, proportional, drift=0.0):
-        # two windows of five cycles, the first drift per cycle away from the second
-        return {"int_a": 5 * (integral + drift), "int_b": 5 * integral,
-                "prop_a": 5 * proportional, "prop_b": 5 * proportional}
+        # two windows of NET_WINDOW cycles, the first drift per cycle away from the second
+        n = model_fit.NET_WINDOW
+        return {"int_a": n * (integral + drift), "int_b": n * integral,
+                "prop_a": n * proportional, "prop_b": n * proportional}
 
     def test_flat_gives_one_value(self):
         runs = [self.figures(q, 40e-18) for q in (10.0e-18, 10.4e-18, 10.8e-18)]
@@ -68,10 +69,10 @@ class NetCharges(unittest.TestCase):
 
     def test_large_charge_within_one_percent(self):
         runs = [self.figures(10e-18, -800e-18) for _ in self.VIS]
-        runs[1]["prop_a"] = 5 * -805e-18
+        runs[1]["prop_a"] = model_fit.NET_WINDOW * -805e-18
         points, _, proportional = model_fit.net_charges(runs, self.VIS)
         self.assertAlmostEqual(proportional * 1e18, -800.0, places=9)
-        runs[1]["prop_a"] = 5 * -810e-18
+        runs[1]["prop_a"] = model_fit.NET_WINDOW * -810e-18
         with self.assertRaises(BenchError):
             model_fit.net_charges(runs, self.VIS)
 
