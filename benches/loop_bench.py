@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Transistor loop bench: preset for 7 GHz, a 100 ps phase step, lock, and the settled spur."""
 
-import re
 import subprocess
 import sys
 import threading
@@ -11,7 +10,7 @@ from assembly import (controls, inverter, kit, output_load, pll_netlist,
                       start)
 from spicerun import ROOT, BenchError, corner, entry, header, run, workers
 import model_fit
-from model_fit import capacitor, interpolate, read_params
+from model_fit import capacitor, idle_nodes, interpolate, read_params
 from tuning import running_point, tuning_table
 
 F_TARGET = 7.0e9
@@ -184,14 +183,7 @@ def detector_idle(env):
     reset the detector, which moved vi by about 3 mV before the first ref
     edge at tt.
     """
-    text = Path(env["netlist"]).read_text()
-    body = text[text.find(".subckt pfd "):]
-    body = body[:body.find(".ends")]
-    nodes = {"uarm": "{vdd}", "useen": "0", "darm": "{vdd}", "dseen": "0"}
-    for node in nodes:
-        if not re.search(rf"\s{node}\s", body):
-            raise BenchError(f"no node {node} in the detector for its idle state")
-    return " ".join(f"v(xpll.xpfd.{node})={value}" for node, value in nodes.items())
+    return idle_nodes(env, "xpll.xpfd")
 
 
 def transistors(deck, env):

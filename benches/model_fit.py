@@ -269,6 +269,11 @@ def idle_detector(env):
     operating point at ff and -40 C found no solution (NaN from the first
     node on) with either pump.
     """
+    return ".ic " + idle_nodes(env, "xpfd") + "\n"
+
+
+def idle_nodes(env, instance):
+    """Initial values that arm both arms of the detector instance, for an .ic line."""
     text = Path(env["netlist"]).read_text()
     body = text[text.find(".subckt pfd "):]
     body = body[:body.find(".ends")]
@@ -276,7 +281,7 @@ def idle_detector(env):
     for node in nodes:
         if not re.search(rf"\s{node}\s", body):
             raise BenchError(f"no node {node} in the detector for its idle state")
-    return ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in nodes.items()) + "\n"
+    return " ".join(f"v({instance}.{node})={value}" for node, value in nodes.items())
 
 
 def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW, step=NET_STEP):

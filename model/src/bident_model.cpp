@@ -225,13 +225,20 @@ int run_bench(const Options& options)
     return 0;
 }
 
-int run_agree(const Options& options)
+// --band, --trim and --m of a command
+Codes codes_option(const Options& options)
 {
-    const Params params = Params::read(options.text("--params"));
     Codes codes;
     codes.band = options.integer("--band", 0, 15);
     codes.trim = options.integer("--trim", 0, 7);
     codes.m = options.integer("--m", 0, 7);
+    return codes;
+}
+
+int run_agree(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    Codes codes = codes_option(options);
     codes.hold = false;
     const double vi = options.number("--vi");
     const double step = options.number("--step-ps") * 1e-12;
@@ -323,10 +330,7 @@ int run_lock(const Options& options)
 int run_response(const Options& options)
 {
     const Params params = Params::read(options.text("--params"));
-    Codes codes;
-    codes.band = options.integer("--band", 0, 15);
-    codes.trim = options.integer("--trim", 0, 7);
-    codes.m = options.integer("--m", 0, 7);
+    Codes codes = codes_option(options);
     const auto vi = channel_vi(params, codes.band, channel_frequency(params, codes.m));
     if (!vi)
         throw std::runtime_error("the band does not cover the channel");
@@ -459,10 +463,7 @@ double open_loop_vi(const Params& params, const Codes& codes)
 int run_settle(const Options& options)
 {
     const Params params = Params::read(options.text("--params"));
-    Codes codes;
-    codes.band = options.integer("--band", 0, 15);
-    codes.trim = options.integer("--trim", 0, 7);
-    codes.m = options.integer("--m", 0, 7);
+    Codes codes = codes_option(options);
     const double vi = options.number("--vi");
     const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 100.0) * 1e-6;
     const SettledState state = settle(params, codes, vi, stop);

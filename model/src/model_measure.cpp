@@ -220,17 +220,28 @@ Response closed_loop_response(const std::function<double(double)>& gain, double 
     return response;
 }
 
+namespace {
+
+// The loop closed at vi with the codes, its first ref edge at first and fb
+// aligned to it; returns first
+double start_closed(LoopModel& model, const Codes& codes, double vi, double first)
+{
+    Codes closed = codes;
+    closed.hold = false;
+    model.preset(closed, vi, 0.0);
+    model.set_first_reference(first);
+    model.align_fb(first);
+    return first;
+}
+
+}  // namespace
+
 double modulation_gain(const Params& params, const Codes& codes, double vi, double frequency,
                        double amplitude)
 {
     const double period = 1.0 / params.fref;
     LoopModel model(params);
-    Codes closed = codes;
-    closed.hold = false;
-    model.preset(closed, vi, 0.0);
-    const double first = 2.0 * period;
-    model.set_first_reference(first);
-    model.align_fb(first);
+    const double first = start_closed(model, codes, vi, 2.0 * period);
 
     // lock first, then modulate from a ref edge on
     const double start = first + std::round(3e-6 / period) * period;
@@ -340,12 +351,7 @@ SettledState settle(const Params& params, const Codes& codes, double vi, double 
 {
     const double period = 1.0 / params.fref;
     LoopModel model(params);
-    Codes closed = codes;
-    closed.hold = false;
-    model.preset(closed, vi, 0.0);
-    const double first = 2.0 * period;
-    model.set_first_reference(first);
-    model.align_fb(first);
+    const double first = start_closed(model, codes, vi, 2.0 * period);
 
     // Means over 100 edges, 1 us apart, must agree to 0.01 ps and 10 uV. Each
     // chunk stops half a period after a ref edge, so that edge has its fb.
