@@ -129,25 +129,15 @@ def loop_deck(env, codes, vi, vr, ref_delay, tstop, record):
     the start of the ring does not kick the bias gate ibp, whose filter
     would take some 100 ns to forget it while the loop settles.
 
-    With no ref_delay, ref stays idle and a copy of its driver, loaded by a
-    spare detector held in reset, gives the driver's delay instead.
+    With no ref_delay, ref stays idle.
     """
     band, trim = codes
     vdd = env["vdd"]
     if ref_delay is None:
-        source = ("Vref_src ref_src 0 {vdd}\n"
-                  "Vprobe_src probe_src 0 pulse({vdd} 0 1n 15p 15p 2n 4n)\n"
-                  + inverter("xprobe_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "probe_src", "probe")
-                  + "Cw_probe probe 0 {cwire*wirescale}\n"
-                  "xprobe_load vdd_bench 0 probe 0 ctl_hi pu pub pd pdb pfd\n")
-        probe = (f"meas tran src_fall when v(probe_src)={vdd / 2} fall=1\n"
-                 f"meas tran drv_rise when v(probe)={vdd / 2} rise=1\n"
-                 "let drv = drv_rise - src_fall\n"
-                 'echo "driver_s = $&drv"\n')
+        source = "Vref_src ref_src 0 {vdd}\n"
     else:
         source = (f"Vref_src ref_src 0 pulse({{vdd}} 0 {ref_delay:.6e} 15p 15p "
                   f"{0.5 / F_REF - 15e-12:.6e} {1 / F_REF:.6e})\n")
-        probe = ""
     ref = (source + inverter("xref_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "ref_src", "ref")
            + "Cw_ref ref 0 {cwire*wirescale}\nCw_ref_src ref_src 0 {cwire*wirescale}\n")
     drivers = controls(band, trim, M_CODE, 0, supply="vdd_bench")
@@ -170,7 +160,37 @@ Cw_fb fb 0 {{cwire*wirescale}}
 run
 meas tran fb_first when v(fb)={vdd / 2} rise=1
 echo "fb_first_s = $&fb_first"
-{probe}{save}.endc
+{save}.endc
+.end
+"""
+
+
+def driver_deck(env):
+    """A copy of ref's driver loaded by a detector held in reset, for the driver's delay.
+
+    This copy once sat in the loop deck with ref idle, where at ff and -40 C
+    the whole deck found no operating point at two vi points 2 mV apart
+    (gmin and source stepping failed at the copy's output), and without the
+    copy it found one.
+    """
+    vdd = env["vdd"]
+    return f"""ref driver into a detector held in reset
+{header(env)}{kit()}
+Vdd_bench vdd_bench 0 {{vdd}}
+Vhold hold 0 {{vdd}}
+Vprobe_src probe_src 0 pulse({{vdd}} 0 1n 15p 15p 2n 4n)
+{inverter("xprobe_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "probe_src", "probe")}Cw_probe probe 0 {{cwire*wirescale}}
+Cw_probe_src probe_src 0 {{cwire*wirescale}}
+xprobe_load vdd_bench 0 probe 0 hold pu pub pd pdb pfd
+.options method=trap
+.tran 2e-12 2e-9 0 2e-12
+.control
+run
+meas tran src_fall when v(probe_src)={vdd / 2} fall=1
+meas tran drv_rise when v(probe)={vdd / 2} rise=1
+let drv = drv_rise - src_fall
+echo "driver_s = $&drv"
+.endc
 .end
 """
 
@@ -280,6 +300,7 @@ class Background(threading.Thread):
 def first_edge(env, codes, vi, vr, folder):
     """Time of the first fb edge with ref idle, and the delay of ref's driver."""
     figures = run(loop_deck(env, codes, vi, vr, None, FIRST_STOP, False), folder)
+    figures.update(run(driver_deck(env), folder.with_name(folder.name + "_driver")))
     if "fb_first_s" not in figures:
         raise BenchError(f"no fb edge in the first {FIRST_STOP * 1e9:.1f} ns ({folder.name})")
     if "driver_s" not in figures:
