@@ -564,3 +564,17 @@ wait of 25 cycles, and a run whose windows disagree runs again after a wait thre
 longer; the check on the two windows is unchanged. Each run costs some four times
 what a 4 ps run did, so the loop bench's fit reads the net charge at its open-loop
 ``vi`` alone, where its loop settles, and the model bench's fit at the three points.
+
+Loop deck without an operating point at ff and -40 C
+----------------------------------------------------
+
+In the sign-off run of commit 6734e68 the loop bench at ff stopped at the first of its
+runs from the settled state: the loop deck with ``ref`` idle, which also held a copy of
+``ref``'s driver loaded by a spare detector in reset to measure the driver's delay,
+found no operating point ("timestep too small" at the copy's output, after gmin and
+source stepping failed). The same deck 2 mV lower in ``vi``, the first run of the step,
+failed the same way, which the bench reported only later because that run works in the
+background. The deck without the copy and its detector found its operating point, and
+``rshunt``, a smaller ``gmin`` and more iterations did not help with them. The driver's
+delay now comes from a deck of its own with the same driver, wire load and detector
+(5.6 ps at ff, against 6.7 and 8.0 ps from the old decks at tt and ss).
