@@ -452,7 +452,7 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT, net_vis
     run in any other. A table from ring_table over the same bands may be
     handed in when the caller needed it first. net_wait is the number of
     reference cycles that the net charge runs wait before they read, and
-    net_vis their vi points (by default the window's ends and middle).
+    net_vis their vi points (by default the window's middle).
     """
     bands = list(range(BANDS)) if bands is None else list(bands)
     folder = Path(folder)
@@ -485,7 +485,9 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT, net_vis
                  folder / "compliance"))
     jobs.append((hold_deck(env, itrk_guess[1], ci), folder / "hold"))
     jobs.append((vlow_deck(env), folder / "vlow"))
-    net_vis = [0.2, middle, vdd - 0.2] if net_vis is None else list(net_vis)
+    # At 1 ps steps each net charge run costs some 6 CPU minutes, and at the
+    # window's ends and middle they held the model bench to half an hour.
+    net_vis = [middle] if net_vis is None else list(net_vis)
     jobs += [(net_charge_deck(env, itrk_guess[1], vi, pump_vr, net_wait), folder / f"net_{k}")
              for k, vi in enumerate(net_vis)]
     nearest = min(range(len(bands)), key=lambda row: abs(bands[row] - 9))

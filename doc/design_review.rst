@@ -349,8 +349,8 @@ README. P3 and P7 to P10 are covered by later parts that are not built yet, and 
        error nor the spur.
      - Serious
      - The fit measures the net charge of both pumps per reference cycle at coincident
-       edges, at three ``vi`` points in the model bench and at the open-loop ``vi`` in
-       the loop bench, and the model adds it every cycle.
+       edges, at mid-window in the model bench and at the open-loop ``vi`` in the loop
+       bench, and the model adds it every cycle.
      - A unit test with a known net current, ``model_agreement``, and the model's
        settled offset and spur printed by the loop bench.
    * - P7

@@ -538,6 +538,22 @@ moved twice as far; 300 fF and 1 pF read the same as 200 fF. At ff the net charg
 coincident edges behind the detector moved from -23 to -44 aC a cycle (vi 0.2 V, 1 ps
 steps), while the ``cp`` bench's 20 ps pulse row at ff moved from 5.9 to 5.0 aC.
 
+Replica loop of the integral pump after a step of ``vi``
+--------------------------------------------------------
+
+With the dummy capacitor the dummy node integrates the difference of the two currents,
+and with ``Cpg`` integrating the amplifier's output the replica loop had two poles near
+the origin. In the sign-off run of commit 6734e68 the ``pfdcp`` bench, which steps
+``vi`` by 150 mV between its points, failed at every corner: the net charge per cycle
+still swung by hundreds of aC two cycles after each step, and did not rise with the
+offset. Its nominal deck at tt showed the dummy node ringing 140 mV off ``vi`` and still
+23 mV off 38 ns after the step; the loop bench and the fit, whose ``vi`` moves slowly or
+not at all, had not shown it. A 12 kohm resistor in series with ``Cpg`` puts a zero
+under the crossover, and in the same deck the dummy node came within 3 mV of ``vi``
+3 ns after the step. At 5 kohm it still rang for some 15 ns, and at 25 kohm it kept a
+tail of about 1 mV for 30 ns. The charge against the offset stayed as straight (within
+5 % of the slope near zero out to 100 ps either way at tt and ss).
+
 Pump deck without an operating point at ff and -40 C
 ----------------------------------------------------
 
@@ -563,7 +579,9 @@ floor. The net charge runs now take 1 ps steps and windows of ten cycles after t
 wait of 25 cycles, and a run whose windows disagree runs again after a wait three times
 longer; the check on the two windows is unchanged. Each run costs some four times
 what a 4 ps run did, so the loop bench's fit reads the net charge at its open-loop
-``vi`` alone, where its loop settles, and the model bench's fit at the three points.
+``vi`` alone, where its loop settles, and the model bench's fit at mid-window alone:
+with three points a corner the model bench took 27 to 30 minutes in the sign-off run
+of commit 6734e68.
 
 Loop deck without an operating point at ff and -40 C
 ----------------------------------------------------
