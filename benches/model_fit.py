@@ -171,7 +171,9 @@ def pump_deck(env, trim, itrks, vi, vr):
     and vi2i, as in the pump testbench. At ff and -40 C the deck at trim 2
     found no operating point (gmin and source stepping both failed) with both
     pumps on itrk, while either pump alone found one; a 100 Tohm shunt on
-    every node (7 fA at the supply) lets it converge.
+    every node (7 fA at the supply) let it converge. With doubled wire loads
+    the deck at trim 5 failed the same way with the shunt, on the node of the
+    high control driver, and the driver levels as a nodeset let it converge.
     """
     body = []
     for k, itrk in enumerate(itrks):
@@ -182,6 +184,7 @@ def pump_deck(env, trim, itrks, vi, vr):
 Vdd vdd 0 {{vdd}}
 {controls(0, trim, 0, 0)}{pulses()}{pump_block(itrks[0], vi, vr)}.options method=trap
 .options rshunt=1e14
+.nodeset v(ctl_hi)={{vdd}} v(ctl_lo)=0
 .control
 {''.join(body)}.endc
 .end
