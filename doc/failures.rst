@@ -563,7 +563,13 @@ pump deck at trim 2 found no operating point (gmin and source stepping both fail
 one, and more gmin or source steps did not help. A 100 Tohm shunt on every node
 (``rshunt``, 7 fA at the supply) lets it converge. The deck that did converge before
 (the loop bench's fit at ff) read the same pump currents to six digits with and
-without the shunt. Only the pump decks carry it.
+without the shunt. In the doubled-wire run of commit 7424128 the loop bench's pump deck
+at ff, -40 C and trim 5 failed the same way with the shunt, on the node of the high
+control driver, and the two control drivers' levels given as a nodeset let it converge.
+On the deck of the loop bench's fit at ff that converged without either, the nodeset
+moved the fitted integral currents by 0.7, -0.3 and -1.2 % at the three ``itrk``
+points and the proportional ones by under 0.01 %. Only the pump decks carry the shunt
+and the nodeset.
 
 Net charge windows at ff
 ------------------------
