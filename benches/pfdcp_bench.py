@@ -421,17 +421,26 @@ def measure(env, sample, point, scales):
     signoff; its log stays beside the run. When no scale serves, the last
     error stands. Returns the index of the scale that served, the window
     charges and the solved points.
+
+    Each vi point runs in a deck of its own, from its own operating point.
+    With the dummy capacitor of cp_int, a step of vi inside one deck left its
+    replica loop ringing for some 40 ns, and two cycles after the step the
+    net charge still swung by hundreds of aC.
     """
     name, path, vis, delays = sample
     error = None
     for n, scale in enumerate(scales):
-        folder = env["dir"] / (name if n == 0 else f"{name}-pace{scale:g}")
+        base = name if n == 0 else f"{name}-pace{scale:g}"
         try:
-            try:
-                run_first([pfdcp_deck(env, path, point, vis, delays, scale)], folder)
-            except BenchError as failed:
-                raise Stalled(str(failed)) from None
-            results = read_run(folder, delays, env["vdd"])
+            results = []
+            for k, (vi, point_delays) in enumerate(zip(vis, delays)):
+                folder = env["dir"] / f"{base}-vi{k}"
+                try:
+                    run_first([pfdcp_deck(env, path, point, [vi], [point_delays], scale)],
+                              folder)
+                except BenchError as failed:
+                    raise Stalled(str(failed)) from None
+                results += read_run(folder, [point_delays], env["vdd"])
             return n, results, [dict(solve(result, f"{name} at vi {vi:.3f} V"), name=name, vi=vi)
                                 for vi, result in zip(vis, results)]
         except BenchError as caught:

@@ -88,13 +88,12 @@ Nbp pg ma vdd vdd pmos_slvt nfin=4 $ mirror load
 * The pg capacitor sets the dominant pole of the replica loop, about 2 ns to settle at
 * mid trim near 7 GHz. At half this value a long lone pulse slewed pg far enough to
 * move the up current by about 3 % at ff. With the dummy capacitor below, the dummy
-* node integrates too, and with Cpg alone the loop rang for some 40 ns after a step of
-* vi (dummy up to 140 mV off vi at tt); the resistor puts a zero under the crossover,
-* and the same step settled within 3 ns. At 5 kohm it still rang for 15 ns, and at
-* 25 kohm it left a tail of about 1 mV for 30 ns.
-Rpg pg pgc 12k $ zero near 13 MHz with Cpg
-Cpg pgc vdd {1p*cscale}
-Cw_pgc pgc vss {cwire*wirescale}
+* node integrates too, and after a step of vi the loop rings for some 40 ns (dummy up
+* to 140 mV off vi at tt); vi moves at a few mV a microsecond in the loop. A 12 kohm
+* resistor in series with Cpg settled the same step within 3 ns, but then the
+* amplifier chased the dummy node during a long lone pulse and the long-pulse
+* mismatch read 82 % at ff.
+Cpg pg vdd {1p*cscale}
 
 * The dummy capacitor holds the dummy node while only one current is steered to the
 * output, as in cp_prop. Without it a lone up pulse left the sink pulling the dummy
@@ -103,7 +102,7 @@ Cw_pgc pgc vss {cwire*wirescale}
 * quarters of the 2.07 fC that it nets with the dummy held, and in the loop vi moved at
 * 0.76 of the rate that the integral current predicts. With it the charge at ss is
 * within 5 % of the slope between -10 and 10 ps out to 100 ps either way, and the dummy
-* node moves by about 6 mV after a lone 100 ps pulse (tt).
+* node moves by about 4 mV after a lone 100 ps pulse (tt).
 Cdm dummy vss {200f*cscale} $ a fifth of Cpg, as cp_prop's is a quarter of its own
 
 Cw_pa pa vss {cwire*wirescale}

@@ -542,17 +542,25 @@ Replica loop of the integral pump after a step of ``vi``
 --------------------------------------------------------
 
 With the dummy capacitor the dummy node integrates the difference of the two currents,
-and with ``Cpg`` integrating the amplifier's output the replica loop had two poles near
-the origin. In the sign-off run of commit 6734e68 the ``pfdcp`` bench, which steps
-``vi`` by 150 mV between its points, failed at every corner: the net charge per cycle
-still swung by hundreds of aC two cycles after each step, and did not rise with the
-offset. Its nominal deck at tt showed the dummy node ringing 140 mV off ``vi`` and still
-23 mV off 38 ns after the step; the loop bench and the fit, whose ``vi`` moves slowly or
-not at all, had not shown it. A 12 kohm resistor in series with ``Cpg`` puts a zero
-under the crossover, and in the same deck the dummy node came within 3 mV of ``vi``
-3 ns after the step. At 5 kohm it still rang for some 15 ns, and at 25 kohm it kept a
-tail of about 1 mV for 30 ns. The charge against the offset stayed as straight (within
-5 % of the slope near zero out to 100 ps either way at tt and ss).
+and with ``Cpg`` integrating the amplifier's output the replica loop has two poles near
+the origin. In the sign-off run of commit 6734e68 the ``pfdcp`` bench, which stepped
+``vi`` by 150 mV between its points inside one deck, failed at every corner: the net
+charge per cycle still swung by hundreds of aC two cycles after each step, and did not
+rise with the offset. Its nominal deck at tt showed the dummy node ringing 140 mV off
+``vi`` and still 23 mV off 38 ns after the step. The loop bench and the fit, whose
+``vi`` moves by a few mV a microsecond or not at all, had not shown it. In the order
+tried:
+
+1. 12 kohm in series with ``Cpg``, a zero under the crossover (commit 7424128): in the
+   same deck the dummy node came within 3 mV of ``vi`` 3 ns after the step (5 kohm
+   still rang for some 15 ns, 25 kohm kept a tail of about 1 mV for 30 ns), and the
+   ``pfdcp`` bench ran through in the doubled-wire run. But the amplifier then chased
+   the dummy node during a long lone pulse, and the ``cp`` bench's long-pulse
+   mismatch read 82 % at ff (``signoff sim`` of the ``cp`` bench at ff, 0.8 % without
+   the resistor), with the 20 ps pulse row at 11.8 aC. The resistor was taken out.
+2. The ``pfdcp`` bench runs each ``vi`` point in a deck of its own, from its own
+   operating point, so no step of ``vi`` happens inside a run; the cost is the same
+   cycles and two more operating points a sample.
 
 Pump deck without an operating point at ff and -40 C
 ----------------------------------------------------

@@ -81,13 +81,19 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/bident.toml")
     parser.add_argument("--single", default="build/signoff/bident/spec/values.csv")
-    parser.add_argument("--double", default="build/signoff/bident-wire2/spec/values.csv")
+    parser.add_argument("--double", nargs="+", default=["build/signoff/bident-wire2/spec/values.csv"],
+                        help="values.csv files at 0.30 fF; a later file's figure at the same "
+                        "row and corner replaces an earlier one's (a bench run again alone)")
     parser.add_argument("--single-run", required=True, help="words naming the run at 0.15 fF")
     parser.add_argument("--double-run", required=True, help="words naming the run at 0.30 fF")
     parser.add_argument("--out", default="doc/wire_loads.rst")
     args = parser.parse_args()
 
-    lines = table(args.config, read_values(args.single), read_values(args.double))
+    double = defaultdict(dict)
+    for path in args.double:
+        for row, figures in read_values(path).items():
+            double[row].update(figures)
+    lines = table(args.config, read_values(args.single), double)
     missed = sorted({cells[0] for cells in lines if "(missed)" in cells[6]})
     header = ["Row", "Limit", "Corner", "0.15 fF", "Margin", "0.30 fF", "Margin", "Change"]
     text = [
