@@ -35,8 +35,11 @@ def control(name, level):
             f"Cw_{name} {name} 0 {{cwire*wirescale}}\n")
 
 
-def controls(band, trim, m, hold, supply="vdd"):
-    text = drivers(supply)
+def controls(band, trim, m, hold, supply="vdd", ideal=False):
+    """Every static control from the two drivers, or with ideal from two sources."""
+    text = (drivers(supply) if not ideal else
+            "Vctl_hi ctl_hi 0 {vdd}\nVctl_lo ctl_lo 0 0\n"
+            "Cw_ctl_hi ctl_hi 0 {cwire*wirescale}\nCw_ctl_lo ctl_lo 0 {cwire*wirescale}\n")
     for i, level in enumerate(bits(band, 4)):
         text += control(f"b{i}", level)
     for i, level in enumerate(bits(trim, 3)):

@@ -172,8 +172,10 @@ def pump_deck(env, trim, itrks, vi, vr):
     found no operating point (gmin and source stepping both failed) with both
     pumps on itrk, while either pump alone found one; a 100 Tohm shunt on
     every node (7 fA at the supply) let it converge. With doubled wire loads
-    the deck at trim 5 failed the same way with the shunt, on the node of the
-    high control driver, and the driver levels as a nodeset let it converge.
+    the deck at trim 5 failed the same way with the shunt, and in a clean-
+    clone run the deck at trim 4 with the shunt and a nodeset, each time on
+    the drain node of the kit inverter that drives the high controls. The
+    controls here are static levels, so they come from two sources.
     """
     body = []
     for k, itrk in enumerate(itrks):
@@ -182,9 +184,8 @@ def pump_deck(env, trim, itrks, vi, vr):
     return f"""pumps trim {trim}
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
-{controls(0, trim, 0, 0)}{pulses()}{pump_block(itrks[0], vi, vr)}.options method=trap
+{controls(0, trim, 0, 0, ideal=True)}{pulses()}{pump_block(itrks[0], vi, vr)}.options method=trap
 .options rshunt=1e14
-.nodeset v(ctl_hi)={{vdd}} v(ctl_lo)=0
 .control
 {''.join(body)}.endc
 .end
@@ -192,7 +193,11 @@ Vdd vdd 0 {{vdd}}
 
 
 def compliance_deck(env, itrk, vis, vr):
-    """Integral pump current at trim 3 as vi nears each rail."""
+    """Integral pump current at trim 3 as vi nears each rail.
+
+    Its controls come from two sources, as in pump_deck, whose runs of the
+    same blocks at ff and -40 C lost their operating point at the kit driver.
+    """
     body = []
     for k, vi in enumerate(vis):
         body.append(f"alter vvi dc={vi:.4f}\n" + PUMP_MEASURES +
@@ -200,7 +205,7 @@ def compliance_deck(env, itrk, vis, vr):
     return f"""pump compliance
 {header(env)}{kit()}
 Vdd vdd 0 {{vdd}}
-{controls(0, 3, 0, 0)}{pulses()}{pump_block(itrk, vis[0], vr)}.options method=trap
+{controls(0, 3, 0, 0, ideal=True)}{pulses()}{pump_block(itrk, vis[0], vr)}.options method=trap
 .control
 {''.join(body)}.endc
 .end

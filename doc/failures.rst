@@ -576,8 +576,13 @@ at ff, -40 C and trim 5 failed the same way with the shunt, on the node of the h
 control driver, and the two control drivers' levels given as a nodeset let it converge.
 On the deck of the loop bench's fit at ff that converged without either, the nodeset
 moved the fitted integral currents by 0.7, -0.3 and -1.2 % at the three ``itrk``
-points and the proportional ones by under 0.01 %. Only the pump decks carry the shunt
-and the nodeset.
+points and the proportional ones by under 0.01 %. Then in the clean-clone run of commit
+8b5871f the deck at trim 4 failed with both, after its first ``itrk`` point, again on
+the drain node of the kit inverter that drives the high controls. The pump decks' and
+the compliance deck's controls are static levels, so they now come from two ideal
+sources (with the shunt and without the nodeset): all three failing decks then
+converged, and on the deck that had converged without any of this the integral
+currents read as with the nodeset.
 
 Net charge windows at ff
 ------------------------
