@@ -512,7 +512,13 @@ With the loop bench at the trim that the logic's table gives for its band,
    against 0.35831 V linear and 0.35797 V from the check run. The loop bench now
    starts its settled run from the model's settled ``vi`` moved by the model's own
    open-loop error (``vi_open_model_v`` of ``bident-model settle``), no longer by
-   the linear table's.
+   the linear table's. In the clean-clone run of commit f6d106c, with every repair of
+   the notes below, the agreement read 6.7 % at tt, 15.5 % at ss and 21.9 % at ff
+   (band 8, trim 3). At ff the phase figures agree within 8.3 %, but ``vi`` moved
+   1.66 mV on transistors against 2.03 mV in the model over the 202 ns run, and the
+   transistor loop's wander there read 3.9 ps against 1.4 ps in earlier runs. The
+   cause at ff has not been found; the row stands in the pending list with this
+   figure.
 
 Lone pulses in the integral pump
 --------------------------------

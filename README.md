@@ -114,7 +114,7 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 |---|---|---|---|
 | `ring` | command, transistors | tt, ss, ff at -40 and 125 C | range, overlap, band span, supply sensitivity, divider margin, pump tracking |
 | `model` | command, fit from block runs, then the model | tt, ss, ff | lock time, bandwidth, peaking, and the loop equation's bandwidth |
-| `pfdcp` | command, detector and both pumps with threshold mismatch from 16 fixed seeds | tt, ss, ff | static phase error at three `vi` points, net charge at coincident edges, predicted spur |
+| `pfdcp` | command, detector and both pumps with threshold mismatch from 16 fixed seeds, each `vi` point in a run of its own | tt, ss, ff | static phase error at three `vi` points, net charge at coincident edges, predicted spur |
 | `loop` | command, the whole loop on transistors at the band's operating trim, then the model | tt, ss, ff | wander, step, power, agreement with the model, and the spur of a short run started settled |
 | `logic` | command, Verilated logic around the model, and Icarus | none | failures, cases, unknown outputs after reset |
 | `pfd`, `cp`, `div` | ngspice decks | tt, ss, ff (cp also at -40 and 125 C) | detector loaded by both pumps, pumps (with the 20 ps pulse rows), dividers and restorer |
