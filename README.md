@@ -35,30 +35,31 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit 8e0646f (18.5 minutes on 8 cores). The ring, pump, detector, divider and loop
-figures are schematic simulations in ngspice (no layout exists); the lock time and
+commit f6d106c (35.8 minutes on 8 cores). Commit de5a242 after it changes only the
+pending list and a failure note, and no bench. The ring, pump, detector, divider and
+loop figures are schematic simulations in ngspice (no layout exists); the lock time and
 bandwidth figures come from the loop model fitted in the same run; the logic figures
 come from the Verilated logic inside the model and from Icarus. The table was made by
 `tools/results_table.py` from that run's `values.csv`. A missed figure is marked.
 
 | Row | Limit | Figures (corner, temperature) | Source |
 |---|---|---|---|
-| range_low | at most 3.5 GHz | tt -40: 1.763; tt 125: 2.631; ss -40: 1.62; ss 125: 2.266; ff -40: 1.963; ff 125: 3.082 | schematic, ring bench |
-| range_high | at least 7.0 GHz | tt -40: 8.909; tt 125: 8.861; ss -40: 7.905; ss 125: 7.723; ff -40: 10.1; ff 125: 10.11 | schematic, ring bench |
-| band_overlap | at least 15 % | tt -40: 55.53; tt 125: 41.54; ss -40: 48.16; ss 125: 33.22; ff -40: 60.98; ff 125: 47.43 | schematic, ring bench |
-| static_phase_error | at most 15 ps | not measured | schematic, pfdcp bench |
-| lock_time | at most 3.0 us | tt: 2.12; ss: 2.612; ff: 1.708 | model, model bench |
-| bandwidth_min | at least 6 MHz | tt: 7.678; ss: 6.437; ff: 8.772 | model, model bench |
-| bandwidth_max | at most 12 MHz | tt: 9.166; ss: 9.03; ff: 10.5 | model, model bench |
-| peaking | at most 2 dB | tt: 1.01; ss: 0.7524; ff: 1.538 | model, model bench |
+| range_low | at most 3.5 GHz | tt -40: 1.762; tt 125: 2.629; ss -40: 1.619; ss 125: 2.254; ff -40: 1.963; ff 125: 3.082 | schematic, ring bench |
+| range_high | at least 7.0 GHz | tt -40: 8.906; tt 125: 8.859; ss -40: 7.903; ss 125: 7.721; ff -40: 10.1; ff 125: 10.1 | schematic, ring bench |
+| band_overlap | at least 15 % | tt -40: 55.38; tt 125: 41.63; ss -40: 48.04; ss 125: 34.21; ff -40: 60.85; ff 125: 47.42 | schematic, ring bench |
+| static_phase_error | at most 15 ps | tt: 5.699; ss: 3.115; ff: 8.693 | schematic, pfdcp bench |
+| lock_time | at most 3.0 us | tt: 2.084; ss: 2.6; ff: 1.704 | model, model bench |
+| bandwidth_min | at least 6 MHz | tt: 7.832; ss: 6.448; ff: 8.483 | model, model bench |
+| bandwidth_max | at most 12 MHz | tt: 9.147; ss: 9; ff: 10.52 | model, model bench |
+| peaking | at most 2 dB | tt: 1.016; ss: 0.7439; ff: 1.516 | model, model bench |
 | jitter | at most 4 ps | not measured | ISF estimate, jitter bench |
 | jitter_stretch | at most 3 ps (stretch) | not measured | ISF estimate, jitter bench |
-| lock_typical | at most 5 ps | tt: 1.565 | schematic, loop bench |
-| lock_corners | at most 5 ps | tt: 1.565; ss: 1.197; ff: 1.349 | schematic, loop bench |
-| lock_step | at least 80 ps | tt: 99.98; ss: 100; ff: 99.81 | schematic, loop bench |
-| ref_spur | at most -35 dBc | tt: -47.4; ss: -50.42; ff: -38.67 | schematic, loop bench |
-| power | at most 20 mW | tt: 2.81 | schematic, loop bench |
-| model_agreement | at most 20 % | tt: 10.41; ss: 19.99; ff: 11.25 | schematic, loop bench |
+| lock_typical | at most 5 ps | tt: 0.238 | schematic, loop bench |
+| lock_corners | at most 5 ps | tt: 0.238; ss: 0.835; ff: 3.932 | schematic, loop bench |
+| lock_step | at least 80 ps | tt: 99.96; ss: 99.99; ff: 100 | schematic, loop bench |
+| ref_spur | at most -35 dBc | tt: -73.96; ss: -54.45; ff: -55.63 | schematic, loop bench |
+| power | at most 20 mW | tt: 2.827 | schematic, loop bench |
+| model_agreement | at most 20 % | tt: 6.72; ss: 15.5; ff: 21.88 (missed) | schematic, loop bench |
 | logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
 | logic_cases | at least 10 | tt: 57 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
@@ -67,35 +68,47 @@ come from the Verilated logic inside the model and from Icarus. The table was ma
 | logic_hold | at least 0 ns | not measured | routed layout, flow bench |
 | divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
 | pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.5 | schematic, ring bench |
-| reset_overlap_min | at least 15 ps | tt: 19.44; ss: 20.58; ff: 18.18 | schematic, pfd bench |
-| reset_overlap_max | at most 25 ps | tt: 19.44; ss: 20.58; ff: 18.18 | schematic, pfd bench |
-| detector_offset | at most 2 ps | tt: 0; ss: 0.007; ff: 0.004 | schematic, pfd bench |
-| detector_gain_lead | at least 25 ps | tt: 33.39; ss: 36.44; ff: 32.19 | schematic, pfd bench |
-| detector_gain_lead_max | at most 40 ps | tt: 33.39; ss: 36.44; ff: 32.19 | schematic, pfd bench |
-| detector_gain_lag | at least 25 ps | tt: 33.72; ss: 37.26; ff: 32.37 | schematic, pfd bench |
-| detector_gain_lag_max | at most 40 ps | tt: 33.72; ss: 37.26; ff: 32.37 | schematic, pfd bench |
+| reset_overlap_min | at least 15 ps | tt: 19.57; ss: 19.73; ff: 19.5 | schematic, pfd bench |
+| reset_overlap_max | at most 25 ps | tt: 19.57; ss: 19.73; ff: 19.5 | schematic, pfd bench |
+| detector_offset | at most 2 ps | tt: 0.081; ss: 0.108; ff: 0.07 | schematic, pfd bench |
+| detector_gain_lead | at least 25 ps | tt: 30.22; ss: 30.82; ff: 29.98 | schematic, pfd bench |
+| detector_gain_lead_max | at most 40 ps | tt: 30.22; ss: 30.82; ff: 29.98 | schematic, pfd bench |
+| detector_gain_lag | at least 25 ps | tt: 30.14; ss: 30.57; ff: 30.01 | schematic, pfd bench |
+| detector_gain_lag_max | at most 40 ps | tt: 30.14; ss: 30.57; ff: 30.01 | schematic, pfd bench |
 | detector_hold | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, pfd bench |
-| prop_pump_match | at most 12 % | tt: 1.24; ss: 6.044; ff: 0.8241 | schematic, cp bench |
-| int_pump_match | at most 12 % | tt: 3.504; ss: 7.382; ff: 2.224 | schematic, cp bench |
-| int_pump_hold | at most 0.1 uA | tt: 0.0004918; ss: 0.001209; ff: 0.0002426 | schematic, cp bench |
-| prop_pump_pulse | at most 20 % | tt: 6.733; ss: 10.31; ff: 14.58 | schematic, cp bench |
+| prop_pump_match | at most 12 % | tt: 1.23; ss: 6.051; ff: 0.8025 | schematic, cp bench |
+| int_pump_match | at most 12 % | tt: 1.774; ss: 4.196; ff: 0.8354 | schematic, cp bench |
+| int_pump_hold | at most 0.1 uA | tt: 0.000354; ss: 0.001437; ff: 0.0004147 | schematic, cp bench |
+| prop_pump_pulse | at most 20 % | tt: 8.033; ss: 13.95; ff: 13.57 | schematic, cp bench |
+| int_pump_pulse | at most 12 aC | tt: 3.954; ss: 6.545; ff: 5.028 | schematic, cp bench |
 | restorer_duty | at most 5 % | tt: 1.229; ss: 1.395; ff: 1.633 | schematic, div bench |
 | div2_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
 | divm_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
-| int_pump_leak | at most 1 ps | tt -40: 0.03804; tt 125: 0.1751; ss -40: 0.02415; ss 125: 0.105; ff -40: 0.06276; ff 125: 0.2566 | schematic, cp bench |
-| range_margin_low | at least 5 % | tt -40: 49.64; tt 125: 24.83; ss -40: 53.71; ss 125: 35.25; ff -40: 43.91; ff 125: 11.95 | schematic, ring bench |
-| range_margin_high | at least 5 % | tt -40: 27.27; tt 125: 26.58; ss -40: 12.93; ss 125: 10.32; ff -40: 44.35; ff 125: 44.37 | schematic, ring bench |
-| band_span | at least 1.0 | tt -40: 1.553; tt 125: 1.192; ss -40: 1.346; ss 125: 1.06; ff -40: 1.735; ff 125: 1.315 | schematic, ring bench |
-| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.287; tt 125: 1.018; ss -40: 0.556; ss 125: 2.577; ff -40: 0.814; ff 125: 0.142 | schematic, ring bench |
-| bandwidth_equation | at most 15 % | tt: 9.395; ss: 9.452; ff: 10.43 | model, model bench |
+| int_pump_leak | at most 1 ps | tt -40: 0.02562; tt 125: 0.09727; ss -40: 0.01921; ss 125: 0.1194; ff -40: 0.0374; ff 125: 0.08869 | schematic, cp bench |
+| range_margin_low | at least 5 % | tt -40: 49.65; tt 125: 24.9; ss -40: 53.74; ss 125: 35.6; ff -40: 43.91; ff 125: 11.96 | schematic, ring bench |
+| range_margin_high | at least 5 % | tt -40: 27.23; tt 125: 26.55; ss -40: 12.9; ss 125: 10.3; ff -40: 44.26; ff 125: 44.33 | schematic, ring bench |
+| band_span | at least 1.0 | tt -40: 1.543; tt 125: 1.185; ss -40: 1.34; ss 125: 1.058; ff -40: 1.728; ff 125: 1.307 | schematic, ring bench |
+| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.271; tt 125: 1; ss -40: 0.555; ss 125: 2.573; ff -40: 0.787; ff 125: 0.124 | schematic, ring bench |
+| bandwidth_equation | at most 15 % | tt: 9.307; ss: 9.237; ff: 10.75 | model, model bench |
 
-The transistor loop at 7 GHz (band 10 at tt, 13 at ss, 8 at ff, trim 3) started
-with a 100 ps phase step and `vi` 2 mV below its open-loop point; `vi` moved back at 0.86,
-0.87 and 0.73 times the rate that the integral pump's current predicts about the run's
-static error, and the power at tt was 2.81 mW (same run). The plots in
-`doc/plots` are `tuning.png` (the model's fitted tuning tables in `tests/cases`, seven `vi` points a band at tt 25 C, ss 125 C and ff -40 C), `lock.png` (loop bench at tt,
-ss and ff, with the model started from the same state) and `bandwidth.png` (the model
-on the parameter sets in `tests/cases`, trimmed and at trim 3).
+The transistor loop at 7 GHz ran band 10 at tt, 13 at ss and 8 at ff, each at the trim
+that the logic's table gives for its band (3, 7 and 3), from a 100 ps phase step with
+`vi` 2 mV below its open-loop point. `vi` moved back at 8.50, 11.21 and 6.58 mV/us
+against 8.36, 11.32 and 6.66 mV/us that the integral pump's current predicts about the
+run's static error, and the power at tt was 2.83 mW (same run). `ref_spur` is read
+from a run of 20 reference cycles started from the model's settled `vi` and phase
+offset; beside it the long step run read -62.7, -54.8 and -47.7 dBc, the model's
+settled state predicts -71.8, -57.2 and -52.4 dBc, and the `pfdcp` bench predicts
+-45.5, -39.3 and -41.2 dBc from the proportional pump's charge at its worst
+mismatched offset. `static_phase_error` is the worst of 16 seeds of threshold
+mismatch at three `vi` points; without mismatch the offset at which the integral pump
+nets no charge is at most 1.7, 1.8 and 3.7 ps in magnitude. `model_agreement` is missed at ff and stands in the
+pending list. The plots in
+`doc/plots` are `tuning.png` (the model's fitted tuning tables in `tests/cases`, seven
+`vi` points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the
+sign-off run of commit 6734e68), `lock.png` (loop bench at tt, ss and ff in the run
+above, with the model started from the same state) and `bandwidth.png` (the model on
+the parameter sets in `tests/cases`, trimmed and at trim 3).
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their reasons.
@@ -122,7 +135,9 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 Nothing analog is drawn on ASAP7, so the layout step doubles every wire load instead:
 `make wire-loads` runs the whole sign-off again with `-D wire=2` (0.30 fF on every
 local net, against the specified 0.15 fF) and writes `doc/wire_loads.rst`, which lists
-every row's figure and margin at both loads. Every netlist writes its wire loads as
+every row's figure and margin at both loads. That file is not written yet: the
+doubled-wire run of the final circuits has not been made (`layout_cwire` in the
+pending list). Every netlist writes its wire loads as
 `{cwire*wirescale}`, and the `[vars]` entry `wire` picks the file that sets
 `wirescale` (`signoff/wire_1.spice` or `signoff/wire_2.spice`).
 
@@ -146,16 +161,27 @@ bench runs its ngspice workers (`BIDENT_WORKERS`) one thread each.
 ## Simulation cost
 
 signoff runs up to eight bench instances side by side and starts them in the order of
-the specification's rows, so the ring bench (six points) and the model bench come first
-and the loop bench starts when the first of them ends. Each instance keeps one ngspice
-worker (`BIDENT_WORKERS`, default 1; the make targets give a single bench 4). The
-costs that set the length of a sign-off run, in ngspice CPU time:
+the specification's rows, so the ring bench (six points), the `pfdcp` bench and the
+model bench come first and the loop bench starts when the first of them ends. Each
+instance keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a
+single bench 4), and the loop bench runs its fit beside its transistor run. The costs
+that set the length of a sign-off run, in ngspice CPU time, from the bench times that
+`.ci/run` printed in the clean-clone run of commit f6d106c:
 
 | Part | Cost | Why |
 |---|---|---|
-| ring bench, one point | about 5 to 6 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
-| model bench, one corner | about 8 to 9 CPU minutes | tuning table at seven `vi` points over 16 bands, then the block decks |
-| loop bench, one corner | about 12 to 14 CPU minutes | band choice and one band's table (about 2 minutes), then the transistor run, 202 ns at about 3.2 CPU seconds a nanosecond (5.6 before the start-up fix of the failure notes) |
+| ring bench, one point | 6.4 to 7.6 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
+| `pfdcp` bench, one corner | 10.1 to 23.2 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
+| model bench, one corner | 16.8 to 19.8 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, and one net charge run of 1 ps steps over 45 reference cycles |
+| loop bench, one corner | 25.7 to 29.2 CPU minutes | band choice and one band's table, the transistor step run (202 ns at 3.5 to 3.8 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
+
+That run took 35.8 minutes from the first bench's start to the last one's end, over the
+30 minutes that the work asked for: the `pfdcp` bench at ff, which starts when a ring
+point ends, ran 29 minutes on its one worker, and the loop benches 18.5 to 19.5. Since
+the 18.5-minute run of commit 8e0646f the `pfdcp` bench, the loop bench's settled run
+and the net charge runs of 1 ps steps (failure notes, net charge windows at ff) were
+added. A doubled-wire run at the lowest scheduling priority ran beside it for most of
+its length (and was stopped unfinished), so these times may read somewhat long.
 
 The tuning decks of the fits leave `divm` off div2's output: the ring does not see it,
 and the frequencies and mean `vr` came out the same to five digits in half the time. The
