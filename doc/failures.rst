@@ -495,12 +495,13 @@ With the loop bench at the trim that the logic's table gives for its band,
 1. Sign-off run of commit 5a1f4df: 22.6 % at ss (band 13, trim 7), where the run at
    trim 3 had read 20.0 %. The sign-off run of commit 63579e0, with the same circuits,
    read 31.7 % at tt (band 10, trim 3) and 22.6 % at ss, and gave no figure at ff
-   (see the two notes that follow this one). Over the 202 ns run the transistor ``vi``
+   (notes on the pump deck's operating point and the net charge windows, below). Over
+   the 202 ns run the transistor ``vi``
    moved at 0.69 (tt) and 0.76 (ss) of the rate that the fitted integral current
    predicts, while the model's ``vi`` follows the fit. The cause was in ``cp_int``
    (next note).
-2. ``cp_int`` with its dummy capacitor (working tree of this change, ``signoff sim``
-   of the loop bench at ss): the transistor ``vi`` moved at 11.21 mV/us against 11.32
+2. ``cp_int`` with its dummy capacitor (the tree that became commit 10e629f, before
+   the model change, ``signoff sim`` of the loop bench at ss): the transistor ``vi`` moved at 11.21 mV/us against 11.32
    predicted, but the agreement read 29.5 %, all of it from ``vi``: the model's ``vi``
    stopped 0.7 mV under the transistors'. The model read its ring's frequency
    linearly between table points 66 mV apart, which put band 13's 7 GHz point at
