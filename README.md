@@ -36,7 +36,8 @@ block simulations at each corner.
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
 commit f6d106c (35.8 minutes on 8 cores). Commit de5a242 after it changes only the
-pending list and a failure note, and no bench. The ring, pump, detector, divider and
+pending list and a failure note, and its own clean-clone run of `.ci/run` ended
+`SIGNOFF OPEN` in 36.0 minutes with the same `values.csv`. The ring, pump, detector, divider and
 loop figures are schematic simulations in ngspice (no layout exists); the lock time and
 bandwidth figures come from the loop model fitted in the same run; the logic figures
 come from the Verilated logic inside the model and from Icarus. The table was made by
