@@ -29,8 +29,8 @@ NET_STEP = "1p"
 NET_SETTLED = 1e-18
 PROP_SETTLED = 5e-18
 NET_NAMES = ["int_a", "int_b", "prop_a", "prop_b"]
-# A point whose two windows disagree runs again with a wait three times longer.
-NET_RETRIES = [(3 * NET_WAIT, NET_WINDOW, NET_STEP)]
+# A point whose two windows disagree runs again once, with this longer wait.
+NET_RETRY_WAIT = 3 * NET_WAIT
 
 
 def vi_grid(vdd):
@@ -292,14 +292,13 @@ def idle_nodes(env, instance):
     return " ".join(f"v({instance}.{node})={value}" for node, value in nodes.items())
 
 
-def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW, step=NET_STEP):
+def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW):
     """Both pumps behind the detector with coincident ref and fb, vi and vr held.
 
     The charge into vi and vr is read over two windows of window reference
     cycles each, the first from cycle wait on, so the caller can see whether
     cp_int's replica amplifier had settled. Window edges fall 1 ns before a
     rising edge. The detector's up and dn widths come from the last cycle.
-    step is the largest time step.
     """
     half = env["vdd"] / 2
     period = 1 / FREF
@@ -324,7 +323,7 @@ Cw_dnb dnb 0 {{cwire*wirescale}}
 * within 0.5 % of 0.5 ps steps at tt, but wandered at ff (NET_STEP). A tighter
 * reltol lost the operating point at 30 uA of itrk.
 .options chgtol=1e-18
-.tran 1p {end + 0.1e-9:.4e} 0 {step}
+.tran 1p {end + 0.1e-9:.4e} 0 {NET_STEP}
 .control
 run
 let tlast = time[length(time)-1]
@@ -405,7 +404,6 @@ def half_point(points, currents, middle):
 
 
 def net_settled(figures, window=NET_WINDOW):
-    window = figures.get("window", window)
     """Whether both pumps' charge a cycle agrees over the two windows of a net charge run.
 
     The limit is each pump's floor or 1 % of the later window, whichever is
@@ -432,14 +430,13 @@ def net_charges(runs, vis, window=NET_WINDOW):
     integral, proportional = [], []
     for vi, figures in zip(vis, runs):
         need(figures, NET_NAMES, f"net charge at vi {vi:.3f}")
-        span = figures.get("window", window)
-        if not net_settled(figures, span):
-            readings = ", ".join(f"{name} {figures[name] / span * 1e18:.2f}"
+        if not net_settled(figures, window):
+            readings = ", ".join(f"{name} {figures[name] / window * 1e18:.2f}"
                                  for name in NET_NAMES)
             raise BenchError(f"net charge at vi {vi:.3f} not settled after the wait "
                              f"(aC a cycle: {readings})")
-        integral.append(figures["int_b"] / span)
-        proportional.append(figures["prop_b"] / span)
+        integral.append(figures["int_b"] / window)
+        proportional.append(figures["prop_b"] / window)
     if max(integral) - min(integral) <= NET_SETTLED:
         points, integral = [vis[len(vis) // 2]], [sum(integral) / len(integral)]
     else:
@@ -573,20 +570,15 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT, net_vis
     hold_tau = times[last] / math.log(span / (hold[f"vi_{last}"] - vlow))
 
     # net charge runs whose windows disagree run again with a longer wait
-    for wait, window, step in NET_RETRIES:
-        again = [k for k, figures in enumerate(net_runs)
-                 if all(name in figures for name in NET_NAMES) and not net_settled(figures)]
-        if not again:
-            break
-        for k in again:
-            print(f"net charge at vi {net_vis[k]:.3f} not settled, again with {step} steps, "
-                  f"a wait of {wait} cycles and windows of {window}", file=sys.stderr)
-        redo = run_many([(net_charge_deck(env, itrk_guess[1], net_vis[k], pump_vr, wait,
-                                          window, step),
-                          folder / f"net_{k}_wait{wait}_{step}") for k in again], workers)
-        for k, figures in zip(again, redo):
-            figures["window"] = window
-            net_runs[k] = figures
+    again = [k for k, figures in enumerate(net_runs)
+             if all(name in figures for name in NET_NAMES) and not net_settled(figures)]
+    for k in again:
+        print(f"net charge at vi {net_vis[k]:.3f} not settled, again with a wait of "
+              f"{NET_RETRY_WAIT} cycles", file=sys.stderr)
+    redo = run_many([(net_charge_deck(env, itrk_guess[1], net_vis[k], pump_vr, NET_RETRY_WAIT),
+                      folder / f"net_{k}_wait{NET_RETRY_WAIT}") for k in again], workers)
+    for k, figures in zip(again, redo):
+        net_runs[k] = figures
 
     # detector widths at mid window, net charges at every point
     detector = net_runs[len(net_runs) // 2]

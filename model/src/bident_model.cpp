@@ -445,21 +445,6 @@ int run_trims(const Options& options)
 
 // Settled state of a preset loop. The offset is the mean t_fb - t_ref,
 // positive when fb lags, as bident-measure's phase_sign counts it.
-// vi at which the model's free-running ring meets the channel, by bisection
-// inside the window, where the fitted frequency rises with vi
-double open_loop_vi(const Params& params, const Codes& codes)
-{
-    const double target = 2.0 * (7 + codes.m) * params.fref;
-    double low = params.window_low, high = params.window_high;
-    if (params.frequency(codes.band, low) > target || params.frequency(codes.band, high) < target)
-        throw std::runtime_error("the band does not reach the channel inside the vi window");
-    for (int step = 0; step < 60; ++step) {
-        const double middle = 0.5 * (low + high);
-        (params.frequency(codes.band, middle) < target ? low : high) = middle;
-    }
-    return 0.5 * (low + high);
-}
-
 int run_settle(const Options& options)
 {
     const Params params = Params::read(options.text("--params"));
@@ -468,7 +453,10 @@ int run_settle(const Options& options)
     const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 100.0) * 1e-6;
     const SettledState state = settle(params, codes, vi, stop);
     print("vi_settled_v", state.vi);
-    print("vi_open_model_v", open_loop_vi(params, codes));
+    const auto open = channel_vi(params, codes.band, 2.0 * (7 + codes.m) * params.fref);
+    if (!open)
+        throw std::runtime_error("the band does not reach the channel inside the vi window");
+    print("vi_open_model_v", *open);
     print("static_offset_ps", state.offset * 1e12);
     print("static_offset_formula_ps", static_offset_formula(params, codes, state.vi) * 1e12);
     print("prop_charge_ac", state.prop_charge * 1e18);
