@@ -127,16 +127,6 @@ def clock(name, delays, vdd):
     return f"V{name}_src {name}_src 0 pwl({pairs})\n"
 
 
-def staircase(vis, points):
-    """vi of each point, ramped between the last window before it and its first ref edge."""
-    levels = [(0.0, vis[0])]
-    for vi, steps in list(zip(vis, points))[1:]:
-        ramp = edge(steps[0][1]) - 0.95e-9
-        levels += [(ramp, levels[-1][1]), (ramp + 0.8e-9, vi)]
-    pairs = " ".join(f"{t:.7e} {v:.5f}" for t, v in levels)
-    return f"Vvi vi 0 pwl({pairs})\n"
-
-
 def window_span(k):
     return edge(k) - PERIOD / 4, edge(k) + 3 * PERIOD / 4
 
@@ -183,8 +173,8 @@ def idle_detector():
     return ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in nodes.items()) + "\n"
 
 
-def pfdcp_deck(env, netlist, point, vis, delays, scale=1.0):
-    """Detector and both pumps stepped through the vi points and fb delays.
+def pfdcp_deck(env, netlist, point, vi, delays, scale=1.0):
+    """Detector and both pumps at one vi, stepped through the fb delays.
 
     bias, bands and vi2i make itrk as in the loop. vi2i sees the 7 GHz vi, so
     itrk stays at its 7 GHz value while cp_int's output moves across the
@@ -193,7 +183,7 @@ def pfdcp_deck(env, netlist, point, vis, delays, scale=1.0):
     proportional pump's current alone.
     """
     vdd = env["vdd"]
-    points, cycles = plan(delays)
+    points, cycles = plan([delays])
     fb = fb_delays(points, cycles)
     tstop = edge(cycles) - PERIOD / 4
     wires = "".join(f"Cw_{n} {n} 0 {{cwire*wirescale}}\n"
@@ -205,7 +195,8 @@ def pfdcp_deck(env, netlist, point, vis, delays, scale=1.0):
 {kit()}
 Vdd vdd 0 {{vdd}}
 Vdd_bench vdd_bench 0 {{vdd}}
-{controls(point['band'], point['trim'], 0, 0, supply="vdd_bench")}{clock("ref", [0.0] * (cycles + 1), vdd)}{clock("fb", fb, vdd)}{inverter("xref_drv", DRIVER, "vdd_bench", "ref_src", "ref")}{inverter("xfb_drv", DRIVER, "vdd_bench", "fb_src", "fb")}{staircase(vis, points)}Vvi_op vi_op 0 {point['vi']:.5f}
+{controls(point['band'], point['trim'], 0, 0, supply="vdd_bench")}{clock("ref", [0.0] * (cycles + 1), vdd)}{clock("fb", fb, vdd)}{inverter("xref_drv", DRIVER, "vdd_bench", "ref_src", "ref")}{inverter("xfb_drv", DRIVER, "vdd_bench", "fb_src", "fb")}Vvi vi 0 {vi:.5f}
+Vvi_op vi_op 0 {point['vi']:.5f}
 Vvr vr 0 {point['vr']:.5f}
 Vvr_src vr_src 0 {point['vr']:.5f}
 xbias vdd 0 ibp vlow bias
@@ -254,7 +245,7 @@ def width(time, values, begin, level):
 
 
 def read_run(folder, delays, vdd):
-    """Charges into vi and vr and the up-minus-dn width at each vi point and fb delay.
+    """Charges into vi and vr and the up-minus-dn width at each fb delay of one vi.
 
     Each holds, for every delay, its last window's value, and the first
     window's charges for the check that the pumps have settled.
@@ -264,7 +255,7 @@ def read_run(folder, delays, vdd):
         if name not in wave:
             raise BenchError(f"{folder}: no {name} in the waveform")
     time = numpy.array(wave["time"])
-    points, cycles = plan(delays)
+    points, cycles = plan([delays])
     if time[-1] < edge(cycles) - PERIOD / 4 - 1e-12:
         raise BenchError(f"{folder}: run stopped at {time[-1]:.4e} s")
     currents = {name: numpy.array(wave[name]) for name in ("i(vvi)", "i(vvr)")}
@@ -436,11 +427,11 @@ def measure(env, sample, point, scales):
             for k, (vi, point_delays) in enumerate(zip(vis, delays)):
                 folder = env["dir"] / f"{base}-vi{k}"
                 try:
-                    run_first([pfdcp_deck(env, path, point, [vi], [point_delays], scale)],
+                    run_first([pfdcp_deck(env, path, point, vi, point_delays, scale)],
                               folder)
                 except BenchError as failed:
                     raise Stalled(str(failed)) from None
-                results += read_run(folder, [point_delays], env["vdd"])
+                results += read_run(folder, point_delays, env["vdd"])
             return n, results, [dict(solve(result, f"{name} at vi {vi:.3f} V"), name=name, vi=vi)
                                 for vi, result in zip(vis, results)]
         except BenchError as caught:

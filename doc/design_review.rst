@@ -334,9 +334,10 @@ README. P3 and P7 to P10 are covered by later parts that are not built yet, and 
      - Moderate
      - The pfd bench loads every detector with both real pumps, and the reset path was
        made less sensitive to wire load.
-     - The pfd rows at tt, ss and ff in the sign-off run. The doubled-wire run of the
-       final circuits (``make wire-loads``, ``doc/wire_loads.rst``) is not made yet
-       (``layout_cwire`` in the pending list).
+     - The pfd rows at tt, ss and ff in the sign-off run, and the same rows with every
+       wire load doubled (``make wire-loads``, Wire loads doubled): in the doubled-wire
+       run of commit ed02715 the overlap reads 19.8 to 19.9 ps and the detector offset
+       at most 0.12 ps at tt, ss and ff (schematic).
    * - P5
      - Every tuning deck held the bias gate with a 1 uF capacitor, so the supply figure,
        the range and the fit were measured on a circuit that is not the product.

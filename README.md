@@ -136,9 +136,13 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 Nothing analog is drawn on ASAP7, so the layout step doubles every wire load instead:
 `make wire-loads` runs the whole sign-off again with `-D wire=2` (0.30 fF on every
 local net, against the specified 0.15 fF) and writes `doc/wire_loads.rst`, which lists
-every row's figure and margin at both loads. That file is not written yet: the
-doubled-wire run of the final circuits has not been made (`layout_cwire` in the
-pending list). Every netlist writes its wire loads as
+every row's figure and margin at both loads. Its last run pairs the clean-clone run of
+commit de5a242 with a doubled-wire run of commit ed02715 (the same circuits and
+benches): no row that holds at 0.15 fF is missed at 0.30 fF. The largest moves are the
+settled spur (-74.0 to -58.2 dBc at tt, -54.5 to -68.5 at ss, -55.6 to -51.0 at ff, all
+at least 16 dB inside the limit) and `model_agreement` at ff (21.9 to 26.1 %, already
+pending); the reset overlap grows by 0.2 to 0.3 ps and `int_pump_pulse` by at most
+1.5 aC (8.1 aC at ss). Every netlist writes its wire loads as
 `{cwire*wirescale}`, and the `[vars]` entry `wire` picks the file that sets
 `wirescale` (`signoff/wire_1.spice` or `signoff/wire_2.spice`).
 
