@@ -37,7 +37,9 @@ block simulations at each corner.
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
 commit f6d106c (35.8 minutes on 8 cores). Commit de5a242 after it changes only the
 pending list and a failure note, and its own clean-clone run of `.ci/run` ended
-`SIGNOFF OPEN` in 36.0 minutes with the same `values.csv`. The ring, pump, detector, divider and
+`SIGNOFF OPEN` in 36.0 minutes with the same `values.csv`, as did the clean-clone run of
+commit da4c615 (the layout step's table, and the `pfdcp` deck written for one `vi`),
+27.8 minutes with nothing else running. The ring, pump, detector, divider and
 loop figures are schematic simulations in ngspice (no layout exists); the lock time and
 bandwidth figures come from the loop model fitted in the same run; the logic figures
 come from the Verilated logic inside the model and from Icarus. The table was made by
@@ -171,22 +173,23 @@ model bench come first and the loop bench starts when the first of them ends. Ea
 instance keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a
 single bench 4), and the loop bench runs its fit beside its transistor run. The costs
 that set the length of a sign-off run, in ngspice CPU time, from the bench times that
-`.ci/run` printed in the clean-clone run of commit f6d106c:
+`.ci/run` printed in the clean-clone run of commit da4c615, alone on the machine:
 
 | Part | Cost | Why |
 |---|---|---|
-| ring bench, one point | 6.4 to 7.6 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
-| `pfdcp` bench, one corner | 10.1 to 23.2 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
-| model bench, one corner | 16.8 to 19.8 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, and one net charge run of 1 ps steps over 45 reference cycles |
-| loop bench, one corner | 25.7 to 29.2 CPU minutes | band choice and one band's table, the transistor step run (202 ns at 3.5 to 3.8 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
+| ring bench, one point | 5.2 to 6.2 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
+| `pfdcp` bench, one corner | 8.1 to 17.6 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
+| model bench, one corner | 13.3 to 14.9 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, and one net charge run of 1 ps steps over 45 reference cycles |
+| loop bench, one corner | 20.5 to 22.1 CPU minutes | band choice and one band's table, the transistor step run (202 ns at 2.8 to 3.1 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
 
-That run took 35.8 minutes from the first bench's start to the last one's end, over the
-30 minutes that the work asked for: the `pfdcp` bench at ff, which starts when a ring
-point ends, ran 29 minutes on its one worker, and the loop benches 18.5 to 19.5. Since
-the 18.5-minute run of commit 8e0646f the `pfdcp` bench, the loop bench's settled run
-and the net charge runs of 1 ps steps (failure notes, net charge windows at ff) were
-added. A doubled-wire run at the lowest scheduling priority ran beside it for most of
-its length (and was stopped unfinished), so these times may read somewhat long.
+That run took 27.0 minutes from the first bench's start to the last one's end (27.8
+minutes for the whole of `.ci/run`), inside the 30-minute budget of CI on 8 cores. The
+`pfdcp` bench at ff, which starts when a ring point ends, sets the length: 21.7 minutes
+on its one worker from minute 5.2. The clean-clone runs of commits f6d106c and de5a242
+took 35.8 and 36.0 minutes, with another sign-off run at the lowest scheduling priority
+beside them for most of their length. A model bench whose net charge windows disagree
+runs that charge again over 95 cycles, which adds about 10 minutes to its corner: the
+doubled-wire run of commit ed02715 did so at ff and took 36.8 minutes.
 
 The tuning decks of the fits leave `divm` off div2's output: the ring does not see it,
 and the frequencies and mean `vr` came out the same to five digits in half the time. The
