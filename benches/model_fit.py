@@ -292,17 +292,18 @@ def idle_nodes(env, instance):
     return " ".join(f"v({instance}.{node})={value}" for node, value in nodes.items())
 
 
-def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT, window=NET_WINDOW):
+def net_charge_deck(env, itrk, vi, vr, wait=NET_WAIT):
     """Both pumps behind the detector with coincident ref and fb, vi and vr held.
 
-    The charge into vi and vr is read over two windows of window reference
+    The charge into vi and vr is read over two windows of NET_WINDOW reference
     cycles each, the first from cycle wait on, so the caller can see whether
     cp_int's replica amplifier had settled. Window edges fall 1 ns before a
     rising edge. The detector's up and dn widths come from the last cycle.
     """
     half = env["vdd"] / 2
     period = 1 / FREF
-    first, middle, end = wait * period, (wait + window) * period, (wait + 2 * window) * period
+    first, middle, end = (wait * period, (wait + NET_WINDOW) * period,
+                          (wait + 2 * NET_WINDOW) * period)
     last = end - period + 0.5e-9
     return f"""net charge at coincident edges
 {header(env)}{kit()}
@@ -403,7 +404,7 @@ def half_point(points, currents, middle):
     return points[-1]
 
 
-def net_settled(figures, window=NET_WINDOW):
+def net_settled(figures):
     """Whether both pumps' charge a cycle agrees over the two windows of a net charge run.
 
     The limit is each pump's floor or 1 % of the later window, whichever is
@@ -412,14 +413,14 @@ def net_settled(figures, window=NET_WINDOW):
     -94.7 and -95.9 aC), so its floor is PROP_SETTLED.
     """
     for name, floor in (("int", NET_SETTLED), ("prop", PROP_SETTLED)):
-        early = figures[f"{name}_a"] / window
-        late = figures[f"{name}_b"] / window
+        early = figures[f"{name}_a"] / NET_WINDOW
+        late = figures[f"{name}_b"] / NET_WINDOW
         if abs(late - early) > max(floor, 0.01 * abs(late)):
             return False
     return True
 
 
-def net_charges(runs, vis, window=NET_WINDOW):
+def net_charges(runs, vis):
     """Net charge per cycle into vi at each point and into vr, from net_charge_deck runs.
 
     The later window counts, and a run that net_settled refuses stops the fit,
@@ -430,13 +431,13 @@ def net_charges(runs, vis, window=NET_WINDOW):
     integral, proportional = [], []
     for vi, figures in zip(vis, runs):
         need(figures, NET_NAMES, f"net charge at vi {vi:.3f}")
-        if not net_settled(figures, window):
-            readings = ", ".join(f"{name} {figures[name] / window * 1e18:.2f}"
+        if not net_settled(figures):
+            readings = ", ".join(f"{name} {figures[name] / NET_WINDOW * 1e18:.2f}"
                                  for name in NET_NAMES)
             raise BenchError(f"net charge at vi {vi:.3f} not settled after the wait "
                              f"(aC a cycle: {readings})")
-        integral.append(figures["int_b"] / window)
-        proportional.append(figures["prop_b"] / window)
+        integral.append(figures["int_b"] / NET_WINDOW)
+        proportional.append(figures["prop_b"] / NET_WINDOW)
     if max(integral) - min(integral) <= NET_SETTLED:
         points, integral = [vis[len(vis) // 2]], [sum(integral) / len(integral)]
     else:

@@ -86,29 +86,26 @@ def mismatch(text, seed, sigma):
 # Deck
 
 def plan(delays):
-    """Cycles of each vi point: its fb delays and the one-cycle windows at each.
+    """Cycles of one vi point: its fb delays and the one-cycle windows at each.
 
-    delays holds one list of fb delays (fb behind ref) for each vi point. The
-    first delay runs SETTLE_CYCLES and has two windows, whose difference is
-    the check that the pumps have settled after the vi step and a measure of
-    the numerical scatter. Every later delay runs RESETTLE_CYCLES and has one
-    window. Returns the points, each a list of (delay, first cycle, window
-    cycles), and the number of cycles.
+    delays lists the fb delays (fb behind ref). The first delay runs
+    SETTLE_CYCLES and has two windows, whose difference is the check that the
+    pumps have settled from the operating point and a measure of the
+    numerical scatter. Every later delay runs RESETTLE_CYCLES and has one
+    window. Returns the steps, each (delay, first cycle, window cycles), and
+    the number of cycles.
     """
-    points, cycle = [], 0
-    for point in delays:
-        steps = []
-        for n, delay in enumerate(point):
-            wait, count = (SETTLE_CYCLES, 2) if n == 0 else (RESETTLE_CYCLES, 1)
-            steps.append((delay, cycle, list(range(cycle + wait, cycle + wait + count))))
-            cycle += wait + count
-        points.append(steps)
-    return points, cycle
+    steps, cycle = [], 0
+    for n, delay in enumerate(delays):
+        wait, count = (SETTLE_CYCLES, 2) if n == 0 else (RESETTLE_CYCLES, 1)
+        steps.append((delay, cycle, list(range(cycle + wait, cycle + wait + count))))
+        cycle += wait + count
+    return steps, cycle
 
 
-def fb_delays(points, cycles):
+def fb_delays(steps, cycles):
     """fb delay of every cycle: each step's delay holds until the next step."""
-    starts = [(first, delay) for steps in points for delay, first, _ in steps]
+    starts = [(first, delay) for delay, first, _ in steps]
     return [next(delay for first, delay in reversed(starts) if first <= k)
             for k in range(cycles + 1)]
 
@@ -131,13 +128,13 @@ def window_span(k):
     return edge(k) - PERIOD / 4, edge(k) + 3 * PERIOD / 4
 
 
-def marks(points):
+def marks(steps):
     """A breakpoint at each window boundary, so that each one is a time point.
 
     Trap leaves the current of a source on a capacitive node ringing from step
     to step, and the ringing nets to nothing only over whole steps.
     """
-    times = sorted({round(t, 15) for steps in points for _, _, windows in steps
+    times = sorted({round(t, 15) for _, _, windows in steps
                     for k in windows for t in window_span(k)})
     pairs = " ".join(f"{t:.7e} {k % 2}" for k, t in enumerate(times))
     return f"Vmark mark 0 pwl(0 0 {pairs})\nRmark mark 0 1meg\n"
@@ -183,8 +180,8 @@ def pfdcp_deck(env, netlist, point, vi, delays, scale=1.0):
     proportional pump's current alone.
     """
     vdd = env["vdd"]
-    points, cycles = plan([delays])
-    fb = fb_delays(points, cycles)
+    steps, cycles = plan(delays)
+    fb = fb_delays(steps, cycles)
     tstop = edge(cycles) - PERIOD / 4
     wires = "".join(f"Cw_{n} {n} 0 {{cwire*wirescale}}\n"
                     for n in ("ref", "fb", "ref_src", "fb_src", "ibp", "vlow", "up", "upb",
@@ -205,7 +202,7 @@ xcpi vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 xcpp vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 xvi2i vdd 0 vi_op ibp vr_src itrk vi2i
 xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
-{wires}{marks(points)}{pacers(fb, scale)}{idle_detector()}.options method=trap
+{wires}{marks(steps)}{pacers(fb, scale)}{idle_detector()}.options method=trap
 .tran {MAX_STEP:.4e} {tstop:.7e} 0 {MAX_STEP:.4e}
 .control
 run
@@ -247,7 +244,7 @@ def width(time, values, begin, level):
 def read_run(folder, delays, vdd):
     """Charges into vi and vr and the up-minus-dn width at each fb delay of one vi.
 
-    Each holds, for every delay, its last window's value, and the first
+    Each list holds, for every delay, its last window's value, and the first
     window's charges for the check that the pumps have settled.
     """
     wave = read_wave(folder / "wave.txt")
@@ -255,27 +252,24 @@ def read_run(folder, delays, vdd):
         if name not in wave:
             raise BenchError(f"{folder}: no {name} in the waveform")
     time = numpy.array(wave["time"])
-    points, cycles = plan([delays])
+    steps, cycles = plan(delays)
     if time[-1] < edge(cycles) - PERIOD / 4 - 1e-12:
         raise BenchError(f"{folder}: run stopped at {time[-1]:.4e} s")
     currents = {name: numpy.array(wave[name]) for name in ("i(vvi)", "i(vvr)")}
-    results = []
-    for steps in points:
-        result = {"delay": [], "qi": [], "qp": [], "qi_first": [], "qp_first": [], "width": []}
-        for delay, _, windows in steps:
-            result["delay"].append(delay)
-            for name, source in (("qi", "i(vvi)"), ("qp", "i(vvr)")):
-                read = [charge(time, currents[source], *window_span(k)) for k in windows]
-                result[name].append(read[-1])
-                result[name + "_first"].append(read[0])
-            begin, end = window_span(windows[-1])
-            inside = (time >= begin) & (time <= end)
-            t = time[inside].tolist()
-            up, dn = (width(t, numpy.array(wave[name])[inside].tolist(), begin, vdd / 2)
-                      for name in ("v(up)", "v(dn)"))
-            result["width"].append(up - dn)
-        results.append(result)
-    return results
+    result = {"delay": [], "qi": [], "qp": [], "qi_first": [], "qp_first": [], "width": []}
+    for delay, _, windows in steps:
+        result["delay"].append(delay)
+        for name, source in (("qi", "i(vvi)"), ("qp", "i(vvr)")):
+            read = [charge(time, currents[source], *window_span(k)) for k in windows]
+            result[name].append(read[-1])
+            result[name + "_first"].append(read[0])
+        begin, end = window_span(windows[-1])
+        inside = (time >= begin) & (time <= end)
+        t = time[inside].tolist()
+        up, dn = (width(t, numpy.array(wave[name])[inside].tolist(), begin, vdd / 2)
+                  for name in ("v(up)", "v(dn)"))
+        result["width"].append(up - dn)
+    return result
 
 
 def zero(xs, ys):
@@ -431,7 +425,7 @@ def measure(env, sample, point, scales):
                               folder)
                 except BenchError as failed:
                     raise Stalled(str(failed)) from None
-                results += read_run(folder, point_delays, env["vdd"])
+                results.append(read_run(folder, point_delays, env["vdd"]))
             return n, results, [dict(solve(result, f"{name} at vi {vi:.3f} V"), name=name, vi=vi)
                                 for vi, result in zip(vis, results)]
         except BenchError as caught:
