@@ -3,7 +3,6 @@
 
 import math
 import sys
-import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy
 from assembly import DRIVER, controls, inverter, kit
 from loop_bench import F_TARGET, cpu_seconds, operating_trim, window
 from model_fit import K_COPY, tracking_deck
-from spicerun import BenchError, corner, entry, run, run_first, workers
+from spicerun import BenchError, corner, entry, mismatch, run, run_first, workers
 from tuning import read_wave, rising, running_point, tuning_table
 
 F_REF = 250e6
@@ -45,42 +44,6 @@ PACE_SCALES = (1.0, 0.5, 0.35, 0.25)   # pacer periods tried in turn; ff at -40 
 
 def note(text):
     print(text, file=sys.stderr, flush=True)
-
-
-# Mismatch
-
-def seed_number(name):
-    return zlib.crc32(name.encode())
-
-
-def mismatch(text, seed, sigma):
-    """The cells netlist with a threshold offset on every device of CELLS.
-
-    Each device draws from its own generator, keyed by the seed's name and by
-    its cell and instance name, so a device added elsewhere moves no other
-    device's offset.
-    """
-    lines, cell, count = [], None, 0
-    found = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            cell = words[1] if words[1] in CELLS else None
-            found.add(cell)
-        elif words and words[0].lower() == ".ends":
-            cell = None
-        elif cell and words and words[0][0] in "nN":
-            fins = [w for w in words if w.lower().startswith("nfin=")]
-            if len(fins) != 1 or any(w.lower().startswith("delvtrand=") for w in words):
-                raise BenchError(f"{cell}: device line not understood: {line}")
-            nfin = float(fins[0].split("=")[1])
-            rng = numpy.random.default_rng([seed_number(seed), seed_number(f"{cell}.{words[0]}")])
-            line = f"{line} delvtrand={rng.standard_normal() * sigma / math.sqrt(nfin):.6e}"
-            count += 1
-        lines.append(line)
-    if not set(CELLS) <= found:
-        raise BenchError(f"cells missing from the netlist: {sorted(set(CELLS) - found)}")
-    return "\n".join(lines) + "\n", count
 
 
 # Deck
@@ -482,7 +445,7 @@ def main():
     samples = [("nominal", env["netlist"])]
     for seed in SEEDS:
         path = folder / f"{seed}.spice"
-        body, devices = mismatch(text, seed, env["vt_sigma_1fin"])
+        body, devices = mismatch(text, seed, env["vt_sigma_1fin"], CELLS)
         path.write_text(body)
         samples.append((seed, path))
     delays = [[c - SPAN, c, c + SPAN] for c in centres]

@@ -1,13 +1,17 @@
 """Corner set-up, kit cells and ngspice runs shared by the command benches."""
 
 import functools
+import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -286,3 +290,39 @@ def run_first(decks, folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+# Mismatch
+
+def seed_number(name):
+    return zlib.crc32(name.encode())
+
+
+def mismatch(text, seed, sigma, cells):
+    """The cells netlist with a threshold offset on every device of the named cells.
+
+    Each device draws from its own generator, keyed by the seed's name and by
+    its cell and instance name, so a device added elsewhere moves no other
+    device's offset.
+    """
+    lines, cell, count = [], None, 0
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1] if words[1] in cells else None
+            found.add(cell)
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell and words and words[0][0] in "nN":
+            fins = [w for w in words if w.lower().startswith("nfin=")]
+            if len(fins) != 1 or any(w.lower().startswith("delvtrand=") for w in words):
+                raise BenchError(f"{cell}: device line not understood: {line}")
+            nfin = float(fins[0].split("=")[1])
+            rng = numpy.random.default_rng([seed_number(seed), seed_number(f"{cell}.{words[0]}")])
+            line = f"{line} delvtrand={rng.standard_normal() * sigma / math.sqrt(nfin):.6e}"
+            count += 1
+        lines.append(line)
+    if not set(cells) <= found:
+        raise BenchError(f"cells missing from the netlist: {sorted(set(cells) - found)}")
+    return "\n".join(lines) + "\n", count
