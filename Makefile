@@ -7,7 +7,7 @@ CONFIG := signoff/bident.toml
 # signoff run keeps the default of one a bench instance
 loop ring model-bench: export BIDENT_WORKERS ?= 4
 
-.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots wire-loads clean
+.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots logic-layout wire-loads clean
 
 all: model
 
@@ -63,6 +63,12 @@ plots: model
 	python3 tools/plot_tuning.py doc/plots/tuning.png
 	python3 tools/plot_lock.py doc/plots/lock.png
 	python3 tools/plot_bandwidth.py doc/plots/bandwidth.png
+
+# the logic through the stock OpenROAD flow, and doc/plots/logic_layout.png from it
+PYTHON_EXE ?= python3
+logic-layout:
+	bash flow/run.sh build/flow
+	$(PYTHON_EXE) tools/plot_layout.py doc/plots/logic_layout.png build/flow
 
 clean:
 	$(MAKE) -C model clean

@@ -56,6 +56,14 @@ def output_load(supply="vdd"):
             "Cw_load_out load_out 0 {cwire*wirescale}\n")
 
 
+def window_loads(supply="vdd"):
+    """The logic's synchroniser inputs on the window comparators, as kit inverters."""
+    return (inverter("xload_lo", DRIVER, supply, "vi_lo", "load_lo")
+            + inverter("xload_hi", DRIVER, supply, "vi_hi", "load_hi")
+            + "".join(f"Cw_{net} {net} 0 {{cwire*wirescale}}\n"
+                      for net in ("vi_lo", "vi_hi", "load_lo", "load_hi")))
+
+
 def open_loop(vi, divider=True):
     """The oscillator path with its real loads and a forced vi.
 
@@ -105,6 +113,12 @@ Cw_qb qb 0 {{cwire*wirescale}}
 """
 
 
+# viwin's hold latches with lo and hi low. In DC each latch sees both of its
+# inputs at the same level, and the operating point left it balanced with
+# both outputs between the rails.
+WINDOW_LATCHES = {"hq": "0", "hqb": "{vdd}", "lq": "0", "lqb": "{vdd}"}
+
+
 def start(prefix="", ring=True, divider=True, vr=None):
     """Initial conditions for the operating point.
 
@@ -128,8 +142,13 @@ def start(prefix="", ring=True, divider=True, vr=None):
     its drivers are off and only leakage defines it, and the OSDI model adds
     no gmin. At -40 C in ss and ff the Newton steps on t then ran the model
     into NaN, which reached every node of the deck.
+
+    A prefix means the deck holds the whole pll, whose viwin latches are set
+    as well.
     """
     nodes = {"r2": "0", "q": "0", "qb": "{vdd}", "xdiv2.t": "{vdd}"}
+    if prefix:
+        nodes.update({f"xwin.{node}": value for node, value in WINDOW_LATCHES.items()})
     if ring:
         nodes.update({"r1": "0", "r3": "0", "p1": "0", "p2": "{vdd/2}"})
     if vr is not None:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: bident_ctrl closed around the loop model, then the Icarus reset test."""
+"""Logic bench: bident_ctrl closed around the loop model, then the Icarus reset test,
+whose search checks count as cases."""
 
 import os
 import re
@@ -63,14 +64,26 @@ def run_reset(folder):
     found = UNKNOWN.findall(result.stdout)
     if result.returncode != 0 or len(found) != 1:
         raise BenchError("the reset test did not run to its summary")
-    return int(found[0])
+
+    outcomes = []
+    for line in result.stdout.splitlines():
+        case = CASE.match(line)
+        if case:
+            outcomes.append(case.group(2))
+            if case.group(2) != "pass":
+                print(line, file=sys.stderr)
+        elif not UNKNOWN.match(line):
+            raise BenchError(f"the reset test printed a line not understood: {line}")
+    if not outcomes:
+        raise BenchError("the reset test reported no search checks")
+    return int(found[0]), len(outcomes), sum(outcome != "pass" for outcome in outcomes)
 
 
 def run(folder):
     cases, failures = run_cases(folder)
-    unknown = run_reset(folder)
-    print(f"failures = {failures}")
-    print(f"cases = {cases}")
+    unknown, reset_cases, reset_failures = run_reset(folder)
+    print(f"failures = {failures + reset_failures}")
+    print(f"cases = {cases + reset_cases}")
     print(f"unknown_outputs = {unknown}")
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic reset test: bident_ctrl in Icarus with every input unknown until reset ends."""
+"""Logic reset test: bident_ctrl in Icarus with every input unknown until reset ends,
+then a whole search and lock."""
 
 import re
 import shutil
@@ -11,6 +12,8 @@ from spicerun import ROOT, BenchError, entry, in_run_folder
 RTL = ROOT / "rtl"
 TESTBENCH = RTL / "tb" / "bident_ctrl_reset_tb.sv"
 SUMMARY = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+CASE = re.compile(r"^case (reset\.\S+): (pass|FAIL .+)$", re.MULTILINE)
+CASE_NAMES = ("reset.search_band", "reset.search_count", "reset.close_cycle", "reset.lock")
 
 
 def run(folder):
@@ -40,9 +43,17 @@ def run(folder):
         sys.stderr.write(sim.stdout + sim.stderr)
         raise BenchError("the reset test ended without its summary line")
 
+    # Every check of the search must report, once each
+    cases = CASE.findall(sim.stdout)
+    if sorted(name for name, _ in cases) != sorted(CASE_NAMES):
+        sys.stderr.write(sim.stdout)
+        raise BenchError("the reset test did not report each of its search checks once")
+
     for line in sim.stdout.splitlines():
-        if line.startswith("unknown:"):
+        if line.startswith(("unknown:", "note:")):
             print(line, file=sys.stderr)
+    for name, outcome in cases:
+        print(f"case {name}: {outcome}")
     print(f"unknown_outputs = {found[0]}")
 
 

@@ -7,7 +7,7 @@ import threading
 from pathlib import Path
 
 from assembly import (controls, inverter, kit, output_load, pll_netlist,
-                      start)
+                      start, window_loads)
 from spicerun import ROOT, BenchError, corner, entry, header, run, workers
 import model_fit
 from model_fit import capacitor, idle_nodes, interpolate, read_params
@@ -150,8 +150,8 @@ def loop_deck(env, codes, vi, vr, ref_delay, tstop, record):
 Vdd vdd 0 {{vdd}}
 Vdd_bench vdd_bench 0 {{vdd}}
 {ref}{drivers}
-xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb pll
-{output_load(supply="vdd_bench")}
+xpll vdd 0 ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb vi_lo vi_hi pll
+{output_load(supply="vdd_bench")}{window_loads(supply="vdd_bench")}
 Cw_fb fb 0 {{cwire*wirescale}}
 .ic v(xpll.vi)={vi:.5f} {detector_idle(env)}
 {start("xpll.", vr=vr)}.options method=trap
@@ -166,7 +166,8 @@ echo "fb_first_s = $&fb_first"
 
 
 def driver_deck(env):
-    """A copy of ref's driver loaded by a detector held in reset, for the driver's delay.
+    """A copy of ref's driver loaded as in the loop, by a detector held in reset and
+    the window comparators, for the driver's delay.
 
     This copy once sat in the loop deck with ref idle, where at ff and -40 C
     the whole deck found no operating point at two vi points 2 mV apart
@@ -182,6 +183,8 @@ Vprobe_src probe_src 0 pulse({{vdd}} 0 1n 15p 15p 2n 4n)
 {inverter("xprobe_drv", "INVx1_ASAP7_75t_R", "vdd_bench", "probe_src", "probe")}Cw_probe probe 0 {{cwire*wirescale}}
 Cw_probe_src probe_src 0 {{cwire*wirescale}}
 xprobe_load vdd_bench 0 probe 0 hold pu pub pd pdb pfd
+xprobe_window vdd_bench 0 probe probe_vi pwin_lo pwin_hi viwin
+Vprobe_vi probe_vi 0 0.3
 .options method=trap
 .tran 2e-12 2e-9 0 2e-12
 .control

@@ -1,5 +1,5 @@
 * bident-ring top level
-.subckt pll vdd vss ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb
+.subckt pll vdd vss ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb vi_lo vi_hi
 
 * bias, detector and pumps
 xbias vdd vss ibp vlow bias
@@ -17,6 +17,9 @@ xring vdd vss vr p1 p2 p3 ring
 xrs1 vdd vss p1 r1 restore
 xrs2 vdd vss p2 r2 restore
 xrs3 vdd vss p3 r3 restore
+
+* vi window comparators on the reference, read by the logic as vi_lo and vi_hi
+xwin vdd vss ref vi vi_lo vi_hi viwin
 
 * dividers and output
 xdiv2 vdd vss r2 q qb div2

@@ -171,8 +171,12 @@ Second review
        reading triggers the band step, ``cal_fail`` and loss of lock.
      - The logic reads ``vi_lo`` and ``vi_hi``. Logic bench cases ``vi_railed`` and
        ``vi_above_window`` must raise ``cal_fail`` and never lock. The ``viwin``
-       transistor comparators are not built yet (``vi_window_check`` in the pending
-       list).
+       transistor comparators (two StrongARM latches on a resistor ladder, sampled on
+       the reference) sit in ``pll.sp``; the ``viwin`` bench holds their thresholds
+       within 25 mV of the window's edges over 16 seeds, at every corner and both
+       temperature ends, and their decision within one reference cycle. The loop model
+       still compares ``vi`` with the window's edges rather than the measured
+       thresholds (``vi_window_check`` in the pending list).
    * - S2
      - The ring swings only to ``vr`` (0.2 to 0.35 V here), which cannot drive a 0.7 V
        divider or buffer, and only the highest frequency was checked.
@@ -285,7 +289,7 @@ Review of the corners landing
 The landing of the logic, model and corners was read block by block, and two further
 readings worked with short simulations of the landed netlists. The fixes below are in
 the blocks and benches named, and their figures come from the sign-off run named in the
-README. P3 and P7 to P10 are covered by later parts that are not built yet, and stand in
+README. P3 is covered by a later part that is not built yet, and stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -358,24 +362,31 @@ README. P3 and P7 to P10 are covered by later parts that are not built yet, and 
    * - P7
      - The logic bench never checked the searched band.
      - Serious
-     - Not built yet.
-     - The logic bench's searched-band check, not built yet (``fault_logic`` in the
-       pending list).
+     - The bench computes the band that the search must keep from each parameter set's
+       tuning table (vi at ``vlow``, keep a bit when the count is below W, either way
+       for a window within one count of W) and compares it with the band at the close.
+     - ``logic_bench`` with the cases ``count_edge_m2`` and ``count_edge_m5``; the planted
+       fault ``keep_rule`` (``count <= window``) gives 10 failures.
    * - P8
      - ``locked`` stayed high when the reference stopped.
      - Serious
-     - Not built yet: a watchdog clocked by ``fb``.
-     - A stopped-reference case in the logic bench, not built yet.
+     - A watchdog clocked by ``fb`` watches a reference-domain bit that changes every 16
+       reference cycles; 64 ``fb`` edges without a change reset the sequencer (``locked``
+       low, ``hold`` high) and set status bits in register 0x05. A returning reference
+       restarts the sequence.
+     - ``logic_bench`` case ``ref_stopped`` at the tt, ss and ff parameter sets.
    * - P9
      - The reset test ended before the first search window.
      - Moderate
-     - Not built yet.
-     - ``logic_reset`` over a whole search, not built yet.
+     - The reset test runs 700 cycles with an ``fb`` source that follows the band.
+     - ``logic_reset``: the close on band 9 at cycle 325, the last search count, lock
+       with COUNT at 64, and every output known.
    * - P10
      - The window register took any 8-bit W while the count wraps at 256.
      - Moderate
-     - Not built yet.
-     - Logic-bench cases at the largest and one past the largest W, not built yet.
+     - Writes to W are clamped to 64 to 72, which the 8-bit count holds at 3.5 times
+       the reference (register map in the logic's documentation).
+     - ``logic_bench`` cases ``window_max`` and ``window_past_max``.
    * - P11
      - The transistor loop ran every corner at trim 3, while the trim table gives band
        13 at ss trim 7.

@@ -3,16 +3,25 @@ Control logic
 
 The logic runs in the reference domain (250 MHz). It brings the loop up from reset,
 finds the band for the channel, applies that band's trim to both pumps, closes the loop
-and watches it. An 8-bit counter clocked by ``fb`` is the only logic in the divider's
-domain. Its Gray-coded value is sampled on the falling edge of ``ref``, half a cycle
-away from the ``fb`` edges in lock, through two flops, and converted back to binary.
-A window's count is the difference of two samples W cycles apart.
+and watches it. Two pieces live in the divider's domain: an 8-bit counter clocked by
+``fb`` and a watchdog that notices when the reference stops. The counter's Gray-coded
+value is sampled on the falling edge of ``ref``, half a cycle away from the ``fb`` edges
+in lock, through two flops, and converted back to binary. A window's count is the
+difference of two samples W cycles apart.
+
+Both the window range and the watchdog rest on one bound: ``fb`` runs between 0.15 and
+3.5 times the reference. The top is band 15 at the ceiling of ``vi`` with m = 0
+(10.2 GHz in the ff parameter set, over N = 14) plus the 20 % that the proportional pump
+adds when held on. The bottom is band 0 at ``vi`` = 0 V with m = 7 (1.33 GHz at ff, over
+N = 28) less the same 20 %.
 
 Sequence
 --------
 
 After reset (asserted asynchronously, released through a synchroniser on ``ref``) the
-loop is held open: ``hold`` keeps the detector in reset and ties ``vi`` to ``vlow``.
+loop is held open: ``hold`` keeps the detector in reset and ties ``vi`` to ``vlow``. The
+sequencer has a second synchroniser behind the first, so it starts two cycles after the
+registers, four after ``rst_n`` rises.
 
 .. list-table::
    :header-rows: 1
@@ -51,6 +60,32 @@ step back against an earlier step of the same sequence (a channel in a gap betwe
 bands), raises ``cal_fail`` and leaves the loop on hold. In lock, a window 2 or more off
 W, or ``vi`` outside its window for a whole window, clears ``locked`` and restarts the
 sequence. A write to CTRL restarts it too.
+
+Reference watchdog
+------------------
+
+With the reference stopped nothing clocks the sequencer, so without help ``locked``
+would stay high while the ring drifts away. The watchdog counts in ``fb`` edges instead.
+A 5-bit counter on the falling edge of ``ref`` gives a bit that changes every 16
+reference cycles, and a two-flop synchroniser brings it into the ``fb`` domain. We watch
+the falling-edge side for the same reason as the count: in lock the ``fb`` edges sit on
+the rising edges. Every change clears a quiet counter, and when 64 ``fb`` edges pass with
+no change the watchdog raises ``ref_lost``.
+
+The thresholds follow from the bound above. At the slowest ``fb`` the watched bit still
+holds for more than two ``fb`` periods, so no change is missed. At the fastest, changes
+come at most 57 ``fb`` edges apart (16 x 3.5, plus one edge of synchroniser slip), so 64
+quiet edges only happen when the reference has stopped. ``ref_lost`` rises on the 67th
+``fb`` edge after the last change, the synchroniser and edge detector taking three.
+
+``ref_lost`` resets the sequencer asynchronously, through its own reset synchroniser,
+so ``locked`` falls and ``hold`` rises at once. The loop opens with ``vi`` parked at
+``vlow`` and the band back at 1000, and the ring keeps running, which keeps the watchdog
+clocked. The registers are not reset, so m, the override, W and the trim table survive
+the outage. When the reference returns, the next change of the watched bit (within 16
+cycles) clears ``ref_lost`` and the sequence starts again from the beginning. The
+watchdog arms itself only at the first change after reset, so a reference that starts
+later than ``fb`` does not raise it at power-up.
 
 Ports
 -----
@@ -117,8 +152,9 @@ Registers
      - 0
    * - 0x02
      - WINDOW
-     - [7:0] W. Write it before a restart, since a change spoils the window in
-       progress.
+     - [7:0] W, 64 to 72. A write outside the range is clamped to its nearer end (200
+       reads back as 72). Write it before a restart, since a change spoils the window
+       in progress.
      - 64
    * - 0x03
      - STATUS (read only)
@@ -127,6 +163,12 @@ Registers
    * - 0x04
      - COUNT (read only)
      - [7:0] count of the last finished window
+     - 0
+   * - 0x05
+     - WATCHDOG
+     - [0] ref_lost (read only), the watchdog's flag as it stands, read straight from
+       the ``fb`` domain. [1] ref_lost_seen, set once the reference is back after an
+       outage and cleared by writing 1 to it.
      - 0
    * - 0x10 + b
      - TRIM[b]
@@ -138,16 +180,195 @@ The trim table's reset values come from the loop model fitted at tt, ss and ff
 tt with every case at ss and ff inside 6 to 12 MHz. Bands 0 and 15 hold no channel at
 tt.
 
+The window range comes from the 8-bit count. At 3.5 times the reference, 72 cycles count
+at most 253 (252 plus one for the window's phase), while 73 could reach 256 and wrap, and
+a wrapped count reads low, so the search would keep every bit. Below 64 a count is
+coarser than the one that the ring bench's ``band_span`` row allows for, so the searched
+band would no longer be sure to reach its channel.
+
+Note that ref_lost_seen cannot be set while the reference is away, since its flop is
+clocked by ``ref``. It is set from a synchronised copy of ``ref_lost``, which the first
+rising edge after the return samples while ``ref_lost`` is still high: clearing it takes
+a change of the watched bit on a falling edge and three ``fb`` edges after that, well
+over half a cycle with the loop open on band 1000 at ``vlow``. Bit 0 is the only path
+from the ``fb`` domain to ``reg_rdata``, so it is asynchronous to ``ref``, and it is the
+only way to see the outage in a register while it lasts.
+
 Verification
 ------------
 
 The logic bench (``model/src/logic_bench.cpp``) runs the Verilated logic inside the loop
 model on parameter sets fitted at tt, ss and ff (``tests/cases/model_*.params``, made by
-``make params``). Its cases are every channel from cold start (the searched band must
-cover the channel and the loop must lock), a channel above the top band and two forms
-of case C1 (``cal_fail`` and no lock), a band step, a gap between bands, loss of lock and
-relock after a reference change, a reference phase step and phase wander, a write to m
-in lock, band override and a trim write. The reset test in Icarus drives every input
-unknown until reset ends and counts the output bits that stay unknown after it.
+``make params``). It runs 24 cases on each set, and the reset test adds four more.
+
+Wherever a search runs, the bench works out from the set's tuning table which band the
+search must keep, and compares it with the band in use where the loop first closes,
+before any band step. The rule is the architecture's: with ``vi`` at ``vlow``, bit by
+bit from bit 3, a band is kept when W times its frequency over the channel is below W.
+A window counts whole ``fb`` periods rounded either way, so a band that runs within one
+count under the channel may be kept or dropped, and the bench follows both branches.
+In every other case exactly one band is right. For example, at tt, channel 6.0 GHz
+(m = 5) band 8 runs at 63.8 counts at ``vlow``, so 7 and 8 are both accepted, and the
+search kept 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+   * - ``channel_m0`` to ``channel_m7``
+     - every channel from cold start: the searched band, lock in a band that covers
+       the channel, every window in lock counting W, output within 100 ppm
+   * - ``above_top_band``, ``vi_railed``, ``vi_above_window``
+     - a channel above band 15, and both forms of case C1: ``cal_fail`` and no lock
+   * - ``band_step``, ``band_gap``
+     - a search that ends one band low and steps up, and a channel in a gap between
+       bands (``cal_fail``)
+   * - ``ref_retune``, ``ref_phase_step``, ``ref_wander``
+     - loss of lock and relock after a reference change, a half-period phase step
+       that keeps lock, and reference phase wander
+   * - ``m_write``, ``band_override``, ``trim_write``
+     - register writes in lock
+   * - ``count_edge_m2``, ``count_edge_m5``
+     - the table scaled so that the first band that must be dropped runs a quarter
+       count above the channel at ``vlow``. Its window counts W most of the time, so
+       a keep rule of "W or less" keeps it and fails the searched-band check.
+   * - ``ref_stopped``
+     - the reference stops in lock for 1.5 us. ``locked`` must fall and ``ref_lost``
+       rise within 67 ``fb`` edges of the last reference edge, ``hold`` stays high and
+       ``vi`` ends within 1 mV of ``vlow``. When the reference returns the search must
+       run again and relock on the band the rule gives, ref_lost_seen must read 1 and
+       clear when written.
+   * - ``window_max``
+     - W = 72 at m = 0, the lowest channel and the highest counts: searched band at
+       W = 72, lock, every window counting 72
+   * - ``window_past_max``
+     - writes of 200, 63, 0, 255 and 73 read back clamped, then the same search and
+       lock as ``window_max``
+   * - ``reset.search_band``, ``reset.search_count``, ``reset.close_cycle``,
+       ``reset.lock``
+     - the reset test's checks of its search, below
+
+No case other than ``ref_stopped`` may see the watchdog fire.
+
+The reset test in Icarus (``rtl/tb/bident_ctrl_reset_tb.sv``) drives every input unknown
+until reset ends, with ``fb_clk`` passing through X on every edge, and then runs 700
+reference cycles. Its ``fb`` follows the band: open, band b runs at
+1 + 0.08 (b - 9.5) times the reference, and closed on band 9 the ``fb`` edges follow the
+reference 0.3 ns late. The search must close on band 9 exactly 325 cycles after the
+release, its last window must count 61 or 62 (band 9 runs at 0.96), and the loop must
+lock with COUNT reading 64. Every output bit and every register bit, read in both halves
+of the cycle, must stay known from reset to the end. With the reset of the ``fb``
+counter removed, on a copy, the test reported 19 unknown bits and three failed checks.
+
 ``rtl/tb/bident_ctrl_tb.sv`` is a short self-checking testbench of our own with a
-simple ``fb`` source.
+simple ``fb`` source. It covers the same sequence, a stopped reference and the clamping
+of W.
+
+Flow
+----
+
+The logic goes through the stock OpenROAD-flow-scripts flow of the asap7 platform.
+``flow/config.mk`` and ``flow/constraint.sdc`` set it up, and ``flow/run.sh WORK_DIR``
+runs it through detailed routing and the final report in a work folder outside the
+repository, then times the routed layout. Yosys reads every file in ``rtl/`` (not
+``rtl/tb``) through its built-in slang frontend. Synthesis maps against the slow
+libraries (``CORNER = WC``), and every repair step sees both the slow and the fast corner
+(``CORNERS = slow fast``) with 20 ps of setup and hold margin. The cells are placed at
+40 % utilisation on a square die of 23.3 um, where it routes clean with the stock
+router settings.
+
+The constraints are in ps and fF, as the platform's libraries are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - ``ref_clk``
+     - 4000 ps
+     - 250 MHz reference
+   * - ``fb_clk``
+     - 1100 ps
+     - Band 15 at ff with m = 0 and ``vi`` at its ceiling runs at 10.2 GHz, and the
+       proportional pump held on adds about 20 %, so ``fb`` can reach 875 MHz.
+   * - Crossings between ``ref_clk`` and ``fb_clk``
+     - at most 1100 ps, no hold check
+     - The Gray count, the watchdog's reference divider and its lost flag pass
+       synchronisers. One ``fb`` period keeps the sampled Gray bits within one count.
+   * - Register port, ``vi_lo``, ``vi_hi``
+     - input 100 to 1000 ps after ``ref_clk``
+     - driven by a BUFx2 cell
+   * - Outputs
+     - 0 to 1000 ps before ``ref_clk``, 2 fF
+     -
+   * - ``rst_n``
+     - false path
+     - asserted asynchronously, released by a synchroniser in each domain
+   * - Clock uncertainty
+     - 50 ps setup, 10 ps hold
+     -
+
+Timing is read from the routed layout (``6_final.odb`` with the SPEF that OpenRCX
+extracts in the flow's last step) in OpenROAD, with one corner loaded at a time. The
+slow corner uses the SS libraries (0.63 V, 100 C) and the fast corner the FF libraries
+(0.77 V, 0 C). Clocks are propagated, and every cell and net delay is derated by 0.95
+early and 1.05 late. The timing script stops with an error if a register is left without
+a clock or if ``check_setup`` reports anything, so a lost constraint cannot pass as
+slack. The route violation count is the detailed router's last count, which must agree
+with its DRC report when one is written.
+
+The flow bench (``benches/flow_bench.py``) runs the script in its run folder and prints
+``route_violations`` and the worst setup and hold slack over both corners, for the rows
+``logic_routed``, ``logic_setup`` and ``logic_hold``. It takes about 3.5 minutes on two
+cores. Its planted fault (``tests/faults/sdc_period_in_ns.patch``) writes the reference
+period as 4, as if the SDC were in ns. On a copy of the repository the flow then ran to
+the end in 4.6 minutes with a worst setup slack of -2.40 ns at the slow corner, so the
+bench fails ``logic_setup``.
+
+ORFS's ``make lvs`` fails as installed, so the flow has no LVS step and the routed layout
+is never compared with its netlist.
+
+Results
+~~~~~~~
+
+The figures below come from the routed layout, extracted by OpenRCX, in the flow bench
+run ``signoff sim signoff/bident.toml flow --corner tt`` on the logic and constraints of
+this release. The flow and timing took 219 s on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 0.224
+     - 0.781
+   * - Worst hold slack (ns)
+     - 0.021
+     - 0.017
+   * - Cells, fill and tap cells left out
+     - 1362
+     -
+   * - Cell area (um\ :sup:`2`)
+     - 172
+     -
+   * - Registers
+     - 179
+     -
+   * - Detailed-route violations
+     - 0
+     -
+
+Bit 0 of the watchdog register is the lost flag launched by ``fb_clk`` and read as a
+level, because it must show an outage while the reference is stopped and its
+``ref_clk`` copy cannot move. The SDC takes that one path out of timing. An earlier run
+that timed it against ``ref_clk`` missed setup by 0.20 ns on it alone.
+
+.. image:: plots/logic_layout.png
+   :width: 60 %
+
+``doc/plots/logic_layout.png`` shows metals M1 to M7 of the same layout, drawn by
+``tools/plot_layout.py`` from its final GDS.

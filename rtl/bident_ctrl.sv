@@ -1,6 +1,7 @@
 // Control logic of the bident-ring PLL. The reference domain holds the sequencer, the
-// register block and the synchronisers. The fb domain holds only the Gray counter, and
-// its count reaches the sequencer through a falling-edge synchroniser.
+// register block and the synchronisers. The fb domain holds the Gray counter, whose count
+// reaches the sequencer through a falling-edge synchroniser, and a watchdog that holds
+// the sequencer in reset (loop open, not locked) while the reference is missing.
 
 module bident_ctrl (
   input  logic       ref_clk,
@@ -45,6 +46,34 @@ module bident_ctrl (
     .clk       (fb_clk),
     .rst_n_in  (rst_n),
     .rst_n_out (fb_rst_n)
+  );
+
+  // Reference watchdog. The sequencer alone is reset on a lost reference, so the
+  // registers keep m, the override, W and the trim table through the outage. Its reset
+  // follows the synchronised one, so it always starts two cycles after the registers.
+  logic ref_lost;
+  logic ref_lost_synced;
+  logic seq_rst_n;
+
+  bident_ref_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .ref_lost  (ref_lost)
+  );
+
+  bident_reset_sync seq_reset (
+    .clk       (ref_clk),
+    .rst_n_in  (ref_rst_n && !ref_lost),
+    .rst_n_out (seq_rst_n)
+  );
+
+  bident_sync #(.WIDTH(1)) ref_lost_sync (
+    .clk   (ref_clk),
+    .rst_n (ref_rst_n),
+    .d     (ref_lost),
+    .q     (ref_lost_synced)
   );
 
   // fb count
@@ -102,13 +131,15 @@ module bident_ctrl (
     .band            (band),
     .trim_entry      (trim_entry),
     .status          (status),
-    .last_count      (last_count)
+    .last_count      (last_count),
+    .ref_lost        (ref_lost),
+    .ref_lost_synced (ref_lost_synced)
   );
 
   // Sequencer
   bident_seq #(.TRIM_RESET(TRIM_RESET)) seq (
     .clk             (ref_clk),
-    .rst_n           (ref_rst_n),
+    .rst_n           (seq_rst_n),
     .restart         (restart),
     .fb_count        (fb_count),
     .vi_lo           (vi_lo_sync),

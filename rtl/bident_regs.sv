@@ -1,4 +1,4 @@
-// Register block: control, override, window, status and the trim table
+// Register block: control, override, window, status, watchdog and the trim table
 
 module bident_regs #(
   parameter logic [47:0] TRIM_TABLE = {16{3'd3}}
@@ -19,7 +19,9 @@ module bident_regs #(
   input  logic [3:0] band,
   output logic [2:0] trim_entry,
   input  logic [7:0] status,
-  input  logic [7:0] last_count
+  input  logic [7:0] last_count,
+  input  logic       ref_lost,
+  input  logic       ref_lost_synced
 );
 
   localparam logic [3:0] ADDR_CTRL     = 4'h0;
@@ -27,6 +29,13 @@ module bident_regs #(
   localparam logic [3:0] ADDR_WINDOW   = 4'h2;
   localparam logic [3:0] ADDR_STATUS   = 4'h3;
   localparam logic [3:0] ADDR_COUNT    = 4'h4;
+  localparam logic [3:0] ADDR_WATCHDOG = 4'h5;
+
+  // The window count is 8 bits and fb runs at most 3.5 times the reference (see the
+  // watchdog), so W above 72 could wrap. Below 64 one count is coarser than the band
+  // span that the ring bench checks. Writes outside the range are clamped.
+  localparam logic [7:0] WINDOW_MIN = 8'd64;
+  localparam logic [7:0] WINDOW_MAX = 8'd72;
 
   logic [2:0] trim_table [16];
   logic       table_select;
@@ -38,6 +47,30 @@ module bident_regs #(
   // Every write to CTRL restarts the sequence, whether it carries the restart
   // bit or only a new m.
   assign restart = reg_wr && reg_addr == {1'b0, ADDR_CTRL};
+
+  logic [7:0] window_clamped;
+
+  assign window_clamped = reg_wdata < WINDOW_MIN ? WINDOW_MIN :
+                          reg_wdata > WINDOW_MAX ? WINDOW_MAX : reg_wdata;
+
+  // Sticky loss of reference. Nothing in this domain clocks while the reference is
+  // away, so the flag is set on its return. ref_lost only clears once the watchdog has
+  // seen a falling edge of the returning reference, so the first rising edge still
+  // samples it high. Writing 1 to bit 1 clears the flag.
+  logic ref_lost_seen;
+  logic clear_ref_lost;
+
+  assign clear_ref_lost = reg_wr && reg_addr == {1'b0, ADDR_WATCHDOG} && reg_wdata[1];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_lost_seen <= 1'b0;
+    end else if (ref_lost_synced) begin
+      ref_lost_seen <= 1'b1;
+    end else if (clear_ref_lost) begin
+      ref_lost_seen <= 1'b0;
+    end
+  end
 
   // Writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -56,7 +89,7 @@ module bident_regs #(
         case (index)
           ADDR_CTRL:     m <= reg_wdata[2:0];
           ADDR_OVERRIDE: {override_enable, override_band} <= reg_wdata[4:0];
-          ADDR_WINDOW:   window <= reg_wdata;
+          ADDR_WINDOW:   window <= window_clamped;
           default:       ;
         endcase
       end
@@ -77,6 +110,7 @@ module bident_regs #(
         ADDR_WINDOW:   reg_rdata = window;
         ADDR_STATUS:   reg_rdata = status;
         ADDR_COUNT:    reg_rdata = last_count;
+        ADDR_WATCHDOG: reg_rdata = {6'd0, ref_lost_seen, ref_lost};
         default:       reg_rdata = 8'h00;
       endcase
     end

@@ -28,12 +28,16 @@ if [ "${verilator_major:-0}" -lt 5 ]; then
 fi
 
 # Tools of the machine that no package brings: the run stops here without them.
-for tool in ngspice signoff; do
+for tool in ngspice signoff openroad yosys; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not installed on this machine" >&2
         exit 1
     fi
 done
+if [ -z "${FLOW_HOME:-}" ] || [ ! -d "$FLOW_HOME/platforms/asap7" ]; then
+    echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts with its asap7 platform" >&2
+    exit 1
+fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/asap7/models/ngspice" ]; then
     echo "setup: PDK_ROOT does not hold the asap7 kit" >&2
     exit 1

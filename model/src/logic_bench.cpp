@@ -5,6 +5,7 @@
 #include <exception>
 #include <functional>
 #include <optional>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -22,14 +23,24 @@ const char* const usage = "usage: bident-logic-bench [--trace FOLDER] PARAMS [PA
 // Register map
 constexpr int address_ctrl = 0x00;
 constexpr int address_override = 0x01;
+constexpr int address_window = 0x02;
 constexpr int address_status = 0x03;
 constexpr int address_count = 0x04;
+constexpr int address_watchdog = 0x05;
 constexpr int address_trim = 0x10;
 constexpr int restart_bit = 0x80;
 constexpr int override_enable = 0x10;
+constexpr int ref_lost_bit = 0x01;
+constexpr int ref_lost_seen_bit = 0x02;
+
+// Design values that the checks need
+constexpr int window = 64;
+constexpr int window_min = 64;
+constexpr int window_max = 72;
+constexpr int watchdog_quiet_limit = 64;
+constexpr int watchdog_sync_edges = 3;
 
 constexpr int reset_cycles = 4;
-constexpr int window = 64;
 constexpr int first_write = reset_cycles + 4;
 
 // Case bounds, all in rising ref edges
@@ -51,6 +62,7 @@ struct Edge {
     bool locked = false;
     bool cal_fail = false;
     bool searching = false;
+    int watchdog = 0;
 };
 
 class Run {
@@ -80,6 +92,21 @@ public:
 
     void run_for(std::size_t edges) { run_to(now() + edges); }
 
+    // By time, for stretches without reference edges; observe runs after every step
+    void run_for_time(double duration, const std::function<void()>& observe)
+    {
+        const double end = model_.time() + duration;
+        while (model_.time() < end - 1e-15) {
+            model_.run_until(std::min(end, model_.time() + 1e-9));
+            const auto& samples = model_.ref_samples();
+            if (samples.size() > edges_.size() + 1)
+                throw std::runtime_error("two ref edges inside one observation step");
+            if (samples.size() > edges_.size())
+                record(samples.back());
+            observe();
+        }
+    }
+
     // Goes out on the next rising edge
     void write(int address, int data) { model_.write_register(model_.time(), address, data); }
 
@@ -100,6 +127,7 @@ private:
         edge.cal_fail = out.cal_fail;
         edge.searching = (logic.read(address_status) >> 3) & 1;
         edge.count = logic.read(address_count);
+        edge.watchdog = logic.read(address_watchdog);
         edges_.push_back(edge);
     }
 
@@ -113,6 +141,7 @@ struct Verdict {
     std::vector<std::string> faults;
     std::vector<std::string> notes;
     std::vector<Edge> trace;
+    bool reference_stopped = false;
 
     void fail(const std::string& text) { faults.push_back(text); }
     void note(const std::string& text) { notes.push_back(text); }
@@ -162,18 +191,73 @@ bool always(const std::vector<Edge>& edges, std::size_t from,
 }
 
 // Ring cycles per ref cycle over the last window, against N
-double frequency_error(const std::vector<Edge>& edges)
+double frequency_error(const std::vector<Edge>& edges, int length = window)
 {
     const std::size_t last = edges.size() - 1;
-    const std::size_t first = last - window;
+    const std::size_t first = last - length;
     const double ratio = 2.0 * (7 + edges[last].m);
-    return (edges[last].ring_cycles - edges[first].ring_cycles) / (window * ratio) - 1.0;
+    return (edges[last].ring_cycles - edges[first].ring_cycles) / (length * ratio) - 1.0;
+}
+
+// Every band that the keep rule can end on: with vi at vlow a bit is kept only when the
+// count over W is below W. A window counts the fb periods in W reference cycles rounded
+// either way, so a band that runs within one count under the channel may go either way,
+// and any other band has exactly one answer.
+void search_paths(const Params& params, double channel, int length, int kept, int bit,
+                  std::set<int>& ends)
+{
+    if (bit < 0) {
+        ends.insert(kept);
+        return;
+    }
+    const int trial = kept | (1 << bit);
+    const double count = length * params.frequency(trial, params.vlow) / channel;
+    if (count < length)
+        search_paths(params, channel, length, trial, bit - 1, ends);
+    if (count > length - 1)
+        search_paths(params, channel, length, kept, bit - 1, ends);
+}
+
+std::set<int> searched_bands(const Params& params, double channel, int length = window)
+{
+    std::set<int> ends;
+    search_paths(params, channel, length, 0, 3, ends);
+    return ends;
+}
+
+std::string band_list(const std::set<int>& bands)
+{
+    std::string text;
+    for (int b : bands)
+        text += (text.empty() ? "" : " or ") + std::to_string(b);
+    return text;
+}
+
+// The band that the logic kept where the loop first closes after the restart at edge
+// `from`, before any band step, against the bands the keep rule gives
+void check_search(const Params& params, const std::vector<Edge>& edges, std::size_t from,
+                  double channel, Verdict& verdict, int length = window)
+{
+    const auto close = first_where(edges, from, [](const Edge& e) { return !e.hold; });
+    const auto failed = first_where(edges, from, [](const Edge& e) { return e.cal_fail; });
+    const auto end = close ? close : failed;
+    if (!end) {
+        verdict.fail("the search never ended");
+        return;
+    }
+    const std::set<int> expected = searched_bands(params, channel, length);
+    const int kept = edges[*end].band;
+    verdict.note("the keep rule gives band " + band_list(expected) + ", the search kept " +
+                 std::to_string(kept));
+    if (!expected.count(kept))
+        verdict.fail("the search kept band " + std::to_string(kept) + ", the keep rule gives " +
+                     band_list(expected));
 }
 
 // The sequence from a restart at edge `from`: the search's band where the loop first
 // closes, then lock in a covering band that holds to the end
 void check_lock(const Params& params, const std::vector<Edge>& edges, std::size_t from,
-                double channel, Verdict& verdict)
+                double channel, Verdict& verdict, int length = window)
 {
     if (!always(edges, from, [](const Edge& e) { return !e.cal_fail; }))
         verdict.fail("cal_fail raised");
@@ -197,14 +281,14 @@ void check_lock(const Params& params, const std::vector<Edge>& edges, std::size_
                             std::abs(searched - final_band)));
     if (!always(edges, *lock, [](const Edge& e) { return e.locked; }))
         verdict.fail("lock lost again");
-    if (!always(edges, *lock, [](const Edge& e) { return e.count == window; }))
+    if (!always(edges, *lock, [&](const Edge& e) { return e.count == length; }))
         verdict.fail("a window in lock did not count W");
     if (edges.size() - *lock < static_cast<std::size_t>(held_edges))
         verdict.fail(format("lock came %g edges before the end, too late to judge",
                             static_cast<double>(edges.size() - *lock)));
 
     const Edge& end = edges.back();
-    const double error = frequency_error(edges);
+    const double error = frequency_error(edges, length);
     verdict.note(format("end: vi %.4f V, %.2f ppm", end.vi, error * 1e6));
     if (end.vi < params.window_low || end.vi > params.window_high)
         verdict.fail(format("vi %.4f V outside its window", end.vi));
@@ -257,7 +341,9 @@ void channel_case(const Params& params, int m, Verdict& verdict)
     Run run = cold_start(params, m);
     run.run_to(cold_start_edges);
     verdict.keep(run);
-    check_lock(params, run.edges(), m != 7 ? first_write + 1 : 0, channel, verdict);
+    const std::size_t from = m != 7 ? first_write + 1 : 0;
+    check_search(params, run.edges(), from, channel, verdict);
+    check_lock(params, run.edges(), from, channel, verdict);
 }
 
 // The set's tuning table scaled so that band 15 runs `short_by` under 7 GHz at vi, with
@@ -294,10 +380,12 @@ void above_top_case(const Params& params, Verdict& verdict)
                             "that the counts must see", reach / 1e9));
         return;
     }
-    Run run(top_band_short(params, params.vi_ceiling, 0.10, reach));
+    const Params scaled = top_band_short(params, params.vi_ceiling, 0.10, reach);
+    Run run(scaled);
     run.run_to(cold_start_edges);
     verdict.keep(run);
     const auto& edges = run.edges();
+    check_search(scaled, edges, 0, channel_frequency(params, 7), verdict);
     check_cal_fail(edges, verdict);
 
     const auto failed = first_where(edges, 0, [](const Edge& e) { return e.cal_fail; });
@@ -311,10 +399,12 @@ void above_top_case(const Params& params, Verdict& verdict)
 void vi_outside_case(const Params& params, bool railed, Verdict& verdict)
 {
     const double vi = railed ? params.vi_ceiling : params.window_high;
-    Run run(top_band_short(params, vi, 0.05));
+    const Params scaled = top_band_short(params, vi, 0.05);
+    Run run(scaled);
     run.run_to(cold_start_edges);
     verdict.keep(run);
     const auto& edges = run.edges();
+    check_search(scaled, edges, 0, channel_frequency(params, 7), verdict);
     check_cal_fail(edges, verdict);
 
     const auto failed = first_where(edges, 0, [](const Edge& e) { return e.cal_fail; });
@@ -356,6 +446,7 @@ void band_gap_case(const Params& params, Verdict& verdict)
     Run run = cold_start(gapped, m);
     run.run_to(cold_start_edges);
     verdict.keep(run);
+    check_search(gapped, run.edges(), first_write + 1, channel, verdict);
     check_cal_fail(run.edges(), verdict);
     verdict.note(format("gap between bands %g and %g, %g band steps", below, below + 1,
                         band_steps(run.edges(), first_write + 1)));
@@ -387,6 +478,7 @@ void band_step_case(const Params& params, Verdict& verdict)
     run.run_to(cold_start_edges);
     verdict.keep(run);
     const auto& edges = run.edges();
+    check_search(shifted, edges, first_write + 1, channel, verdict);
     check_lock(shifted, edges, first_write + 1, channel, verdict);
 
     const auto close = first_where(edges, first_write + 1, [](const Edge& e) { return !e.hold; });
@@ -441,6 +533,7 @@ void retune_case(const Params& params, Verdict& verdict)
     verdict.note(format("lock lost %g edges after the change", static_cast<double>(*lost - event)));
     Params retuned = params;
     retuned.fref = fref;
+    check_search(retuned, edges, *lost, channel_frequency(retuned, m), verdict);
     check_lock(retuned, edges, *lost, channel_frequency(retuned, m), verdict);
 }
 
@@ -479,6 +572,7 @@ void ref_wander_case(const Params& params, Verdict& verdict)
     run.model().phase_modulation(0.0, 3e-12, 0.137 * params.fref);
     run.run_to(cold_start_edges);
     verdict.keep(run);
+    check_search(params, run.edges(), first_write + 1, channel_frequency(params, m), verdict);
     check_lock(params, run.edges(), first_write + 1, channel_frequency(params, m), verdict);
 }
 
@@ -499,6 +593,7 @@ void m_write_case(const Params& params, Verdict& verdict)
         verdict.fail("the write to m did not restart the sequence");
     if (edges.back().m != m)
         verdict.fail(format("m reads %g", edges.back().m));
+    check_search(params, edges, event + 1, channel_frequency(params, m), verdict);
     check_lock(params, edges, event + 1, channel_frequency(params, m), verdict);
 }
 
@@ -582,7 +677,151 @@ void trim_write_case(const Params& params, Verdict& verdict)
     if (closed.band != band)
         verdict.fail(format("the restart closed in band %g, so the written entry went unused",
                             closed.band));
+    check_search(params, run.edges(), restart + 1, channel_frequency(params, m), verdict);
     check_lock(params, run.edges(), restart + 1, channel_frequency(params, m), verdict);
+}
+
+// The tuning table scaled so that the first band the keep rule must turn down runs a
+// quarter count above the channel at vlow. Its window counts W, now and then W + 1, so
+// only the rule "below W" turns it down every time.
+void count_edge_case(const Params& params, int m, Verdict& verdict)
+{
+    const double channel = channel_frequency(params, m);
+    int edge_band = -1;
+    for (int b = band_count - 1; b >= 0; --b)
+        if (params.frequency(b, params.vlow) >= channel)
+            edge_band = b;
+    if (edge_band <= 0) {
+        verdict.fail(format("no band pair at vlow around %.4g GHz", channel / 1e9));
+        return;
+    }
+
+    Params scaled = params;
+    scaled.scale_tuning(channel * (1.0 + 0.25 / window) / params.frequency(edge_band, params.vlow));
+    const std::set<int> expected = searched_bands(scaled, channel);
+    if (expected != std::set<int>{edge_band - 1}) {
+        verdict.fail("the scaled table leaves the keep rule a choice of band " +
+                     band_list(expected));
+        return;
+    }
+    verdict.note(format("band %g a quarter count above the channel", edge_band));
+
+    Run run = cold_start(scaled, m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    const std::size_t from = m != 7 ? first_write + 1 : 0;
+    check_search(scaled, run.edges(), from, channel, verdict);
+    check_lock(scaled, run.edges(), from, channel, verdict);
+}
+
+// The reference stops in lock and comes back. The watchdog watches a bit that changes
+// every 16 reference cycles, so it must drop locked and open the loop within its quiet
+// limit and synchroniser of fb edges after the last reference edge, and the returning
+// reference must restart the whole sequence.
+void ref_stop_case(const Params& params, Verdict& verdict)
+{
+    const int m = 3;
+    const double outage = 1.5e-6;
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+
+    LoopModel& model = run.model();
+    const double last_fall = model.ref_edges().back() + 0.5 / params.fref;
+    model.stop_reference(model.time());
+
+    struct Look {
+        double time;
+        bool locked;
+        bool hold;
+        int watchdog;
+    };
+    std::vector<Look> looks;
+    run.run_for_time(outage, [&]() {
+        const LogicOutputs out = model.logic().outputs();
+        looks.push_back({model.time(), out.locked, out.hold,
+                         model.logic().read(address_watchdog)});
+    });
+    verdict.reference_stopped = true;
+
+    const auto dropped = std::find_if(looks.begin(), looks.end(),
+                                      [](const Look& look) { return !look.locked; });
+    if (dropped == looks.end()) {
+        verdict.fail(format("locked still high %.0f ns after the reference stopped",
+                            outage * 1e9));
+        return;
+    }
+    const auto& fb = model.fb_edges();
+    const auto quiet_edges = std::count_if(fb.begin(), fb.end(), [&](double t) {
+        return t > last_fall && t <= dropped->time;
+    });
+    verdict.note(format("locked dropped %.0f ns and %g fb edges after the last ref edge",
+                        (dropped->time - last_fall) * 1e9, static_cast<double>(quiet_edges)));
+    const int latest = watchdog_quiet_limit + watchdog_sync_edges;
+    if (quiet_edges > latest)
+        verdict.fail(format("locked dropped %g fb edges after the last ref edge, not within %g",
+                            static_cast<double>(quiet_edges), latest));
+    if (!std::all_of(dropped, looks.end(), [](const Look& look) {
+            return !look.locked && look.hold && (look.watchdog & ref_lost_bit);
+        }))
+        verdict.fail("locked, hold or the ref_lost bit moved during the outage");
+    const double parked = model.vi();
+    verdict.note(format("vi %.4f V at the end of the outage", parked));
+    if (std::abs(parked - params.vlow) > 1e-3)
+        verdict.fail(format("vi %.4f V at the end of the outage, not parked at vlow", parked));
+
+    // back again
+    const std::size_t back = run.now();
+    model.resume_reference(model.time() + 0.3e-9);
+    run.run_for(relock_edges);
+    verdict.keep(run);
+    const auto& edges = run.edges();
+    const double channel = channel_frequency(params, m);
+    if (!first_where(edges, back, [](const Edge& e) { return e.searching; }))
+        verdict.fail("the returning reference did not restart the search");
+    check_search(params, edges, back, channel, verdict);
+    check_lock(params, edges, back, channel, verdict);
+    if ((edges.back().watchdog & ref_lost_bit) || !(edges.back().watchdog & ref_lost_seen_bit))
+        verdict.fail(format("WATCHDOG reads %g after the return, not 2", edges.back().watchdog));
+
+    run.write(address_watchdog, ref_lost_seen_bit);
+    run.run_for(2);
+    if (run.edges().back().watchdog != 0)
+        verdict.fail("writing 1 to ref_lost_seen did not clear it");
+    if (!run.edges().back().locked)
+        verdict.fail("clearing ref_lost_seen disturbed the lock");
+}
+
+// A window length written and read back, then a search and lock at the lowest channel,
+// whose counts run highest
+void window_case(const Params& params, int written, Verdict& verdict)
+{
+    const int m = 0;
+    const double channel = channel_frequency(params, m);
+    const int length = std::clamp(written, window_min, window_max);
+    Run run(params);
+    run.run_to(first_write);
+
+    // out-of-range writes on the way, each read back clamped
+    std::vector<int> writes = {written};
+    if (written > window_max)
+        writes = {200, window_min - 1, 0, 255, written};
+    for (int value : writes) {
+        run.write(address_window, value);
+        run.run_for(1);
+        const int read = run.model().logic().read(address_window);
+        const int clamped = std::clamp(value, window_min, window_max);
+        if (read != clamped)
+            verdict.fail(format("W written %g reads %g, not %g", value, read, clamped));
+    }
+
+    const std::size_t restart = run.now();
+    run.write(address_ctrl, restart_bit | m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    verdict.note(format("W written %g, used %g", written, length));
+    check_search(params, run.edges(), restart + 1, channel, verdict, length);
+    check_lock(params, run.edges(), restart + 1, channel, verdict, length);
 }
 
 // Driver
@@ -598,13 +837,14 @@ void write_trace(const std::string& path, const std::vector<Edge>& edges)
     std::FILE* out = std::fopen(path.c_str(), "w");
     if (!out)
         throw std::runtime_error("cannot write " + path);
-    std::fprintf(out, "edge t_ns vi_v band trim m hold searching locked cal_fail count ppm\n");
+    std::fprintf(out, "edge t_ns vi_v band trim m hold searching locked cal_fail count watchdog "
+                      "ppm\n");
     for (std::size_t k = 0; k < edges.size(); ++k) {
         const Edge& e = edges[k];
         const double cycles = k > 0 ? e.ring_cycles - edges[k - 1].ring_cycles : 0.0;
-        std::fprintf(out, "%zu %.3f %.5f %d %d %d %d %d %d %d %d %.1f\n", k, e.time * 1e9, e.vi,
-                     e.band, e.trim, e.m, e.hold, e.searching, e.locked, e.cal_fail, e.count,
-                     (cycles / (2.0 * (7 + e.m)) - 1.0) * 1e6);
+        std::fprintf(out, "%zu %.3f %.5f %d %d %d %d %d %d %d %d %d %.1f\n", k, e.time * 1e9,
+                     e.vi, e.band, e.trim, e.m, e.hold, e.searching, e.locked, e.cal_fail,
+                     e.count, e.watchdog, (cycles / (2.0 * (7 + e.m)) - 1.0) * 1e6);
     }
     std::fclose(out);
 }
@@ -613,6 +853,9 @@ void run_case(const std::string& name, const std::function<void(Verdict&)>& body
 {
     Verdict verdict;
     body(verdict);
+    if (!verdict.reference_stopped &&
+        first_where(verdict.trace, 0, [](const Edge& e) { return e.watchdog != 0; }))
+        verdict.fail("the reference watchdog fired with the reference running");
     ++result.cases;
     if (!result.trace_folder.empty())
         write_trace(result.trace_folder + "/" + name + ".txt", verdict.trace);
@@ -662,6 +905,14 @@ void run_set(const std::string& path, Result& result)
     run_case(set + "m_write", [&](Verdict& v) { m_write_case(params, v); }, result);
     run_case(set + "band_override", [&](Verdict& v) { override_case(params, v); }, result);
     run_case(set + "trim_write", [&](Verdict& v) { trim_write_case(params, v); }, result);
+    for (int m : {2, 5})
+        run_case(set + "count_edge_m" + std::to_string(m),
+                 [&](Verdict& v) { count_edge_case(params, m, v); }, result);
+    run_case(set + "ref_stopped", [&](Verdict& v) { ref_stop_case(params, v); }, result);
+    run_case(set + "window_max", [&](Verdict& v) { window_case(params, window_max, v); },
+             result);
+    run_case(set + "window_past_max",
+             [&](Verdict& v) { window_case(params, window_max + 1, v); }, result);
 }
 
 }  // namespace

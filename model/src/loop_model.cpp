@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace bident {
@@ -115,6 +116,21 @@ void LoopModel::phase_modulation(double start, double amplitude, double frequenc
     modulation_frequency_ = frequency;
 }
 
+void LoopModel::stop_reference(double time)
+{
+    if (ref_stop_ >= 0.0)
+        throw std::logic_error("the reference is already stopped");
+    ref_stop_ = time;
+    ref_resume_ = -1.0;
+}
+
+void LoopModel::resume_reference(double time)
+{
+    if (ref_stop_ < 0.0 || !(time >= ref_stop_))
+        throw std::logic_error("resume_reference needs an earlier stop_reference");
+    ref_resume_ = time;
+}
+
 bool LoopModel::locked() const
 {
     return logic_ && logic_->outputs().locked;
@@ -132,10 +148,20 @@ double LoopModel::ring_frequency() const
 
 // Reference edges
 
-double LoopModel::next_ref_edge() const
+double LoopModel::next_nominal() const
 {
     const double nominal =
         ref_anchor_time_ + static_cast<double>(ref_index_ - ref_anchor_index_) / fref_;
+    if (ref_stop_ >= 0.0 && nominal >= ref_stop_)
+        return ref_resume_ >= 0.0 ? ref_resume_ : std::numeric_limits<double>::infinity();
+    return nominal;
+}
+
+double LoopModel::next_ref_edge() const
+{
+    const double nominal = next_nominal();
+    if (!std::isfinite(nominal))
+        return nominal;
     double shift = 0.0;
     for (const Step& s : steps_)
         if (s.time <= nominal)
@@ -337,8 +363,12 @@ void LoopModel::on_fb_edge()
 
 void LoopModel::on_ref_rise()
 {
-    const double nominal =
-        ref_anchor_time_ + static_cast<double>(ref_index_ - ref_anchor_index_) / fref_;
+    const double nominal = next_nominal();
+    if (ref_stop_ >= 0.0 && nominal >= ref_stop_) {
+        ref_anchor_index_ = ref_index_;
+        ref_anchor_time_ = nominal;
+        ref_stop_ = ref_resume_ = -1.0;
+    }
 
     RefSample sample;
     sample.time = time_;

@@ -62,6 +62,10 @@ public:
     void phase_step(double time, double step);
     void frequency_change(double time, double fref);
     void phase_modulation(double start, double amplitude, double frequency);
+    // No rising ref edge at or after stop until resume_reference, whose time is the
+    // first edge after the gap; the edges then run on from there at the same rate.
+    void stop_reference(double time);
+    void resume_reference(double time);
 
     void run_until(double time);
 
@@ -84,6 +88,7 @@ public:
 private:
     struct Interval;
 
+    double next_nominal() const;
     double next_ref_edge() const;
     void advance(double until);
     void integrate(double duration);
@@ -131,6 +136,8 @@ private:
     double modulation_start_ = 0.0;
     double modulation_amplitude_ = 0.0;
     double modulation_frequency_ = 0.0;
+    double ref_stop_ = -1.0;
+    double ref_resume_ = -1.0;
     bool vi_lo_ = false;
     bool vi_hi_ = false;
 

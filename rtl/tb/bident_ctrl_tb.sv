@@ -19,22 +19,27 @@ module bident_ctrl_tb;
 
   bident_ctrl dut (.*);
 
-  always #2 ref_clk = ~ref_clk;
+  bit ref_stopped = 1'b0;
+
+  always #2 if (!ref_stopped) ref_clk = ~ref_clk;
 
   // Loop stand-in. Open loop, band b runs at 1 + 0.08 * (b - target - 0.5) times the
   // reference, so the search must end on the target. Closed on the target the fb edges
   // follow the reference 0.3 ns late. Closed elsewhere we either keep the open-loop
   // rate (counts off) or hold the rate with vi at a rail (the proportional path alone).
+  // Without a reference the loop runs open.
   int  target = 9;
   bit  rail_mode = 1'b0;
   bit  break_lock = 1'b0;
   real ratio;
 
   always begin
-    if (!hold && (band == target || rail_mode) && !break_lock) begin
-      @(posedge ref_clk);
-      #0.3 fb_clk = 1'b1;
-      #2   fb_clk = 1'b0;
+    if (!hold && (band == target || rail_mode) && !break_lock && !ref_stopped) begin
+      @(posedge ref_clk or posedge ref_stopped);
+      if (!ref_stopped) begin
+        #0.3 fb_clk = 1'b1;
+        #2   fb_clk = 1'b0;
+      end
     end else begin
       ratio = 1.0 + 0.08 * (real'(int'(band)) - real'(target) - 0.5);
       #(2.0 / ratio) fb_clk = ~fb_clk;
@@ -136,6 +141,20 @@ module bident_ctrl_tb;
     read(5'h04, data); check(data == 8'd64, "COUNT in lock");
     read(5'h03, data); check(data == 8'h91, $sformatf("STATUS in lock %02x", data));
 
+    // Reference stopped in lock. 400 ns holds about 96 fb edges, past the watchdog's
+    // 64 quiet edges and its synchroniser.
+    ref_stopped = 1'b1;
+    #400;
+    check(!locked && hold, "a stopped reference drops lock and opens the loop");
+    reg_addr = 5'h05;
+    #0.1 check(reg_rdata == 8'h01, $sformatf("WATCHDOG with the reference away %02x", reg_rdata));
+    ref_stopped = 1'b0;
+    run_to_lock(2000, ok);
+    check(ok && band == 4'd9, "relock after the reference returns");
+    read(5'h05, data); check(data == 8'h02, $sformatf("WATCHDOG after the return %02x", data));
+    write(5'h05, 8'h02);
+    read(5'h05, data); check(data == 8'h00, "ref_lost_seen cleared");
+
     // Loss of lock and relock
     break_lock = 1'b1;
     wait_cycles(140);
@@ -167,16 +186,22 @@ module bident_ctrl_tb;
     #0.1 check(cal_fail && hold && !locked, "cal_fail holds");
     read(5'h03, data); check(data == 8'hf6, $sformatf("STATUS on cal_fail %02x", data));
 
-    // m write restarts and clears cal_fail, then a longer window
+    // W outside 64 to 72 is clamped
+    write(5'h02, 8'd200);
+    read(5'h02, data); check(data == 8'd72, $sformatf("W = 200 reads %0d", data));
+    write(5'h02, 8'd10);
+    read(5'h02, data); check(data == 8'd64, $sformatf("W = 10 reads %0d", data));
+
+    // m write restarts and clears cal_fail, then the longest window
     target = 4;
     rail_mode = 1'b0;
-    write(5'h02, 8'd100);
+    write(5'h02, 8'd73);
     write(5'h00, 8'h03);
     #0.1 check(!cal_fail && hold && m == 3'd3, "m write restarts");
     run_to_lock(3000, ok);
-    check(ok && band == 4'd4, "lock at band 4 with W = 100");
-    check(close_cycle - start_cycle == 32 + 4 * (8 + 100) + 1, "close cycle with W = 100");
-    read(5'h04, data); check(data == 8'd100, "COUNT in lock with W = 100");
+    check(ok && band == 4'd4, "lock at band 4 with W = 72");
+    check(close_cycle - start_cycle == 32 + 4 * (8 + 72) + 1, "close cycle with W = 72");
+    read(5'h04, data); check(data == 8'd72, "COUNT in lock with W = 72");
 
     // back to W = 64
     write(5'h02, 8'd64);
