@@ -3,7 +3,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -11,7 +10,8 @@ import numpy
 from assembly import DRIVER, controls, inverter, kit
 from loop_bench import F_TARGET, cpu_seconds, operating_trim, window
 from model_fit import K_COPY, tracking_deck
-from spicerun import BenchError, corner, entry, mismatch, run, run_first, workers
+from spicerun import (BenchError, corner, entry, mismatch, run, run_first, side_by_side,
+                      workers)
 from tuning import read_wave, rising, running_point, tuning_table
 
 F_REF = 250e6
@@ -401,14 +401,7 @@ def measure(env, sample, point, scales):
 
 
 def measure_all(env, samples, point, scales, count):
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(measure, env, sample, point, scales) for sample in samples]
-        try:
-            return [future.result() for future in futures]
-        except BenchError:
-            for future in futures:
-                future.cancel()
-            raise
+    return side_by_side(measure, [(env, sample, point, scales) for sample in samples], count)
 
 
 def main():

@@ -223,16 +223,24 @@ def _attempt(deck, folder):
     return text
 
 
-def run_many(jobs, count=None):
-    """Run (deck, folder) pairs, one ngspice thread each, in a fixed pool."""
+def side_by_side(call, jobs, count=None):
+    """call(*job) for every job, count at a time, results in order.
+
+    The first BenchError cancels the jobs that have not started.
+    """
     with ThreadPoolExecutor(max_workers=count or workers()) as pool:
-        futures = [pool.submit(run, *job) for job in jobs]
+        futures = [pool.submit(call, *job) for job in jobs]
         try:
             return [future.result() for future in futures]
         except BenchError:
             for future in futures:
                 future.cancel()
             raise
+
+
+def run_many(jobs, count=None):
+    """Run (deck, folder) pairs, one ngspice thread each, in a fixed pool."""
+    return side_by_side(run, jobs, count)
 
 
 def header(env):

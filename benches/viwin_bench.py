@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """viwin bench: both thresholds, their offsets under mismatch, and the decision time."""
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from assembly import DRIVER, WINDOW_LATCHES, inverter, kit
-from spicerun import BenchError, corner, entry, mismatch, run_first, workers
+from spicerun import BenchError, corner, entry, mismatch, run_first, side_by_side, workers
 from tuning import read_wave
 
 F_REF = 250e6
@@ -288,14 +287,7 @@ def measure_one(env, name, netlist, with_bias):
 
 def measure(env, samples, count):
     """Solve (name, netlist, with_bias) samples, count at a time."""
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(measure_one, env, *sample) for sample in samples]
-        try:
-            return [future.result() for future in futures]
-        except BenchError:
-            for future in futures:
-                future.cancel()
-            raise
+    return side_by_side(measure_one, [(env, *sample) for sample in samples], count)
 
 
 def nominal_thresholds(env=None):

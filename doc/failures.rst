@@ -622,3 +622,34 @@ background. The deck without the copy and its detector found its operating point
 ``rshunt``, a smaller ``gmin`` and more iterations did not help with them. The driver's
 delay now comes from a deck of its own with the same driver, wire load and detector
 (5.6 ps at ff, against 6.7 and 8.0 ps from the old decks at tt and ss).
+
+Reference watchdog that fired in lock
+-------------------------------------
+
+The first watchdog counted ``fb`` edges between changes of a reference-domain bit that
+toggled on every falling edge of ``ref``. With ``fb`` near half the reference, as in the
+logic bench case ``above_top_band``, the synchronised bit aliased and stayed still for
+more than the limit, so the watchdog reset a sequence whose reference was running. The
+watched bit now changes every 16 reference cycles, and 64 ``fb`` edges without a change
+mean a lost reference. Over the ``fb`` range of 0.15 to 3.5 times the reference the
+changes come at most 57 ``fb`` edges apart.
+
+Window comparator that repeated its last decision
+-------------------------------------------------
+
+In the first ``viwin`` each StrongARM's latch nodes drove the hold latch directly. The
+hold latch's load on the latch nodes made the comparator repeat its previous decision
+with ``vi`` 2 mV past the threshold. Each latch node now drives a 1-fin inverter, and
+only those drive the hold latch. With a 4-fin tail and a 16-fin input pair the high
+threshold moved 14.7 mV under mismatch at tt and 125 C, close to the 15 mV row, so the
+pair went to 32 fins and the latch halves in series with it to 8 fins (9.0 mV).
+
+Lost-reference flag timed as a register read
+--------------------------------------------
+
+The flow's first timing of the logic with the watchdog missed setup by 0.20 ns at the
+slow corner, on one path: the lost flag, launched by ``fb_clk``, read out on bit 0 of
+the watchdog register and timed against ``ref_clk``. The bit must show an outage while
+the reference is stopped, when a ``ref_clk`` copy cannot move, so it stays a level read
+and the SDC takes that path out of timing. The sticky bit beside it is the
+reference-domain copy.

@@ -35,15 +35,13 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit f6d106c (35.8 minutes on 8 cores). Commit de5a242 after it changes only the
-pending list and a failure note, and its own clean-clone run of `.ci/run` ended
-`SIGNOFF OPEN` in 36.0 minutes with the same `values.csv`, as did the clean-clone run of
-commit da4c615 (the layout step's table, and the `pfdcp` deck written for one `vi`),
-27.8 minutes with nothing else running. The ring, pump, detector, divider and
-loop figures are schematic simulations in ngspice (no layout exists); the lock time and
-bandwidth figures come from the loop model fitted in the same run; the logic figures
-come from the Verilated logic inside the model and from Icarus. The table was made by
-`tools/results_table.py` from that run's `values.csv`. A missed figure is marked.
+commit af2f763 with an empty HOME and nothing else running: `SIGNOFF OPEN`, unit tests
+63 of 63, both planted faults caught. The ring, pump, detector, divider, window
+comparator and loop figures are schematic simulations in ngspice (no analog layout
+exists); the lock time and bandwidth figures come from the loop model fitted in the same
+run; the logic figures come from the Verilated logic inside the model and from Icarus;
+the flow figures come from the logic's routed layout, extracted by OpenRCX. The table was
+made by `tools/results_table.py` from that run's `values.csv`. A missed figure is marked.
 
 | Row | Limit | Figures (corner, temperature) | Source |
 |---|---|---|---|
@@ -57,18 +55,18 @@ come from the Verilated logic inside the model and from Icarus. The table was ma
 | peaking | at most 2 dB | tt: 1.016; ss: 0.7439; ff: 1.516 | model, model bench |
 | jitter | at most 4 ps | not measured | ISF estimate, jitter bench |
 | jitter_stretch | at most 3 ps (stretch) | not measured | ISF estimate, jitter bench |
-| lock_typical | at most 5 ps | tt: 0.238 | schematic, loop bench |
-| lock_corners | at most 5 ps | tt: 0.238; ss: 0.835; ff: 3.932 | schematic, loop bench |
-| lock_step | at least 80 ps | tt: 99.96; ss: 99.99; ff: 100 | schematic, loop bench |
-| ref_spur | at most -35 dBc | tt: -73.96; ss: -54.45; ff: -55.63 | schematic, loop bench |
-| power | at most 20 mW | tt: 2.827 | schematic, loop bench |
-| model_agreement | at most 20 % | tt: 6.72; ss: 15.5; ff: 21.88 (missed) | schematic, loop bench |
+| lock_typical | at most 5 ps | tt: 0.276 | schematic, loop bench |
+| lock_corners | at most 5 ps | tt: 0.276; ss: 0.844; ff: 3.778 | schematic, loop bench |
+| lock_step | at least 80 ps | tt: 100; ss: 100; ff: 100 | schematic, loop bench |
+| ref_spur | at most -35 dBc | tt: -67.12; ss: -54.72; ff: -56.44 | schematic, loop bench |
+| power | at most 20 mW | tt: 2.829 | schematic, loop bench |
+| model_agreement | at most 20 % | tt: 5.42; ss: 14.08; ff: 21.89 (missed) | schematic, loop bench |
 | logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
-| logic_cases | at least 10 | tt: 57 | model and logic, logic bench |
+| logic_cases | at least 10 | tt: 76 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
-| logic_routed | at most 0 | not measured | routed layout, flow bench |
-| logic_setup | at least 0 ns | not measured | routed layout, flow bench |
-| logic_hold | at least 0 ns | not measured | routed layout, flow bench |
+| logic_routed | at most 0 | tt: 0 | routed layout, flow bench |
+| logic_setup | at least 0 ns | tt: 0.2239 | routed layout, flow bench |
+| logic_hold | at least 0 ns | tt: 0.0172 | routed layout, flow bench |
 | divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
 | pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.5 | schematic, ring bench |
 | reset_overlap_min | at least 15 ps | tt: 19.57; ss: 19.73; ff: 19.5 | schematic, pfd bench |
@@ -93,6 +91,12 @@ come from the Verilated logic inside the model and from Icarus. The table was ma
 | band_span | at least 1.0 | tt -40: 1.543; tt 125: 1.185; ss -40: 1.34; ss 125: 1.058; ff -40: 1.728; ff 125: 1.307 | schematic, ring bench |
 | supply_sensitivity | at most 3 MHz/mV | tt -40: 0.271; tt 125: 1; ss -40: 0.555; ss 125: 2.573; ff -40: 0.787; ff 125: 0.124 | schematic, ring bench |
 | bandwidth_equation | at most 15 % | tt: 9.307; ss: 9.237; ff: 10.75 | model, model bench |
+| viwin_low_error | at most 25 mV | tt -40: 4.694; tt 125: 4.68; ss -40: 14.69; ss 125: 14.57; ff -40: 12.8; ff 125: 14.55 | schematic, viwin bench |
+| viwin_high_error | at most 25 mV | tt -40: 7.305; tt 125: 9.18; ss -40: 17.18; ss 125: 19.05; ff -40: 13.56; ff 125: 15.94 | schematic, viwin bench |
+| viwin_low_offset | at most 15 mV | tt -40: 4.749; tt 125: 4.75; ss -40: 4.749; ss 125: 4.625; ff -40: 4.749; ff 125: 4.749 | schematic, viwin bench |
+| viwin_high_offset | at most 15 mV | tt -40: 7.124; tt 125: 8.998; ss -40: 7.124; ss 125: 8.998; ff -40: 7.123; ff 125: 8.997 | schematic, viwin bench |
+| viwin_vlow_margin | at least 5 mV | tt -40: 37.17; tt 125: 35.42; ss -40: 35.16; ss 125: 33.41; ff -40: 39.31; ff 125: 37.55 | schematic, viwin bench |
+| viwin_decision | at most 4000 ps | tt -40: 91.1; tt 125: 112.6; ss -40: 109.3; ss 125: 144.1; ff -40: 74.9; ff 125: 92.7 | schematic, viwin bench |
 
 The transistor loop at 7 GHz ran band 10 at tt, 13 at ss and 8 at ff, each at the trim
 that the logic's table gives for its band (3, 7 and 3), from a 100 ps phase step with
@@ -133,6 +137,8 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 | `pfdcp` | command, detector and both pumps with threshold mismatch from 16 fixed seeds, each `vi` point in a run of its own | tt, ss, ff | static phase error at three `vi` points, net charge at coincident edges, predicted spur |
 | `loop` | command, the whole loop on transistors at the band's operating trim, then the model | tt, ss, ff | wander, step, power, agreement with the model, and the spur of a short run started settled |
 | `logic` | command, Verilated logic around the model, and Icarus | none | failures, cases, unknown outputs after reset |
+| `viwin` | command, the window comparators with threshold mismatch from 16 fixed seeds | tt, ss, ff at -40 and 125 C | both thresholds against the window's edges, offset, margin under `vlow`, decision time |
+| `flow` | command, the logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5 % derate | none | route violations, setup and hold slack |
 | `pfd`, `cp`, `div` | ngspice decks | tt, ss, ff (cp also at -40 and 125 C) | detector loaded by both pumps, pumps (with the 20 ps pulse rows), dividers and restorer |
 
 Nothing analog is drawn on ASAP7, so the layout step doubles every wire load instead:
@@ -157,12 +163,15 @@ pending); the reset overlap grows by 0.2 to 0.3 ps and `int_pump_pulse` by at mo
 with its expected length, model fit, figures) and ends with status 0 when the loop ran and
 locked. Other targets: `make ring`, `make model-bench` and `make logic` (one bench at
 tt), `make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
-`make behavioural` (the behavioural loop deck), `make wire-loads` (the layout step) and
-`make plots`.
+`make behavioural` (the behavioural loop deck), `make wire-loads` (the layout step),
+`make logic-layout` (the logic through the OpenROAD flow into `build/flow`, and the
+layout plot) and `make plots`.
 
 `tools/setup.sh` (run by every target) installs CMake, a C++ compiler, Python 3,
 Verilator and Icarus Verilog where they are missing, and stops when ngspice with OSDI,
-the ASAP7 kit under `$PDK_ROOT` or the `signoff` command is not there. Each command
+the ASAP7 kit under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, or the `signoff` command is not there. The flow's `make lvs` fails as
+installed, so the routed logic has no LVS run. Each command
 bench runs its ngspice workers (`BIDENT_WORKERS`) one thread each.
 
 ## Simulation cost
@@ -173,23 +182,28 @@ model bench come first and the loop bench starts when the first of them ends. Ea
 instance keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a
 single bench 4), and the loop bench runs its fit beside its transistor run. The costs
 that set the length of a sign-off run, in ngspice CPU time, from the bench times that
-`.ci/run` printed in the clean-clone run of commit da4c615, alone on the machine:
+`.ci/run` printed in the clean-clone run of commit af2f763, alone on the machine:
 
 | Part | Cost | Why |
 |---|---|---|
-| ring bench, one point | 5.2 to 6.2 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
-| `pfdcp` bench, one corner | 8.1 to 17.6 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
-| model bench, one corner | 13.3 to 14.9 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, and one net charge run of 1 ps steps over 45 reference cycles |
-| loop bench, one corner | 20.5 to 22.1 CPU minutes | band choice and one band's table, the transistor step run (202 ns at 2.8 to 3.1 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
+| ring bench, one point | 5.0 to 5.9 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
+| `pfdcp` bench, one corner | 7.9 to 20.7 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
+| model bench, one corner | 15.0 to 17.2 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, and one net charge run of 1 ps steps over 45 reference cycles |
+| loop bench, one corner | 26.1 to 30.7 CPU minutes | band choice and one band's table, the transistor step run (202 ns of 437 devices at 3.75 to 4.54 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
+| `viwin` bench, one point | 2.5 to 2.6 CPU minutes | threshold searches for the nominal and 16 seeds, and the decision times |
+| flow bench | 7.0 minutes on two cores | synthesis, placement, clock tree, routing, extraction and timing at two corners |
+| planted faults | 6.1 minutes | both run side by side after the benches: the logic rebuilt and its bench, and the flow again |
 
-That run took 27.0 minutes from the first bench's start to the last one's end (27.8
-minutes for the whole of `.ci/run`), inside the 30-minute budget of CI on 8 cores. The
-`pfdcp` bench at ff, which starts when a ring point ends, sets the length: 21.7 minutes
-on its one worker from minute 5.2. The clean-clone runs of commits f6d106c and de5a242
-took 35.8 and 36.0 minutes, with another sign-off run at the lowest scheduling priority
-beside them for most of their length. A model bench whose net charge windows disagree
-runs that charge again over 95 cycles, which adds about 10 minutes to its corner: the
-doubled-wire run of commit ed02715 did so at ff and took 36.8 minutes.
+That run took 33.6 minutes from the first bench's start to the last one's end and 40.3
+minutes for the whole of `.ci/run`, over the 30-minute budget of CI on 8 cores. The
+window comparators added 56 devices to the loop deck, which raised the loop bench's cost
+by some 30 % against the run of commit da4c615 (27.8 minutes in all, 2.8 to 3.1 CPU
+seconds a nanosecond); the `viwin` and flow benches and the faults' reruns come on top.
+The `pfdcp` bench at ff, which starts when a ring point ends, still ends last among the
+simulation benches (26.4 minutes from minute 5.0), and the `viwin` points start only
+once the detector, pump and divider decks have. Bringing CI back under 30 minutes needs
+cheaper benches rather than more workers: the sum of the bench CPU times already fills
+the eight cores for most of the run.
 
 The tuning decks of the fits leave `divm` off div2's output: the ring does not see it,
 and the frequencies and mean `vr` came out the same to five digits in half the time. The
