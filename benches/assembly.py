@@ -56,12 +56,12 @@ def output_load(supply="vdd"):
             "Cw_load_out load_out 0 {cwire*wirescale}\n")
 
 
-def window_loads(supply="vdd"):
+def window_loads(supply="vdd", low="vi_lo", high="vi_hi"):
     """The logic's synchroniser inputs on the window comparators, as kit inverters."""
-    return (inverter("xload_lo", DRIVER, supply, "vi_lo", "load_lo")
-            + inverter("xload_hi", DRIVER, supply, "vi_hi", "load_hi")
+    return (inverter(f"xload_{low}", DRIVER, supply, low, f"load_{low}")
+            + inverter(f"xload_{high}", DRIVER, supply, high, f"load_{high}")
             + "".join(f"Cw_{net} {net} 0 {{cwire*wirescale}}\n"
-                      for net in ("vi_lo", "vi_hi", "load_lo", "load_hi")))
+                      for net in (low, high, f"load_{low}", f"load_{high}")))
 
 
 def open_loop(vi, divider=True):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from assembly import DRIVER, WINDOW_LATCHES, inverter, kit
+from assembly import DRIVER, WINDOW_LATCHES, inverter, kit, window_loads
 from spicerun import BenchError, corner, entry, mismatch, run_first, side_by_side, workers
 from tuning import read_wave
 
@@ -171,13 +171,9 @@ Vdd vdd 0 {{vdd}}
 Vdd_bench vdd_bench 0 {{vdd}}
 {clock}{inverter("xck_drv", DRIVER, "vdd_bench", "ck_src", "ck")}CI vi 0 {{5p*cscale}}
 {stimulus(env, steps)}xwin vdd 0 ck vi lo hi viwin
-{bias}{inverter("xlo_load", DRIVER, "vdd_bench", "lo", "lo_load")}{inverter("xhi_load", DRIVER, "vdd_bench", "hi", "hi_load")}Cw_ck ck 0 {{cwire*wirescale}}
+{bias}{window_loads("vdd_bench", "lo", "hi")}Cw_ck ck 0 {{cwire*wirescale}}
 Cw_ck_src ck_src 0 {{cwire*wirescale}}
 Cw_vi vi 0 {{cwire*wirescale}}
-Cw_lo lo 0 {{cwire*wirescale}}
-Cw_hi hi 0 {{cwire*wirescale}}
-Cw_lo_load lo_load 0 {{cwire*wirescale}}
-Cw_hi_load hi_load 0 {{cwire*wirescale}}
 {pacers(cycles, scale)}.ic v(vi)={steps[0][2]:.5f} {held("xwin.")}
 .options method=trap
 .tran {MAX_STEP:.4e} {tstop:.6e} 0 {MAX_STEP:.4e}
