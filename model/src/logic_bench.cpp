@@ -333,17 +333,23 @@ Run cold_start(const Params& params, int m)
     return run;
 }
 
-void channel_case(const Params& params, int m, Verdict& verdict)
+// Cold start on channel m, then the searched band and the lock
+void search_and_lock(const Params& params, int m, double channel, Verdict& verdict)
 {
-    const double channel = channel_frequency(params, m);
-    if (covering_bands(params, channel).empty())
-        verdict.fail(format("no band of the set covers %.4g GHz", channel / 1e9));
     Run run = cold_start(params, m);
     run.run_to(cold_start_edges);
     verdict.keep(run);
     const std::size_t from = m != 7 ? first_write + 1 : 0;
     check_search(params, run.edges(), from, channel, verdict);
     check_lock(params, run.edges(), from, channel, verdict);
+}
+
+void channel_case(const Params& params, int m, Verdict& verdict)
+{
+    const double channel = channel_frequency(params, m);
+    if (covering_bands(params, channel).empty())
+        verdict.fail(format("no band of the set covers %.4g GHz", channel / 1e9));
+    search_and_lock(params, m, channel, verdict);
 }
 
 // The set's tuning table scaled so that band 15 runs `short_by` under 7 GHz at vi, with
@@ -706,12 +712,7 @@ void count_edge_case(const Params& params, int m, Verdict& verdict)
     }
     verdict.note(format("band %g a quarter count above the channel", edge_band));
 
-    Run run = cold_start(scaled, m);
-    run.run_to(cold_start_edges);
-    verdict.keep(run);
-    const std::size_t from = m != 7 ? first_write + 1 : 0;
-    check_search(scaled, run.edges(), from, channel, verdict);
-    check_lock(scaled, run.edges(), from, channel, verdict);
+    search_and_lock(scaled, m, channel, verdict);
 }
 
 // The reference stops in lock and comes back. The watchdog watches a bit that changes
