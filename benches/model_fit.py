@@ -10,6 +10,7 @@ import numpy
 from assembly import DRIVER, LOAD, control, controls, divider_chain, inverter, kit
 from spicerun import ROOT, BenchError, header, run_many
 from tuning import tuning_table
+from viwin_bench import nominal_thresholds
 
 BANDS = 16
 TRIMS = 8
@@ -509,6 +510,9 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT, net_vis
     need(vlow_figures, ["vlow"], "vlow")
     hold = dict(hold, vlow=vlow_figures["vlow"])
 
+    # the logic sees vi through viwin, so the model's comparators trip where its own do
+    viwin_low, viwin_high = nominal_thresholds(dict(env, dir=folder))
+
     # ring gain and supply pole from the source transconductance
     ki, tau_r, itrk = [], [], []
     for row, (band, figures) in enumerate(zip(bands, tracking)):
@@ -599,6 +603,8 @@ def fit(env, folder, workers, bands=None, table=None, net_wait=NET_WAIT, net_vis
              f"vdd_v = {vdd}",
              "window_low_v = 0.2",
              f"window_high_v = {vdd - 0.2:.4f}",
+             f"viwin_low_v = {viwin_low:.5f}",
+             f"viwin_high_v = {viwin_high:.5f}",
              f"ci_f = {ci:.6e}",
              f"vi_floor_v = {floor:.4f}",
              f"vi_ceiling_v = {ceiling:.4f}",

@@ -160,7 +160,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - C1
      - With band 15 topping out at 6.65 GHz and M = 14, the integral path rails and
        the proportional pump supplies the missing 0.35 GHz with a 1.2 ns pulse each
        cycle. ``fb`` still counts exactly W, so lock is declared and ``cal_fail`` never
@@ -174,10 +174,11 @@ Second review
        transistor comparators (two StrongARM latches on a resistor ladder, sampled on
        the reference) sit in ``pll.sp``; the ``viwin`` bench holds their thresholds
        within 25 mV of the window's edges over 16 seeds, at every corner and both
-       temperature ends, and their decision within one reference cycle. The loop model
-       still compares ``vi`` with the window's edges rather than the measured
-       thresholds (``vi_window_check`` in the pending list).
-   * - S2
+       temperature ends, and their decision within one reference cycle. The loop
+       model's comparators trip at the nominal thresholds that its fit measures at
+       each corner, and the logic bench and unit test ``model.comparator_thresholds``
+       run on them.
+   * - C2
      - The ring swings only to ``vr`` (0.2 to 0.35 V here), which cannot drive a 0.7 V
        divider or buffer, and only the highest frequency was checked.
      - Serious
@@ -402,3 +403,63 @@ README. P3 is covered by a later part that is not built yet, and stands in
      - Not built yet.
      - The loop bench at the slow, cold, low-supply crossing, not built yet
        (``crossings`` in the pending list).
+
+Review of the logic landing
+---------------------------
+
+The landing of the logic's repairs, the window comparators and the logic's flow was
+read again with CI repeated on a clean clone, and the ``pfdcp`` bench was run with its
+target at 3.5 GHz. None of these findings is fixed yet. The rows that cover them today
+still read 7 GHz alone where the finding says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The static phase error is read at 7 GHz alone. At 3.5 GHz ``cp_int`` nets about
+       -67 aC a cycle at coincident edges, so the nominal offset is 9 to 15 ps before
+       any mismatch, and the ``pfdcp`` bench cannot settle there.
+     - Serious
+     - Not built yet: ``pfdcp`` at the lowest and the highest channel, and the part of
+       the pump's net charge that does not follow its current cancelled in the circuit.
+     - ``static_phase_error`` over both channels, not built yet.
+   * - Q2
+     - The model carries one net integral charge for every band.
+     - Serious
+     - Not built yet: the net charge measured at the lowest and highest band and
+       interpolated on the band current.
+     - A unit test with two bands, not built yet.
+   * - Q3
+     - The transistor loop settles 0.3 mV of ``vi`` below where the model puts it at
+       ff, which is also the ``model_agreement`` miss.
+     - Serious
+     - Not built yet: find the extra current into ``vr`` and carry it into the model.
+     - ``model_agreement`` (pending at ff) and a ``vi`` drift row, not built yet.
+   * - Q4
+     - A channel just past a band's reach makes the logic relock forever.
+     - Serious
+     - Not built yet: in lock, ``vi`` outside its window steps the band through the
+       step path.
+     - A narrow-gap logic bench case, not built yet.
+   * - Q5
+     - A write to W during a search spoils the band.
+     - Moderate
+     - Not built yet: a WINDOW write restarts the sequence.
+     - A logic bench case with a late write to W, not built yet.
+   * - Q6
+     - The leakage row counts ``cp_int`` alone, not every device on ``vi``.
+     - Moderate
+     - Not built yet: the leakage deck carries ``viwin``'s inputs and ``vi2i``'s gate.
+     - ``int_pump_leak`` at 125 C, with ``cp_int`` alone for now.
+   * - Q7
+     - CI takes 40 to 43 minutes on 8 cores.
+     - Moderate
+     - Not built yet: cheaper ``pfdcp`` pacers and settle retries, no bench instance
+       over about 20 minutes.
+     - The bench times that ``.ci/run`` prints (``ci_time`` in the pending list).

@@ -211,6 +211,13 @@ In every other case exactly one band is right. For example, at tt, channel 6.0 G
 (m = 5) band 8 runs at 63.8 counts at ``vlow``, so 7 and 8 are both accepted, and the
 search kept 8.
 
+The model gives the logic ``vi_lo`` and ``vi_hi`` from the nominal thresholds of
+``viwin``, which the fit measures at each corner (``viwin_low_v`` and ``viwin_high_v``
+in the parameter sets), so a band step on ``vi`` comes where the comparators would take
+it. A lock still counts only with ``vi`` between the window's edges (0.2 V and
+vdd - 0.2 V). The ``vi_above_window`` case puts the top of band 15 5 % under the
+channel at the measured high threshold, so only ``vi`` past that threshold can reach it.
+
 .. list-table::
    :header-rows: 1
 

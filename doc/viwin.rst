@@ -90,7 +90,8 @@ mismatch (``viwin-0`` to ``viwin-15``) on every device of the block. The low thr
 must also stay under ``vlow``, which the bias block makes in the nominal run. Each
 corner point takes about 130 CPU seconds. ``nominal_thresholds()`` in
 ``benches/viwin_bench.py`` measures the two nominal thresholds alone in about
-7 CPU seconds, for the loop model.
+7 CPU seconds. The model's fit calls it at every corner, and the model's comparators
+trip at those thresholds.
 
 Results
 -------

@@ -32,28 +32,33 @@ module bident_ref_watchdog #(
   assign watched = divider[4];
 
   // fb domain
-  logic [1:0] stage;
+  logic       watched_fb;
   logic       seen;
   logic       armed;
   logic [6:0] quiet;
   logic       moved;
   logic [6:0] quiet_next;
 
-  assign moved      = stage[1] != seen;
+  bident_sync watched_sync (
+    .clk  (fb_clk),
+    .rst_n(fb_rst_n),
+    .d    (watched),
+    .q    (watched_fb)
+  );
+
+  assign moved      = watched_fb != seen;
   assign quiet_next = moved ? 7'd0 : quiet == 7'(QUIET_LIMIT) ? quiet : quiet + 7'd1;
 
   // The watchdog arms on the first change after reset, since the two reset
   // synchronisers release at different times and fb may count well ahead of ref.
   always_ff @(posedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      stage    <= '0;
       seen     <= 1'b0;
       armed    <= 1'b0;
       quiet    <= '0;
       ref_lost <= 1'b0;
     end else begin
-      stage    <= {stage[0], watched};
-      seen     <= stage[1];
+      seen     <= watched_fb;
       armed    <= armed | moved;
       quiet    <= quiet_next;
       ref_lost <= armed && quiet_next == 7'(QUIET_LIMIT);

@@ -400,11 +400,11 @@ void above_top_case(const Params& params, Verdict& verdict)
                             edges[*failed].count));
 }
 
-// Case C1 and its milder form: fb stays on frequency with vi past its window, so only
+// Case C1 and its milder form: fb stays on frequency with vi past the high threshold, so only
 // the comparators can tell. The windows before cal_fail must count W to show it.
 void vi_outside_case(const Params& params, bool railed, Verdict& verdict)
 {
-    const double vi = railed ? params.vi_ceiling : params.window_high;
+    const double vi = railed ? params.vi_ceiling : params.viwin_high;
     const Params scaled = top_band_short(params, vi, 0.05);
     Run run(scaled);
     run.run_to(cold_start_edges);
@@ -422,8 +422,8 @@ void vi_outside_case(const Params& params, bool railed, Verdict& verdict)
     verdict.note(format("highest vi %.4f V", highest));
     if (railed && highest < params.vi_ceiling - 1e-3)
         verdict.fail(format("vi stopped at %.4f V, short of its rail", highest));
-    if (highest <= params.window_high)
-        verdict.fail("vi never left its window");
+    if (highest <= params.viwin_high)
+        verdict.fail("vi never passed the high threshold");
     if (std::abs(edges[*failed].count - window) > 1)
         verdict.fail(format("the last window counted %g, so the counts alone saw it",
                             edges[*failed].count));

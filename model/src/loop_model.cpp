@@ -404,8 +404,8 @@ void LoopModel::on_ref_rise()
     }
 
     // comparators sample on this edge, the logic reads them on the next
-    vi_lo_ = vi_ < params_.window_low;
-    vi_hi_ = vi_ > params_.window_high;
+    vi_lo_ = vi_ < params_.viwin_low;
+    vi_hi_ = vi_ > params_.viwin_high;
 
     ++ref_index_;
     for (auto it = retunes_.begin(); it != retunes_.end();) {

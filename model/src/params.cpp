@@ -210,6 +210,8 @@ Params Params::from(const ParameterFile& file)
     p.vdd = file.number("vdd_v");
     p.window_low = file.number("window_low_v");
     p.window_high = file.number("window_high_v");
+    p.viwin_low = file.number("viwin_low_v");
+    p.viwin_high = file.number("viwin_high_v");
     p.ci = file.number("ci_f");
     p.vi_floor = file.number("vi_floor_v");
     p.vi_ceiling = file.number("vi_ceiling_v");
@@ -265,8 +267,9 @@ Params Params::from(const ParameterFile& file)
 
     if (p.fref <= 0 || p.ci <= 0 || p.hold_tau <= 0 || p.overlap <= 0)
         throw std::runtime_error("fref_hz, ci_f, hold_tau_s and overlap_s must be positive");
-    if (!(p.window_low < p.window_high) || !(p.vi_floor < p.vi_ceiling))
-        throw std::runtime_error("the vi window and the pump's rails must be in order");
+    if (!(p.window_low < p.window_high) || !(p.viwin_low < p.viwin_high) ||
+        !(p.vi_floor < p.vi_ceiling))
+        throw std::runtime_error("the vi window, viwin's thresholds and the pump's rails must be in order");
     return p;
 }
 
@@ -287,6 +290,8 @@ void Params::write(const std::string& path) const
     line("vdd_v", {vdd});
     line("window_low_v", {window_low});
     line("window_high_v", {window_high});
+    line("viwin_low_v", {viwin_low});
+    line("viwin_high_v", {viwin_high});
     line("ci_f", {ci});
     line("vi_floor_v", {vi_floor});
     line("vi_ceiling_v", {vi_ceiling});

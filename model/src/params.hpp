@@ -41,6 +41,10 @@ struct Params {
     double window_low = 0.2;
     double window_high = 0.5;
 
+    // viwin's measured thresholds: vi_lo reads vi below viwin_low, vi_hi above viwin_high
+    double viwin_low = 0.2;
+    double viwin_high = 0.5;
+
     // integral path: CI, pump compliance and the hold clamp to vlow
     double ci = 10e-12;
     double vi_floor = 0.0;

@@ -4,8 +4,11 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <memory>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "loop_model.hpp"
 #include "model_measure.hpp"
@@ -120,6 +123,8 @@ void test_params_round_trip()
     const Params q = Params::read(path);
     near(q.frequency(4, 0.33), p.frequency(4, 0.33), 1e-3, "frequency after write");
     near(q.overlap, p.overlap, 1e-18, "overlap after write");
+    near(q.viwin_low, 0.207, 1e-12, "low threshold after write");
+    near(q.viwin_high, 0.491, 1e-12, "high threshold after write");
     near(q.ii_ratio[5][0], p.ii_ratio[5][0], 1e-9, "ii ratio after write");
     near(q.int_charge(0.35), p.int_charge(0.35), 1e-24, "integral net charge after write");
     near(q.prop_net_charge, p.prop_net_charge, 1e-24, "proportional net charge after write");
@@ -557,6 +562,55 @@ void test_agreement_gain()
     std::printf("agreement with 1.3 Ip: %.1f %%\n", off.worst_pct);
     check(off.worst_pct > 20.0, "30 % more proportional gain shows");
 }
+// Holds fixed codes with the loop closed and keeps what the comparators told it
+class ComparatorProbe : public ControlLogic {
+public:
+    explicit ComparatorProbe(std::vector<std::pair<bool, bool>>& seen) : seen_(seen) {}
+    void reset(bool) override {}
+    void ref_edge(bool rising, bool vi_lo, bool vi_hi) override
+    {
+        if (rising)
+            seen_.emplace_back(vi_lo, vi_hi);
+    }
+    void fb_edge() override {}
+    void write(int, int) override {}
+    int read(int) override { return 0; }
+    LogicOutputs outputs() const override { return LogicOutputs{9, 3, 7, false, false, false}; }
+
+private:
+    std::vector<std::pair<bool, bool>>& seen_;
+};
+
+void test_comparator_thresholds()
+{
+    // No integral current, so vi stays where it is put. The synthetic set's thresholds
+    // sit 7 and 9 mV inside the window, and the flags must follow them, not its edges.
+    const Params p = simple_loop(5e6, 0.0, 7);
+    check(p.viwin_low > p.window_low + 5e-3 && p.viwin_high < p.window_high - 5e-3,
+          "thresholds inside the window");
+    const struct {
+        double vi;
+        bool low;
+        bool high;
+    } points[] = {{0.5 * (p.window_low + p.viwin_low), true, false},
+                  {p.viwin_low + 1e-3, false, false},
+                  {p.viwin_high - 1e-3, false, false},
+                  {0.5 * (p.viwin_high + p.window_high), false, true}};
+    for (const auto& point : points) {
+        std::vector<std::pair<bool, bool>> seen;
+        LoopModel model(p);
+        model.preset(Codes{9, 3, 7, false}, point.vi);
+        model.attach_logic(std::make_unique<ComparatorProbe>(seen));
+        model.set_first_reference(4e-9);
+        model.run_until(40e-9);
+        near(model.vi(), point.vi, 1e-9, "vi held");
+        check(seen.size() > 3, "reference edges reached the logic");
+        // the first edge reads the flags from before any sample
+        for (std::size_t k = 1; k < seen.size(); ++k)
+            check(seen[k].first == point.low && seen[k].second == point.high,
+                  "flags at vi " + std::to_string(point.vi));
+    }
+}
 
 // With the logic
 
@@ -629,6 +683,7 @@ int main(int argc, char** argv)
         {"lock_refused", test_lock_refused},
         {"compare_known", test_compare_known},
         {"agreement_gain", test_agreement_gain},
+        {"comparator_thresholds", test_comparator_thresholds},
         {"cold_start", test_cold_start},
         {"cal_fail", test_cal_fail},
         {"register_write", test_register_write},
