@@ -341,8 +341,8 @@ Results
 ~~~~~~~
 
 The figures below come from the routed layout, extracted by OpenRCX, in the flow bench
-run ``signoff sim signoff/bident.toml flow --corner tt`` on the logic and constraints of
-this release. The flow and timing took 219 s on two cores.
+of the sign-off run that ``.ci/run`` made on a clean clone of commit 99549fd. The flow
+and timing took 6.7 minutes on two cores there, beside the other benches.
 
 .. list-table::
    :header-rows: 1
@@ -351,16 +351,16 @@ this release. The flow and timing took 219 s on two cores.
      - Slow
      - Fast
    * - Worst setup slack (ns)
-     - 0.224
-     - 0.781
+     - 0.340
+     - 0.796
    * - Worst hold slack (ns)
      - 0.021
-     - 0.017
+     - 0.016
    * - Cells, fill and tap cells left out
-     - 1362
+     - 1353
      -
    * - Cell area (um\ :sup:`2`)
-     - 172
+     - 173
      -
    * - Registers
      - 179

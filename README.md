@@ -35,8 +35,8 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit af2f763 with an empty HOME and nothing else running: `SIGNOFF OPEN`, unit tests
-63 of 63, both planted faults caught. The ring, pump, detector, divider, window
+commit 99549fd with an empty HOME and nothing else running: `SIGNOFF OPEN`, unit tests
+64 of 64, both planted faults caught. The ring, pump, detector, divider, window
 comparator and loop figures are schematic simulations in ngspice (no analog layout
 exists); the lock time and bandwidth figures come from the loop model fitted in the same
 run; the logic figures come from the Verilated logic inside the model and from Icarus;
@@ -65,8 +65,8 @@ made by `tools/results_table.py` from that run's `values.csv`. A missed figure i
 | logic_cases | at least 10 | tt: 76 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
 | logic_routed | at most 0 | tt: 0 | routed layout, flow bench |
-| logic_setup | at least 0 ns | tt: 0.2239 | routed layout, flow bench |
-| logic_hold | at least 0 ns | tt: 0.0172 | routed layout, flow bench |
+| logic_setup | at least 0 ns | tt: 0.34 | routed layout, flow bench |
+| logic_hold | at least 0 ns | tt: 0.016 | routed layout, flow bench |
 | divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
 | pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.5 | schematic, ring bench |
 | reset_overlap_min | at least 15 ps | tt: 19.57; ss: 19.73; ff: 19.5 | schematic, pfd bench |
@@ -96,26 +96,30 @@ made by `tools/results_table.py` from that run's `values.csv`. A missed figure i
 | viwin_low_offset | at most 15 mV | tt -40: 4.749; tt 125: 4.75; ss -40: 4.749; ss 125: 4.625; ff -40: 4.749; ff 125: 4.749 | schematic, viwin bench |
 | viwin_high_offset | at most 15 mV | tt -40: 7.124; tt 125: 8.998; ss -40: 7.124; ss 125: 8.998; ff -40: 7.123; ff 125: 8.997 | schematic, viwin bench |
 | viwin_vlow_margin | at least 5 mV | tt -40: 37.17; tt 125: 35.42; ss -40: 35.16; ss 125: 33.41; ff -40: 39.31; ff 125: 37.55 | schematic, viwin bench |
-| viwin_decision | at most 4000 ps | tt -40: 91.1; tt 125: 112.6; ss -40: 109.3; ss 125: 144.1; ff -40: 74.9; ff 125: 92.7 | schematic, viwin bench |
+| viwin_decision | at most 4000 ps | tt -40: 91.2; tt 125: 112.6; ss -40: 109.3; ss 125: 144.1; ff -40: 74.9; ff 125: 92.7 | schematic, viwin bench |
 
 The transistor loop at 7 GHz ran band 10 at tt, 13 at ss and 8 at ff, each at the trim
 that the logic's table gives for its band (3, 7 and 3), from a 100 ps phase step with
-`vi` 2 mV below its open-loop point. `vi` moved back at 8.50, 11.21 and 6.58 mV/us
-against 8.36, 11.32 and 6.66 mV/us that the integral pump's current predicts about the
+`vi` 2 mV below its open-loop point. `vi` moved back at 8.79, 11.01 and 6.55 mV/us
+against 8.83, 10.99 and 6.80 mV/us that the integral pump's current predicts about the
 run's static error, and the power at tt was 2.83 mW (same run). `ref_spur` is read
 from a run of 20 reference cycles started from the model's settled `vi` and phase
-offset; beside it the long step run read -62.7, -54.8 and -47.7 dBc, the model's
+offset; beside it the long step run read -58.4, -54.4 and -47.3 dBc, the model's
 settled state predicts -71.8, -57.2 and -52.4 dBc, and the `pfdcp` bench predicts
 -45.5, -39.3 and -41.2 dBc from the proportional pump's charge at its worst
 mismatched offset. `static_phase_error` is the worst of 16 seeds of threshold
 mismatch at three `vi` points; without mismatch the offset at which the integral pump
 nets no charge is at most 1.7, 1.8 and 3.7 ps in magnitude. `model_agreement` is missed at ff and stands in the
 pending list. The plots in
-`doc/plots` are `tuning.png` (the model's fitted tuning tables in `tests/cases`, seven
-`vi` points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the
-sign-off run of commit 6734e68), `lock.png` (loop bench at tt, ss and ff in the run
-above, with the model started from the same state) and `bandwidth.png` (the model on
-the parameter sets in `tests/cases`, trimmed and at trim 3).
+`doc/plots` are `tuning.png` (the model's fitted tuning tables, seven `vi` points a
+band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the run above),
+`lock.png` (loop bench at tt, ss and ff in the run above, with the model started from
+the same state), `bandwidth.png` (the model on the parameter sets in `tests/cases`,
+trimmed and at trim 3) and `logic_layout.png` (the routed logic of the run above's flow
+bench). The parameter sets in `tests/cases` were fitted by `make params` on the
+circuits of that commit, and they carry the window comparators' nominal thresholds
+(tt 0.1999 and 0.5002 V, ss 0.1901 and 0.4751 V, ff 0.2099 and 0.5253 V), at which the
+model's comparators trip.
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their reasons.
@@ -182,25 +186,25 @@ model bench come first and the loop bench starts when the first of them ends. Ea
 instance keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a
 single bench 4), and the loop bench runs its fit beside its transistor run. The costs
 that set the length of a sign-off run, in ngspice CPU time, from the bench times that
-`.ci/run` printed in the clean-clone run of commit af2f763, alone on the machine:
+`.ci/run` printed in the clean-clone run of commit 99549fd, alone on the machine:
 
 | Part | Cost | Why |
 |---|---|---|
-| ring bench, one point | 5.0 to 5.9 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
-| `pfdcp` bench, one corner | 7.9 to 20.7 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
-| model bench, one corner | 15.0 to 17.2 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, and one net charge run of 1 ps steps over 45 reference cycles |
-| loop bench, one corner | 26.1 to 30.7 CPU minutes | band choice and one band's table, the transistor step run (202 ns of 437 devices at 3.75 to 4.54 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
-| `viwin` bench, one point | 2.5 to 2.6 CPU minutes | threshold searches for the nominal and 16 seeds, and the decision times |
-| flow bench | 7.0 minutes on two cores | synthesis, placement, clock tree, routing, extraction and timing at two corners |
-| planted faults | 6.1 minutes | both run side by side after the benches: the logic rebuilt and its bench, and the flow again |
+| ring bench, one point | 5.8 to 6.9 CPU minutes | tuning table at three `vi` points, divider counts on the ring's own clock, supply steps, divider bisection, pump tracking |
+| `pfdcp` bench, one corner | 9.4 to 21.1 CPU minutes | the nominal sweep and 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each, finer step pacers where a coarser one does not settle (ff needed the third) |
+| model bench, one corner | 16.0 to 18.0 CPU minutes | tuning table at seven `vi` points over 16 bands, the block decks, the window comparators' nominal thresholds, and one net charge run of 1 ps steps over 45 reference cycles |
+| loop bench, one corner | 27.8 to 31.2 CPU minutes | band choice and one band's table, the transistor step run (202 ns of 437 devices at 3.98 to 4.61 CPU seconds a nanosecond), the fit beside it, and the settled run of 20 cycles |
+| `viwin` bench, one point | 2.3 to 2.4 CPU minutes | threshold searches for the nominal and 16 seeds, and the decision times |
+| flow bench | 6.7 minutes on two cores | synthesis, placement, clock tree, routing, extraction and timing at two corners |
+| planted faults | 5.7 minutes | both run side by side after the benches: the logic rebuilt and its bench, and the flow again |
 
-That run took 33.6 minutes from the first bench's start to the last one's end and 40.3
+That run took 34.9 minutes from the first bench's start to the last one's end and 41.4
 minutes for the whole of `.ci/run`, over the 30-minute budget of CI on 8 cores. The
 window comparators added 56 devices to the loop deck, which raised the loop bench's cost
 by some 30 % against the run of commit da4c615 (27.8 minutes in all, 2.8 to 3.1 CPU
 seconds a nanosecond); the `viwin` and flow benches and the faults' reruns come on top.
 The `pfdcp` bench at ff, which starts when a ring point ends, still ends last among the
-simulation benches (26.4 minutes from minute 5.0), and the `viwin` points start only
+simulation benches (26.6 minutes from minute 5.9), and the `viwin` points start only
 once the detector, pump and divider decks have. Bringing CI back under 30 minutes needs
 cheaper benches rather than more workers: the sum of the bench CPU times already fills
 the eight cores for most of the run.
