@@ -562,6 +562,7 @@ void test_agreement_gain()
     std::printf("agreement with 1.3 Ip: %.1f %%\n", off.worst_pct);
     check(off.worst_pct > 20.0, "30 % more proportional gain shows");
 }
+
 // Holds fixed codes with the loop closed and keeps what the comparators told it
 class ComparatorProbe : public ControlLogic {
 public:
