@@ -1,6 +1,7 @@
 // bident-model: the loop model's figures from a parameter file
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <exception>
 #include <fstream>
@@ -29,7 +30,9 @@ const char* const usage =
     "       bident-model response --params P --band B --trim T --m M\n"
     "       bident-model trims --params P [--check Q]... [--target MHZ]\n"
     "       bident-model trim --band B\n"
-    "       bident-model settle --params P --band B --trim T --m M --vi V [--stop-us US]\n";
+    "       bident-model settle --params P --band B --trim T --m M --vi V [--stop-us US]\n"
+    "       bident-model transfer --params P --band B --trim T --m M [--vi V]\n"
+    "                             [--fmin HZ] [--fmax HZ] [--points N]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -467,6 +470,48 @@ int run_settle(const Options& options)
     return 0;
 }
 
+// |H| and |1 - H| of the loop equation on a log grid, H = L / (1 + L). vi
+// defaults to where the band runs the channel with the loop open.
+int run_transfer(const Options& options)
+{
+    const Params params = Params::read(options.text("--params"));
+    Codes codes = codes_option(options);
+    codes.hold = false;
+    double vi = 0.0;
+    if (options.has("--vi")) {
+        vi = options.number("--vi");
+    } else {
+        const auto open = channel_vi(params, codes.band, channel_frequency(params, codes.m));
+        if (!open)
+            throw std::runtime_error("the band does not reach the channel inside the vi window");
+        vi = *open;
+    }
+    const double fmin = options.has("--fmin") ? options.number("--fmin") : 1e5;
+    const double fmax = options.has("--fmax") ? options.number("--fmax") : 125e6;
+    const int points = options.has("--points") ? options.integer("--points", 2, 100000) : 200;
+    if (!(fmin > 0.0) || !(fmax > fmin))
+        throw UsageError("the sweep needs 0 < fmin < fmax");
+
+    print("vi", vi);
+    print("n", 2.0 * (7 + codes.m));
+    print("ki_hz_per_a", params.ring_gain(codes.band, vi));
+    print("ip_a", params.prop_current(codes.band, codes.trim, vi));
+    print("ii_a", params.int_current(codes.band, codes.trim, vi));
+    print("tau_r_s", params.supply_pole(codes.band, vi));
+    const double ki = params.ring_gain(codes.band, vi);
+    const double gvi = params.frequency_slope(codes.band, vi) / ki;
+    print("wz_rad_s", gvi * params.int_current(codes.band, codes.trim, vi) /
+                          (params.ci * params.prop_current(codes.band, codes.trim, vi)));
+    std::printf("freq_hz h one_minus_h\n");
+    for (int k = 0; k < points; ++k) {
+        const double f = fmin * std::pow(fmax / fmin, static_cast<double>(k) / (points - 1));
+        const std::complex<double> loop = formula_loop(params, codes, vi, f);
+        const std::complex<double> h = loop / (1.0 + loop);
+        std::printf("%.6e %.6e %.6e\n", f, std::abs(h), std::abs(1.0 - h));
+    }
+    return 0;
+}
+
 // Operating trim of one band, the logic's reset value
 int run_trim(const Options& options)
 {
@@ -503,6 +548,9 @@ int main(int argc, char** argv)
         if (command == "settle")
             return run_settle(Options(rest, {"--params", "--band", "--trim", "--m", "--vi",
                                              "--stop-us"}));
+        if (command == "transfer")
+            return run_transfer(Options(rest, {"--params", "--band", "--trim", "--m", "--vi",
+                                               "--fmin", "--fmax", "--points"}));
         throw UsageError("unknown command " + command);
     } catch (const UsageError& error) {
         std::cerr << "bident-model: " << error.what() << "\n" << usage;

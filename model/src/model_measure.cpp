@@ -287,7 +287,8 @@ Response model_response(const Params& params, const Codes& codes, double vi)
         [&](double f) { return modulation_gain(params, codes, vi, f); }, 0.3e6, 60e6, 36);
 }
 
-double formula_gain(const Params& params, const Codes& codes, double vi, double frequency)
+std::complex<double> formula_loop(const Params& params, const Codes& codes, double vi,
+                                  double frequency)
 {
     const double n = 2.0 * (7 + codes.m);
     const double ki = params.ring_gain(codes.band, vi);
@@ -297,7 +298,12 @@ double formula_gain(const Params& params, const Codes& codes, double vi, double 
     const double wz = gvi * ii / (params.ci * ip);
     const double tau = params.supply_pole(codes.band, vi);
     const std::complex<double> s(0.0, 2.0 * pi * frequency);
-    const std::complex<double> loop = (ki * ip / n) / s * (1.0 + wz / s) / (1.0 + s * tau);
+    return (ki * ip / n) / s * (1.0 + wz / s) / (1.0 + s * tau);
+}
+
+double formula_gain(const Params& params, const Codes& codes, double vi, double frequency)
+{
+    const std::complex<double> loop = formula_loop(params, codes, vi, frequency);
     return std::abs(loop / (1.0 + loop));
 }
 

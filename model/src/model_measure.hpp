@@ -1,6 +1,7 @@
 // Lock time, bandwidth and agreement figures of the loop model
 #pragma once
 
+#include <complex>
 #include <functional>
 #include <optional>
 #include <string>
@@ -69,6 +70,10 @@ Response closed_loop_response(const std::function<double(double)>& gain, double 
 double modulation_gain(const Params& params, const Codes& codes, double vi, double frequency,
                        double amplitude = 1e-12);
 Response model_response(const Params& params, const Codes& codes, double vi);
+
+// Open loop L of the loop equation at one frequency
+std::complex<double> formula_loop(const Params& params, const Codes& codes, double vi,
+                                  double frequency);
 
 // |L / (1 + L)| of the loop equation and its response
 double formula_gain(const Params& params, const Codes& codes, double vi, double frequency);

@@ -289,3 +289,140 @@ which must read 6 dB higher), a 30 % duty fb whose falling edges would read far 
 true error, ringing inside the hysteresis band, the nearer fb edge on either side,
 constant and square supply currents, and malformed input. The `cli.*` tests run the tool
 on the small tables in `tests/cases/meas_*`.
+
+# Impulse sensitivity and phase noise
+
+`bident-isf` measures the ring's impulse sensitivity function (ISF, Gamma) by
+kicking its nodes in ngspice, and combines it with noise spectra into phase noise
+after Hajimiri and Lee's linear time-variant theory. It is built with the rest of
+the model (`model/build/bident-isf`).
+
+## Kicks
+
+`kick` takes a SPICE fragment with the title line, the includes, the free-running
+ring with its loads and the `.ic` lines that start it. It must hold no `.tran`,
+`.control` or `.end`, and its include paths must be absolute because every run has
+a folder of its own. We first run a reference without kicks, then one deck a node in
+which that node gets `--kicks` charge kicks. A kick is a trapezoidal PWL current from
+ground into the node, 1 ps wide at the base with quarter-width ramps, and carries
+exactly `--charge`. Kick k is placed at phase (k + 0.5)/N of a cycle of the
+reference, counted from its rising edge, and the kicks are `--spacing-cycles` (6)
+cycles apart after `--settle-cycles` (20) cycles of start-up. Every deck uses
+`.options method=trap` and a maximum step of `--period` / `--steps-per-cycle` (200),
+and writes the node voltages with `wrdata`.
+
+For example, on a ring deck at tt:
+
+    bident-isf kick --deck ring_tt.sp --nodes p1,p2,p3 --period 1.4e-10 \
+        --charge 1e-15 --kicks 32 --workdir runs/isf_tt --out isf_tt.csv --jobs 2
+
+Each folder holds `run.sp`, `run.log`, `wave.txt` and a `.spiceinit` with
+`set num_threads=1`, `set ng_nomodcheck`, `set numdgt=15` and the kit's OSDI model
+from `$PDK_ROOT` (another with `--osdi FILE`, none with `--no-osdi` for kit-free
+decks). A kicked folder also holds `kicks.txt` (the pulse centres) and `detail.csv`
+(every figure of every kick). ngspice exits 0 after most failures, so a log line
+that reads like an error, "timestep too small", "aborted" or "fatal" fails the run.
+The tool also stops when the reference runs more than 10 % faster than `--period`,
+because the maximum step would then give fewer steps a cycle than asked for.
+
+`extract` is the reading half of `kick` on its own: two `wrdata` tables, the kicked
+node (column `v(NODE)`), the kick centres and the charge. The tests run it on
+synthesized waveforms, and `kick` calls the same code.
+
+## Method
+
+Edges are rising crossings of mid-swing of the kicked node (or `--observe NODE`),
+with a 10 % hysteresis band, and the swing is taken from three cycles before the
+first kick on. Every reference edge is paired with the nearest kicked edge, and the
+offset `t_kicked - t_reference` is averaged over the two edges just before a kick
+and the two just before the next one (at least two cycles after the kick). The
+difference is the kick's permanent edge shift `dt`, and
+
+    dphi = -2 pi dt / T
+    Gamma(theta) = dphi * qmax / q,   qmax = C_node * (max - min of the node)
+
+so a kick that advances the edges has a positive Gamma. `theta` is 0 at the rising
+mid-swing edge of the reference, taken where the kicked run really is (its earlier
+kicks have moved it by the offset). `C_node` is `q / dV`, where `dV` is the jump of
+the kicked run against the reference across the pulse, and the median over the kicks
+is used. Only `Gamma/qmax = dphi / q` enters the noise, so it does not depend on
+`C_node`. A kick whose step exceeds a tenth of the swing is reported on stderr,
+because its shift may no longer be linear in the charge.
+
+Note that an ideal harmonic oscillator reads `2 cos(theta)` here and not the
+textbook `-sin(theta)`: our `theta` starts at the rising crossing rather than the
+positive peak, and our `qmax` uses the peak-to-peak swing rather than the amplitude.
+
+| Figure | Meaning |
+|---|---|
+| period_s | mean edge spacing of the reference from three cycles before the first kick |
+| qmax_c.NODE | `C_node` times the swing (C) |
+| gamma_rms.NODE, gamma_dc.NODE | rms and mean of Gamma over the cycle, samples joined by straight lines that wrap at 2 pi |
+| kicks.NODE | kicks read |
+| c_node_f.NODE | median `q / dV` (F) |
+| swing_v.NODE | max - min of the node on the reference (V) |
+
+`ISF.csv` holds `node,theta_rad,gamma,gamma_per_qmax`, one row a kick, sorted by
+theta within each node.
+
+## Noise
+
+`noise` reads the ISF and `SPECTRA.csv` (`node,theta_rad,freq_hz,s_a2_per_hz`), the
+one-sided noise current into each node at bias points through the cycle. Every
+sweep is fitted as `S(f) = Sw + Sf / f` on its relative error. Over 4096 phases we
+then take, per node,
+
+    white   = mean((Gamma/qmax)^2 * Sw(theta))
+    flicker = mean((Gamma/qmax) * sqrt(Sf(theta)))^2
+
+with `Sw` interpolated as a density and `sqrt(Sf)` as a current. The alpha of the
+cyclostationary noise is thereby the spectra's own spread over the phase, and a
+single theta in the spectra means stationary noise. The phase PSD summed over the
+nodes is
+
+    S_phi(f) = (white / f^2 + flicker / f^3) / (2 pi)^2,   L(f) = S_phi(f) / 2
+
+`PN.csv` holds `freq_hz,l_dbc_hz,white_dbc_hz,flicker_dbc_hz` from `--fmin` (100 kHz)
+to `--fmax` (125 MHz) at `--points-per-decade` (20). A part that is zero reads
+-300 dBc/Hz. Every spectra node must be in the ISF, and an ISF node without spectra
+is left out with a note on stderr.
+
+| Figure | Meaning |
+|---|---|
+| l_1mhz_dbc, l_10mhz_dbc | L at 1 and 10 MHz |
+| white_1mhz_dbc, flicker_1mhz_dbc | the two parts at 1 MHz |
+| corner_hz | offset where the flicker part equals the white part |
+| jitter_rms_s | `sqrt(integral of S_phi from fmin to fmax) / (2 pi f0)` |
+| period_jitter_s | white part only, `sqrt(f^2 L(f) / f0^3)` |
+| l_1mhz_dbc.NODE, fit_error.NODE | each node's L at 1 MHz, and its worst relative fit error |
+
+`shift --qmax C --charge C --gamma G --f0 HZ` prints the edge advance of one kick,
+`shift_rad = G q / qmax` and `shift_s = shift_rad / (2 pi f0)`. For example, qmax 1 pC,
+a 1 fC kick and Gamma 0.5 at 5 GHz give 15.9 fs.
+
+A missing file, a row of the wrong length, a field that is not a number, time that
+does not increase, too few edges, kicks too close to settle or a kicked run that
+slips by half a cycle stop the tool with a message and exit 1. Usage errors exit 2.
+
+## ISF tests
+
+`tests/test_isf.cpp` holds the known answers:
+
+| Test | Known answer |
+|---|---|
+| isf.sinusoid | an ideal harmonic oscillator, each kick adding `q/C` to `v` and the amplitude relaxing back with the new phase kept, read back as `-sin` of the cosine phase within 0.02 rms over 32 kicks (0.002 reached), and `C_node` within 1 % |
+| isf.charge_linear | 1x, 2x and 4x of 0.02 fC on the behavioural ring `tests/cases/isf_ring.sp` in ngspice give shifts in ratio 1:2:4 within 5 % (least squares over 8 kicks) |
+| isf.shift, cli.isf_shift | 1 pC, 1 fC, Gamma 0.5, 5 GHz give 15.9155 fs |
+| isf.bad_inputs, cli.isf_* failures | garbled, short and backward rows, too few edges, kicks too close, garbled spectra and ISF, a deck with a `.tran`, no ngspice |
+| isf.noise_white, cli.isf_noise_white | constant Gamma/qmax 5e14 /C and 1e-24 A^2/Hz give `(Gamma/qmax)^2 S / (2 (2 pi f)^2)`, -84.99 dBc/Hz at 1 MHz |
+| isf.noise_flicker | the same with a 10 MHz noise corner |
+| isf.noise_cyclostationary | `Gamma = g cos(theta)` with white `(1 + cos)` and flicker `(1 + cos)^2` spreads give `g^2 S0 / 2` and `(g / 2)^2 b0` |
+| isf.spectrum_fit, isf.cycle_stats | the fit and the cycle averages on exact inputs |
+
+The behavioural ring has three tanh stages on 10 kOhm and 10 fF and runs at 2.9 GHz
+without the PDK, so its six runs take about 3 s. A missing ngspice fails the test.
+On the kit ring at tt (`circuits/ring.sp` with `vr` held at 0.3 V and wire loads,
+7.17 GHz) 32 kicks of 1 fC on p1 read `C_node` 230 fF, Gamma rms 0.68 and Gamma DC
+0.099 on all three nodes, and 2 fC gave shifts 1.98 times larger (the single kicks
+within 8 % rms of that line). At 400 steps a cycle Gamma rms read 0.679. Each run of
+278 cycles took about 12 CPU seconds.
