@@ -13,6 +13,7 @@
 
 #include "isf.hpp"
 #include "isf_kick.hpp"
+#include "jitter.hpp"
 #include "waveform.hpp"
 
 namespace {
@@ -30,6 +31,9 @@ const char* const usage =
     "       bident-isf noise --isf ISF.csv --spectra SPECTRA.csv --f0 HZ --out PN.csv\n"
     "                  [--fmin 1e5] [--fmax 125e6] [--points-per-decade 20]\n"
     "       bident-isf shift --qmax C --charge C --gamma G --f0 HZ\n"
+    "       bident-isf jitter --f0 HZ --n N --ki HZ_PER_A --ip A --ii A --gvi A_PER_V --ci F --tau-r S\n"
+    "                  --sources SOURCES.csv --out BUDGET.csv [--fmin 1e5] [--fmax 125e6]\n"
+    "                  [--points-per-decade 50]\n"
     "\n"
     "kick     writes DIR/reference and DIR/kick_NODE (run.sp, .spiceinit, run.log, wave.txt,\n"
     "         kicks.txt, detail.csv), runs ngspice -b in each and writes ISF.csv\n"
@@ -41,6 +45,10 @@ const char* const usage =
     "noise    prints L(f) figures and writes PN.csv (freq_hz,l_dbc_hz,white_dbc_hz,\n"
     "         flicker_dbc_hz) from the ISF and the spectra (node,theta_rad,freq_hz,s_a2_per_hz).\n"
     "shift    prints the edge advance of one kick, shift_rad and shift_s (positive is earlier).\n"
+    "jitter   shapes every source of SOURCES.csv (source,kind,freq_hz,psd; kind input, ring,\n"
+    "         vr, ci or output) by the loop equation, prints rj_ps, SOURCE_ps, bw_mhz,\n"
+    "         peaking_db and crossover_mhz, and writes BUDGET.csv (freq_hz, L(f) in dBc/Hz\n"
+    "         of every source, total).\n"
     "\n"
     "theta is 0 at the rising mid-swing edge of the kicked node (or --observe) on the\n"
     "reference run, and qmax = C_node * (max - min of the node on the reference run).\n";
@@ -304,6 +312,46 @@ int run_shift(const std::vector<std::string>& args)
     return 0;
 }
 
+int run_jitter(const std::vector<std::string>& args)
+{
+    const Options options(args,
+                          {"--f0", "--n", "--ki", "--ip", "--ii", "--gvi", "--ci", "--tau-r", "--sources",
+                           "--out", "--fmin", "--fmax", "--points-per-decade"},
+                          {});
+    bident::LoopTerms terms;
+    terms.n = options.number("--n");
+    terms.ki = options.number("--ki");
+    terms.ip = options.number("--ip");
+    terms.ii = options.number("--ii");
+    terms.gvi = options.number("--gvi");
+    terms.ci = options.number("--ci");
+    terms.tau_r = options.number("--tau-r");
+    bident::JitterOptions jitter;
+    jitter.f0 = options.number("--f0");
+    jitter.fmin = options.number("--fmin", jitter.fmin);
+    jitter.fmax = options.number("--fmax", jitter.fmax);
+    jitter.points_per_decade = options.integer("--points-per-decade", jitter.points_per_decade);
+    const std::string sources_path = options.text("--sources");
+    const std::string out_path = options.text("--out");
+    if (!(jitter.f0 > 0.0))
+        throw UsageError("--f0 must be positive");
+    if (!(jitter.fmin > 0.0) || !(jitter.fmax > jitter.fmin))
+        throw UsageError("the sweep needs 0 < fmin < fmax");
+    if (jitter.points_per_decade < 1)
+        throw UsageError("--points-per-decade must be 1 or more");
+
+    const auto sources = bident::read_sources_file(sources_path);
+    const bident::JitterBudget budget = bident::jitter_budget(terms, sources, jitter);
+    bident::write_budget_file(out_path, sources, budget);
+    print("rj_ps", budget.total * 1e12);
+    for (std::size_t k = 0; k < sources.size(); ++k)
+        print(sources[k].name + "_ps", budget.jitter[k] * 1e12);
+    print("bw_mhz", budget.response.bandwidth * 1e-6);
+    print("peaking_db", budget.response.peaking_db);
+    print("crossover_mhz", budget.response.crossover * 1e-6);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -311,7 +359,7 @@ int main(int argc, char** argv)
     const std::vector<std::string> args(argv + 1, argv + argc);
     try {
         if (args.empty())
-            throw UsageError("the commands are kick, extract, noise and shift");
+            throw UsageError("the commands are kick, extract, noise, shift and jitter");
         const std::vector<std::string> rest(args.begin() + 1, args.end());
         if (args[0] == "kick")
             return run_kick(rest);
@@ -321,11 +369,13 @@ int main(int argc, char** argv)
             return run_noise(rest);
         if (args[0] == "shift")
             return run_shift(rest);
+        if (args[0] == "jitter")
+            return run_jitter(rest);
         if (args[0] == "--help" || args[0] == "-h") {
             std::cout << usage;
             return 0;
         }
-        throw UsageError("unknown command " + args[0] + "; the commands are kick, extract, noise and shift");
+        throw UsageError("unknown command " + args[0] + "; the commands are kick, extract, noise, shift and jitter");
     } catch (const UsageError& error) {
         std::cerr << "bident-isf: " << error.what() << "\n" << usage;
         return 2;

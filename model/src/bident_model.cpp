@@ -492,20 +492,18 @@ int run_transfer(const Options& options)
     if (!(fmin > 0.0) || !(fmax > fmin))
         throw UsageError("the sweep needs 0 < fmin < fmax");
 
+    const LoopTerms terms = loop_terms(params, codes, vi);
     print("vi", vi);
-    print("n", 2.0 * (7 + codes.m));
-    print("ki_hz_per_a", params.ring_gain(codes.band, vi));
-    print("ip_a", params.prop_current(codes.band, codes.trim, vi));
-    print("ii_a", params.int_current(codes.band, codes.trim, vi));
-    print("tau_r_s", params.supply_pole(codes.band, vi));
-    const double ki = params.ring_gain(codes.band, vi);
-    const double gvi = params.frequency_slope(codes.band, vi) / ki;
-    print("wz_rad_s", gvi * params.int_current(codes.band, codes.trim, vi) /
-                          (params.ci * params.prop_current(codes.band, codes.trim, vi)));
+    print("n", terms.n);
+    print("ki_hz_per_a", terms.ki);
+    print("ip_a", terms.ip);
+    print("ii_a", terms.ii);
+    print("tau_r_s", terms.tau_r);
+    print("wz_rad_s", terms.wz());
     std::printf("freq_hz h one_minus_h\n");
     for (int k = 0; k < points; ++k) {
         const double f = fmin * std::pow(fmax / fmin, static_cast<double>(k) / (points - 1));
-        const std::complex<double> loop = formula_loop(params, codes, vi, f);
+        const std::complex<double> loop = terms.open_loop(f);
         const std::complex<double> h = loop / (1.0 + loop);
         std::printf("%.6e %.6e %.6e\n", f, std::abs(h), std::abs(1.0 - h));
     }

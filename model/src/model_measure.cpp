@@ -287,18 +287,23 @@ Response model_response(const Params& params, const Codes& codes, double vi)
         [&](double f) { return modulation_gain(params, codes, vi, f); }, 0.3e6, 60e6, 36);
 }
 
+LoopTerms loop_terms(const Params& params, const Codes& codes, double vi)
+{
+    LoopTerms terms;
+    terms.n = 2.0 * (7 + codes.m);
+    terms.ki = params.ring_gain(codes.band, vi);
+    terms.ip = params.prop_current(codes.band, codes.trim, vi);
+    terms.ii = params.int_current(codes.band, codes.trim, vi);
+    terms.gvi = params.frequency_slope(codes.band, vi) / terms.ki;
+    terms.ci = params.ci;
+    terms.tau_r = params.supply_pole(codes.band, vi);
+    return terms;
+}
+
 std::complex<double> formula_loop(const Params& params, const Codes& codes, double vi,
                                   double frequency)
 {
-    const double n = 2.0 * (7 + codes.m);
-    const double ki = params.ring_gain(codes.band, vi);
-    const double ip = params.prop_current(codes.band, codes.trim, vi);
-    const double ii = params.int_current(codes.band, codes.trim, vi);
-    const double gvi = params.frequency_slope(codes.band, vi) / ki;
-    const double wz = gvi * ii / (params.ci * ip);
-    const double tau = params.supply_pole(codes.band, vi);
-    const std::complex<double> s(0.0, 2.0 * pi * frequency);
-    return (ki * ip / n) / s * (1.0 + wz / s) / (1.0 + s * tau);
+    return loop_terms(params, codes, vi).open_loop(frequency);
 }
 
 double formula_gain(const Params& params, const Codes& codes, double vi, double frequency)

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "loop_equation.hpp"
 #include "loop_model.hpp"
 #include "params.hpp"
 
@@ -71,7 +72,8 @@ double modulation_gain(const Params& params, const Codes& codes, double vi, doub
                        double amplitude = 1e-12);
 Response model_response(const Params& params, const Codes& codes, double vi);
 
-// Open loop L of the loop equation at one frequency
+// Terms of the loop equation at band, trim, m and vi, and its open loop L
+LoopTerms loop_terms(const Params& params, const Codes& codes, double vi);
 std::complex<double> formula_loop(const Params& params, const Codes& codes, double vi,
                                   double frequency);
 

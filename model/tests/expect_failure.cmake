@@ -1,9 +1,12 @@
-# Passes when COMMAND exits non-zero, prints no figure and says why on stderr
+# Passes when COMMAND exits non-zero (EXIT when given), prints no figure and says why on stderr
 execute_process(COMMAND ${COMMAND} ${ARGS}
                 RESULT_VARIABLE result OUTPUT_VARIABLE output ERROR_VARIABLE error)
 message("exit ${result}, stderr: ${error}")
 if(result EQUAL 0)
   message(FATAL_ERROR "exited 0")
+endif()
+if(DEFINED EXIT AND NOT result EQUAL EXIT)
+  message(FATAL_ERROR "exited ${result}, expected ${EXIT}")
 endif()
 if(NOT output STREQUAL "")
   message(FATAL_ERROR "printed figures: ${output}")

@@ -10,56 +10,21 @@
 #include <string>
 #include <vector>
 
+#include "checks.hpp"
 #include "isf.hpp"
 #include "isf_kick.hpp"
 #include "waveform.hpp"
 
 using namespace bident;
+using namespace checks;
 namespace fs = std::filesystem;
 
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-int failures = 0;
 std::string cases;
 fs::path workdir;
-
-void check(bool condition, const std::string& what)
-{
-    std::printf("%s %s\n", condition ? "ok  " : "FAIL", what.c_str());
-    if (!condition)
-        ++failures;
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& what)
-{
-    const bool ok = std::abs(value - expected) <= tolerance;
-    std::printf("%s %s = %.8g, expected %.8g +- %g\n", ok ? "ok  " : "FAIL", what.c_str(), value, expected,
-                tolerance);
-    if (!ok)
-        ++failures;
-}
-
-void check_throws(const std::function<void()>& action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        std::printf("ok   %s: %s\n", what.c_str(), error.what());
-        return;
-    }
-    std::printf("FAIL %s: no error\n", what.c_str());
-    ++failures;
-}
-
-void write_file(const fs::path& path, const std::string& text)
-{
-    std::ofstream out(path);
-    out << text;
-    if (!out)
-        throw std::runtime_error(path.string() + ": cannot write");
-}
 
 // Ideal harmonic oscillator v = offset + A cos(theta) on a capacitance. A kick
 // of charge q adds q/C to v at once and leaves dv/dt alone, and the amplitude

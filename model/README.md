@@ -36,6 +36,8 @@ the first rising edge at or after it, one a cycle.
 The same parameters give the loop equation of the architecture,
 `L(s) = (KI*Ip/N)(1/s)(1 + wz/s)/(1 + s*tauR)` with `wz = gvi*Ii/(CI*Ip)` and
 `gvi = (dF/dvi)/KI`, and its closed-loop response is printed beside the model's.
+The equation is written once, as `LoopTerms` in `src/loop_equation.hpp`, which
+`bident-model` and `bident-isf jitter` share.
 
 ## Parameter file
 
@@ -294,8 +296,9 @@ on the small tables in `tests/cases/meas_*`.
 
 `bident-isf` measures the ring's impulse sensitivity function (ISF, Gamma) by
 kicking its nodes in ngspice, and combines it with noise spectra into phase noise
-after Hajimiri and Lee's linear time-variant theory. It is built with the rest of
-the model (`model/build/bident-isf`).
+after Hajimiri and Lee's linear time-variant theory. Its `jitter` command shapes
+measured noise sources by the loop into the jitter budget. It is built with the rest
+of the model (`model/build/bident-isf`).
 
 ## Kicks
 
@@ -404,9 +407,75 @@ A missing file, a row of the wrong length, a field that is not a number, time th
 does not increase, too few edges, kicks too close to settle or a kicked run that
 slips by half a cycle stop the tool with a message and exit 1. Usage errors exit 2.
 
+## Jitter budget
+
+`jitter` takes noise sources measured at one operating point, shapes each by the
+loop equation and integrates it into rms jitter. The loop is given by its terms:
+`--n`, `--ki` (Hz/A), `--ip` and `--ii` (A), `--gvi` (A/V), `--ci` (F) and
+`--tau-r` (s). Every term must be positive, except `tauR`, which may be zero.
+`bident-model transfer` prints all of them but `gvi` and `CI`. `CI` is `ci_f` of
+the parameter file, and `gvi = wz CI Ip / Ii`.
+
+    bident-isf jitter --f0 7e9 --n 28 --ki 1.68449e12 --ip 667.812e-6 --ii 14.4426e-6 \
+        --gvi 1.53097e-3 --ci 5.00015e-12 --tau-r 146.242e-12 \
+        --sources sources.csv --out budget.csv
+
+These are the terms of band 10, trim 3, m = 7 (7 GHz) in `tests/cases/model_tt.params`,
+and the command prints `bw_mhz = 7.47194`, `peaking_db = 0.902708` and
+`crossover_mhz = 6.47813` for them, which is what `bident-model response` gives for
+the equation there (7.472 MHz, 0.903 dB).
+
+Each source has a kind that says where it enters the loop. With `s = j 2 pi f` and
+the loop gain `L(f)`, its one-sided PSD `S` reaches the output phase at f0 as:
+
+| Kind | Source PSD `S` | For example | Output phase PSD (rad^2/Hz) |
+|---|---|---|---|
+| input | phase at the detector input, rad^2/Hz at fref | reference, detector, dividers | `abs(N L / (1 + L))^2 S` |
+| ring | phase of the free-running ring, rad^2/Hz at f0 | ring | `abs(1 / (1 + L))^2 S` |
+| vr | current into `vr`, A^2/Hz | bias, legs, `vi2i`, proportional pump | `KI^2 S / (f^2 abs(1 + s tauR)^2) abs(1 / (1 + L))^2` |
+| ci | current into `CI`, A^2/Hz | integral pump | the `vr` result times `(gvi / (2 pi f CI))^2` |
+| output | phase added after the loop, rad^2/Hz at f0 | output buffer | `S` |
+
+`SOURCES.csv` has the header `source,kind,freq_hz,psd`. The rows of a source come
+together and give one kind and two or more points at strictly rising frequencies,
+which must reach `--fmin` and `--fmax`. Names are letters, digits and underscores
+(`rj`, `total` and `freq_hz` are taken). Between points the PSD is interpolated on
+log-log axes. A segment with a zero end is interpolated linearly against log f
+instead, so a source that reads zero contributes zero.
+
+We integrate from `--fmin` (100 kHz) to `--fmax` (125 MHz) on a grid of equal steps
+in log f, `ceil(decades * points-per-decade)` of them (155 steps at the default 50 a
+decade). The trapezoid rule is applied to `f S_out` against `ln f`, which is exact
+where `f S_out` is a straight line in `ln f`. For a flat or a `1/f^2` PSD the
+variance reads high by `h^2 / 12` with `h = ln(10) / 50`, so the jitter reads
+0.009 % high. A source's jitter is `sqrt(integral) / (2 pi f0)`.
+
+| Figure | Meaning |
+|---|---|
+| rj_ps | rss of every source |
+| SOURCE_ps | each source's jitter, in the order of the file |
+| bw_mhz | highest frequency where `abs(L / (1 + L))` is at least `1/sqrt(2)` |
+| peaking_db | largest `20 log10 abs(L / (1 + L))`, never under 0 because the gain tends to 1 at low frequency |
+| crossover_mhz | frequency where `abs(L)` is 1 |
+
+`abs(L)` falls with frequency, so the crossover is found by bisection. A thousandth
+of it and a thousand times it bracket the -3 dB point, and a log grid between them
+at the same points per decade gives the last point at or above `1/sqrt(2)`, from
+which bisection finds the crossing. The peak is refined by golden-section search
+around the best grid point.
+
+`BUDGET.csv` holds `freq_hz`, one column a source with its `L(f) = 10 log10(S_out / 2)`
+in dBc/Hz, and `total`, on the integration grid. A zero reads -300 dBc/Hz.
+
+A missing file, a garbled or short row, an unknown kind, a source given with two
+kinds, rows of a source apart, one point, frequencies that do not rise, a negative
+PSD, a source that does not cover the sweep (named in the message) or a loop term
+that is not positive stops the tool with exit 1. A missing option or a bad sweep is
+a usage error (exit 2).
+
 ## ISF tests
 
-`tests/test_isf.cpp` holds the known answers:
+`tests/test_isf.cpp` and `tests/test_jitter.cpp` hold the known answers:
 
 | Test | Known answer |
 |---|---|
@@ -418,6 +487,17 @@ slips by half a cycle stop the tool with a message and exit 1. Usage errors exit
 | isf.noise_flicker | the same with a 10 MHz noise corner |
 | isf.noise_cyclostationary | `Gamma = g cos(theta)` with white `(1 + cos)` and flicker `(1 + cos)^2` spreads give `g^2 S0 / 2` and `(g / 2)^2 b0` |
 | isf.spectrum_fit, isf.cycle_stats | the fit and the cycle averages on exact inputs |
+| jitter.input_wide | an `input` source flat at S0 in a loop so wide that H is 1: `N sqrt(S0 (fmax - fmin)) / (2 pi f0)` within 0.05 % |
+| jitter.ring_open | a `ring` source `S0/f^2` with `abs(L)` under 1e-5: `sqrt(S0 (1/fmin - 1/fmax)) / (2 pi f0)` |
+| jitter.vr_open | a flat `vr` source with the same loop and `tauR` = 0: `KI sqrt(S0 (1/fmin - 1/fmax)) / (2 pi f0)`, and half the gain at the supply pole |
+| jitter.bw_first_order | without zero and pole the -3 dB point is the crossover `KI Ip / (2 pi N)` within 1 % |
+| jitter.bw_type2 | crossover 6.5 MHz, zero 0.6 MHz: the textbook `wn` form of the -3 dB point, the peak and the crossover |
+| jitter.ci_vs_vr | `ci` over `vr` is `(gvi / (2 pi f CI))^2` at 1 MHz |
+| jitter.rss | two flat `output` sources pass unchanged, add as powers, and read `10 log10(S/2)` in the table |
+| jitter.convergence | every source of a peaking loop within 0.01 % at 50 points a decade against 1000 |
+| jitter.interpolation, jitter.bad_inputs | log-log and zero segments, and every input failure above |
+| cli.isf_jitter_first_order | `tests/cases/jitter_first_order.csv` in a first-order loop at 6.5 MHz, each source against its `atan` closed form |
+| cli.isf_jitter_* failures | garbled row, unknown kind, two kinds, short range, missing file, negative `KI` (exit 1), no `--sources` and a backward sweep (exit 2) |
 
 The behavioural ring has three tanh stages on 10 kOhm and 10 fF and runs at 2.9 GHz
 without the PDK, so its six runs take about 3 s. A missing ngspice fails the test.
