@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: bident_ctrl closed around the loop model, then the Icarus reset test,
-whose search checks count as cases."""
+whose search checks count as cases. The model's overshoot and lock figures are passed
+on as they come."""
 
 import os
 import re
@@ -15,6 +16,8 @@ RESET_TEST = ROOT / "benches" / "logic_reset.py"
 
 CASE = re.compile(r"^case (\S+): (pass|FAIL .+)$")
 FIGURE = re.compile(r"^(cases|failures) = (\d+)$")
+MEASURED = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+\.\d+)$")
+OWN_NAMES = {"cases", "failures", "unknown_outputs"}
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
 
@@ -32,18 +35,23 @@ def run_cases(folder):
         sys.stderr.write(result.stderr)
         raise BenchError(f"bident-logic-bench exited with {result.returncode}")
 
-    # Every line must be a case or one of the two totals, and they must agree.
+    # Every line must be a case, a measured figure or one of the two totals, and the
+    # totals must agree with the cases.
     outcomes = []
     figures = {}
+    measured = {}
     for line in result.stdout.splitlines():
         case = CASE.match(line)
         figure = FIGURE.match(line)
+        value = MEASURED.match(line)
         if case:
             outcomes.append(case.group(2))
             if case.group(2) != "pass":
                 print(line, file=sys.stderr)
         elif figure and figure.group(1) not in figures:
             figures[figure.group(1)] = int(figure.group(2))
+        elif value and value.group(1) not in OWN_NAMES | set(measured):
+            measured[value.group(1)] = value.group(2)
         else:
             raise BenchError(f"bident-logic-bench printed a line not understood: {line}")
     if set(figures) != {"cases", "failures"}:
@@ -51,7 +59,7 @@ def run_cases(folder):
     failed = sum(outcome != "pass" for outcome in outcomes)
     if figures["cases"] != len(outcomes) or figures["failures"] != failed or not outcomes:
         raise BenchError("bident-logic-bench totals do not match its case lines")
-    return figures["cases"], figures["failures"]
+    return figures["cases"], figures["failures"], measured
 
 
 def run_reset(folder):
@@ -80,8 +88,10 @@ def run_reset(folder):
 
 
 def run(folder):
-    cases, failures = run_cases(folder)
+    cases, failures, measured = run_cases(folder)
     unknown, reset_cases, reset_failures = run_reset(folder)
+    for name, value in measured.items():
+        print(f"{name} = {value}")
     print(f"failures = {failures + reset_failures}")
     print(f"cases = {cases + reset_cases}")
     print(f"unknown_outputs = {unknown}")

@@ -45,6 +45,10 @@ registers, four after ``rst_n`` rises.
    * - lock
      - four windows in a row count exactly W with ``vi`` inside its window
      - 256
+   * - band step
+     - hold high, then trim and close as above. A step down applies at once, a step up
+       when the loop closes.
+     - 96 + 1
 
 From a restart the loop closes after 321 cycles (1.28 us) and the logic reports lock
 256 cycles later if nothing needs a band step. The lock time of the specification is
@@ -55,26 +59,179 @@ off W on the same side (a high count steps down), or if ``vi`` reads outside its
 for two whole windows in a row (above it steps up, since more current is needed). The
 proportional pump alone can hold ``fb`` on frequency with ``vi`` at a rail, so the
 counts cannot see such a band and the comparators must. A step holds the loop open for
-32 cycles, applies the new band's trim and closes again. A step past band 0 or 15, or a
-step back against an earlier step of the same sequence (a channel in a gap between two
-bands), raises ``cal_fail`` and leaves the loop on hold.
+96 cycles and closes it again with the new band's trim. A step down applies the band
+below at once. A step up keeps the old band while the loop is open and applies the band
+above on the edge that closes the loop, with its own trim, because the band above with
+``vi`` still high would run the ring over the channel. A step past band 0 or 15, or a
+step against the step history (below), raises ``cal_fail`` and leaves the loop on hold.
 
-In lock, a single whole window with ``vi`` outside its window clears ``locked`` and steps
-the band in the same way, and the loop has to show four clean windows again. The step
-history runs from the start of the sequence through lock, and only a restart clears it.
-We need that because a channel just past a band's reach can lock in that band with
-``vi`` a fraction of a millivolt inside its window and drift out only later. On the ss
-set with bands 0.1 % either side of the channel (the ``band_gap_narrow`` case) the loop
-locks in band 5 and then sees ``vi_hi``. It steps up, ``vi`` settles under its window in
-band 6, and the step back down raises ``cal_fail``. If the drift restarted the sequence
-instead, the search would keep band 5 again and the loop would relock forever (the
-logic before this change locked 6 times in the case's 18 us). A window 2 or more off W
-in lock, with ``vi`` inside its window for part of it, clears ``locked`` and restarts
-the sequence from the start. A write to CTRL or to WINDOW restarts it too.
+The 96 cycles come from the hold clamp. Under ``hold``, ``vi`` relaxes to ``vlow`` with
+a time constant of 63 ns in the ss fit (38 ns at tt, 20 ns at ff), and it can start at
+the integral pump's ceiling, 0.39 V above ``vlow`` at ss. 96 cycles are 6.1 time
+constants there and leave ``vi`` under 1 mV from ``vlow``, so the loop closes from
+where the search left it. The 32 cycles used before left some 30 mV at ss.
 
-Note that a loop which steps up in lock and much later has to step down again (a slow
-drift of temperature one way and then back) ends in ``cal_fail``, since that is a
-reversal. Software then restarts the sequence with a CTRL write.
+In lock, a single whole window with ``vi`` outside its window clears ``locked`` and
+steps the band in the same way, and the loop has to show four clean windows again. A
+window 2 or more off W in lock, with ``vi`` inside its window for part of it, clears
+``locked`` and restarts the sequence from the start. A write to CTRL or to WINDOW
+restarts it too.
+
+Step history
+~~~~~~~~~~~~
+
+The sequencer remembers whether it has stepped up and whether it has stepped down, and a
+step the other way raises ``cal_fail``. The history is cleared at the start of the
+sequence and again once lock has held for 16 windows (4.1 us at W = 64). A drift of
+temperature or reference that steps the band in lock one way and, after a lasting lock,
+back the other way therefore steps back and relocks. For example, on the ss set at
+m = 3 a reference at 0.85 x 250 MHz steps the band from 6 down to 4 in lock. Back at
+250 MHz the loop steps up to band 5 and locks again (``ref_retune_far_back``). The
+logic before this change raised ``cal_fail`` there.
+
+Clearing the history any sooner would let a channel in a gap between two bands relock
+forever. A channel just past band b's reach can lock in band b with ``vi`` a fraction
+of a millivolt inside its window, because lock counts after four clean windows while
+``vi`` is still a few mV from its end point. ``vi`` then drifts out and the band steps
+up, and if band b + 1 ends just under the low threshold the step back down is a
+reversal. With the history cleared whenever ``locked`` rose, both bands could lock
+briefly and step between each other without end, and with a restart instead of a step
+the search would keep band b again (the logic before Q4 locked 6 times in the 18 us of
+``band_gap_narrow``). On the ss set with bands 0.1 % either side of the channel the
+loop locks in band 5, holds lock for 2 windows, steps up, and raises ``cal_fail`` when
+``vi`` settles under its window in band 6, 4.2 us after the restart. With 0.01 % either
+side (``band_gap_narrowest``) band 5 holds lock for 6 windows and ``cal_fail`` comes
+after 5.3 us.
+
+Note that in the model runs band b + 1 never locked before ``vi`` crossed the low
+threshold, so the gap cases also pass on a copy of the logic that clears the history
+whenever ``locked`` rises. The rule itself is checked by ``step_back_early`` and
+``step_back_late``. At m = 3 the reference first moves the channel 3 % past the top of
+the locked band b, the band steps up and the loop locks in b + 1. The reference then
+moves the channel 3 % under the bottom of band b + 1, 8 or 17 windows after that lock.
+The early return must raise ``cal_fail`` and the late one must step back down and lock
+in band b. On every set the loop held lock in b + 1 for 10 to 11 windows before the
+early return stepped it, and for 19 to 20 before the late one. The copy that clears the
+history on every lock rise fails ``step_back_early`` on all three sets, and the logic
+that cleared it only at the start fails ``step_back_late``. The 16 windows are long
+against the loop's settling (under 1.5 us after a close) and short against a thermal
+drift.
+
+Band steps in lock
+~~~~~~~~~~~~~~~~~~
+
+A step in lock opens the loop for 97 cycles (388 ns), the 96 of the hold and one to
+load the trim, and the loop then reacquires in the new band. While the loop is open the
+ring runs the old band after a step up and the band below after a step down, with
+``vi`` relaxing to ``vlow``, and both run under the channel. In the logic bench's step
+cases and in ``ref_retune`` the ring stayed at least 1.5 % under the channel in every
+reference cycle of the hold (``step_hold_peak_pct``, -1.51). The logic before this
+change applied band b + 1 on the step. Run on a copy with that logic, the same cases at
+m = 3 ran up to 5.1, 3.9 and 6.0 % over the channel at tt, ss and ff, averaged over a
+reference cycle, and up to 8.7, 7.9 and 10.7 % at m = 0.
+
+A step down that is still far from enough is the exception. With the reference 15 %
+lower (``ref_retune_far``) the band below is still too fast for the new channel, and
+the ring runs up to 6.2 % over it while the loop is open at ss and 1.5 % at tt. That is
+still well under the frequency it ran at before the reference moved.
+
+After the close the loop reacquires from ``vlow`` as after a cold start, and it
+overshoots the channel as a cold start does. The table gives the peak over the channel,
+averaged over a reference cycle, after the close that follows a step up in lock
+(``step_up_m0`` to ``step_up_m7``) and after a cold start's first close
+(``channel_m0`` to ``channel_m7``). A step-up case moves the reference until the channel
+lies 3 % past the top of the band that locked channel m, so its channel is that much
+above the nominal one. It also closes further under its channel than a cold start,
+because the channel sits high in band b + 1: at ``vlow`` band b + 1 runs 4 to 18 % under
+it, where the searched band runs 0.3 to 15 % under its channel. Its peaks are therefore
+larger at tt and ff. The figures come from the model, on the fitted sets in
+``tests/cases``, in the logic bench run by ``signoff sim signoff/bident.toml logic
+--corner tt`` on the branch of this change (24 December 2026), not from a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - m
+     - Channel (GHz)
+     - tt, step (%)
+     - tt, cold (%)
+     - ss, step (%)
+     - ss, cold (%)
+     - ff, step (%)
+     - ff, cold (%)
+   * - 0
+     - 3.5
+     - 1.270
+     - 0.659
+     - 0.557
+     - 0.509
+     - 2.857
+     - 2.873
+   * - 1
+     - 4.0
+     - 1.119
+     - 0.662
+     - 0.510
+     - 0.612
+     - 2.439
+     - 1.747
+   * - 2
+     - 4.5
+     - 1.143
+     - 0.588
+     - 0.577
+     - 0.726
+     - 2.150
+     - 1.504
+   * - 3
+     - 5.0
+     - 0.955
+     - 0.602
+     - 0.479
+     - 0.225
+     - 1.968
+     - 0.883
+   * - 4
+     - 5.5
+     - 0.935
+     - 0.675
+     - 0.465
+     - 0.511
+     - 1.690
+     - 0.611
+   * - 5
+     - 6.0
+     - 0.809
+     - 0.088
+     - 0.449
+     - 0.299
+     - 1.764
+     - 0.922
+   * - 6
+     - 6.5
+     - 0.773
+     - 0.361
+     - 0.342
+     - 0.163
+     - 1.452
+     - 0.686
+   * - 7
+     - 7.0
+     - 0.756
+     - 0.518
+     - 0.423
+     - 0.113
+     - 1.380
+     - 0.664
+
+The model relocked (within 100 ppm and with its phase settled within 5 ps) at most
+2.47 us after the reference moved (``relock_max_us``), against 2.15 us with the logic
+before this change. Cold starts take no band step, so their lock time did not change
+(``lock_time_max_us``, 2.62 us at worst). A cold start that needs one step after closing
+waits 64 cycles longer than before: in ``band_step`` the model locked after 3.24, 3.83
+and 2.79 us at tt, ss and ff, against 2.86, 3.68 and 2.51 us on the copy with the logic
+before this change, so such a start misses the 3 us of the specification at tt and ss
+(it did at ss before).
 
 Reference watchdog
 ------------------
@@ -214,7 +371,7 @@ Verification
 
 The logic bench (``model/src/logic_bench.cpp``) runs the Verilated logic inside the loop
 model on parameter sets fitted at tt, ss and ff (``tests/cases/model_*.params``, made by
-``make params``). It runs 27 cases on each set, and the reset test adds four more.
+``make params``). It runs 40 cases on each set, and the reset test adds four more.
 
 Wherever a search runs, the bench works out from the set's tuning table which band the
 search must keep, and compares it with the band in use where the loop first closes,
@@ -240,21 +397,41 @@ channel at the measured high threshold, so only ``vi`` past that threshold can r
      - What it checks
    * - ``channel_m0`` to ``channel_m7``
      - every channel from cold start: the searched band, lock in a band that covers
-       the channel, every window in lock counting W, output within 100 ppm
+       the channel, every window in lock counting W, output within 100 ppm, and the
+       model's lock time (counted as in the model bench) within 3 us
    * - ``above_top_band``, ``vi_railed``, ``vi_above_window``
      - a channel above band 15, and both forms of case C1: ``cal_fail`` and no lock
    * - ``band_step``, ``band_gap``
      - a search that ends one band low and steps up, and a channel in a 4 % gap
        between bands (``cal_fail``)
-   * - ``band_gap_narrow``
-     - bands 0.1 % either side of the channel at the comparators' thresholds. The
-       sequence must end in ``cal_fail`` with at most one lock rise and no second
-       search.
+   * - ``band_gap_narrow``, ``band_gap_narrowest``
+     - bands 0.1 % and 0.01 % either side of the channel at the comparators'
+       thresholds. The sequence must end in ``cal_fail`` with at most two lock rises
+       and no second search.
    * - ``ref_retune``, ``ref_retune_far``
      - the reference lowered until the channel lies 3 % under the band in use, and by
        15 %. ``vi`` leaves its window in lock, so the band must step down with no new
        search (one step for ``ref_retune``) and lock again in a band that covers the
-       channel.
+       channel. In ``ref_retune`` the ring must stay under the channel in every
+       reference cycle while the loop is held after the step.
+   * - ``ref_retune_far_back``, ``ref_retune_deep_back``
+     - lock at m = 3, the reference lowered to 0.85 of its value (``far``) or until the
+       band it ends in falls short of the first channel (``deep``), lock held for more
+       than 16 windows, and the reference back at 250 MHz. The loop must lock again on
+       the first channel, or hold its lock through the return, with no search and no
+       ``cal_fail``. At tt and ff the band that 0.85 ends in still covers the first
+       channel, so only ``deep`` steps back there.
+   * - ``step_back_early``, ``step_back_late``
+     - a step up in lock at m = 3 as in ``step_up_m3``, lock in band b + 1, and 8 or 17
+       windows later the reference moved until the channel lies 3 % under band b + 1.
+       The early return must end in ``cal_fail`` with the loop on hold, the late one
+       must step down and lock in band b, both with no search.
+   * - ``step_up_m0`` to ``step_up_m7``
+     - lock on channel m, the reference raised in 1 % steps until the channel sits
+       20 mV of ``vi`` under the top of the band, then moved to 3 % past the top. The
+       band must step up in lock, stay on band b while the loop is held and close in
+       b + 1. The ring must stay under the channel in every reference cycle of the
+       hold, and the model must relock within 3 us of the move.
    * - ``ref_phase_step``, ``ref_wander``
      - a half-period phase step that keeps lock, and reference phase wander
    * - ``m_write``, ``band_override``, ``trim_write``
@@ -286,6 +463,30 @@ channel at the measured high threshold, so only ``vi`` past that threshold can r
 
 No case other than ``ref_stopped`` may see the watchdog fire.
 
+Besides ``cases``, ``failures`` and ``unknown_outputs`` the bench prints the figures
+below for the datasheet. No row judges them, and a case that cannot measure its figure
+fails. Frequencies over the channel are averages over a reference cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``overshoot_SET_mM_pct``
+     - peak over the channel after the close that follows a step up in lock
+       (``step_up_mM`` on set SET)
+   * - ``overshoot_cold_SET_mM_pct``
+     - peak over the channel after a cold start's first close (``channel_mM``)
+   * - ``overshoot_max_pct``, ``overshoot_cold_max_pct``
+     - the largest of each over every channel and set
+   * - ``step_hold_peak_pct``
+     - the largest excess over the channel while the loop is held after a step in
+       lock (step-up cases and ``ref_retune``), negative when under it
+   * - ``relock_max_us``
+     - the model's longest relock after the reference move of a step-up case
+   * - ``lock_time_max_us``
+     - the model's longest cold-start lock over the channel cases
+
 The reset test in Icarus (``rtl/tb/bident_ctrl_reset_tb.sv``) drives every input unknown
 until reset ends, with ``fb_clk`` passing through X on every edge, and then runs 700
 reference cycles. Its ``fb`` follows the band: open, band b runs at
@@ -297,9 +498,12 @@ of the cycle, must stay known from reset to the end. With the reset of the ``fb`
 counter removed, on a copy, the test reported 19 unknown bits and three failed checks.
 
 ``rtl/tb/bident_ctrl_tb.sv`` is a short self-checking testbench of our own with a
-simple ``fb`` source. It covers the same sequence, a stopped reference, a band step in
-lock and the reversal after it, and the clamping of W and the restart on its write. It
-is not part of the logic bench and is run by hand with Icarus.
+simple ``fb`` source. It covers the same sequence, a stopped reference, a band step up in
+lock with the band held until the close, a step back down after 16 windows of lock, the
+reversal of a step straight back up, and the clamping of W and the restart on its
+write. It is not part of the logic bench and is run by hand with Icarus
+(``iverilog -g2012 -s bident_ctrl_tb rtl/*.sv rtl/tb/bident_ctrl_tb.sv``, then
+``vvp -N`` on the result), which prints PASS.
 
 Flow
 ----
@@ -311,7 +515,7 @@ repository, then times the routed layout. Yosys reads every file in ``rtl/`` (no
 ``rtl/tb``) through its built-in slang frontend. Synthesis maps against the slow
 libraries (``CORNER = WC``), and every repair step sees both the slow and the fast corner
 (``CORNERS = slow fast``) with 20 ps of setup and hold margin. The cells are placed at
-40 % utilisation on a square die of 23.3 um, where it routes clean with the stock
+40 % utilisation on a square die of 23.8 um, where it routes clean with the stock
 router settings.
 
 The constraints are in ps and fF, as the platform's libraries are.
@@ -375,12 +579,12 @@ Results
 ~~~~~~~
 
 The figures below come from the routed layout, extracted by OpenRCX, in a flow bench
-run by ``signoff sim`` on the working tree once the band step in lock and the restart on
-a WINDOW write were in (not a CI run). The flow and timing took 4.3 minutes on two cores,
-with other jobs on the machine. The sign-off run of commit 99549fd, before those two
-changes, gave 0.340 ns of setup slack at the slow corner and 1353 cells. The worst setup
-path at the slow corner now runs from the falling-edge sample of the Gray count through
-the window count and the step decision into the band register, a half-cycle path.
+run by ``signoff sim signoff/bident.toml flow --corner tt`` on the branch of the S1 and
+S7 repairs (24 December 2026, not a CI run). The flow and timing took 5.3 minutes on
+two cores, with a second flow run beside it. The worst setup path at the slow corner
+runs from the falling-edge sample of the Gray count through the window count and the
+lock decision into ``locked``, a half-cycle path. The window counter of the step history
+and the flag of a pending step up add five registers.
 
 .. list-table::
    :header-rows: 1
@@ -389,19 +593,19 @@ the window count and the step decision into the band register, a half-cycle path
      - Slow
      - Fast
    * - Worst setup slack (ns)
-     - 0.194
-     - 0.798
+     - 0.358
+     - 0.791
    * - Worst hold slack (ns)
-     - 0.023
-     - 0.016
+     - 0.020
+     - 0.015
    * - Cells, fill and tap cells left out
-     - 1363
+     - 1388
      -
    * - Cell area (um\ :sup:`2`)
-     - 173
+     - 178
      -
    * - Registers
-     - 179
+     - 184
      -
    * - Detailed-route violations
      - 0
@@ -416,5 +620,5 @@ that timed it against ``ref_clk`` missed setup by 0.20 ns on it alone.
    :width: 60 %
 
 ``doc/plots/logic_layout.png`` shows metals M1 to M7 of the layout from ``make
-logic-layout`` on commit f5da67e (1363 cells, the logic of the Q4 and Q5 repairs), drawn
+logic-layout`` on the same branch (1388 cells, the logic of the S1 and S7 repairs), drawn
 by ``tools/plot_layout.py`` from its final GDS.

@@ -110,6 +110,7 @@ module bident_ctrl (
   logic [3:0] override_band;
   logic [7:0] window;
   logic [2:0] trim_entry;
+  logic [3:0] trim_band;
   logic       searching;
   logic [7:0] last_count;
   logic [7:0] status;
@@ -128,7 +129,7 @@ module bident_ctrl (
     .override_enable (override_enable),
     .override_band   (override_band),
     .window          (window),
-    .band            (band),
+    .trim_band       (trim_band),
     .trim_entry      (trim_entry),
     .status          (status),
     .last_count      (last_count),
@@ -149,6 +150,7 @@ module bident_ctrl (
     .override_band   (override_band),
     .trim_entry      (trim_entry),
     .band            (band),
+    .trim_band       (trim_band),
     .trim            (trim),
     .hold            (hold),
     .locked          (locked),

@@ -16,7 +16,7 @@ module bident_regs #(
   output logic [3:0] override_band,
   output logic [7:0] window,
 
-  input  logic [3:0] band,
+  input  logic [3:0] trim_band,
   output logic [2:0] trim_entry,
   input  logic [7:0] status,
   input  logic [7:0] last_count,
@@ -98,7 +98,7 @@ module bident_regs #(
     end
   end
 
-  assign trim_entry = trim_table[band];
+  assign trim_entry = trim_table[trim_band];
 
   // Reads
   always_comb begin

@@ -5,8 +5,9 @@
 // windows after closing step the band and close again, and four clean windows declare
 // lock. In lock, one window with vi outside steps the band the same way, while a count
 // off W starts everything over. A step past band 0 or 15, or a step back against an
-// earlier step of the same sequence (the channel sits in a gap between two bands), raises
-// cal_fail and leaves the loop on hold.
+// earlier step (the channel sits in a gap between two bands), raises cal_fail and leaves
+// the loop on hold. The step history is kept from the start until lock has held for 16
+// windows, and a step up takes effect only when the loop closes again.
 
 module bident_seq #(
   parameter logic [2:0] TRIM_RESET = 3'd3
@@ -23,6 +24,7 @@ module bident_seq #(
   input  logic [2:0] trim_entry,
 
   output logic [3:0] band,
+  output logic [3:0] trim_band,
   output logic [2:0] trim,
   output logic       hold,
   output logic       locked,
@@ -34,6 +36,12 @@ module bident_seq #(
   localparam logic [7:0] START_CYCLES  = 8'd32;
   localparam logic [7:0] SETTLE_CYCLES = 8'd8;
   localparam logic [2:0] LOCK_WINDOWS  = 3'd4;
+
+  // After a band step the loop stays open until vi has relaxed to vlow. The slowest
+  // release is the ss fit's 63 ns (15.8 cycles), and vi can start at its 0.62 V ceiling
+  // there, 0.39 V above vlow. 96 cycles are 6.1 time constants and leave it under 1 mV
+  // away.
+  localparam logic [7:0] REOPEN_CYCLES = 8'd96;
 
   typedef enum logic [2:0] {
     START,
@@ -60,8 +68,15 @@ module bident_seq #(
   logic       lo_run, hi_run;
   logic [2:0] good_windows;
 
-  // band steps taken since the sequence started
-  logic stepped_up, stepped_down;
+  // Band steps since the start or since lock last held for 16 windows. A step in lock
+  // could come a few windows after the lock, while vi still creeps toward its end
+  // point, so the history survives a short lock and a channel in a gap between two
+  // bands still meets its reversal.
+  logic       stepped_up, stepped_down;
+  logic [3:0] held_windows;
+
+  // step up taken, its band applied at the next close
+  logic step_pending;
 
   // Window result
   logic [7:0] count;
@@ -112,6 +127,9 @@ module bident_seq #(
 
   assign searching = state == SETTLE || state == SEARCH;
 
+  // The trim table is read for the band that the next close applies.
+  assign trim_band = step_pending ? band + 4'd1 : band;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= START;
@@ -137,12 +155,15 @@ module bident_seq #(
       good_windows <= '0;
       stepped_up   <= 1'b0;
       stepped_down <= 1'b0;
+      held_windows <= '0;
+      step_pending <= 1'b0;
     end else if (restart) begin
-      state    <= START;
-      timer    <= '0;
-      hold     <= 1'b1;
-      locked   <= 1'b0;
-      cal_fail <= 1'b0;
+      state        <= START;
+      timer        <= '0;
+      hold         <= 1'b1;
+      locked       <= 1'b0;
+      cal_fail     <= 1'b0;
+      step_pending <= 1'b0;
     end else begin
       timer <= timer + 8'd1;
 
@@ -157,6 +178,7 @@ module bident_seq #(
           band         <= override_enable ? override_band : 4'b1000;
           stepped_up   <= 1'b0;
           stepped_down <= 1'b0;
+          step_pending <= 1'b0;
           if (timer == START_CYCLES - 8'd1) begin
             timer <= '0;
             if (override_enable) begin
@@ -190,16 +212,19 @@ module bident_seq #(
           end
         end
 
-        // After a band step we hold as long as at start, so that vi is back at vlow
-        // before the loop closes again.
+        // A step up keeps the old band here. Band b + 1 with vi still high would run
+        // the ring above the channel until vi came down, while band b at any vi up to
+        // the top of its window stays under it.
         REOPEN: begin
-          if (timer == START_CYCLES - 8'd1) begin
+          if (timer == REOPEN_CYCLES - 8'd1) begin
             state <= TRIM;
             timer <= '0;
           end
         end
 
         TRIM: begin
+          band         <= trim_band;
+          step_pending <= 1'b0;
           trim         <= trim_entry;
           state        <= CLOSED;
           hold         <= 1'b0;
@@ -216,6 +241,7 @@ module bident_seq #(
           lo_run       <= 1'b0;
           hi_run       <= 1'b0;
           good_windows <= '0;
+          held_windows <= '0;
         end
 
         CLOSED: begin
@@ -237,9 +263,12 @@ module bident_seq #(
                 cal_fail <= 1'b1;
               end else begin
                 state        <= REOPEN;
-                band         <= step_up ? band + 4'd1 : band - 4'd1;
+                step_pending <= step_up;
                 stepped_up   <= stepped_up | step_up;
                 stepped_down <= stepped_down | step_down;
+                if (step_down) begin
+                  band <= band - 4'd1;
+                end
               end
             end else if (locked) begin
               // loss of lock on the count
@@ -247,6 +276,12 @@ module bident_seq #(
                 state  <= START;
                 hold   <= 1'b1;
                 locked <= 1'b0;
+              end else begin
+                held_windows <= held_windows + 4'd1;
+                if (held_windows == 4'd15) begin
+                  stepped_up   <= 1'b0;
+                  stepped_down <= 1'b0;
+                end
               end
             end else begin
               first_done  <= 1'b1;

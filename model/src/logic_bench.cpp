@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <exception>
 #include <functional>
+#include <map>
 #include <optional>
 #include <set>
 #include <stdexcept>
@@ -11,7 +12,9 @@
 #include <vector>
 
 #include "control_logic.hpp"
+#include "loop_measure.hpp"
 #include "loop_model.hpp"
+#include "model_measure.hpp"
 #include "params.hpp"
 
 namespace {
@@ -49,6 +52,12 @@ constexpr int relock_edges = 2500;
 constexpr int held_edges = 200;
 constexpr double ppm_limit = 100e-6;
 
+// The specification's lock time, also held to the relock after a band step in lock
+constexpr double lock_time_limit = 3e-6;
+
+// Lock that holds this long clears the logic's band-step history
+constexpr int history_windows = 16;
+
 // Logic state after one rising ref edge
 struct Edge {
     double time = 0.0;
@@ -74,6 +83,7 @@ public:
     }
 
     LoopModel& model() { return model_; }
+    const LoopModel& model() const { return model_; }
     const std::vector<Edge>& edges() const { return edges_; }
     std::size_t now() const { return edges_.size(); }
 
@@ -142,9 +152,11 @@ struct Verdict {
     std::vector<std::string> notes;
     std::vector<Edge> trace;
     bool reference_stopped = false;
+    std::map<std::string, double> figures;
 
     void fail(const std::string& text) { faults.push_back(text); }
     void note(const std::string& text) { notes.push_back(text); }
+    void figure(const std::string& name, double value) { figures[name] = value; }
     void keep(const Run& run) { trace = run.edges(); }
 };
 
@@ -254,6 +266,9 @@ void check_search(const Params& params, const std::vector<Edge>& edges, std::siz
                      band_list(expected));
 }
 
+void check_held_lock(const Params& params, const std::vector<Edge>& edges, std::size_t lock,
+                     Verdict& verdict, int length = window);
+
 // The sequence from a restart at edge `from`: the search's band where the loop first
 // closes, then lock in a covering band that holds to the end
 void check_lock(const Params& params, const std::vector<Edge>& edges, std::size_t from,
@@ -279,13 +294,20 @@ void check_lock(const Params& params, const std::vector<Edge>& edges, std::size_
     if (std::abs(searched - final_band) > 1)
         verdict.fail(format("search ended %g bands from the lock band",
                             std::abs(searched - final_band)));
-    if (!always(edges, *lock, [](const Edge& e) { return e.locked; }))
+    check_held_lock(params, edges, *lock, verdict, length);
+}
+
+// Lock from edge `lock` to the end, every window counting W, and the output on channel
+void check_held_lock(const Params& params, const std::vector<Edge>& edges, std::size_t lock,
+                     Verdict& verdict, int length)
+{
+    if (!always(edges, lock, [](const Edge& e) { return e.locked; }))
         verdict.fail("lock lost again");
-    if (!always(edges, *lock, [&](const Edge& e) { return e.count == length; }))
+    if (!always(edges, lock, [&](const Edge& e) { return e.count == length; }))
         verdict.fail("a window in lock did not count W");
-    if (edges.size() - *lock < static_cast<std::size_t>(held_edges))
+    if (edges.size() - lock < static_cast<std::size_t>(held_edges))
         verdict.fail(format("lock came %g edges before the end, too late to judge",
-                            static_cast<double>(edges.size() - *lock)));
+                            static_cast<double>(edges.size() - lock)));
 
     const Edge& end = edges.back();
     const double error = frequency_error(edges, length);
@@ -321,6 +343,65 @@ int band_steps(const std::vector<Edge>& edges, std::size_t from)
     return steps;
 }
 
+int lock_rises(const std::vector<Edge>& edges, std::size_t from)
+{
+    int rises = 0;
+    for (std::size_t k = from + 1; k < edges.size(); ++k)
+        if (edges[k].locked && !edges[k - 1].locked)
+            ++rises;
+    return rises;
+}
+
+// The ring over the channel, averaged over each reference cycle. Cycle k runs from edge k
+// to k + 1, with the codes that edge k set.
+std::vector<double> cycle_errors(const std::vector<Edge>& edges, double channel)
+{
+    std::vector<double> time, cycles;
+    for (const Edge& e : edges) {
+        time.push_back(e.time);
+        cycles.push_back(e.ring_cycles);
+    }
+    return interval_frequency_errors(time, cycles, channel);
+}
+
+// The largest over cycles from to to - 1, to the last whole cycle at most
+double peak_error(const std::vector<Edge>& edges, std::size_t from, std::size_t to,
+                  double channel)
+{
+    std::vector<double> time, cycles;
+    for (const Edge& e : edges) {
+        time.push_back(e.time);
+        cycles.push_back(e.ring_cycles);
+    }
+    return peak_frequency_error(time, cycles, from, std::min(to, edges.size() - 1), channel);
+}
+
+// The model's lock from edge `from` on, counted as the model bench counts it: every later
+// edge within 100 ppm and with its phase error within 5 ps of the final one. The
+// reference period is the one in force from `from`, so this works after a retune.
+LockResult model_lock(const Run& run, const Params& params, std::size_t from, double fref)
+{
+    const auto& edges = run.edges();
+    const LoopModel& model = run.model();
+    const auto errors = phase_errors(model.ref_edges(), model.fb_edges(), 1.0 / fref);
+    if (errors.size() != edges.size())
+        throw std::runtime_error("ref edges and bench edges differ in number");
+
+    const auto frequency = cycle_errors(edges, 2.0 * (7 + edges.back().m) * fref);
+    LockTrace trace;
+    for (std::size_t k = from; k < edges.size(); ++k) {
+        trace.time.push_back(edges[k].time);
+        trace.error.push_back(errors[k]);
+        trace.frequency_error.push_back(k > from ? frequency[k - 1] : 1.0);
+    }
+    trace.final_vi = edges.back().vi;
+    trace.final_locked = edges.back().locked;
+    LockLimits limits;
+    limits.window_low = params.window_low;
+    limits.window_high = params.window_high;
+    return lock_time(trace, limits);
+}
+
 // Cases
 
 Run cold_start(const Params& params, int m)
@@ -344,12 +425,38 @@ void search_and_lock(const Params& params, int m, double channel, Verdict& verdi
     check_lock(params, run.edges(), from, channel, verdict);
 }
 
+// Cold start on every channel, with the model's lock time and the overshoot of the first
+// close
 void channel_case(const Params& params, int m, Verdict& verdict)
 {
     const double channel = channel_frequency(params, m);
     if (covering_bands(params, channel).empty())
         verdict.fail(format("no band of the set covers %.4g GHz", channel / 1e9));
-    search_and_lock(params, m, channel, verdict);
+    Run run = cold_start(params, m);
+    run.run_to(cold_start_edges);
+    verdict.keep(run);
+    const std::size_t from = m != 7 ? first_write + 1 : 0;
+    check_search(params, run.edges(), from, channel, verdict);
+    check_lock(params, run.edges(), from, channel, verdict);
+
+    const auto close = first_where(run.edges(), from, [](const Edge& e) { return !e.hold; });
+    if (close) {
+        const double peak = peak_error(run.edges(), *close, run.now(), channel);
+        verdict.note(format("peak %.3f %% over the channel after the close", peak * 100));
+        verdict.figure("overshoot_cold", peak * 100);
+    }
+
+    // counted from the assertion of rst_n, as in the model bench
+    const LockResult lock = model_lock(run, params, 0, params.fref);
+    if (!lock.locked) {
+        verdict.fail("no lock by the model's measure: " + lock.reason);
+        return;
+    }
+    verdict.note(format("model lock time %.3f us", lock.time * 1e6));
+    verdict.figure("lock_time", lock.time * 1e6);
+    if (lock.time > lock_time_limit)
+        verdict.fail(format("model lock time %.3f us, over %.1f us", lock.time * 1e6,
+                            lock_time_limit * 1e6));
 }
 
 // The set's tuning table scaled so that band 15 runs `short_by` under 7 GHz at vi, with
@@ -470,16 +577,19 @@ void band_gap_case(const Params& params, Verdict& verdict)
                         band_steps(run.edges(), first_write + 1)));
 }
 
-// A gap of 0.1 % either side of the channel, at the comparators' thresholds. The band
-// under it reaches the channel just past the high threshold, so the loop can settle long
-// enough for a lock and only then show vi above its window. From there the step up and
-// the step back down must end in cal_fail, with no second search and no second lock.
-void narrow_gap_case(const Params& params, Verdict& verdict)
+// A gap of 0.1 % (or 0.01 %) either side of the channel, at the comparators' thresholds.
+// The band under it reaches the channel just past the high threshold, so the loop can
+// settle long enough for a lock and only then show vi above its window. Band b + 1 can
+// lock in the same way before vi has come down through the low threshold. The step back
+// down comes well within 16 windows of either lock, so it must end in cal_fail, with no
+// second search and at most two lock rises.
+void narrow_gap_case(const Params& params, double gap, Verdict& verdict)
 {
     const int m = 3;
+    const int rises_allowed = 2;
     int below = 0;
     const auto gapped =
-        gapped_table(params, 0.001, params.viwin_low, params.viwin_high, below, verdict);
+        gapped_table(params, gap, params.viwin_low, params.viwin_high, below, verdict);
     if (!gapped)
         return;
 
@@ -490,16 +600,13 @@ void narrow_gap_case(const Params& params, Verdict& verdict)
     const std::size_t from = first_write + 1;
     check_search(*gapped, edges, from, channel_frequency(params, m), verdict);
 
-    int lock_rises = 0;
-    for (std::size_t k = from + 1; k < edges.size(); ++k)
-        if (edges[k].locked && !edges[k - 1].locked)
-            ++lock_rises;
+    const int rises = lock_rises(edges, from);
     const auto close = first_where(edges, from, [](const Edge& e) { return !e.hold; });
     const auto failed = first_where(edges, from, [](const Edge& e) { return e.cal_fail; });
     verdict.note(format("gap between bands %g and %g, %g lock rises, %g band steps", below,
-                        below + 1, lock_rises, band_steps(edges, from)));
-    if (lock_rises > 1)
-        verdict.fail(format("locked rose %g times", lock_rises));
+                        below + 1, rises, band_steps(edges, from)));
+    if (rises > rises_allowed)
+        verdict.fail(format("locked rose %g times", rises));
     if (close && first_where(edges, *close, [](const Edge& e) { return e.searching; }))
         verdict.fail("the search ran again after the loop had closed");
     if (!failed) {
@@ -547,6 +654,9 @@ void band_step_case(const Params& params, Verdict& verdict)
         verdict.fail(format("the search ended on band %g, not %g", edges[*close].band, upper - 1));
     if (lock && edges[*lock].band != upper)
         verdict.fail(format("locked in band %g, not %g", edges[*lock].band, upper));
+    const LockResult settled = model_lock(run, shifted, 0, shifted.fref);
+    if (settled.locked)
+        verdict.note(format("model lock time %.3f us", settled.time * 1e6));
 }
 
 std::optional<std::size_t> lock_edge(const Run& run)
@@ -610,6 +720,14 @@ void retune_case(const Params& params, Verdict& verdict)
     const auto close = first_where(edges, *lost, [](const Edge& e) { return !e.hold; });
     if (close && edges[*close].band != band - 1)
         verdict.fail(format("closed again in band %g, not %g", edges[*close].band, band - 1));
+    // Band b - 1 applies at once, and it runs under the channel with vi anywhere up to vlow.
+    if (close && *close > *lost) {
+        const double held = peak_error(edges, *lost, *close, channel);
+        verdict.note(format("peak over the channel %.3f %% while held", held * 100));
+        verdict.figure("step_hold_peak", held * 100);
+        if (held > 0.0)
+            verdict.fail(format("the ring ran %.3f %% over the channel while held", held * 100));
+    }
     check_lock(retuned, edges, *lost, channel_frequency(retuned, m), verdict);
 }
 
@@ -629,7 +747,276 @@ void far_retune_case(const Params& params, Verdict& verdict)
     if (!lost)
         return;
     verdict.note(format("%g band steps", band_steps(run.edges(), *lost - 1)));
-    check_lock(retuned, run.edges(), *lost, channel_frequency(retuned, m), verdict);
+
+    // Band b - 1 is still too fast for this channel, so the ring runs over it while held.
+    const double channel = channel_frequency(retuned, m);
+    const auto close = first_where(run.edges(), *lost, [](const Edge& e) { return !e.hold; });
+    if (close && *close > *lost)
+        verdict.note(format("peak over the channel %.3f %% while held after the first step",
+                            peak_error(run.edges(), *lost, *close, channel) * 100));
+    check_lock(retuned, run.edges(), *lost, channel, verdict);
+}
+
+// Raises the reference of a locked run in steps of 1 %, two windows a step, until the
+// channel sits 20 mV of vi under the top of the band, so that the last move is no larger
+// than at a channel that sits high in its band. Returns the reference reached, or 0
+// where lock was lost on the way.
+double approach_top(Run& run, const Params& params, int m, int band, Verdict& verdict)
+{
+    const double near_top = params.frequency(band, params.window_high - 0.02) / (2.0 * (7 + m));
+    double fref = params.fref;
+    const std::size_t approach = run.now();
+    while (fref < near_top) {
+        fref = std::min(near_top, 1.01 * fref);
+        run.model().frequency_change(run.model().time(), fref);
+        run.run_for(2 * window);
+    }
+    if (!always(run.edges(), approach, [](const Edge& e) { return e.locked; })) {
+        verdict.keep(run);
+        verdict.fail("lock lost on the approach to the top of the band");
+        return 0.0;
+    }
+    return fref;
+}
+
+// The channel moved 3 % past the top of the locked band, so vi rises out of its window in
+// lock and the band steps up. Band b + 1 must wait for the close: until then the ring
+// runs band b with vi falling to vlow, under the channel in every reference cycle. The
+// loop then reacquires in band b + 1 as from a cold start, whose peak over the channel
+// the datasheet states, and must relock within the specification's lock time.
+void step_up_case(const Params& params, int m, Verdict& verdict)
+{
+    const double past_top = 0.03;
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+
+    const int band = run.edges().back().band;
+    const double channel = (1.0 + past_top) * params.frequency(band, params.window_high);
+    if (band == band_count - 1 || !covers(params, band + 1, channel)) {
+        verdict.fail(format("band %g + 1 does not reach %.4g GHz", band, channel / 1e9));
+        return;
+    }
+
+    const double fref = approach_top(run, params, m, band, verdict);
+    if (fref == 0.0)
+        return;
+
+    Params retuned = params;
+    retuned.fref = channel / (2.0 * (7 + m));
+    const std::size_t event = run.now();
+    Params approached = params;
+    approached.fref = fref;
+    const auto lost = retune(run, approached, retuned.fref, verdict);
+    if (!lost)
+        return;
+
+    const auto& edges = run.edges();
+    const auto close = first_where(edges, *lost, [](const Edge& e) { return !e.hold; });
+    if (!edges[*lost].hold || !close) {
+        verdict.fail("the step did not hold the loop open and close it again");
+        return;
+    }
+    for (std::size_t k = *lost; k < *close; ++k)
+        if (edges[k].band != band) {
+            verdict.fail(format("band %g while held at edge %g", edges[k].band,
+                                static_cast<double>(k)));
+            break;
+        }
+    if (edges[*close].band != band + 1)
+        verdict.fail(format("closed in band %g, not %g", edges[*close].band, band + 1));
+
+    const double held = peak_error(edges, *lost, *close, channel);
+    const double reacquired = peak_error(edges, *close, edges.size(), channel);
+    verdict.note(format("band %g to %g, held %g cycles", band, band + 1,
+                        static_cast<double>(*close - *lost)));
+    verdict.note(format("peak over the channel %.3f %% while held, %.3f %% after the close",
+                        held * 100, reacquired * 100));
+    verdict.figure("step_hold_peak", held * 100);
+    verdict.figure("overshoot", reacquired * 100);
+    if (held > 0.0)
+        verdict.fail(format("the ring ran %.3f %% over the channel while held", held * 100));
+
+    check_lock(retuned, edges, *lost, channel, verdict);
+    const LockResult relock = model_lock(run, retuned, event, retuned.fref);
+    if (!relock.locked) {
+        verdict.fail("no relock by the model's measure: " + relock.reason);
+        return;
+    }
+    const double relock_time = relock.time - edges[event].time;
+    verdict.note(format("model relock %.3f us after the reference moved", relock_time * 1e6));
+    verdict.figure("relock_time", relock_time * 1e6);
+    if (relock_time > lock_time_limit)
+        verdict.fail(format("relock took %.3f us, over %.1f us", relock_time * 1e6,
+                            lock_time_limit * 1e6));
+}
+
+// A step up in lock, and the reference moved back down past the reach of band b + 1
+// `held` windows after the relock. The history keeps the step up until lock has held for
+// 16 windows, so a return within them is a reversal and must raise cal_fail with the
+// loop on hold, while a later one must step back down and lock in band b. A rule that
+// cleared the history whenever locked rose would relock in both.
+void step_back_case(const Params& params, int held, Verdict& verdict)
+{
+    const int m = 3;
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+
+    const int band = run.edges().back().band;
+    const double up = 1.03 * params.frequency(band, params.window_high);
+    const double down = 0.97 * params.frequency(band + 1, params.window_low);
+    if (band == band_count - 1 || !covers(params, band + 1, up) || !covers(params, band, down)) {
+        verdict.fail(format("bands %g and %g do not reach %.4g and %.4g GHz", band, band + 1,
+                            up / 1e9, down / 1e9));
+        return;
+    }
+    const double fref = approach_top(run, params, m, band, verdict);
+    if (fref == 0.0)
+        return;
+
+    // up, and wait for lock in band b + 1
+    const std::size_t event = run.now();
+    run.model().frequency_change(run.model().time(), up / (2.0 * (7 + m)));
+    const auto in_upper = [&](const Edge& e) { return e.locked && e.band == band + 1; };
+    while (run.now() < event + relock_edges && !in_upper(run.edges().back()))
+        run.run_for(1);
+    verdict.keep(run);
+    if (!in_upper(run.edges().back())) {
+        verdict.fail(format("no lock in band %g after the step up", band + 1));
+        return;
+    }
+    const std::size_t relock = run.now() - 1;
+    run.run_for(static_cast<std::size_t>(held) * window);
+    verdict.keep(run);
+    if (!always(run.edges(), relock, [](const Edge& e) { return e.locked; })) {
+        verdict.fail("lock in band b + 1 did not hold until the return");
+        return;
+    }
+
+    // back down
+    Params lowered = params;
+    lowered.fref = down / (2.0 * (7 + m));
+    const std::size_t back = run.now();
+    run.model().frequency_change(run.model().time(), lowered.fref);
+    run.run_for(relock_edges);
+    verdict.keep(run);
+    const auto& edges = run.edges();
+    const auto lost = first_where(edges, back, [](const Edge& e) { return !e.locked; });
+    if (!lost) {
+        verdict.fail("lock never lost on the return");
+        return;
+    }
+    const auto failed = first_where(edges, back, [](const Edge& e) { return e.cal_fail; });
+    verdict.note(format("band %g to %g, lock held %.1f windows there, lost %g edges after "
+                        "the return",
+                        band, band + 1, static_cast<double>(*lost - relock) / window,
+                        static_cast<double>(*lost - back)));
+    if (first_where(edges, back, [](const Edge& e) { return e.searching; }))
+        verdict.fail("the search ran after the return");
+
+    if (held < history_windows) {
+        if (!failed) {
+            verdict.fail("no cal_fail on a step back within 16 windows of lock");
+            return;
+        }
+        verdict.note(format("cal_fail at edge %g after the return in band %g",
+                            static_cast<double>(*failed - back), edges[*failed].band));
+        if (!always(edges, *failed, [](const Edge& e) { return e.hold && !e.locked; }))
+            verdict.fail("the loop did not stay on hold after cal_fail");
+        return;
+    }
+    if (failed) {
+        verdict.fail(format("cal_fail at edge %g after the return",
+                            static_cast<double>(*failed - back)));
+        return;
+    }
+    const auto close = first_where(edges, *lost, [](const Edge& e) { return !e.hold; });
+    if (close && edges[*close].band != band)
+        verdict.fail(format("closed again in band %g, not %g", edges[*close].band, band));
+    check_lock(lowered, edges, *lost, down, verdict);
+}
+
+// A drift far down and back again. The reference at 0.85 of its value steps the band down
+// in lock, once or more, and the loop relocks. Once that lock has held for 16 windows the
+// steps are history, so the return must relock on the first channel without cal_fail.
+// On some sets the band that 0.85 ends in still covers the first channel, so `deep`
+// moves the reference further, until the band it ends in falls short of the first
+// channel and the return has to step up.
+void far_and_back_case(const Params& params, bool deep, Verdict& verdict)
+{
+    const int m = 3;
+    const double channel = channel_frequency(params, m);
+    Run run = cold_start(params, m);
+    if (!lock_first(run, verdict))
+        return;
+    const int first_band = run.edges().back().band;
+
+    Params retuned = params;
+    retuned.fref = 0.85 * params.fref;
+    if (deep) {
+        int k = 1;
+        while (first_band - k - 1 >= 0 &&
+               params.frequency(first_band - k - 1, params.window_high) >= channel)
+            ++k;
+        if (first_band - k - 1 < 0) {
+            verdict.fail("no band low enough to fall short of the channel");
+            return;
+        }
+        const double low_channel = 0.97 * params.frequency(first_band - k, params.window_low);
+        retuned.fref = low_channel / (2.0 * (7 + m));
+    }
+    const auto lost = retune(run, params, retuned.fref, verdict);
+    if (!lost)
+        return;
+    const auto& edges = run.edges();
+    const auto relocked = first_where(edges, *lost, [](const Edge& e) { return e.locked; });
+    if (!relocked || !always(edges, *relocked, [](const Edge& e) { return e.locked; })) {
+        verdict.fail("no lasting lock on the lower reference");
+        return;
+    }
+    const double held_windows = static_cast<double>(edges.size() - *relocked) / window;
+    const int low_band = edges.back().band;
+    verdict.note(format("band %g to %g, lock held %.1f windows before the return", first_band,
+                        low_band, held_windows));
+    if (held_windows < history_windows + 1)
+        verdict.fail(format("lock held only %.1f windows before the return", held_windows));
+    if (deep && covers(params, low_band, channel))
+        verdict.fail(format("band %g still covers the first channel", low_band));
+
+    // back again: lock may hold through it where the band still covers the channel
+    const std::size_t back = run.now();
+    run.model().frequency_change(run.model().time(), params.fref);
+    run.run_for(relock_edges);
+    verdict.keep(run);
+    const auto& after = run.edges();
+    if (!always(after, back, [](const Edge& e) { return !e.cal_fail; }))
+        verdict.fail("cal_fail raised on the return");
+    if (first_where(after, back, [](const Edge& e) { return e.searching; }))
+        verdict.fail("the search ran after the return");
+    const auto lost_again = first_where(after, back, [](const Edge& e) { return !e.locked; });
+    const std::size_t lock =
+        lost_again ? first_where(after, *lost_again, [](const Edge& e) { return e.locked; })
+                         .value_or(after.size())
+                   : back;
+    if (lock == after.size()) {
+        verdict.fail("no lock after the return");
+        return;
+    }
+    const int final_band = after[lock].band;
+    verdict.note(format("band %g at edge %g after the return, %g band steps", final_band, static_cast<double>(lock - back),
+                        band_steps(after, back)));
+    verdict.note(lost_again ? "lock lost and found again on the return"
+                            : "lock held through the return");
+    if (!covers(params, final_band, channel))
+        verdict.fail(format("band %g does not cover %.4g GHz", final_band, channel / 1e9));
+
+    // A lock that holds through the return sees its windows off by one count while the
+    // loop follows, so they must count W only once it has settled.
+    const std::size_t settled = lost_again ? lock : back + 4 * window;
+    if (!always(after, lock, [](const Edge& e) { return e.locked; }))
+        verdict.fail("lock lost again");
+    check_held_lock(params, after, settled, verdict);
 }
 
 void phase_step_case(const Params& params, Verdict& verdict)
@@ -961,6 +1348,7 @@ struct Result {
     int cases = 0;
     int failures = 0;
     std::string trace_folder;
+    std::vector<std::pair<std::string, std::map<std::string, double>>> figures;
 };
 
 void write_trace(const std::string& path, const std::vector<Edge>& edges)
@@ -988,6 +1376,8 @@ void run_case(const std::string& name, const std::function<void(Verdict&)>& body
         first_where(verdict.trace, 0, [](const Edge& e) { return e.watchdog != 0; }))
         verdict.fail("the reference watchdog fired with the reference running");
     ++result.cases;
+    if (!verdict.figures.empty())
+        result.figures.emplace_back(name, verdict.figures);
     if (!result.trace_folder.empty())
         write_trace(result.trace_folder + "/" + name + ".txt", verdict.trace);
     for (const auto& note : verdict.notes)
@@ -1030,9 +1420,23 @@ void run_set(const std::string& path, Result& result)
              result);
     run_case(set + "band_step", [&](Verdict& v) { band_step_case(params, v); }, result);
     run_case(set + "band_gap", [&](Verdict& v) { band_gap_case(params, v); }, result);
-    run_case(set + "band_gap_narrow", [&](Verdict& v) { narrow_gap_case(params, v); }, result);
+    run_case(set + "band_gap_narrow", [&](Verdict& v) { narrow_gap_case(params, 0.001, v); },
+             result);
+    run_case(set + "band_gap_narrowest",
+             [&](Verdict& v) { narrow_gap_case(params, 0.0001, v); }, result);
     run_case(set + "ref_retune", [&](Verdict& v) { retune_case(params, v); }, result);
     run_case(set + "ref_retune_far", [&](Verdict& v) { far_retune_case(params, v); }, result);
+    run_case(set + "ref_retune_far_back",
+             [&](Verdict& v) { far_and_back_case(params, false, v); }, result);
+    run_case(set + "ref_retune_deep_back",
+             [&](Verdict& v) { far_and_back_case(params, true, v); }, result);
+    run_case(set + "step_back_early", [&](Verdict& v) { step_back_case(params, 8, v); },
+             result);
+    run_case(set + "step_back_late",
+             [&](Verdict& v) { step_back_case(params, history_windows + 1, v); }, result);
+    for (int m = 0; m < 8; ++m)
+        run_case(set + "step_up_m" + std::to_string(m),
+                 [&](Verdict& v) { step_up_case(params, m, v); }, result);
     run_case(set + "ref_phase_step", [&](Verdict& v) { phase_step_case(params, v); }, result);
     run_case(set + "ref_wander", [&](Verdict& v) { ref_wander_case(params, v); }, result);
     run_case(set + "m_write", [&](Verdict& v) { m_write_case(params, v); }, result);
@@ -1048,6 +1452,35 @@ void run_set(const std::string& path, Result& result)
              [&](Verdict& v) { window_case(params, window_max + 1, v); }, result);
     run_case(set + "window_write_in_search",
              [&](Verdict& v) { window_write_case(params, v); }, result);
+}
+
+// Per channel and set: the peak over the channel after the close that follows a step up
+// in lock, and after a cold start's first close. Then the worst of each figure.
+void print_figures(const Result& result)
+{
+    std::map<std::string, double> worst;
+    for (const auto& [name, figures] : result.figures) {
+        const std::string set = name.substr(0, name.find('.'));
+        const std::string channel = name.substr(name.rfind('_') + 1);
+        for (const auto& [figure, value] : figures) {
+            if (figure == "overshoot" || figure == "overshoot_cold")
+                std::printf("%s_%s_%s_pct = %.3f\n", figure.c_str(), set.c_str(),
+                            channel.c_str(), value);
+            const auto found = worst.find(figure);
+            if (found == worst.end() || value > found->second)
+                worst[figure] = value;
+        }
+    }
+    const std::pair<const char*, const char*> totals[] = {
+        {"overshoot", "overshoot_max_pct"},
+        {"overshoot_cold", "overshoot_cold_max_pct"},
+        {"step_hold_peak", "step_hold_peak_pct"},
+        {"relock_time", "relock_max_us"},
+        {"lock_time", "lock_time_max_us"},
+    };
+    for (const auto& [figure, printed] : totals)
+        if (worst.count(figure))
+            std::printf("%s = %.3f\n", printed, worst[figure]);
 }
 
 }  // namespace
@@ -1079,6 +1512,7 @@ int main(int argc, char** argv)
         std::fprintf(stderr, "bident-logic-bench: %s\n", error.what());
         return 1;
     }
+    print_figures(result);
     std::printf("cases = %d\n", result.cases);
     std::printf("failures = %d\n", result.failures);
     return 0;

@@ -96,6 +96,33 @@ LockResult lock_time(const LockTrace& trace, const LockLimits& limits)
     return result;
 }
 
+std::vector<double> interval_frequency_errors(const std::vector<double>& time,
+                                              const std::vector<double>& cycles, double target)
+{
+    if (time.size() != cycles.size())
+        throw std::invalid_argument("times and ring cycles differ in number");
+    if (!(target > 0.0) || !std::isfinite(target))
+        throw std::invalid_argument("target frequency must be positive");
+    std::vector<double> errors;
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        const double span = time[k] - time[k - 1];
+        const double count = cycles[k] - cycles[k - 1];
+        if (!(span > 0.0) || !std::isfinite(span) || !std::isfinite(count))
+            throw std::invalid_argument("samples must be finite with time increasing");
+        errors.push_back(count / span / target - 1.0);
+    }
+    return errors;
+}
+
+double peak_frequency_error(const std::vector<double>& time, const std::vector<double>& cycles,
+                            std::size_t from, std::size_t to, double target)
+{
+    const auto errors = interval_frequency_errors(time, cycles, target);
+    if (from >= to || to > errors.size())
+        throw std::invalid_argument("no interval to take a peak over");
+    return *std::max_element(errors.begin() + from, errors.begin() + to);
+}
+
 LockResult cold_start_lock(const Params& params, int m, double stop, std::vector<int> trims)
 {
     LoopModel model(params);

@@ -40,6 +40,13 @@ struct LockResult {
 };
 
 LockResult lock_time(const LockTrace& trace, const LockLimits& limits);
+
+// Mean ring frequency over target, less 1, in each interval between consecutive samples
+// of time and ring cycles, and the largest of them over intervals from to to - 1
+std::vector<double> interval_frequency_errors(const std::vector<double>& time,
+                                              const std::vector<double>& cycles, double target);
+double peak_frequency_error(const std::vector<double>& time, const std::vector<double>& cycles,
+                            std::size_t from, std::size_t to, double target);
 LockTrace lock_trace(const LoopModel& model);
 
 // Cold start with the logic on channel m, run to stop

@@ -547,6 +547,46 @@ void test_lock_known()
     check(r.locked && r.time >= 1.5e-6 && r.time < 1.5e-6 + 4e-9, "frequency sets the time");
 }
 
+// Ring 1 % fast at 4 ns samples with two bumps, 3 % over one interval and 2 % over another
+void test_peak_frequency_error()
+{
+    const double target = 5e9;
+    for (bool higher_first : {true, false}) {
+        std::vector<double> time, cycles;
+        double count = 0.0;
+        for (int k = 0; k < 20; ++k) {
+            time.push_back(4e-9 * k);
+            cycles.push_back(count);
+            double rate = 1.01;
+            if (k == 5)
+                rate = higher_first ? 1.03 : 1.02;
+            if (k == 12)
+                rate = higher_first ? 1.02 : 1.03;
+            count += rate * target * 4e-9;
+        }
+        const auto errors = interval_frequency_errors(time, cycles, target);
+        check(errors.size() == 19, "one error an interval");
+        near(errors[0], 0.01, 1e-12, "steady 1 %");
+        near(peak_frequency_error(time, cycles, 0, 19, target), 0.03, 1e-12, "largest bump");
+        near(peak_frequency_error(time, cycles, 0, 5, target), 0.01, 1e-12,
+             "the range stops short of the bump");
+        near(peak_frequency_error(time, cycles, 6, 19, target), higher_first ? 0.02 : 0.03,
+             1e-12, "the range starts after the first bump");
+    }
+
+    const std::vector<double> time = {0.0, 1e-9, 2e-9};
+    const std::vector<double> cycles = {0.0, 5.0, 10.0};
+    near(peak_frequency_error(time, cycles, 0, 2, 2.5e9), 1.0, 1e-12, "twice the target");
+    near(peak_frequency_error(time, cycles, 0, 2, 10e9), -0.5, 1e-12, "half the target");
+    throws([&] { peak_frequency_error(time, cycles, 1, 1, 5e9); }, "empty range");
+    throws([&] { peak_frequency_error(time, cycles, 0, 3, 5e9); }, "range past the samples");
+    throws([&] { interval_frequency_errors(time, {0.0, 5.0}, 5e9); }, "lengths differ");
+    throws([&] { interval_frequency_errors({0.0, 2e-9, 1e-9}, cycles, 5e9); }, "time backwards");
+    throws([&] { interval_frequency_errors(time, {0.0, std::nan(""), 10.0}, 5e9); },
+           "cycles not a number");
+    throws([&] { interval_frequency_errors(time, cycles, 0.0); }, "no target");
+}
+
 void test_lock_refused()
 {
     LockLimits limits;
@@ -743,6 +783,7 @@ int main(int argc, char** argv)
         {"bandwidth_summary_order", test_bandwidth_summary_order},
         {"lock_known", test_lock_known},
         {"lock_refused", test_lock_refused},
+        {"peak_frequency_error", test_peak_frequency_error},
         {"compare_known", test_compare_known},
         {"agreement_gain", test_agreement_gain},
         {"comparator_thresholds", test_comparator_thresholds},

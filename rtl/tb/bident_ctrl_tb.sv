@@ -176,19 +176,33 @@ module bident_ctrl_tb;
     run_to_lock(4000, ok);
     check(ok && band == 4'd9 && seen_step, "two rail steps up from band 7");
 
-    // In lock, a window with vi above it steps the band up with no new search, and the
-    // step back down is a reversal. With the override off, a restart would search.
+    // In lock, a window with vi above it steps the band up with no new search. The band
+    // stays at 9 while the loop is held and moves to 10 as it closes. Counted from just
+    // after the edge that drops lock, the loop closes 96 cycles later.
     write(5'h01, 8'h00);
     target = 10;
     while (locked) @(posedge ref_clk);
+    #0.1 check(hold && band == 4'd9, "band held at 9 after the step up");
     run_to_lock(2000, ok);
     check(ok && band == 4'd10, "rail step up in lock");
-    check(close_cycle - start_cycle == 32 + 1,
-          $sformatf("closed %0d cycles after the step in lock, not 33", close_cycle - start_cycle));
+    check(trim == 3'd3, "TRIM[10] applied at the close");
+    check(close_cycle - start_cycle == 96,
+          $sformatf("closed %0d cycles after the step in lock, not 96", close_cycle - start_cycle));
+
+    // Once lock has held for 16 windows the step is history, so a step back down is
+    // no reversal.
+    wait_cycles(17 * 64);
     target = 9;
     while (locked) @(posedge ref_clk);
+    #0.1 check(hold && band == 4'd9, "step down applied at once");
     run_to_lock(2000, ok);
-    #0.1 check(!ok && cal_fail && hold && band == 4'd10, "cal_fail on a step back in lock");
+    check(ok && !cal_fail && band == 4'd9, "step back down after 16 windows of lock");
+
+    // A step straight back up is a reversal.
+    target = 10;
+    while (locked) @(posedge ref_clk);
+    run_to_lock(2000, ok);
+    #0.1 check(!ok && cal_fail && hold && band == 4'd9, "cal_fail on a step back in lock");
 
     // No band left above 15
     target = 16;

@@ -202,7 +202,13 @@ textbook `wn` form); the event-driven loop with the proportional path alone at
 1 MHz, and twice the gain giving twice the bandwidth; the search on two known
 curves; lock times of decaying errors of either sign, with a late frequency; the
 worst channel and the bandwidth extremes in both orders; agreement parts of a 25 %
-slower decay and a 20 % larger `vi` move. 30 % more proportional gain must take
+slower decay and a 20 % larger `vi` move. `peak_frequency_error`, the frequency over
+a target averaged over each interval between samples that the logic bench reads per
+reference cycle, must read 1 % on a ring 1 % fast, the larger of two bumps (3 and 2 %)
+in either order and the smaller when the range stops short of the other, +100 % and
+-50 % for twice and half the target, and it must refuse an empty range, lengths that
+differ, time running backwards, a count that is not a number and a zero target. 30 % more
+proportional gain must take
 `agreement_pct` above 20 % (it reads 27 %). With the logic, a cold start must lock,
 a ring far too slow must raise `cal_fail` with `hold` high, and a write of m must
 relock on the new channel. The CLI tests run the reader and `agree` on missing and
