@@ -7,7 +7,7 @@ CONFIG := signoff/bident.toml
 # signoff run keeps the default of one a bench instance
 loop ring model-bench: export BIDENT_WORKERS ?= 4
 
-.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots logic-layout wire-loads clean
+.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots jitter-check logic-layout wire-loads clean
 
 all: model
 
@@ -63,6 +63,14 @@ plots: model
 	python3 tools/plot_tuning.py doc/plots/tuning.png
 	python3 tools/plot_lock.py doc/plots/lock.png
 	python3 tools/plot_bandwidth.py doc/plots/bandwidth.png
+	python3 tools/plot_jitter.py $(JITTER_RUNS)
+
+# The jitter estimate against a transient of the free-running ring with seeded noise
+# currents, from the jitter bench's run at tt (signoff sim ... jitter --corner tt).
+# Not part of CI.
+JITTER_RUNS ?= build/signoff/bident.sim.jitter/spec/jitter
+jitter-check: model
+	python3 benches/jitter_bench.py --check $(JITTER_RUNS)/tt
 
 # the logic through the stock OpenROAD flow, and doc/plots/logic_layout.png from it
 PYTHON_EXE ?= python3

@@ -86,7 +86,7 @@ def open_loop(vi, divider=True):
     source = vi if isinstance(vi, str) else f"Vvi vi 0 {vi}\n"
     divm = ("xdivm vdd 0 q m0 m1 m2 fb divm\nCw_fb fb 0 {cwire*wirescale}\n" if divider else "")
     return f"""
-{source}xbias vdd 0 ibp vlow bias
+{source}xbias vdd 0 ibp vlow hold bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr itrk bands
 xvi2i vdd 0 vi ibp vr itrk vi2i
 {control('up', 0)}{control('dn', 0)}{control('upb', 1)}{control('dnb', 1)}

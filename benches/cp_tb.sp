@@ -62,7 +62,7 @@ Vb0 b0 0 dc 0
 Vb1 b1 0 dc 0
 Vb2 b2 0 dc 0
 Vb3 b3 0 dc 0
-Xbias vdd 0 ibp vlow2 bias
+Xbias vdd 0 ibp vlow2 0 bias
 Xvi2i vdd 0 viw ibp vr2 itrk2 vi2i
 Xbands vdd 0 b0 b1 b2 b3 ibp vr2 itrk2 bands
 Cw_ibp ibp 0 {cwire*wirescale}

@@ -42,11 +42,13 @@ Xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 .if (others == 1)
 Xwin vdd 0 ck vi lo hi viwin
 Xvi2i vdd 0 vi ibp vr itrk2 vi2i
-Xbias vdd 0 ibp vlow2 bias
+* vi2i's mirror gate from a source at the bias's level (0.33 to 0.34 V under vdd).
+* With the quiet bias itself in the deck the operating point at ss and -40 C failed
+* at every shunt tried, and no device of the bias sits on vi.
+Vibp vdd ibp dc 0.335
 Vck ck 0 PWL(0 0 0.1n 0 0.12n {vdd})
 Vitrk2 itrk2 0 dc 0.35
 Cw_ibp ibp 0 {cwire*wirescale}
-Cw_vlow2 vlow2 0 {cwire*wirescale}
 Cw_lo lo 0 {cwire*wirescale}
 Cw_hi hi 0 {cwire*wirescale}
 .endif
@@ -58,10 +60,10 @@ Cw_dn dn 0 {cwire*wirescale}
 Cw_dnb dnb 0 {cwire*wirescale}
 Cw_vlow vlow 0 {cwire*wirescale}
 
-* Every node gets 1e-14 S to ground, about 5 fA on vi against tens of pA of
+* Every node gets 1e-15 S to ground, under 1 fA on vi against tens of pA of
 * leakage. Without it the operating point under the pumps failed to converge at
 * ff, -40 C and the top of the window.
-.options method=trap rshunt=1e14
+.options method=trap rshunt=1e15
 
 .control
 set noaskquit

@@ -133,7 +133,7 @@ Bvi vi 0 V = pwl(V(step), {vi_pairs})
 Bvr vr 0 V = pwl(V(step), {vr_pairs})
 Vsrc vr_src vr 0
 Vtrk itrk itrk_pump 0
-xbias vdd 0 ibp vlow bias
+xbias vdd 0 ibp vlow hold bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
 xvi2i vdd 0 vi ibp vr_src itrk vi2i
 xcpp vdd 0 up upb dn dnb itrk_pump t0 t1 t2 vr cp_prop
@@ -167,7 +167,7 @@ def pump_block(itrk, vi, vr):
     return f"""Itrk vdd itrk dc {itrk:.4e}
 Vvr vr 0 dc {vr:.4f}
 Vvi vi 0 dc {vi:.4f}
-xbias vdd 0 ibp vlow bias
+xbias vdd 0 ibp vlow hold bias
 xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 Cw_itrk itrk 0 {{cwire*wirescale}}
@@ -260,7 +260,7 @@ Vdd vdd 0 {{vdd}}
 {controls(0, 3, 0, 1)}{control('up', 0)}{control('dn', 0)}{control('upb', 1)}{control('dnb', 1)}
 Itrk vdd itrk dc {itrk:.4e}
 Vvr vr 0 dc {{vdd/2}}
-xbias vdd 0 ibp vlow bias
+xbias vdd 0 ibp vlow hold bias
 xint vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 CI vi 0 {ci:.4e}
@@ -288,7 +288,7 @@ def vlow_deck(env):
     return f"""vlow
 {header(env)}
 Vdd vdd 0 {{vdd}}
-xbias vdd 0 ibp vlow bias
+xbias vdd 0 ibp vlow 0 bias
 Cw_ibp ibp 0 {{cwire*wirescale}}
 Cw_vlow vlow 0 {{cwire*wirescale}}
 .control

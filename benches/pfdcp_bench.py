@@ -162,7 +162,7 @@ Vdd_bench vdd_bench 0 {{vdd}}
 Vvi_op vi_op 0 {point['vi']:.5f}
 Vvr vr 0 {point['vr']:.5f}
 Vvr_src vr_src 0 {point['vr']:.5f}
-xbias vdd 0 ibp vlow bias
+xbias vdd 0 ibp vlow hold bias
 xpfd vdd 0 ref fb hold up upb dn dnb pfd
 xcpi vdd 0 up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 xcpp vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop

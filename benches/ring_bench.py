@@ -82,7 +82,7 @@ Vvi vi 0 {{vdd - 0.2}}
 Vvr vr 0 {vr:.4f}
 Vsrc vr_src vr 0
 Vpump vr_pump vr 0
-xbias vdd 0 ibp vlow bias
+xbias vdd 0 ibp vlow hold bias
 xbands vdd 0 b0 b1 b2 b3 ibp vr_src itrk bands
 xvi2i vdd 0 vi ibp vr_src itrk vi2i
 xcpp vdd 0 up upb dn dnb itrk t0 t1 t2 vr_pump cp_prop

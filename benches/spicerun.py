@@ -158,7 +158,9 @@ FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation interrup
 
 
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)(.*)$", re.M)
+END = re.compile(r"^\.end\s*$", re.M)
 RETRY_STEPS = (0.5, 0.3)
+RETRY_SHUNTS = ("1e12", "1e13", "1e15")
 
 
 def run(deck, folder):
@@ -168,26 +170,40 @@ def run(deck, folder):
     voids the run. The OSDI model now and then returns NaN at one time point
     and the run stops with "timestep too small"; the same deck with a smaller
     maximum step gets past it, so such a run is tried again at 0.5 and 0.3
-    of its step before it counts as failed, and the stalled log is kept. A
-    failed operating point is not tried again, because the step does not
-    bear on it.
+    of its step before it counts as failed, and the stalled log is kept.
+
+    At -40 C gmin and source stepping can stall in a kit cell's network and
+    leave every node at NaN, and whether they do changes with any small edit
+    to the deck. A failed operating point is tried again with a shunt of 1 to
+    1000 Tohm on every node (at most 0.7 pA at 0.7 V), which takes the solver
+    another way, and the failed log is kept.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    scales = (1.0,) + RETRY_STEPS
-    for attempt, scale in enumerate(scales):
-        text = _attempt(_scaled(deck, scale), folder)
+    scales = list(RETRY_STEPS)
+    shunts = list(RETRY_SHUNTS)
+    scale, shunt = 1.0, None
+    while True:
+        text = _attempt(_shunted(_scaled(deck, scale), shunt), folder)
         bad = [line for line in text.splitlines() if FATAL.search(line)]
         if not bad:
             break
-        stalled = any("timestep too small" in line.lower() for line in bad) and not any(
-            "initial timepoint" in line or "op failed" in line for line in bad)
-        if not stalled or not TRAN.search(deck) or attempt == len(scales) - 1:
+        op_failed = any("initial timepoint" in line or "op failed" in line.lower()
+                        or "operating point could not" in line for line in bad)
+        stalled = any("timestep too small" in line.lower() for line in bad) and not op_failed
+        if op_failed and shunts and END.search(deck):
+            shunt = shunts.pop(0)
+            print(f"retrying {folder.name} with rshunt={shunt}: operating point failed",
+                  file=sys.stderr)
+            (folder / "run.log").replace(folder / f"run_op_failed_{len(RETRY_SHUNTS) - len(shunts)}.log")
+            continue
+        if not stalled or not TRAN.search(deck) or not scales:
             break
         stall = next(line for line in bad if "timestep too small" in line.lower())
-        print(f"retrying {folder.name} at step scale {scale}: {stall.strip()}", file=sys.stderr)
+        print(f"retrying {folder.name} at step scale {scales[0]}: {stall.strip()}", file=sys.stderr)
         (folder / "run.log").replace(folder / f"run_stalled_{scale:g}.log")
+        scale = scales.pop(0)
     if bad:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(bad[:3]))
     figures = {}
@@ -196,6 +212,13 @@ def run(deck, folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def _shunted(deck, shunt):
+    if shunt is None:
+        return deck
+    match = list(END.finditer(deck))[-1]
+    return deck[:match.start()] + f".options rshunt={shunt}\n" + deck[match.start():]
 
 
 def _scaled(deck, scale):

@@ -160,7 +160,7 @@ def window_deck(env, netlist, steps, with_bias, scale=1.0):
     tstop = ck_edge(cycles) - PERIOD / 8
     clock = (f"Vck_src ck_src 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} "
              f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})\n")
-    bias = ("xbias vdd 0 ibp vlow bias\nCw_ibp ibp 0 {cwire*wirescale}\n"
+    bias = ("xbias vdd 0 ibp vlow 0 bias\nCw_ibp ibp 0 {cwire*wirescale}\n"
             "Cw_vlow vlow 0 {cwire*wirescale}\n" if with_bias else "")
     record = "v(ck) v(vi) v(lo) v(hi)" + (" v(vlow)" if with_bias else "")
     return f"""viwin thresholds and decision

@@ -1,37 +1,54 @@
-* reference current and vlow
-.subckt bias vdd vss ibp vlow
+* reference current, gate filter with start bypass, and vlow
+.subckt bias vdd vss ibp vlow hold
 
 * threshold-difference core
-* The rvt diode and the slvt pair run at the same current and fin count, so Rr
-* carries the difference of their thresholds. That difference stays within 128 to
-* 130 mV over every corner and temperature, so Iref is flat in temperature and
-* follows rscale like the vi2i resistors. The PMOS mirror only copies it, so it
-* hardly follows vdd. A beta multiplier would have made it PTAT instead.
-Npr1 gr gr qr vdd pmos_slvt nfin=16 $ unit diode, 3 uA a fin like every leg
-Npr2 qr gr vdd vdd pmos_slvt nfin=16 $ stacked twin, as in every mirror leg
-Npm1 qm gr vdd vdd pmos_slvt nfin=16 $ 1:1 copy into the rvt diode
-Npm2 g gr qm vdd pmos_slvt nfin=16 $ stacked twin
-Nnr1 g g xr vss nmos_rvt nfin=16 $ rvt diode, same density as the slvt side
-Nnr2 xr g vss vss nmos_rvt nfin=16 $ stacked twin
-Ncas gr g xc vss nmos_slvt nfin=64 $ cascode, 4x wide so the slvt pair keeps some drain voltage
-Nns1 xc g xs vss nmos_slvt nfin=16 $ slvt side, matched to the rvt diode
-Nns2 xs g s vss nmos_slvt nfin=16 $ stacked twin
-Rr s vss {2.0k*rscale} $ about 49 uA at tt
+* The rvt diode and the slvt pair run at the same current density, so Rr carries
+* the difference of their thresholds. That difference stays within 128 to 130 mV
+* over every corner and temperature, so Iref is flat in temperature and follows
+* rscale like the vi2i resistors. The PMOS mirror only copies it, so it hardly
+* follows vdd. A beta multiplier would have made it PTAT instead.
+* The core runs 16 times the legs' unit current (0.78 mA at tt). Its own noise
+* then reaches the legs through a mirror gain of about 3 rather than 52, and the
+* diode's low impedance charges Cf quickly through the bypass.
+Npr1 gr gr qr vdd pmos_slvt nfin=256 $ 16 leg units at 3 uA a fin, so ibp sits where the legs expect it
+Npr2 qr gr vdd vdd pmos_slvt nfin=256 $ stacked twin, as in every mirror leg
+Npm1 qm gr vdd vdd pmos_slvt nfin=64 $ quarter copy into the rvt diode, saves 0.6 mA
+Npm2 g gr qm vdd pmos_slvt nfin=64 $ stacked twin
+Nnr1 g g xr vss nmos_rvt nfin=64 $ rvt diode, same density as the slvt pair
+Nnr2 xr g vss vss nmos_rvt nfin=64 $ stacked twin
+Ncas gr g xc vss nmos_slvt nfin=1024 $ cascode, 4x wide so the slvt pair keeps some drain voltage
+Nns1 xc g xs vss nmos_slvt nfin=256 $ slvt side, four times the rvt diode for four times its current
+Nns2 xs g s vss nmos_slvt nfin=256 $ stacked twin
+Rr s vss {125*rscale} $ threshold difference over Rr gives the 0.78 mA
 
 * supply compensation
 * Rc pushes (vdd - 0.12 V)/Rc into Rr, which takes the same current out of the core.
 * That cancels most of the rise of the core and the legs with vdd (about 0.03 % a mV
 * left at tt), so the ring moves under 0.3 MHz a mV at 7 GHz.
-Rc vdd s {50k*rscale} $ 12 uA at tt
+Rc vdd s {3.125k*rscale} $ 0.19 mA at tt, the same share of the core as before
 
 * start-up
 * A weak current into the rvt diode removes the zero-current state. A resistor rather
 * than a sensing inverter keeps the operating point easy to find at -40 C.
-Rs vdd g {1meg*rscale} $ 0.3 uA, 0.6 % of Iref
+Rs vdd g {250k*rscale} $ 1.2 uA, 0.6 % of the rvt diode's current
 
 * gate filter
-Rf gr ibp {20k*rscale} $ with Cf: 4 MHz corner, 40 ns to settle
-Cf ibp vdd {2p*cscale} $ decouples to vdd, where the mirror sources sit
+* The corner sits near 27 kHz, far below the loop bandwidth, so the core's noise
+* and Rf's own are gone by 1 MHz. Rf carries the legs' gate leakage (about 1.3 nA
+* at tt and 3 nA at ss and 125 C), so it is kept to 250 kohm: ibp then sits 0.3 mV
+* (1 mV at ss and 125 C) above the diode, about 0.3 % (1 %) of leg current.
+* Cf sets Rf's noise into vr, 0.08 nA/rtHz at 1 MHz at ff.
+Rf gr ibp {250k*rscale} $ leakage drop against noise, see above
+Cf ibp vdd {24p*cscale} $ decouples to vdd, where the mirror sources sit
+
+* start bypass
+* While hold is high (start, band search, reopen) the switch shorts Rf, so ibp
+* follows the diode with a time constant of about 10 ns and settles within 0.1 %
+* in 110 ns at ss after a supply ramp. An NMOS alone passes the 0.32 to 0.43 V of
+* ibp. The operating points of the leak and ring decks at -40 C hang on this
+* switch: with a transmission gate, or 160 fins, some ended in NaN, while 128 fins
+* of NMOS solved every one we tried.
+Nsw gr hold ibp vss nmos_slvt nfin=128 $ about 75 ohm at tt, well under the diode's own impedance
 
 * vlow divider
 * An eighth of the way up the vi window is 0.24 V at 0.7 V. The 2.3 kohm source

@@ -2,7 +2,7 @@
 .subckt pll vdd vss ref hold b0 b1 b2 b3 t0 t1 t2 m0 m1 m2 clk_out fb vi_lo vi_hi
 
 * bias, detector and pumps
-xbias vdd vss ibp vlow bias
+xbias vdd vss ibp vlow hold bias
 xpfd vdd vss ref fb hold up upb dn dnb pfd
 xcpi vdd vss up upb dn dnb hold vlow itrk t0 t1 t2 vi cp_int
 xcpp vdd vss up upb dn dnb itrk t0 t1 t2 vr cp_prop

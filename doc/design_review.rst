@@ -290,8 +290,7 @@ Review of the corners landing
 The landing of the logic, model and corners was read block by block, and two further
 readings worked with short simulations of the landed netlists. The fixes below are in
 the blocks and benches named, and their figures come from the sign-off run named in the
-README. P3 is covered by a later part that is not built yet, and stands in
-``signoff/pending``.
+README.
 
 .. list-table::
    :header-rows: 1
@@ -329,10 +328,15 @@ README. P3 is covered by a later part that is not built yet, and stands in
    * - P3
      - Noise of the bias into ``vr`` alone exceeds the jitter limit.
      - Serious
-     - Not built yet: a filter corner far below the loop bandwidth with a start-up
-       bypass, and a quieter core.
-     - The jitter bench's term for sources into ``vr``, not built yet (``jitter`` in
-       the pending list).
+     - The gate filter's corner is near 27 kHz, far below the loop bandwidth, with a
+       switch that shorts its resistor while ``hold`` is high so that the bias starts
+       within the sequencer's start time. The core runs 16 times the legs' unit
+       current, so its noise reaches the legs through a mirror gain of about 3 rather
+       than 52. The noise into ``vr`` at 1 MHz fell from 0.54 to 0.048 nA/sqrt(Hz) at
+       tt (jitter bench, schematic ``.noise``).
+     - Our own rows ``vr_noise_1mhz``, ``vr_noise_10mhz`` and ``bias_start`` at every
+       corner, and the jitter bench's ``vr_bias``, ``vr_bands`` and ``vr_vi2i`` shares
+       of ``rj_ps``.
    * - P4
      - The detector bench loaded up and dn with 3 fF lumped capacitors, so its offset
        read zero, and the overlap reached 28 ps with doubled wire loads.
@@ -463,7 +467,8 @@ on the schematic, unless the README's table says otherwise.
      - In lock, a whole window with ``vi`` outside steps the band through the step
        path, and a reversal or a step past band 0 or 15 raises ``cal_fail``.
      - The logic bench cases ``band_gap_narrow`` (must end in ``cal_fail``),
-       ``ref_retune`` and ``ref_retune_far``, and the model's lock-time rows.
+       ``ref_retune`` and ``ref_retune_far``, and the model's lock-time rows. The
+       step history is cleared after 16 windows of lock since S1.
    * - Q5
      - A write to W during a search spoils the band.
      - Moderate
@@ -486,3 +491,95 @@ on the schematic, unless the README's table says otherwise.
        at the ring tables' time step.
      - The bench times that ``.ci/run`` prints (wall and ngspice CPU time of every
        bench), and ``ci_time`` in the pending list while over 30 minutes.
+
+Review of the static-error landing
+----------------------------------
+
+The landing of the static-error repairs and of the ISF tool was read with CI repeated on
+a clean clone, and the logic bench was run in a copy with a far retune and a retune past
+the top of a band. S2, S3, S4 and S8 are answered by the release's datasheet, crossings
+and faults, and stand in ``signoff/pending`` until those exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band-step history (``stepped_up``, ``stepped_down``) was cleared only in
+       START, so a retune far down and back at the ss set raised ``cal_fail``.
+       Clearing it at every lock rise would let two bands with a 0.01 % gap step
+       between them forever.
+     - Serious
+     - The sequencer counts clean windows in lock from each close and clears the
+       history at the 16th (4.1 us at W = 64), long against the loop's settling and
+       short against a thermal drift.
+     - The logic bench cases ``ref_retune_far_back`` and ``ref_retune_deep_back``
+       (a retune far down, lock held for 16 windows, and back, at every parameter set,
+       relocking without ``cal_fail``), ``step_back_early`` and ``step_back_late``
+       (which tell the 16-window rule from a clear at every lock rise), and the
+       narrow-gap cases at 0.1 % and 0.01 % each side, which must end in ``cal_fail``
+       with at most two lock rises.
+   * - S2
+     - What a temperature drift after lock does is not stated.
+     - Moderate
+     - The datasheet states, per channel and corner, whether the band locked at one
+       temperature end holds the channel at the other, and what a step in lock does.
+     - Not built yet: the datasheet of the release (``datasheet`` in the pending list).
+   * - S3
+     - ``prop_pulse_pct`` misses its 20 % at 125 C at tt and ff.
+     - Moderate
+     - Not built yet: ``cp_prop`` is to be mended and the pulse rows judged at -40 and
+       125 C.
+     - ``prop_pulse_hot`` in the pending list.
+   * - S4
+     - Faults that rerun the loop, model or ``pfdcp`` bench, and a costly jitter bench,
+       would push CI past what lands.
+     - Moderate
+     - No fault reruns the loop, model or ``pfdcp`` bench. A jitter instance
+       needs one kick transient for the ring's nodes, one for the linearity kicks and
+       a few ``.noise`` points, and took 160 to 200 CPU seconds at tt and ss in
+       ``signoff sim`` runs, under a fifth of a loop instance. It has its own time-out
+       of 40 minutes.
+     - The bench times that ``.ci/run`` prints, and ``ci_time`` in the pending list.
+   * - S5
+     - ``signoff/pending`` named a branch that no clone has.
+     - Moderate
+     - Every reason in the pending list names only files, benches and runs of the
+       project.
+     - The pending list as committed.
+   * - S6
+     - The ring's Gamma has a DC term of 0.58 of its rms, so the devices' flicker
+       noise upconverts.
+     - Moderate
+     - The jitter bench kicks at 1 fC (about 1 % of ``q_max``), shows the shift
+       linear at half and twice that charge (``isf_linearity``), and prints Gamma's
+       rms and DC term and the ring's flicker share. The DC term stays near 0.59 of the
+       rms, but the ring's flicker share is 0.04 ps of its 1.5 ps budget at tt and ss
+       (``signoff sim`` runs of the jitter bench, estimate), so the stages were not
+       resized.
+     - The jitter bench's ``gamma_rms``, ``gamma_dc`` and ``ring_flicker_ps`` at
+       every corner, and our own row ``isf_linearity``.
+   * - S7
+     - A band step up in lock ran band b + 1 with ``vi`` still at the top of the
+       window, 3.9 to 5.9 % above the channel while ``hold`` pulled ``vi`` down.
+     - Serious
+     - A step up only marks the step. The band stays at b through REOPEN and
+       band b + 1 is applied with its own trim as the loop closes, while a step down
+       applies at once. REOPEN lasts 96 reference cycles, six time constants of the
+       hold clamp at ss, so ``vi`` is within 1 mV of ``vlow`` at the close.
+     - The logic bench's ``step_hold_peak_pct`` over ``step_up_m0`` to
+       ``step_up_m7`` and ``ref_retune`` at every set (the ring stays at least 1.5 %
+       under the channel while ``hold`` is high), their relock times, and the
+       reacquisition overshoot after the close, printed for every channel and set.
+   * - S8
+     - The model-row fault may have no passing row to break if the jitter row stays
+       unmet.
+     - Moderate
+     - Not built yet: the fault is to be aimed at a model figure of the jitter bench
+       that is met with margin.
+     - ``fault_circuit_model`` in the pending list.

@@ -1003,3 +1003,111 @@ cycles. It ended at -0.01 ps at ff against the model's -0.04 ps and at -0.07 ps 
 against -0.03 ps. At ss it read 0.69 ps against the model's 0.08 ps, still settling
 toward about 0.45 ps (net +4.3 aC a cycle at 0.66 ps on a 20 uA pump), so the offsets
 there agree only to about 0.4 ps. ``agreement_pct`` read 9.1 % at ff and 13.5 % at ss.
+
+Step history that outlived lock
+-------------------------------
+
+``stepped_up`` and ``stepped_down`` were cleared only in START, so a band step in lock
+met a reversal check against every step since the search. On the ss set at m = 3 the
+reference at 0.85 x 250 MHz stepped the band from 6 to 4 in lock, and the return to
+250 MHz raised ``cal_fail`` (logic bench case ``ref_retune_far_back``; at tt, ss and ff
+``ref_retune_deep_back`` failed the same way). Clearing the history at every lock rise
+is no cure, because a lock counts after four clean windows while ``vi`` can still be a
+few mV from its end point. A copy of the logic that did so relocked in
+``step_back_early`` (a return eight windows after the relock in band b + 1) at every set,
+where ``cal_fail`` is expected. The sequencer now counts clean windows in lock and clears
+the history at the 16th (4.1 us at W = 64). The logic of commit fe767c8 fails
+``step_back_late`` (a return after 17 windows) at every set, and the new logic passes both
+cases.
+
+Band step up in lock above the channel
+--------------------------------------
+
+The sequencer set band b + 1 and ``hold`` on the same edge, so the ring ran the upper
+band with ``vi`` still at the top of the window until the hold clamp pulled it down. In
+the logic bench (``step_up_m0`` to ``step_up_m7``, the channel 3 % past the top of the
+locked band) the logic of commit fe767c8 ran up to 8.7, 7.9 and 10.7 % above the channel
+at tt, ss and ff for m = 0, and 5.1, 3.9 and 6.0 % for m = 3, averaged over a reference
+cycle. A step up now only marks the step. The band stays at b through REOPEN and the
+TRIM state applies b + 1 with its own trim as the loop closes, while a step down still
+applies at once. The ring then stays at least 1.51 % under the channel in every held
+cycle (``step_hold_peak_pct``).
+
+REOPEN too short at ss
+----------------------
+
+REOPEN lasted 32 reference cycles, two time constants of the ss hold clamp (63 ns), and
+left some 30 mV of ``vi`` above ``vlow``. At ss ``vi`` can start 0.39 V above ``vlow``
+(the 0.62 V ceiling), so REOPEN now lasts 96 cycles, 6.1 time constants, which leaves
+under 1 mV. A cold start that needs a band step after the close (the logic bench's
+``band_step`` case on a shifted table) then locks in 3.24, 3.83 and 2.79 us at tt, ss
+and ff by the model, against 2.86, 3.68 and 2.51 us before. That case is past the 3 us of
+the lock row at tt and ss. The row itself is judged on the model bench's cold starts,
+which need no step (2.088 us at tt).
+
+Bias noise into vr
+------------------
+
+A ``.noise`` run at tt with the ring replaced by its 29.4 ohm load put 0.54 nA/sqrt(Hz)
+at 1 MHz into ``vr``, 5.4 ps of the 7 GHz jitter estimate, almost all of it from the bias
+core behind a gate filter with a 4 MHz corner and a mirror gain of about 52 into the
+legs. Raising the filter resistor to 1 to 2 Mohm for a corner near 8 kHz moved ``ibp``
+1.3 to 3.1 mV above the diode, 1 to 3 % of leg current, because the legs' gates on
+``ibp`` (about 2400 fins) leak 0.6 to 3 nA. The resistor was kept to 250 kohm and the
+noise taken down with a 24 pF capacitor instead. With the filter bypassed the start time
+was then set by that capacitor over the diode's conductance, 120 to 234 ns at tt with a
+core at four times the leg unit. The core now runs 16 leg units (0.78 mA at tt), which
+also cuts the mirror gain to about 3, and a 128-fin switch shorts the resistor while
+``hold`` is high. The noise into ``vr`` reads 0.048, 0.032 and 0.082 nA/sqrt(Hz) at
+1 MHz at tt, ss and ff (``.noise`` of ``benches/source_noise.py`` at the tt operating
+point), and ``ibp`` settles within 0.1 % in 68, 110 and 41 ns after a supply ramp. The
+bias alone now takes 851 uW at tt against 124 uW before.
+
+Operating points behind the quiet bias
+--------------------------------------
+
+With the quiet bias the operating point of some tuning and start decks at -40 C failed
+after gmin and source stepping, every node at NaN, last reported in a control driver's
+network (ring bench at tt and -40 C, the loop bench's band choice at ff). A transmission
+gate as the bypass failed more decks than a single NMOS switch, and any small change to
+the switch, the filter or the start-up resistor moved the failure from one deck to
+another. A shunt on every node helped one deck and broke another: the ff start run of
+band 7 failed with ``rshunt=1e14`` and solved with ``1e12`` and with none. The deck
+runner now tries a failed operating point again with ``rshunt`` at 1e12, 1e13 and then
+1e15 ohm (at most 0.7 pA a node at 0.7 V) and keeps the failed log. The ``leak`` deck, which
+signoff runs as it stands, failed at -40 C at tt, ss or ff for every shunt from 1e13 to
+1e16 ohm with the quiet bias in it. No device of the bias sits on ``vi``, so that deck
+now drives ``vi2i``'s mirror gate from a source 0.335 V under ``vdd``, and its shunt is
+1e15 ohm. Its figure at tt and -40 C read 0.0401 ps either way.
+
+Kick size and linearity in the jitter bench
+-------------------------------------------
+
+Kick transients with ``divm`` and the kit's control drivers in the deck cost 392 CPU
+seconds for a reference and three kicked nodes at tt, over the fifth of a loop instance
+that a jitter instance may take, and most of it was ``divm``'s 96 devices, which the
+ring does not see behind ``div2`` and a restorer (the ring ran 142.78 ps with and
+without them). The kick deck leaves ``divm`` and the drivers out and feeds ``vr`` from an
+ideal current at the operating point. The linearity read 10.5 % when each kick at half
+or twice the charge was compared with the nominal kick nearest in phase, because earlier
+kicks move the phase by up to 0.03 rad and Gamma is steep after the falling edge. Each
+scaled kick is now compared with the nominal Gamma interpolated at its own phase (6.4 %
+at tt).
+
+Pump noise with the replica loop open
+-------------------------------------
+
+The pumps' noise was first read with both currents steered into the held dummy node and
+the replica amplifier left running. That gave 18 nA/sqrt(Hz) at 10 kHz falling as
+1/f^2, because the opened replica loop integrates the amplifier's noise on the 8 pF
+capacitor of ``pg``. The amplifier's output is now held at its operating point as well,
+and the pair's own noise reads 0.32 nA/sqrt(Hz) at 10 kHz and 27 pA/sqrt(Hz) white for
+``cp_prop`` at tt.
+
+Uniform noise in the transient check
+------------------------------------
+
+The first transient check of the jitter estimate read half of it, because ``trrandom``
+type 1 is uniform with its parameter as the half-range, not a Gaussian with that
+standard deviation. Type 2 is used now, and the check read 83.5 fs of period jitter
+against 93.3 fs from the estimate at tt.

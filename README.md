@@ -148,6 +148,7 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 | `model` | command, fit from block runs, then the model | tt, ss, ff | lock time, bandwidth, peaking, and the loop equation's bandwidth |
 | `pfdcp` | command, detector and both pumps with threshold mismatch from 16 fixed seeds, each `vi` point in a run of its own, at the 3.5 and 7.0 GHz channels side by side | tt, ss, ff | static phase error at three `vi` points and both channels, nominal zero and net charge at coincident edges, predicted spur |
 | `loop` | command, the whole loop on transistors at the band's operating trim, then the model | tt, ss, ff | wander, step, power, agreement with the model, and the spur and `vi` drift of a short run started settled |
+| `jitter` | command, the ring's Gamma from 1 fC kicks at the 7 GHz operating point, `.noise` of the ring through the cycle and of every source into `vr`, shaped by the loop equation (`bident-isf jitter`) | tt, ss, ff | random jitter by source (an estimate), noise into `vr` at 1 and 10 MHz, the bias's start time, the kicks' linearity |
 | `logic` | command, Verilated logic around the model, and Icarus | none | failures, cases, unknown outputs after reset |
 | `viwin` | command, the window comparators with threshold mismatch from 16 fixed seeds | tt, ss, ff at -40 and 125 C | both thresholds against the window's edges, offset, margin under `vlow`, decision time |
 | `flow` | command, the logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5 % derate | none | route violations, setup and hold slack |
@@ -179,7 +180,8 @@ locked. Other targets: `make ring`, `make model-bench` and `make logic` (one ben
 tt), `make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
 `make behavioural` (the behavioural loop deck), `make wire-loads` (the layout step),
 `make logic-layout` (the logic through the OpenROAD flow into `build/flow`, and the
-layout plot) and `make plots`.
+layout plot), `make jitter-check` (the jitter estimate against a transient of the
+free-running ring with seeded noise currents, after a jitter run at tt) and `make plots`.
 
 `tools/setup.sh` (run by every target) installs CMake, a C++ compiler, Python 3,
 Verilator and Icarus Verilog where they are missing, and stops when ngspice with OSDI,
@@ -232,6 +234,6 @@ point (range, overlap and the model's fit).
 | `rtl/` | the logic, with its own testbench and the reset test in `rtl/tb/` |
 | `model/` | the loop model (`bident-model`), the logic bench (`bident-logic-bench`), the waveform measurements (`bident-measure`) and their tests |
 | `signoff/` | configuration, the copy of the locked limits, and `pending` |
-| `doc/` | design review table, failure notes, behavioural loop check, plots |
+| `doc/` | design review table, failure notes, the logic, the jitter estimate, behavioural loop check, plots |
 | `tools/` | set-up, plots, the bench follower of the make targets, bench times |
 | `tests/` | self-written test inputs (`cases/`), outside files (`fixtures/`), planted faults (`faults/`) |
