@@ -182,22 +182,12 @@ def run(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     scales = list(RETRY_STEPS)
-    shunts = list(RETRY_SHUNTS)
-    scale, shunt = 1.0, None
+    scale = 1.0
     while True:
-        text = _attempt(_shunted(_scaled(deck, scale), shunt), folder)
-        bad = [line for line in text.splitlines() if FATAL.search(line)]
+        text, bad = _attempt_solved(_scaled(deck, scale), folder)
         if not bad:
             break
-        op_failed = any("initial timepoint" in line or "op failed" in line.lower()
-                        or "operating point could not" in line for line in bad)
-        stalled = any("timestep too small" in line.lower() for line in bad) and not op_failed
-        if op_failed and shunts and END.search(deck):
-            shunt = shunts.pop(0)
-            print(f"retrying {folder.name} with rshunt={shunt}: operating point failed",
-                  file=sys.stderr)
-            (folder / "run.log").replace(folder / f"run_op_failed_{len(RETRY_SHUNTS) - len(shunts)}.log")
-            continue
+        stalled = any("timestep too small" in line.lower() for line in bad) and not _op_failed(bad)
         if not stalled or not TRAN.search(deck) or not scales:
             break
         stall = next(line for line in bad if "timestep too small" in line.lower())
@@ -212,6 +202,32 @@ def run(deck, folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def _op_failed(bad):
+    return any("initial timepoint" in line or "op failed" in line.lower()
+               or "operating point could not" in line for line in bad)
+
+
+def _attempt_solved(deck, folder):
+    """One run, tried again with each of RETRY_SHUNTS while its operating point fails.
+
+    Returns the last log's text and its error lines. The CPU time of every try
+    adds up in cpu_s.txt.
+    """
+    seconds = 0.0
+    for tried, shunt in enumerate((None,) + RETRY_SHUNTS):
+        if shunt is not None:
+            print(f"retrying {folder.name} with rshunt={shunt}: operating point failed",
+                  file=sys.stderr)
+            (folder / "run.log").replace(folder / f"run_op_failed_{tried}.log")
+        text = _attempt(_shunted(deck, shunt), folder)
+        seconds += float((folder / "cpu_s.txt").read_text())
+        (folder / "cpu_s.txt").write_text(f"{seconds:.1f}\n")
+        bad = [line for line in text.splitlines() if FATAL.search(line)]
+        if not bad or not _op_failed(bad) or not END.search(deck):
+            break
+    return text, bad
 
 
 def _shunted(deck, shunt):
@@ -295,7 +311,8 @@ def run_first(decks, folder):
     """Run the decks in turn in one folder until one runs through; return its figures.
 
     Each deck is one attempt with no step retry, for decks whose steps are set
-    by their own pacing rather than by the maximum step. The logs of the
+    by their own pacing rather than by the maximum step, though a failed
+    operating point is tried again as in run. The logs of the
     decks that failed are kept as run_failed_N.log, and cpu_s.txt holds the
     CPU time of every attempt.
     """
@@ -304,10 +321,9 @@ def run_first(decks, folder):
     spiceinit(folder)
     seconds = 0.0
     for attempt, deck in enumerate(decks):
-        text = _attempt(deck, folder)
+        text, bad = _attempt_solved(deck, folder)
         seconds += float((folder / "cpu_s.txt").read_text())
         (folder / "cpu_s.txt").write_text(f"{seconds:.1f}\n")
-        bad = [line for line in text.splitlines() if FATAL.search(line)]
         if not bad:
             break
         (folder / "run.log").replace(folder / f"run_failed_{attempt}.log")

@@ -1074,7 +1074,11 @@ the switch, the filter or the start-up resistor moved the failure from one deck 
 another. A shunt on every node helped one deck and broke another: the ff start run of
 band 7 failed with ``rshunt=1e14`` and solved with ``1e12`` and with none. The deck
 runner now tries a failed operating point again with ``rshunt`` at 1e12, 1e13 and then
-1e15 ohm (at most 0.7 pA a node at 0.7 V) and keeps the failed log. The ``leak`` deck, which
+1e15 ohm (at most 0.7 pA a node at 0.7 V) and keeps the failed log. The paced decks of
+the ``pfdcp`` bench went through a runner of their own without that retry, and the
+clean-clone CI run of commit 582adf5 stopped there at ff ("nominal at vi 0.535 V did not
+run through at any pacer", every deck's operating point failed). They now take the same
+retry, and the ff nominal deck of that run solved with the first shunt. The ``leak`` deck, which
 signoff runs as it stands, failed at -40 C at tt, ss or ff for every shunt from 1e13 to
 1e16 ohm with the quiet bias in it. No device of the bias sits on ``vi``, so that deck
 now drives ``vi2i``'s mirror gate from a source 0.335 V under ``vdd``, and its shunt is
