@@ -333,7 +333,9 @@ README.
        within the sequencer's start time. The core runs 16 times the legs' unit
        current, so its noise reaches the legs through a mirror gain of about 3 rather
        than 52. The noise into ``vr`` at 1 MHz fell from 0.54 to 0.048 nA/sqrt(Hz) at
-       tt (jitter bench, schematic ``.noise``).
+       tt, and reads 0.037 and 0.070 at ss and ff (jitter bench in the clean-clone run
+       of commit 7ff6bad, schematic ``.noise``). ``rj_ps`` is 0.74 to 0.88 ps there
+       (estimate).
      - Our own rows ``vr_noise_1mhz``, ``vr_noise_10mhz`` and ``bias_start`` at every
        corner, and the jitter bench's ``vr_bias``, ``vr_bands`` and ``vr_vi2i`` shares
        of ``rj_ps``.
@@ -497,8 +499,9 @@ Review of the static-error landing
 
 The landing of the static-error repairs and of the ISF tool was read with CI repeated on
 a clean clone, and the logic bench was run in a copy with a far retune and a retune past
-the top of a band. S2, S3, S4 and S8 are answered by the release's datasheet, crossings
-and faults, and stand in ``signoff/pending`` until those exist.
+the top of a band. S2, S3 and S8 are answered by the release's datasheet, the ``cp`` deck
+at both temperature ends and the model-row fault, and stand in ``signoff/pending`` until
+those exist.
 
 .. list-table::
    :header-rows: 1
@@ -542,9 +545,9 @@ and faults, and stand in ``signoff/pending`` until those exist.
      - Moderate
      - No fault reruns the loop, model or ``pfdcp`` bench. A jitter instance
        needs one kick transient for the ring's nodes, one for the linearity kicks and
-       a few ``.noise`` points, and took 160 to 200 CPU seconds at tt and ss in
-       ``signoff sim`` runs, under a fifth of a loop instance. It has its own time-out
-       of 40 minutes.
+       a few ``.noise`` points, and took 136 to 195 CPU seconds in the clean-clone
+       run of commit 7ff6bad, where a loop instance took 33 CPU minutes of ngspice. It
+       has its own time-out of 40 minutes. That run took 50.0 minutes.
      - The bench times that ``.ci/run`` prints, and ``ci_time`` in the pending list.
    * - S5
      - ``signoff/pending`` named a branch that no clone has.
@@ -559,9 +562,9 @@ and faults, and stand in ``signoff/pending`` until those exist.
      - The jitter bench kicks at 1 fC (about 1 % of ``q_max``), shows the shift
        linear at half and twice that charge (``isf_linearity``), and prints Gamma's
        rms and DC term and the ring's flicker share. The DC term stays near 0.59 of the
-       rms, but the ring's flicker share is 0.04 ps of its 1.5 ps budget at tt and ss
-       (``signoff sim`` runs of the jitter bench, estimate), so the stages were not
-       resized.
+       rms, but the ring's flicker share is 0.03 to 0.04 ps of its 1.5 ps budget
+       at every corner (jitter bench in the clean-clone run of commit 7ff6bad,
+       estimate), so the stages were not resized.
      - The jitter bench's ``gamma_rms``, ``gamma_dc`` and ``ring_flicker_ps`` at
        every corner, and our own row ``isf_linearity``.
    * - S7

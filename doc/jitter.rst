@@ -85,12 +85,9 @@ bandwidth, so the pump terms read high at low offsets.
 Results
 -------
 
-The figures below come from ``BIDENT_WORKERS=3 signoff sim signoff/bident.toml jitter
---corner tt`` and ``--corner ss``, run on 24 December 2026 in a working tree on commit
-1f2f92b that held the quiet bias of issue 28 part 1 before it was committed. They are
-estimates (schematic, BSIM-CMG default noise parameters). At ff the bench stopped before
-its first figure: the loop bench's band choice found no operating point for its start
-run of band 8 with that bias, while the same deck with the committed bias ran.
+The figures below come from the sign-off run that ``.ci/run`` made on a clean clone of
+commit 7ff6bad with an empty HOME (24 December 2026). They are estimates (schematic,
+BSIM-CMG default noise parameters).
 
 .. list-table::
    :header-rows: 1
@@ -100,117 +97,122 @@ run of band 8 with that bias, while the same deck with the committed bias ran.
      - ss
      - ff
    * - rj_ps (row 4 ps, stretch 3 ps)
-     - 0.8611
-     - 0.7417
-     - no result
+     - 0.8610
+     - 0.7403
+     - 0.8762
    * - ring_white_ps
-     - 0.6974
-     - 0.6350
-     - no result
+     - 0.6973
+     - 0.6334
+     - 0.6845
    * - ring_flicker_ps
-     - 0.0394
+     - 0.0393
      - 0.0358
-     - no result
+     - 0.0304
    * - vr_bias_ps
      - 0.3077
-     - 0.1950
-     - no result
+     - 0.1948
+     - 0.3540
    * - vr_bands_ps
-     - 0.3096
+     - 0.3095
      - 0.2529
-     - no result
+     - 0.3090
    * - vr_vi2i_ps
-     - 0.1970
-     - 0.1493
-     - no result
+     - 0.1969
+     - 0.1492
+     - 0.2122
    * - vr_pumps_ps
      - 0.0001
      - 0.0005
-     - no result
+     - 0.0001
    * - cp_prop_ps
      - 0.0349
      - 0.0347
-     - no result
+     - 0.0361
    * - cp_int_ps
-     - 0.0957
+     - 0.0958
      - 0.0696
-     - no result
+     - 0.1234
    * - detector_dividers_ps
      - 0.0639
      - 0.0675
-     - no result
+     - 0.0689
    * - reference_ps
      - 0.0958
      - 0.1013
-     - no result
+     - 0.1033
    * - output_buffer_ps
      - 0.0231
      - 0.0231
-     - no result
+     - 0.0231
    * - bw_mhz
-     - 7.4757
-     - 8.4377
-     - no result
+     - 7.4706
+     - 8.4351
+     - 8.6376
    * - peaking_db
-     - 0.8668
-     - 0.4911
-     - no result
+     - 0.8676
+     - 0.4913
+     - 1.2477
    * - gamma_rms
-     - 0.8177
-     - 0.5998
-     - no result
+     - 0.8194
+     - 0.5978
+     - 1.0087
    * - gamma_dc
-     - 0.4821
-     - 0.3398
-     - no result
+     - 0.4831
+     - 0.3389
+     - 0.5964
    * - gamma_node_spread_pct
-     - 1.962
+     - 1.965
      - one node
-     - no result
+     - one node
    * - isf_linearity_pct (row 10 %)
-     - 6.44
-     - 7.43
-     - no result
+     - 7.25
+     - 5.75
+     - 8.19
    * - vr_noise_1mhz_na (row 0.1 nA/sqrt(Hz))
      - 0.04839
-     - 0.03660
-     - no result
+     - 0.03658
+     - 0.07049
    * - vr_noise_10mhz_na (row 0.1 nA/sqrt(Hz))
      - 0.01962
      - 0.01920
-     - no result
+     - 0.02098
    * - bias_start_ns (row 128 ns)
-     - 75.44
-     - 109.09
-     - no result
-   * - band, trim
-     - 10, 3
-     - 13, 7
-     - no result
+     - 67.76
+     - 109.99
+     - 41.25
+   * - band
+     - 10
+     - 13
+     - 8
+   * - trim
+     - 3
+     - 7
+     - 3
    * - cpu_s
-     - 199.6
-     - 161.4
-     - no result
+     - 195.0
+     - 135.7
+     - 149.2
 
-With the quiet bias the ring leads the budget at both corners, almost all of it white
-noise through Gamma's rms, at 0.70 ps against its 1.5 ps share. Every other group is
-inside its share. The same bench at tt with the first bias (gate filter at 4 MHz, before
-part 1) printed 0.54 nA/sqrt(Hz) at 1 MHz into ``vr`` and 5.45 ps of ``rj_ps``, 5.39 ps of
-it from ``bias``. If the ring's term has to fall, its current can rise within the power
-row, which leaves about 6 mW of room.
+With the quiet bias the ring leads the budget at every corner, almost all of it white
+noise through Gamma's rms, at 0.63 to 0.70 ps against its 1.5 ps share. Every other group
+is inside its share. Before the quiet bias (the bias of commit 1f2f92b, gate filter at
+4 MHz) the bench at tt printed 0.54 nA/sqrt(Hz) at 1 MHz into ``vr`` and 5.45 ps of
+``rj_ps``, 5.39 ps of it from ``bias``. If the ring's term has to fall, its current can
+rise within the power row, which leaves some 16 mW of room.
 
-Gamma's DC term is 0.48 against an rms of 0.82 (the positive lobe around the rising edge
-is about three times the negative one), but the ring's flicker corner is near 13 kHz, so its
-flicker share is 0.04 ps of the ring's 1.5 ps. Sizing the stages for edge symmetry
-would not move ``rj_ps`` by a measurable amount at these noise parameters.
+Gamma's DC term is 0.34 to 0.60 against an rms of 0.60 to 1.01, about 0.58 of it at
+every corner (the positive lobe around the rising edge is about three times the negative
+one). The ring's flicker corner is near 10 kHz, so its flicker share is 0.03 to 0.04 ps
+of the ring's 1.5 ps. Sizing the stages for edge symmetry would not move ``rj_ps`` by a
+measurable amount at these noise parameters, and they were not resized.
 
-The phase noise by source below is the tt run's, where ``rj_ps`` is largest.
+The phase noise by source below is the ff corner's, where ``rj_ps`` is largest.
 
 .. image:: plots/phase_noise.png
 
-One instance takes 160 to 200 CPU seconds (``cpu_s``), most of it the kick transients
-(about 0.27 s a ring cycle), against the fifth of a loop instance that the bench may
-take.
+One instance took 136 to 195 CPU seconds (``cpu_s``) in that run, most of it the kick
+transients (about 0.27 s a ring cycle), against the fifth of a loop instance (a loop
+instance took 33 CPU minutes of ngspice in the same run) that the bench may take.
 
 Check against a transient
 -------------------------
@@ -221,11 +223,11 @@ averaged over the cycle, at 100 times its power so that the spread stands well a
 the simulator's own, and a run without the currents gives that own spread, which is
 taken off. The estimate takes the same stationary noise through the measured ISF.
 
-On the tt run of the bench (the same working tree, 24 December 2026, before the tt run
-of the table, at the same operating point within 0.1 %), ``make jitter-check`` printed
-83.5 fs of period jitter over 599 periods (the run without the currents 5.0 fs), against
-93.3 fs from the estimate, so the estimate reads 12 % high. With 599 periods the
-transient's figure carries about 3 % of statistical spread.
+Run on the tt folder of the clean-clone sign-off run of commit 7ff6bad (24 December
+2026), ``make jitter-check`` printed 83.5 fs of period jitter over 599 periods (the run
+without the currents 5.0 fs), against 93.3 fs from the estimate, so the estimate reads
+12 % high. With 599 periods the transient's figure carries about 3 % of statistical
+spread.
 
 The check covers the white noise of the ring through Gamma, which is the ring's whole
 term here. It does not check the cyclostationary weighting, the flicker term or the

@@ -12,7 +12,7 @@ from collections import defaultdict
 from pathlib import Path
 
 SOURCE = {"model": "model", "logic": "model and logic", "flow": "routed layout",
-          "jitter": "ISF estimate"}
+          "jitter.rj_ps": "ISF estimate"}
 
 
 def rows(config):
@@ -51,7 +51,7 @@ def main():
     print("|---|---|---|---|")
     for row in rows(config):
         bench = row["figure"].split(".")[0]
-        source = SOURCE.get(bench, "schematic")
+        source = SOURCE.get(row["figure"], SOURCE.get(bench, "schematic"))
         found = values.get(row["name"], [])
         if not found:
             figures = "not measured"

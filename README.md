@@ -35,42 +35,45 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit f72f172 with an empty HOME (for its first 12 minutes a `signoff sim` run of the
-`pfdcp` bench at tt on two workers ran beside it): `SIGNOFF OPEN` (53 of 54 spec items,
-the jitter row pending), unit tests 65 of 65, both planted faults caught. The ring, pump,
-detector, divider, leakage, window comparator and loop figures are schematic simulations
-in ngspice (no analog layout exists); the lock time and bandwidth figures come from the
-loop model fitted in the same run; the logic figures come from the Verilated logic
-inside the model and from Icarus; the flow figures come from the logic's routed layout,
-extracted by OpenRCX. The table was made by `tools/results_table.py` from that run's
-`values.csv`. A missed figure is marked.
+commit 7ff6bad with an empty HOME, which took 50.0 minutes on 8 cores: `SIGNOFF PASS`
+(58 of 58 spec items, both planted faults caught), unit tests 109 of 109. The
+verdict judges only the rows and faults configured so far; the parts of the
+specification not built yet stand in `signoff/pending`. The ring, pump, detector,
+divider, leakage, window comparator and loop figures are schematic simulations in ngspice
+(no analog layout exists); the lock time and bandwidth figures come from the loop model
+fitted in the same run; the jitter figures are estimates of the jitter bench from the
+ring's simulated ISF, `.noise` spectra of the schematic with BSIM-CMG's default noise
+parameters, and the loop equation (`doc/jitter.rst`); the logic figures come from the
+Verilated logic inside the model and from Icarus; the flow figures come from the logic's
+routed layout, extracted by OpenRCX. The table was made by `tools/results_table.py` from
+that run's `values.csv`. A missed figure is marked.
 
 | Row | Limit | Figures (corner, temperature) | Source |
 |---|---|---|---|
-| range_low | at most 3.5 GHz | tt -40: 1.762; tt 125: 2.629; ss -40: 1.619; ss 125: 2.254; ff -40: 1.963; ff 125: 3.082 | schematic, ring bench |
-| range_high | at least 7.0 GHz | tt -40: 8.906; tt 125: 8.859; ss -40: 7.903; ss 125: 7.721; ff -40: 10.1; ff 125: 10.1 | schematic, ring bench |
-| band_overlap | at least 15 % | tt -40: 55.38; tt 125: 41.63; ss -40: 48.04; ss 125: 34.21; ff -40: 60.85; ff 125: 47.42 | schematic, ring bench |
-| static_phase_error | at most 15 ps | tt: 5.596; ss: 3.593; ff: 7.343 | schematic, pfdcp bench |
-| lock_time | at most 3.0 us | tt: 2.088; ss: 2.608; ff: 1.708 | model, model bench |
-| bandwidth_min | at least 6 MHz | tt: 7.852; ss: 6.448; ff: 8.434 | model, model bench |
-| bandwidth_max | at most 12 MHz | tt: 9.13; ss: 8.982; ff: 10.46 | model, model bench |
-| peaking | at most 2 dB | tt: 1.013; ss: 0.74; ff: 1.509 | model, model bench |
-| jitter | at most 4 ps | not measured | ISF estimate, jitter bench |
-| jitter_stretch | at most 3 ps (stretch) | not measured | ISF estimate, jitter bench |
-| lock_typical | at most 5 ps | tt: 0.4 | schematic, loop bench |
-| lock_corners | at most 5 ps | tt: 0.4; ss: 0.326; ff: 3.037 | schematic, loop bench |
-| lock_step | at least 80 ps | tt: 99.49; ss: 99.79; ff: 99.27 | schematic, loop bench |
-| ref_spur | at most -35 dBc | tt: -65.19; ss: -55.19; ff: -69.38 | schematic, loop bench |
-| power | at most 20 mW | tt: 2.829 | schematic, loop bench |
-| model_agreement | at most 20 % | tt: 3.88; ss: 13.51; ff: 9.07 | schematic, loop bench |
+| range_low | at most 3.5 GHz | tt -40: 1.757; tt 125: 2.617; ss -40: 1.613; ss 125: 2.242; ff -40: 1.958; ff 125: 3.071 | schematic, ring bench |
+| range_high | at least 7.0 GHz | tt -40: 8.9; tt 125: 8.843; ss -40: 7.895; ss 125: 7.703; ff -40: 10.1; ff 125: 10.09 | schematic, ring bench |
+| band_overlap | at least 15 % | tt -40: 55.6; tt 125: 41.94; ss -40: 48.04; ss 125: 34.64; ff -40: 60.96; ff 125: 47.64 | schematic, ring bench |
+| static_phase_error | at most 15 ps | tt: 5.567; ss: 3.549; ff: 6.947 | schematic, pfdcp bench |
+| lock_time | at most 3.0 us | tt: 2.084; ss: 2.616; ff: 1.704 | model, model bench |
+| bandwidth_min | at least 6 MHz | tt: 7.877; ss: 6.461; ff: 8.523 | model, model bench |
+| bandwidth_max | at most 12 MHz | tt: 9.188; ss: 9.069; ff: 10.48 | model, model bench |
+| peaking | at most 2 dB | tt: 1.011; ss: 0.7468; ff: 1.504 | model, model bench |
+| jitter | at most 4 ps | tt: 0.861; ss: 0.7403; ff: 0.8762 | ISF estimate, jitter bench |
+| jitter_stretch | at most 3 ps (stretch) | tt: 0.861; ss: 0.7403; ff: 0.8762 | ISF estimate, jitter bench |
+| lock_typical | at most 5 ps | tt: 0.395 | schematic, loop bench |
+| lock_corners | at most 5 ps | tt: 0.395; ss: 0.335; ff: 2.897 | schematic, loop bench |
+| lock_step | at least 80 ps | tt: 99.5; ss: 99.79; ff: 99.27 | schematic, loop bench |
+| ref_spur | at most -35 dBc | tt: -63.78; ss: -55.08; ff: -68.73 | schematic, loop bench |
+| power | at most 20 mW | tt: 3.554 | schematic, loop bench |
+| model_agreement | at most 20 % | tt: 3.36; ss: 9.36; ff: 9.2 | schematic, loop bench |
 | logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
-| logic_cases | at least 10 | tt: 85 | model and logic, logic bench |
+| logic_cases | at least 10 | tt: 124 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
 | logic_routed | at most 0 | tt: 0 | routed layout, flow bench |
-| logic_setup | at least 0 ns | tt: 0.1938 | routed layout, flow bench |
-| logic_hold | at least 0 ns | tt: 0.0156 | routed layout, flow bench |
+| logic_setup | at least 0 ns | tt: 0.3583 | routed layout, flow bench |
+| logic_hold | at least 0 ns | tt: 0.0154 | routed layout, flow bench |
 | divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
-| pump_tracking | at most 15 % | tt -40: 5.67; tt 125: 9.5 | schematic, ring bench |
+| pump_tracking | at most 15 % | tt -40: 5.65; tt 125: 9.39 | schematic, ring bench |
 | reset_overlap_min | at least 15 ps | tt: 19.57; ss: 19.74; ff: 19.45 | schematic, pfd bench |
 | reset_overlap_max | at most 25 ps | tt: 19.57; ss: 19.74; ff: 19.45 | schematic, pfd bench |
 | detector_offset | at most 2 ps | tt: 0.086; ss: 0.106; ff: 0.085 | schematic, pfd bench |
@@ -83,47 +86,53 @@ extracted by OpenRCX. The table was made by `tools/results_table.py` from that r
 | int_pump_match | at most 12 % | tt: 3.477; ss: 7.787; ff: 0.9578 | schematic, cp bench |
 | int_pump_hold | at most 0.1 uA | tt: 0.0004324; ss: 0.0009736; ff: 0.000435 | schematic, cp bench |
 | prop_pump_pulse | at most 20 % | tt: 10.18; ss: 15.64; ff: 13.33 | schematic, cp bench |
-| int_pump_pulse | at most 12 aC | tt: 5.358; ss: 10.88; ff: 5.742 | schematic, cp bench |
-| int_pump_zero | at most 3 ps | tt: 0.261; ss: 0.641; ff: 0.455 | schematic, pfdcp bench |
-| int_pump_net_charge | at most 1 ps | tt: 0.228; ss: 0.618; ff: 0.361 | schematic, pfdcp bench |
+| int_pump_pulse | at most 12 aC | tt: 5.365; ss: 10.87; ff: 5.74 | schematic, cp bench |
+| int_pump_zero | at most 3 ps | tt: 0.343; ss: 0.638; ff: 0.759 | schematic, pfdcp bench |
+| int_pump_net_charge | at most 1 ps | tt: 0.247; ss: 0.622; ff: 0.339 | schematic, pfdcp bench |
 | restorer_duty | at most 5 % | tt: 1.229; ss: 1.395; ff: 1.633 | schematic, div bench |
 | div2_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
 | divm_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
-| int_pump_leak | at most 1 ps | tt -40: 0.04008; tt 125: 0.1512; ss -40: 0.03976; ss 125: 0.16; ff -40: 0.04093; ff 125: 0.1748 | schematic, leak bench |
-| range_margin_low | at least 5 % | tt -40: 49.65; tt 125: 24.9; ss -40: 53.74; ss 125: 35.6; ff -40: 43.91; ff 125: 11.96 | schematic, ring bench |
-| range_margin_high | at least 5 % | tt -40: 27.23; tt 125: 26.55; ss -40: 12.9; ss 125: 10.3; ff -40: 44.26; ff 125: 44.33 | schematic, ring bench |
-| band_span | at least 1.0 | tt -40: 1.543; tt 125: 1.185; ss -40: 1.34; ss 125: 1.058; ff -40: 1.728; ff 125: 1.307 | schematic, ring bench |
-| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.271; tt 125: 1; ss -40: 0.555; ss 125: 2.573; ff -40: 0.787; ff 125: 0.124 | schematic, ring bench |
-| bandwidth_equation | at most 15 % | tt: 9.4; ss: 9.277; ff: 10.35 | model, model bench |
+| int_pump_leak | at most 1 ps | tt -40: 0.0401; tt 125: 0.1512; ss -40: 0.03985; ss 125: 0.16; ff -40: 0.04096; ff 125: 0.1748 | schematic, leak bench |
+| range_margin_low | at least 5 % | tt -40: 49.8; tt 125: 25.23; ss -40: 53.9; ss 125: 35.94; ff -40: 44.05; ff 125: 12.27 | schematic, ring bench |
+| range_margin_high | at least 5 % | tt -40: 27.14; tt 125: 26.33; ss -40: 12.78; ss 125: 10.04; ff -40: 44.25; ff 125: 44.17 | schematic, ring bench |
+| band_span | at least 1.0 | tt -40: 1.554; tt 125: 1.194; ss -40: 1.347; ss 125: 1.065; ff -40: 1.738; ff 125: 1.315 | schematic, ring bench |
+| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.258; tt 125: 1.059; ss -40: 0.567; ss 125: 2.565; ff -40: 0.774; ff 125: 0.112 | schematic, ring bench |
+| bandwidth_equation | at most 15 % | tt: 9.647; ss: 9.79; ff: 10.41 | model, model bench |
 | viwin_low_error | at most 25 mV | tt -40: 4.694; tt 125: 4.68; ss -40: 14.69; ss 125: 14.57; ff -40: 12.8; ff 125: 14.55 | schematic, viwin bench |
 | viwin_high_error | at most 25 mV | tt -40: 7.305; tt 125: 9.18; ss -40: 17.18; ss 125: 19.05; ff -40: 13.56; ff 125: 15.94 | schematic, viwin bench |
 | viwin_low_offset | at most 15 mV | tt -40: 4.749; tt 125: 4.75; ss -40: 4.749; ss 125: 4.625; ff -40: 4.749; ff 125: 4.749 | schematic, viwin bench |
 | viwin_high_offset | at most 15 mV | tt -40: 7.124; tt 125: 8.998; ss -40: 7.124; ss 125: 8.998; ff -40: 7.123; ff 125: 8.997 | schematic, viwin bench |
 | viwin_vlow_margin | at least 5 mV | tt -40: 37.17; tt 125: 35.42; ss -40: 35.16; ss 125: 33.41; ff -40: 39.31; ff 125: 37.55 | schematic, viwin bench |
 | viwin_decision | at most 4000 ps | tt -40: 91.2; tt 125: 112.6; ss -40: 109.3; ss 125: 144.1; ff -40: 74.9; ff 125: 92.7 | schematic, viwin bench |
-| settled_drift | at most 0.05 mV | tt: 0.004; ss: 0.015; ff: 0.003 | schematic, loop bench |
+| settled_drift | at most 0.05 mV | tt: 0.007; ss: 0.014; ff: 0.007 | schematic, loop bench |
+| vr_noise_1mhz | at most 0.1 nA/rtHz | tt: 0.04839; ss: 0.03658; ff: 0.07049 | schematic, jitter bench |
+| vr_noise_10mhz | at most 0.1 nA/rtHz | tt: 0.01962; ss: 0.0192; ff: 0.02098 | schematic, jitter bench |
+| bias_start | at most 128 ns | tt: 67.76; ss: 110; ff: 41.25 | schematic, jitter bench |
+| isf_linearity | at most 10 % | tt: 7.25; ss: 5.75; ff: 8.19 | schematic, jitter bench |
 
 The transistor loop at 7 GHz ran band 10 at tt, 13 at ss and 8 at ff, each at the trim
 that the logic's table gives for its band (3, 7 and 3), from a 100 ps phase step with
-`vi` 2 mV below its open-loop point. `vi` moved back at 9.10, 8.78 and 8.55 mV/us
-against 8.89, 8.59 and 8.63 mV/us that the integral pump's current predicts about the
-run's static error, and the power at tt was 2.83 mW (same run). `ref_spur` and
+`vi` 2 mV below its open-loop point. `vi` moved back at 9.06, 8.81 and 8.56 mV/us
+against 8.83, 8.58 and 8.63 mV/us that the integral pump's current predicts about the
+run's static error, and the power at tt was 3.55 mW (same run). `ref_spur` and
 `settled_drift` are read from a run of 20 reference cycles started from the model's
-settled `vi` and phase offset (-0.03, 0.08 and -0.04 ps), which ended at 0.03, 0.69 and
--0.01 ps. Beside the spur, the long step run read -59.1, -65.7 and -46.8 dBc, the
-model's settled state predicts -76.2, -54.4 and -91.1 dBc, and the `pfdcp` bench
-predicts -45.4, -45.7 and -57.7 dBc from the proportional pump's charge at its worst
+settled `vi` and phase offset (-0.04, 0.07 and -0.07 ps), which ended at -0.03, 0.68 and -0.10
+ps. Beside the spur, the long step run read -58.6, -66.0 and -46.7 dBc, the
+model's settled state predicts -75.5, -54.3 and -85.8 dBc, and the `pfdcp` bench
+predicts -45.3, -45.8 and -57.2 dBc from the proportional pump's charge at its worst
 mismatched offset over both channels. `static_phase_error` is the worst of 16 seeds of
 threshold mismatch at three `vi` points, at the 3.5 GHz channel (band 1, 2 and 1) and
 the 7.0 GHz channel. Without mismatch the offset at which the integral pump nets no
-charge is -0.26, -0.64 and -0.46 ps at 3.5 GHz and -0.21, -0.56 and 0.28 ps at 7 GHz,
-where the fitted model gives -0.31, -0.46 and -0.06 ps and -0.03, 0.08 and -0.04 ps.
+charge is -0.34, -0.64 and -0.76 ps at 3.5 GHz and -0.29, -0.56 and 0.26 ps at 7 GHz,
+where the fitted model gives -0.35, -0.43 and -0.15 ps and -0.04, 0.07 and -0.06 ps.
 The plots in `doc/plots` are `tuning.png` (the model's fitted tuning tables, seven `vi`
-points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the run
-above), `lock.png` (loop bench at tt, ss and ff in the run above, with the model started
-from the same state), `bandwidth.png` (the model on the parameter sets in `tests/cases`,
-trimmed and at trim 3) and `logic_layout.png` (the routed logic of `make logic-layout`
-on commit f5da67e, whose flow has the logic of the Q4 and Q5 repairs). The
+points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the clean-clone
+run of commit f72f172, before the quiet bias), `lock.png` (loop bench at tt, ss and ff in
+that run, with the model started from the same state), `bandwidth.png` (the model on the
+parameter sets in `tests/cases`, trimmed and at trim 3), `gamma.png` and
+`phase_noise.png` (the jitter bench of the run above at tt and at ff, its worst corner,
+by `tools/plot_jitter.py`) and `logic_layout.png` (the routed logic of
+`make logic-layout` on the logic of commit 383544d, with the S1 and S7 repairs). The
 parameter sets in `tests/cases` were fitted by `signoff sim` runs of the model bench at
 tt, ss and ff on the circuits of commit 844f996 (`model/make_params.py --from-run`), and
 they carry the window comparators' nominal thresholds, at which the model's comparators
@@ -199,31 +208,31 @@ keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a s
 bench 4), except that `pfdcp` runs its two channels side by side and the loop bench runs
 its fit beside its transistor run, so the machine carries about ten ngspice runs at the
 start. The costs below are the bench times that `.ci/run` printed in the clean-clone run
-of commit f72f172. CPU times grow with the load: the `pfdcp` bench at ff took 1813
-CPU seconds in a `signoff sim` run with four other ngspice runs and the logic's flow on
-the machine, and 2036 in this run.
+of commit 7ff6bad (CPU minutes are ngspice's, from each run's `cpu_s.txt`). The machine
+was faster than the one of the f72f172 run, whose 74.6 minutes and 479 CPU minutes
+`ci_time` keeps beside these.
 
 | Bench | Instances | CPU minutes in all | Longest wall (minutes) | Where it goes |
 |---|---|---|---|---|
-| `loop` | 3 | 162.6 | 45.4 | the step run (202 ns of the whole loop, 1855 CPU seconds at tt), the settled run (855 at tt), the fit beside them (about 450, of which the net charge 150) and the preset |
-| `pfdcp` | 3 | 107.2 | 26.7 | 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each and the nominal sweep, at two channels, every run at 0.7 of the first pacer periods |
-| `ring` | 6 | 80.2 | 19.8 | tuning table at three `vi` points over 16 bands (about 480 CPU seconds a point), their start runs, divider counts on the ring's own clock, divider bisection, pump tracking, supply steps |
-| `model` | 3 | 67.0 | 35.6 | tuning table at seven `vi` points over 16 bands (about 800 CPU seconds a corner), the net charge at the two end bands (250), the block decks and the comparators' thresholds |
-| `viwin` | 6 | 21.1 | 3.9 | threshold searches for the nominal and 16 seeds, decision times |
-| `cp`, `pfd`, `div` | 3 each | 13.2, 12.2, 10.7 | 5.8 | decks |
-| `leak` | 6 | 4.9 | 0.9 | deck |
-| `flow` | 1 | two cores | 13.4 | synthesis to extraction and timing |
-| planted faults | 2 | | 7.0 | both after the benches: the logic rebuilt with its bench, and the flow again |
+| `loop` | 3 | 99.8 | 26.6 | the step run (202 ns of the whole loop, 1143 CPU seconds at tt), the settled run (541 at tt), the fit beside them (193 at tt) and the preset |
+| `pfdcp` | 3 | 62.4 | 15.4 | 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each and the nominal sweep, at two channels, every run at 0.7 of the first pacer periods |
+| `ring` | 6 | 49.8 | 13.1 | tuning table at three `vi` points over 16 bands, their start runs, divider counts on the ring's own clock, divider bisection, pump tracking, supply steps |
+| `model` | 3 | 41.1 | 22.6 | tuning table at seven `vi` points over 16 bands, the net charge at the two end bands, the block decks and the comparators' thresholds |
+| `viwin` | 6 | 15.3 | 2.9 | threshold searches for the nominal and 16 seeds, decision times |
+| `cp`, `pfd`, `div` | 3 each | 7.9, 7.7, 7.1 | 4.1 | decks |
+| `jitter` | 3 | 4.4 | 4.0 | kick transients of the ring, `.noise` points; with `bident-isf` each instance took 136 to 195 CPU seconds (`cpu_s`) |
+| `leak` | 6 | 3.4 | 1.1 | deck |
+| `flow` | 1 | two cores | 7.5 | synthesis to extraction and timing |
+| planted faults | 2 | | 6.0 | both after the benches: the logic rebuilt with its bench, and the flow again |
 
-The benches took 66.2 minutes from the first start to the last end and `.ci/run` 74.6
-minutes, far over the 30-minute budget on 8 cores (`ci_time` in the pending list). The
-benches' ngspice time adds up to 479 CPU minutes, so eight cores need some 60 minutes
-for them however the runs are placed. Meeting the budget on this machine would take
-half of that away, and the largest parts are fixed by the rows that they serve: the
-step run's 50 cycles (the lock rows read the last 20 after 30 to settle), the settled
-run's 20 cycles (`settled_drift`), 16 seeds at three `vi` points and two channels
-(`static_phase_error`), and a table of every band at every corner and temperature
-point (range, overlap and the model's fit).
+The benches took 42.5 minutes from the first start to the last end and `.ci/run` 50.0
+minutes, over the 30-minute aim on 8 cores (`ci_time` in the pending list). The
+benches' ngspice time adds up to 299 CPU minutes here, so eight cores need some 37
+minutes for them however the runs are placed, and the largest parts are fixed by the
+rows that they serve: the step run's 50 cycles (the lock rows read the last 20 after
+30 to settle), the settled run's 20 cycles (`settled_drift`), 16 seeds at three `vi`
+points and two channels (`static_phase_error`), and a table of every band at every
+corner and temperature point (range, overlap and the model's fit).
 
 ## Layout of the repository
 
