@@ -45,9 +45,9 @@ Cf ibp vdd {24p*cscale} $ decouples to vdd, where the mirror sources sit
 * While hold is high (start, band search, reopen) the switch shorts Rf, so ibp
 * follows the diode with a time constant of about 10 ns and settles within 0.1 %
 * in 110 ns at ss after a supply ramp. An NMOS alone passes the 0.32 to 0.43 V of
-* ibp. The operating points of the leak and ring decks at -40 C hang on this
-* switch: with a transmission gate, or 160 fins, some ended in NaN, while 128 fins
-* of NMOS solved every one we tried.
+* ibp. Some operating points at -40 C end in NaN with this bias, and which ones
+* moves with the switch's type and size; a transmission gate failed more decks than
+* this NMOS. The benches try such a point again with a small shunt on every node.
 Nsw gr hold ibp vss nmos_slvt nfin=128 $ about 75 ohm at tt, well under the diode's own impedance
 
 * vlow divider

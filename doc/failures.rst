@@ -1058,10 +1058,13 @@ noise taken down with a 24 pF capacitor instead. With the filter bypassed the st
 was then set by that capacitor over the diode's conductance, 120 to 234 ns at tt with a
 core at four times the leg unit. The core now runs 16 leg units (0.78 mA at tt), which
 also cuts the mirror gain to about 3, and a 128-fin switch shorts the resistor while
-``hold`` is high. The noise into ``vr`` reads 0.048, 0.032 and 0.082 nA/sqrt(Hz) at
-1 MHz at tt, ss and ff (``.noise`` of ``benches/source_noise.py`` at the tt operating
-point), and ``ibp`` settles within 0.1 % in 68, 110 and 41 ns after a supply ramp. The
-bias alone now takes 851 uW at tt against 124 uW before.
+``hold`` is high. In the jitter bench of the clean-clone CI run of commit 7ff6bad the
+noise into ``vr`` reads 0.048, 0.037 and 0.070 nA/sqrt(Hz) at 1 MHz at tt, ss and ff
+(schematic ``.noise`` at each corner's 7 GHz operating point), and ``ibp`` settles
+within 0.1 % in 68, 110 and 41 ns after a supply ramp. The bias alone takes 851 uW at tt
+against 124 uW before (operating point of the bias alone, tt), over the 0.5 mW that the
+architecture's budget gives sources and bias, and the power row reads 3.55 mW at tt in
+that run against 2.83 mW before.
 
 Operating points behind the quiet bias
 --------------------------------------

@@ -146,7 +146,9 @@ because the channel sits high in band b + 1: at ``vlow`` band b + 1 runs 4 to 18
 it, where the searched band runs 0.3 to 15 % under its channel. Its peaks are therefore
 larger at tt and ff. The figures come from the model, on the fitted sets in
 ``tests/cases``, in the logic bench run by ``signoff sim signoff/bident.toml logic
---corner tt`` on the branch of this change (24 December 2026), not from a CI run.
+--corner tt`` on the logic of commit 383544d (24 December 2026). The clean-clone CI run of
+commit 7ff6bad printed the same summary figures (124 cases, no failures,
+``step_hold_peak_pct`` -1.511).
 
 .. list-table::
    :header-rows: 1
@@ -579,8 +581,9 @@ Results
 ~~~~~~~
 
 The figures below come from the routed layout, extracted by OpenRCX, in a flow bench
-run by ``signoff sim signoff/bident.toml flow --corner tt`` on the branch of the S1 and
-S7 repairs (24 December 2026, not a CI run). The flow and timing took 5.3 minutes on
+run by ``signoff sim signoff/bident.toml flow --corner tt`` on the logic of commit
+383544d (24 December 2026). The clean-clone CI run of commit 7ff6bad printed the same
+slacks at the slow corner (setup 0.358 ns, hold 0.015 ns). The flow and timing took 5.3 minutes on
 two cores, with a second flow run beside it. The worst setup path at the slow corner
 runs from the falling-edge sample of the Gray count through the window count and the
 lock decision into ``locked``, a half-cycle path. The window counter of the step history
