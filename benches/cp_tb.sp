@@ -184,6 +184,13 @@ while code < 8
       let q0 = ipu*(width + widthb)/2
       let m3 = 100*abs((pq - pidle*0.25n) - q0)/q0
       let m4 = 200*abs(pidle)/(ipu + ipd)
+      * A pump that sources on dn or sinks on up has no mismatch to speak of.
+      if ipu <= 0 | ipd <= 0
+        let m1 = 1e9
+      end
+      if iup <= 0 | idn >= 0
+        let m2 = 1e9
+      end
       echo "case t=$&code itrk=$&itv vr=$&v1 vi=$&v2: ip $&ipu $&ipd mm $&m1, ii $&iup $&idn mm $&m2, pulse $&m3 width $&width $&widthb, leak $&m4"
       if m1 > prop_mm
         let prop_mm = m1
