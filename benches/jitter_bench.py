@@ -178,6 +178,21 @@ def kick_source(centres, charge):
     return "ikick_isf 0 p1 pwl(" + "\n+ ".join(points) + ")\n"
 
 
+def p1_transient(step, stop, seed=None):
+    """End of a ring deck: a transient at a fixed step that writes v(p1) to wave.txt."""
+    seeding = f"setseed {seed}\n" if seed is not None else ""
+    return f""".options method=trap
+.tran {step:.6e} {stop:.6e} 0 {step:.6e}
+.control
+{seeding}set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(p1)
+.endc
+.end
+"""
+
+
 def scaled_kicks(env, deck, period, reference, scale, folder):
     """Every third nominal kick on p1 at scale times the charge, read against the nominal reference.
 
@@ -203,16 +218,7 @@ def scaled_kicks(env, deck, period, reference, scale, folder):
     step = period / STEPS_PER_CYCLE
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "kicks.txt").write_text("".join(f"{t:.12e}\n" for t in centres))
-    run(deck + kick_source(centres, scale * KICK_CHARGE) + f""".options method=trap
-.tran {step:.6e} {stop:.6e} 0 {step:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata wave.txt v(p1)
-.endc
-.end
-""", folder)
+    run(deck + kick_source(centres, scale * KICK_CHARGE) + p1_transient(step, stop), folder)
     with open(reference) as source, open(folder / "reference.txt", "w") as target:
         target.write(source.readline())
         for line in source:
@@ -752,17 +758,7 @@ def check(folder):
         sources = "".join(
             f"Inoise_{node} 0 {node} trrandom(2 {sample:.4e} 0 "
             f"{math.sqrt(scale * white[node] / (2 * sample)):.6e} 0)\n" for node in nodes)
-        jobs.append((deck + sources + f""".options method=trap
-.tran {step:.6e} {stop:.6e} 0 {step:.6e}
-.control
-setseed {CHECK_SEED}
-set wr_singlescale
-set wr_vecnames
-run
-wrdata wave.txt v(p1)
-.endc
-.end
-""", work / tag))
+        jobs.append((deck + sources + p1_transient(step, stop, seed=CHECK_SEED), work / tag))
     side_by_side(run, jobs, 2)
     noisy = periods(work / "noise" / "wave.txt", SETTLE_CYCLES * period)
     quiet = periods(work / "quiet" / "wave.txt", SETTLE_CYCLES * period)

@@ -757,12 +757,31 @@ void far_retune_case(const Params& params, Verdict& verdict)
     check_lock(retuned, run.edges(), *lost, channel, verdict);
 }
 
-// Raises the reference of a locked run in steps of 1 %, two windows a step, until the
-// channel sits 20 mV of vi under the top of the band, so that the last move is no larger
-// than at a channel that sits high in its band. Returns the reference reached, or 0
-// where lock was lost on the way.
-double approach_top(Run& run, const Params& params, int m, int band, Verdict& verdict)
+struct BandTop {
+    int band;
+    double fref;
+};
+
+// Start of the band-step cases: cold start on channel m and the first lock, then the
+// reference raised in steps of 1 %, two windows a step, until the channel sits 20 mV of
+// vi under the top of the locked band, so that the last move is no larger than at a
+// channel that sits high in its band. `reach` gives the failure for a locked band whose
+// neighbours do not cover the case's channels, or an empty string. Returns the locked
+// band and the reference reached, or nothing once the verdict has failed.
+std::optional<BandTop> approach_top(Run& run, const Params& params, int m,
+                                    const std::function<std::string(int)>& reach,
+                                    Verdict& verdict)
 {
+    if (!lock_first(run, verdict))
+        return std::nullopt;
+
+    const int band = run.edges().back().band;
+    const std::string short_of = reach(band);
+    if (!short_of.empty()) {
+        verdict.fail(short_of);
+        return std::nullopt;
+    }
+
     const double near_top = params.frequency(band, params.window_high - 0.02) / (2.0 * (7 + m));
     double fref = params.fref;
     const std::size_t approach = run.now();
@@ -774,9 +793,9 @@ double approach_top(Run& run, const Params& params, int m, int band, Verdict& ve
     if (!always(run.edges(), approach, [](const Edge& e) { return e.locked; })) {
         verdict.keep(run);
         verdict.fail("lock lost on the approach to the top of the band");
-        return 0.0;
+        return std::nullopt;
     }
-    return fref;
+    return BandTop{band, fref};
 }
 
 // The channel moved 3 % past the top of the locked band, so vi rises out of its window in
@@ -786,21 +805,17 @@ double approach_top(Run& run, const Params& params, int m, int band, Verdict& ve
 // the datasheet states, and must relock within the specification's lock time.
 void step_up_case(const Params& params, int m, Verdict& verdict)
 {
-    const double past_top = 0.03;
+    const auto past_top = [&](int band) { return 1.03 * params.frequency(band, params.window_high); };
     Run run = cold_start(params, m);
-    if (!lock_first(run, verdict))
+    const auto top = approach_top(run, params, m, [&](int band) {
+        if (band == band_count - 1 || !covers(params, band + 1, past_top(band)))
+            return format("band %g + 1 does not reach %.4g GHz", band, past_top(band) / 1e9);
+        return std::string();
+    }, verdict);
+    if (!top)
         return;
-
-    const int band = run.edges().back().band;
-    const double channel = (1.0 + past_top) * params.frequency(band, params.window_high);
-    if (band == band_count - 1 || !covers(params, band + 1, channel)) {
-        verdict.fail(format("band %g + 1 does not reach %.4g GHz", band, channel / 1e9));
-        return;
-    }
-
-    const double fref = approach_top(run, params, m, band, verdict);
-    if (fref == 0.0)
-        return;
+    const auto [band, fref] = *top;
+    const double channel = past_top(band);
 
     Params retuned = params;
     retuned.fref = channel / (2.0 * (7 + m));
@@ -859,21 +874,22 @@ void step_up_case(const Params& params, int m, Verdict& verdict)
 void step_back_case(const Params& params, int held, Verdict& verdict)
 {
     const int m = 3;
+    const auto up_of = [&](int band) { return 1.03 * params.frequency(band, params.window_high); };
+    const auto down_of = [&](int band) { return 0.97 * params.frequency(band + 1, params.window_low); };
     Run run = cold_start(params, m);
-    if (!lock_first(run, verdict))
+    const auto top = approach_top(run, params, m, [&](int band) {
+        const double up = up_of(band);
+        const double down = down_of(band);
+        if (band == band_count - 1 || !covers(params, band + 1, up) || !covers(params, band, down))
+            return format("bands %g and %g do not reach %.4g and %.4g GHz", band, band + 1,
+                          up / 1e9, down / 1e9);
+        return std::string();
+    }, verdict);
+    if (!top)
         return;
-
-    const int band = run.edges().back().band;
-    const double up = 1.03 * params.frequency(band, params.window_high);
-    const double down = 0.97 * params.frequency(band + 1, params.window_low);
-    if (band == band_count - 1 || !covers(params, band + 1, up) || !covers(params, band, down)) {
-        verdict.fail(format("bands %g and %g do not reach %.4g and %.4g GHz", band, band + 1,
-                            up / 1e9, down / 1e9));
-        return;
-    }
-    const double fref = approach_top(run, params, m, band, verdict);
-    if (fref == 0.0)
-        return;
+    const int band = top->band;
+    const double up = up_of(band);
+    const double down = down_of(band);
 
     // up, and wait for lock in band b + 1
     const std::size_t event = run.now();

@@ -185,8 +185,21 @@ repeated since the changes for design review Q1 to Q7); the reset overlap grows 
 
 `make loop` prints the bench's progress as it goes (band, preset, the transistor run
 with its expected length, model fit, figures) and ends with status 0 when the loop ran and
-locked. Other targets: `make ring`, `make model-bench` and `make logic` (one bench at
-tt), `make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
+locked. It takes about 20 minutes on this machine of 8 cores: 20.2 minutes on a fresh
+clone with an empty HOME, and 21.0 minutes for the run of the progress lines below (on
+top of commit a3bbbe4, model already built, other runs sharing the machine). Most of it
+goes to the step run of the whole loop (202 ns) and the settled run beside it. About once
+a minute the target prints how far each ngspice run that has gone on for a minute or more
+has got, from the simulated time that ngspice writes into the run's log. Two lines of
+that run at tt:
+
+    tt: run loop at 25.2 of 201.9 ns (12 %), 2 min in, about 17 min to go
+    tt: run settled at 11.0 of 89.9 ns (12 %), 1 min in, about 8 min to go
+
+The time to go carries the run's own rate so far to its end.
+
+Other targets: `make ring`, `make model-bench` and `make logic` (one bench at tt),
+`make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
 `make behavioural` (the behavioural loop deck), `make wire-loads` (the layout step),
 `make logic-layout` (the logic through the OpenROAD flow into `build/flow`, and the
 layout plot), `make jitter-check` (the jitter estimate against a transient of the
