@@ -27,6 +27,7 @@ const char* const usage =
     "                          [--model-series FILE]\n"
     "       bident-model preset --params P --freq HZ\n"
     "       bident-model lock --params P --m M [--stop-us US] [--trace FILE]\n"
+    "       bident-model channels --params P [--stop-us US]\n"
     "       bident-model response --params P --band B --trim T --m M\n"
     "       bident-model trims --params P [--check Q]... [--target MHZ]\n"
     "       bident-model trim --band B\n"
@@ -332,6 +333,51 @@ int run_lock(const Options& options)
     return 0;
 }
 
+// Cold start on every channel: lock time, the search's band and any step after the
+// close, and the highest ring frequency before `locked` rises
+int run_channels(const Options& options)
+{
+    const Params params = full_params(options.text("--params"));
+    const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 10.0) * 1e-6;
+    LockLimits limits;
+    limits.window_low = params.window_low;
+    limits.window_high = params.window_high;
+
+    int steps = 0;
+    double peak = -1.0;
+    double peak_locked = -1.0;
+    for (int m = 0; m < 8; ++m) {
+        const LoopModel model = cold_start_model(params, m, stop);
+        const LockResult lock = lock_time(lock_trace(model), limits);
+        const auto& samples = model.ref_samples();
+        const Acquisition a = acquisition(samples, channel_frequency(params, m));
+        if (!lock.locked)
+            std::fprintf(stderr, "channel m = %d: no lock in %.1f us (%s)\n", m, stop * 1e6,
+                         lock.reason.c_str());
+
+        const std::string tail = ".m" + std::to_string(m);
+        print(("lock_time_us" + tail).c_str(), (lock.locked ? lock.time : stop) * 1e6);
+        print(("close_us" + tail).c_str(), samples[a.close].time * 1e6);
+        print(("locked_us" + tail).c_str(), a.lock ? samples[*a.lock].time * 1e6 : stop * 1e6);
+        print(("band_closed" + tail).c_str(), a.band_closed);
+        print(("band_final" + tail).c_str(), a.band_final);
+        print(("band_steps" + tail).c_str(), a.band_steps);
+        print(("lock_rises" + tail).c_str(), a.lock_rises);
+        print(("peak_pct" + tail).c_str(), a.peak * 100.0);
+        if (a.lock)
+            print(("peak_locked_ppm" + tail).c_str(), a.peak_locked * 1e6);
+        print(("cal_fail" + tail).c_str(), model.cal_fail() ? 1 : 0);
+        steps += a.band_steps;
+        peak = std::max(peak, a.peak);
+        if (a.lock)
+            peak_locked = std::max(peak_locked, a.peak_locked);
+    }
+    print("band_steps", steps);
+    print("peak_max_pct", peak * 100.0);
+    print("peak_locked_max_ppm", peak_locked * 1e6);
+    return 0;
+}
+
 int run_response(const Options& options)
 {
     const Params params = Params::read(options.text("--params"));
@@ -537,6 +583,8 @@ int main(int argc, char** argv)
             return run_preset(Options(rest, {"--params", "--freq"}));
         if (command == "lock")
             return run_lock(Options(rest, {"--params", "--m", "--stop-us", "--trace"}));
+        if (command == "channels")
+            return run_channels(Options(rest, {"--params", "--stop-us"}));
         if (command == "response")
             return run_response(Options(rest, {"--params", "--band", "--trim", "--m"}));
         if (command == "trims")

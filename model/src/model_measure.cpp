@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "loop_measure.hpp"
 #include "params.hpp"
@@ -123,7 +124,7 @@ double peak_frequency_error(const std::vector<double>& time, const std::vector<d
     return *std::max_element(errors.begin() + from, errors.begin() + to);
 }
 
-LockResult cold_start_lock(const Params& params, int m, double stop, std::vector<int> trims)
+LoopModel cold_start_model(const Params& params, int m, double stop, std::vector<int> trims)
 {
     LoopModel model(params);
     model.attach_logic(make_verilated_logic());
@@ -141,10 +142,54 @@ LockResult cold_start_lock(const Params& params, int m, double stop, std::vector
         model.write_register(when, 0x00, m);
 
     model.run_until(stop);
+    return model;
+}
+
+LockResult cold_start_lock(const Params& params, int m, double stop, std::vector<int> trims)
+{
+    const LoopModel model = cold_start_model(params, m, stop, std::move(trims));
     LockLimits limits;
     limits.window_low = params.window_low;
     limits.window_high = params.window_high;
     return lock_time(lock_trace(model), limits);
+}
+
+Acquisition acquisition(const std::vector<RefSample>& samples, double channel)
+{
+    std::vector<double> time, cycles;
+    for (const RefSample& s : samples) {
+        time.push_back(s.time);
+        cycles.push_back(s.ring_cycles);
+    }
+    const auto errors = interval_frequency_errors(time, cycles, channel);
+
+    Acquisition a;
+    std::size_t j = 0;
+    while (j < errors.size() && samples[j + 1].hold)
+        ++j;
+    if (j == errors.size())
+        throw std::runtime_error("the loop never closes");
+    a.close = j;
+    a.band_closed = samples[j + 1].band;
+    a.band_final = samples.back().band;
+
+    a.peak = errors[j];
+    for (std::size_t k = j; k < errors.size(); ++k) {
+        const bool locked = samples[k + 1].locked;
+        if (locked && !a.lock)
+            a.lock = k;
+        if (!a.lock)
+            a.peak = std::max(a.peak, errors[k]);
+        else if (k == *a.lock)
+            a.peak_locked = errors[k];
+        else
+            a.peak_locked = std::max(a.peak_locked, errors[k]);
+        if (locked && !samples[k].locked)
+            ++a.lock_rises;
+        if (k > j && samples[k + 1].band != samples[k].band)
+            ++a.band_steps;
+    }
+    return a;
 }
 
 LockSummary worst_lock(const std::vector<LockResult>& results, double stop)

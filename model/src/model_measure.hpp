@@ -49,9 +49,25 @@ double peak_frequency_error(const std::vector<double>& time, const std::vector<d
                             std::size_t from, std::size_t to, double target);
 LockTrace lock_trace(const LoopModel& model);
 
-// Cold start with the logic on channel m, run to stop
+// Cold start with the logic on channel m, run to stop. A trim table given is
+// written into TRIM[b] after reset.
+LoopModel cold_start_model(const Params& params, int m, double stop, std::vector<int> trims = {});
 LockResult cold_start_lock(const Params& params, int m, double stop,
                            std::vector<int> trims = {});
+
+// Acquisition after the loop first closes. Interval j runs from sample j to j + 1
+// with the codes of sample j + 1, which are those that edge j set.
+struct Acquisition {
+    std::size_t close = 0;              // first interval with hold low
+    std::optional<std::size_t> lock;    // first interval after it with locked high
+    int band_closed = 0;
+    int band_final = 0;
+    int band_steps = 0;                 // band changes from the close on
+    int lock_rises = 0;
+    double peak = 0.0;                  // largest ring over channel, less 1, while locked is low
+    double peak_locked = 0.0;           // the same from the lock rise to the end
+};
+Acquisition acquisition(const std::vector<RefSample>& samples, double channel);
 
 // Worst channel: the longest lock, a channel without lock counting as stop
 struct LockSummary {

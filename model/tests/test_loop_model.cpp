@@ -587,6 +587,62 @@ void test_peak_frequency_error()
     throws([&] { interval_frequency_errors(time, cycles, 0.0); }, "no target");
 }
 
+// Held, closed and locked stretches at 4 ns, a 10 % fast held cycle, bumps of 3 and 2 %
+// after the close and 5 % after the lock, and a band step up after the close
+std::vector<RefSample> acquisition_samples(bool higher_first, bool locks)
+{
+    const double target = 5e9;
+    std::vector<RefSample> samples;
+    double count = 0.0;
+    for (int k = 0; k < 12; ++k) {
+        RefSample s;
+        s.time = 4e-9 * k;
+        s.ring_cycles = count;
+        s.hold = k <= 3;
+        s.locked = locks && k >= 9;
+        s.band = k < 2 ? 8 : (k < 7 ? 4 : 5);
+        samples.push_back(s);
+
+        double rate = 0.995;
+        if (k == 1)
+            rate = 1.10;
+        if (k == 5)
+            rate = higher_first ? 1.03 : 1.02;
+        if (k == 6)
+            rate = higher_first ? 1.02 : 1.03;
+        if (k == 9)
+            rate = 1.05;
+        count += rate * target * 4e-9;
+    }
+    return samples;
+}
+
+void test_acquisition()
+{
+    for (bool higher_first : {true, false}) {
+        const Acquisition a = acquisition(acquisition_samples(higher_first, true), 5e9);
+        check(a.close == 3, "closes in interval 3");
+        check(a.lock && *a.lock == 8, "locked rises in interval 8");
+        near(a.peak, 0.03, 1e-12, "peak over the channel before lock");
+        near(a.peak_locked, 0.05, 1e-12, "peak over the channel after the lock rise");
+        check(a.band_closed == 4 && a.band_final == 5, "closed in band 4, ends in 5");
+        check(a.band_steps == 1, "one step after the close, none counted in the search");
+        check(a.lock_rises == 1, "one lock rise");
+    }
+
+    // without lock the peak runs to the end
+    const Acquisition open = acquisition(acquisition_samples(true, false), 5e9);
+    check(!open.lock && open.lock_rises == 0, "no lock");
+    near(open.peak, 0.05, 1e-12, "peak to the end without lock");
+
+    std::vector<RefSample> held = acquisition_samples(true, true);
+    for (RefSample& s : held)
+        s.hold = true;
+    throws([&] { acquisition(held, 5e9); }, "never closes");
+    throws([&] { acquisition(acquisition_samples(true, true), 0.0); }, "no channel");
+    throws([&] { acquisition({}, 5e9); }, "no samples");
+}
+
 void test_lock_refused()
 {
     LockLimits limits;
@@ -784,6 +840,7 @@ int main(int argc, char** argv)
         {"lock_known", test_lock_known},
         {"lock_refused", test_lock_refused},
         {"peak_frequency_error", test_peak_frequency_error},
+        {"acquisition", test_acquisition},
         {"compare_known", test_compare_known},
         {"agreement_gain", test_agreement_gain},
         {"comparator_thresholds", test_comparator_thresholds},
