@@ -172,11 +172,9 @@ def run(deck, folder):
     maximum step gets past it, so such a run is tried again at 0.5 and 0.3
     of its step before it counts as failed, and the stalled log is kept.
 
-    At -40 C gmin and source stepping can stall in a kit cell's network and
-    leave every node at NaN, and whether they do changes with any small edit
-    to the deck. A failed operating point is tried again with a shunt of 1 to
-    1000 Tohm on every node (at most 0.7 pA at 0.7 V), which takes the solver
-    another way, and the failed log is kept.
+    A failed operating point is tried again from the deck's own operating
+    point at a warmer temperature (warm_start), and then with a shunt on
+    every node as well, and the failed logs are kept.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -210,18 +208,33 @@ def _op_failed(bad):
 
 
 def _attempt_solved(deck, folder):
-    """One run, tried again with each of RETRY_SHUNTS while its operating point fails.
+    """One run, tried again while its operating point fails.
 
-    Returns the last log's text and its error lines. The CPU time of every try
-    adds up in cpu_s.txt.
+    The first retry starts every node from the deck's own operating point at
+    WARM_C (warm_start), and the later ones add each of RETRY_SHUNTS to that.
+    Returns the last log's text and its error lines. The CPU time of every
+    try, the warm run's too, adds up in cpu_s.txt.
     """
     seconds = 0.0
-    for tried, shunt in enumerate((None,) + RETRY_SHUNTS):
-        if shunt is not None:
-            print(f"retrying {folder.name} with rshunt={shunt}: operating point failed",
-                  file=sys.stderr)
+    nodeset = None
+    tries = [(False, None), (True, None)] + [(True, shunt) for shunt in RETRY_SHUNTS]
+    for tried, (warm, shunt) in enumerate(tries):
+        if warm and nodeset is None:
+            nodeset = warm_start(deck, folder)
+            seconds += float((folder / "cpu_s.txt").read_text())
+            if not nodeset:
+                print(f"{folder.name}: no operating point at {WARM_C} C either, "
+                      "log kept as warm_start.log", file=sys.stderr)
+        start = nodeset if warm else ""
+        if warm and not start and shunt is None:
+            continue
+        if tried:
             (folder / "run.log").replace(folder / f"run_op_failed_{tried}.log")
-        text = _attempt(_shunted(deck, shunt), folder)
+            how = [way for way, used in ((f"from its {WARM_C} C operating point", start),
+                                         (f"with rshunt={shunt}", shunt)) if used]
+            print(f"retrying {folder.name} {' and '.join(how)}: operating point failed",
+                  file=sys.stderr)
+        text = _attempt(_before_end(deck, start + _shunt(shunt)), folder)
         seconds += float((folder / "cpu_s.txt").read_text())
         (folder / "cpu_s.txt").write_text(f"{seconds:.1f}\n")
         bad = [line for line in text.splitlines() if FATAL.search(line)]
@@ -230,11 +243,80 @@ def _attempt_solved(deck, folder):
     return text, bad
 
 
-def _shunted(deck, shunt):
-    if shunt is None:
+def _shunt(shunt):
+    return "" if shunt is None else f".options rshunt={shunt}\n"
+
+
+def _before_end(deck, lines):
+    if not lines:
         return deck
     match = list(END.finditer(deck))[-1]
-    return deck[:match.start()] + f".options rshunt={shunt}\n" + deck[match.start():]
+    return deck[:match.start()] + lines + deck[match.start():]
+
+
+# Warm start
+
+WARM_C = 27
+ANALYSIS = re.compile(r"(?i)^\.(tran|op|dc|ac|noise|tf|pz|sens|disto|four|fourier|meas|measure|"
+                      r"print|plot|probe|save)\b")
+IC_NODE = re.compile(r"(?i)v\(([^)]+)\)\s*=")
+
+
+def warm_start(deck, folder):
+    """.nodeset line with every node of the deck's own operating point at WARM_C, or ''.
+
+    At -40 C the operating point of decks that hold the quiet bias failed
+    after gmin and source stepping with every node at NaN, and which decks
+    failed moved with any small edit, a shunt or a nodeset of the bias's
+    nodes alone. The same deck at WARM_C solves, and from that point on
+    every node Newton reaches the cold point directly. The warm deck keeps
+    the deck's .ic holds and options and replaces its analyses with a single
+    time point (or an op where the deck runs no transient), and its log
+    stays beside the deck as warm_start.log.
+    """
+    lines = deck.splitlines()
+    kept, inside = [], False
+    for line in lines:
+        head = line.strip().lower()
+        if head.startswith(".control"):
+            inside = True
+        elif head.startswith(".endc"):
+            inside = False
+        elif not inside and not ANALYSIS.match(line.strip()) and not END.match(line):
+            kept.append(line)
+    transient = re.search(r"(?im)^\s*\.?tran\s", deck) is not None
+    analysis = "tran 1e-14 2e-14 0 1e-14" if transient else "op"
+    warm = ("\n".join(kept) + f"\n.temp {WARM_C}\n.control\n{analysis}\n"
+            "set filetype=ascii\nwrite warm_start.raw\n.endc\n.end\n")
+    text = _attempt(warm, folder, "warm_start")
+    if any(FATAL.search(line) for line in text.splitlines()):
+        return ""
+    held = {node.lower() for line in lines if line.lower().startswith(".ic")
+            for node in IC_NODE.findall(line)}
+    values = _first_point(folder / "warm_start.raw")
+    (folder / "warm_start.raw").unlink()
+    settings = [f"v({node})={value:.6g}" for node, value in values.items()
+                if "#" not in node and node not in held]
+    if not settings:
+        return ""
+    rows = [" ".join(settings[k:k + 8]) for k in range(0, len(settings), 8)]
+    return ".nodeset " + "\n+ ".join(rows) + "\n"
+
+
+def _first_point(path):
+    """Node voltages at the first point of an ascii raw file, by node name."""
+    try:
+        lines = path.read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        first = lines.index("Values:") + 1
+        values = [float(lines[first].split()[1])]
+        values += [float(lines[first + k].strip()) for k in range(1, count)]
+    except (OSError, ValueError, StopIteration, IndexError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    return {name[2:-1].lower(): value for name, value in zip(names, values)
+            if name.lower().startswith("v(")}
 
 
 def _scaled(deck, scale):
@@ -247,16 +329,16 @@ def _scaled(deck, scale):
     return TRAN.sub(shrink, deck)
 
 
-def _attempt(deck, folder):
+def _attempt(deck, folder, name="run"):
     """One ngspice run; its CPU seconds go to cpu_s.txt beside the log."""
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
-    text = (folder / "run.log").read_text(errors="replace")
+    text = (folder / f"{name}.log").read_text(errors="replace")
     if process.returncode != 0:
         text += f"\nerror: ngspice exited with {process.returncode}\n"
     return text

@@ -175,5 +175,28 @@ class Capacitor(unittest.TestCase):
         self.assertGreater(model_fit.capacitor("Cvr"), 0)
 
 
+class WarmStart(unittest.TestCase):
+    DECK = ("* divider behind a resistor held by .ic\n"
+            "V1 top 0 0.7\nR1 top mid 1k\nR2 mid 0 1k\nR3 mid held 1k\nC1 held 0 1p\n"
+            ".ic v(held)=0.1\n.temp -40\n.tran 1p 10p\n.end\n")
+
+    def test_every_free_node_from_the_warm_point(self):
+        import spicerun
+        with tempfile.TemporaryDirectory() as folder:
+            line = spicerun.warm_start(self.DECK, Path(folder))
+            self.assertTrue((Path(folder) / "warm_start.log").exists())
+        self.assertTrue(line.startswith(".nodeset "))
+        values = dict(item.split("=") for item in line.split()[1:] if "=" in item)
+        self.assertAlmostEqual(float(values["v(top)"]), 0.7, places=6)
+        self.assertIn("v(mid)", values)
+        self.assertNotIn("v(held)", values)  # an .ic hold stays the deck's own
+
+    def test_unsolvable_gives_nothing(self):
+        import spicerun
+        deck = "* two sources fight over one node\nV1 a 0 0.7\nV2 a 0 0.5\nR1 a 0 1k\n.op\n.end\n"
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(spicerun.warm_start(deck, Path(folder)), "")
+
+
 if __name__ == "__main__":
     unittest.main()
