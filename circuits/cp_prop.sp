@@ -16,7 +16,29 @@ Ns1 s1 t1 vss vss nmos_slvt nfin=18 $ trim switch sized with its unit
 Ns2 s2 t2 vss vss nmos_slvt nfin=36 $ trim switch sized with its unit
 
 * source, gate set by the replica amplifier
-Nup pu pg vdd vdd pmos_slvt nfin=470 $ 2.1 mA at 0.1 V drain headroom, out of deep triode
+* The source comes in units like the sink's, so its density, and so pg, stays put over
+* the trim. As one 470-fin device at trim 0 it held pg 38 mV above ma at 125 C, and the
+* amplifier's load, with some 80 mV across it, left the dummy 6 to 7 mV above vr. That
+* offset drove charge from the dummy into vr while both up switches conducted, and a
+* 20 ps up pulse at 15 uA with vr at the top came out 29 % (tt) and 40 % (ff) long.
+Nup pu pg vdd vdd pmos_slvt nfin=195 $ base, five units of 39 fins: 2.1 mA in 12 units at 0.1 V drain headroom
+Nu0 pu g0 vdd vdd pmos_slvt nfin=39 $ t0, one unit
+Nu1 pu g1 vdd vdd pmos_slvt nfin=78 $ t1, two units
+Nu2 pu g2 vdd vdd pmos_slvt nfin=156 $ t2, four units
+
+* unit gates, on pg or held off at vdd
+Nin0 t0b t0 vss vss nmos_slvt nfin=1 $ static, minimum
+Nip0 t0b t0 vdd vdd pmos_slvt nfin=1 $ static, minimum
+Nin1 t1b t1 vss vss nmos_slvt nfin=1 $ static, minimum
+Nip1 t1b t1 vdd vdd pmos_slvt nfin=1 $ static, minimum
+Nin2 t2b t2 vss vss nmos_slvt nfin=1 $ static, minimum
+Nip2 t2b t2 vdd vdd pmos_slvt nfin=1 $ static, minimum
+Nps0 g0 t0b pg vdd pmos_slvt nfin=2 $ pass, on for pg down to 0.3 V; carries no DC current
+Nps1 g1 t1b pg vdd pmos_slvt nfin=2 $ as Nps0
+Nps2 g2 t2b pg vdd pmos_slvt nfin=2 $ as Nps0
+Noff0 g0 t0 vdd vdd pmos_slvt nfin=1 $ holds an unused unit off, static
+Noff1 g1 t1 vdd vdd pmos_slvt nfin=1 $ as Noff0
+Noff2 g2 t2 vdd vdd pmos_slvt nfin=1 $ as Noff0
 
 * Both sources run all the time and are steered between vr and the dummy node, so
 * their drains never leave vr. The amplifier sets pg so that the idle current into
@@ -61,7 +83,7 @@ Nbcp sdb xdb vdd vdd pmos_slvt nfin=32 $ fast rise
 Nat tail itrk vss vss nmos_slvt nfin=2 $ itrk/4
 Nan ma dummy tail vss nmos_slvt nfin=4 $ 4 fins: weak inversion down to vr = 0.25 V
 Nbn pg vr tail vss nmos_slvt nfin=4 $ pair with Nan
-Nap ma ma vdd vdd pmos_slvt nfin=6 $ itrk/8 in 6 fins, near the source's density at mid trim
+Nap ma ma vdd vdd pmos_slvt nfin=6 $ itrk/8 in 6 fins: 0.7 of the source's density, and pg within 2 mV of ma at trim 0, 125 C
 Nbp pg ma vdd vdd pmos_slvt nfin=6 $ mirror load
 
 * The pg capacitor sets the dominant pole of the replica loop. The dummy capacitor
@@ -88,4 +110,10 @@ Cw_xu xu vss {cwire*wirescale}
 Cw_xub xub vss {cwire*wirescale}
 Cw_xd xd vss {cwire*wirescale}
 Cw_xdb xdb vss {cwire*wirescale}
+Cw_g0 g0 vss {cwire*wirescale}
+Cw_g1 g1 vss {cwire*wirescale}
+Cw_g2 g2 vss {cwire*wirescale}
+Cw_t0b t0b vss {cwire*wirescale}
+Cw_t1b t1b vss {cwire*wirescale}
+Cw_t2b t2b vss {cwire*wirescale}
 .ends
