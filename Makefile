@@ -7,7 +7,7 @@ CONFIG := signoff/bident.toml
 # signoff run keeps the default of one a bench instance
 loop ring model-bench: export BIDENT_WORKERS ?= 4
 
-.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots jitter-check logic-layout wire-loads clean
+.PHONY: all setup model test unit signoff loop ring model-bench logic params behavioural plots jitter-check logic-layout wire-loads crossings clean
 
 all: model
 
@@ -71,6 +71,14 @@ plots: model
 JITTER_RUNS ?= build/signoff/bident.sim.jitter/spec/jitter
 jitter-check: model
 	python3 benches/jitter_bench.py --check $(JITTER_RUNS)/tt
+
+# Each block's shortest bench and the model at the specification's crossings, into
+# doc/crossings_figures.rst and doc/crossings.json; not part of CI. BENCHES picks some
+# (e.g. BENCHES="cp pfd") and merges them into the table. The loop runs at slow_cold
+# only, last; LOOP_RUN names the point folder of a loop run made elsewhere.
+CROSSINGS_BENCHES = model ring viwin jitter cp pfd div leak loop
+crossings: model
+	python3 tools/crossings.py --benches $(or $(BENCHES),$(CROSSINGS_BENCHES)) $(if $(LOOP_RUN),--loop-run $(LOOP_RUN))
 
 # the logic through the stock OpenROAD flow, and doc/plots/logic_layout.png from it
 PYTHON_EXE ?= python3
