@@ -76,9 +76,11 @@ jitter-check: model
 # doc/crossings_figures.rst and doc/crossings.json; not part of CI. BENCHES picks some
 # (e.g. BENCHES="cp pfd") and merges them into the table. The loop runs at slow_cold
 # only, last; LOOP_RUN names the point folder of a loop run made elsewhere.
+# CROSSINGS_SLOTS ngspice processes run at once (the loop takes them all).
 CROSSINGS_BENCHES = model ring viwin jitter cp pfd div leak loop
+CROSSINGS_SLOTS ?= 6
 crossings: model
-	python3 tools/crossings.py --benches $(or $(BENCHES),$(CROSSINGS_BENCHES)) $(if $(LOOP_RUN),--loop-run $(LOOP_RUN))
+	python3 tools/crossings.py --slots $(CROSSINGS_SLOTS) --benches $(or $(BENCHES),$(CROSSINGS_BENCHES)) $(if $(LOOP_RUN),--loop-run $(LOOP_RUN))
 
 # the logic through the stock OpenROAD flow, and doc/plots/logic_layout.png from it
 PYTHON_EXE ?= python3
