@@ -42,10 +42,9 @@ Xprop vdd 0 up upb dn dnb itrk t0 t1 t2 vr cp_prop
 .if (others == 1)
 Xwin vdd 0 ck vi lo hi viwin
 Xvi2i vdd 0 vi ibp vr itrk2 vi2i
-* vi2i's mirror gate from a source at the bias's level (0.33 to 0.34 V under vdd).
-* With the quiet bias itself in the deck the operating point at ss and -40 C failed
-* at every shunt tried, and no device of the bias sits on vi.
-Vibp vdd ibp dc 0.335
+* vi2i's mirror gate from the bias itself, its bypass off with hold released, as in lock
+Xbias vdd 0 ibp vlow2 hold bias
+Cw_vlow2 vlow2 0 {cwire*wirescale}
 Vck ck 0 PWL(0 0 0.1n 0 0.12n {vdd})
 Vitrk2 itrk2 0 dc 0.35
 Cw_ibp ibp 0 {cwire*wirescale}

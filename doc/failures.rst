@@ -1084,8 +1084,12 @@ run through at any pacer", every deck's operating point failed). They now take t
 retry, and the ff nominal deck of that run solved with the first shunt. The ``leak`` deck, which
 signoff runs as it stands, failed at -40 C at tt, ss or ff for every shunt from 1e13 to
 1e16 ohm with the quiet bias in it. No device of the bias sits on ``vi``, so that deck
-now drives ``vi2i``'s mirror gate from a source 0.335 V under ``vdd``, and its shunt is
-1e15 ohm. Its figure at tt and -40 C read 0.0401 ps either way.
+drove ``vi2i``'s mirror gate from a source 0.335 V under ``vdd`` for a while, with its
+shunt at 1e15 ohm; its figure at tt and -40 C read 0.0401 ps either way. With the bias back in the
+deck (circuits of commit bb2df7a), all six points (tt, ss and ff at -40 and 125 C) found
+their operating point without a retry in ``signoff sim`` runs of the deck, and the
+figures read within 0.0002 ps of the source's (0.0398 ps at ss and -40 C), so the bias
+is in the deck again.
 
 Kick size and linearity in the jitter bench
 -------------------------------------------
@@ -1118,3 +1122,18 @@ The first transient check of the jitter estimate read half of it, because ``trra
 type 1 is uniform with its parameter as the half-range, not a Gaussian with that
 standard deviation. Type 2 is used now, and the check read 83.5 fs of period jitter
 against 93.3 fs from the estimate at tt.
+
+Proportional pump pulse when hot
+--------------------------------
+
+At 125 C the ``cp`` deck read ``prop_pulse_pct`` 28.6 % at tt and 39.7 % at ff against the
+20 % of ``prop_pump_pulse`` (design review S3). The source was one 470-fin device whose
+gate ``pg`` the replica amplifier sets, while the sink came in trimmed units, so at trim 0
+the source ran at under half the density of the amplifier's diode load. That held ``pg``
+38 mV above the load's gate at 125 C and left the dummy node 6 to 7 mV above ``vr``, and
+while both up switches conducted in a 20 ps pulse charge ran from the dummy into ``vr``.
+The source now comes in units like the sink's (a base of five 39-fin units and 1, 2 and
+4 trimmed units behind pass gates on ``pg``), so its density, and ``pg``, stay put over
+the trim. ``signoff sim`` runs of the ``cp`` deck on the schematic of commit 7a2df51 read
+6.7, 12.2 and 10.5 % at tt, ss and ff at -40 C and 7.4, 13.8 and 7.5 % at 125 C, and CI
+now judges both pulse rows at -40 and 125 C.
