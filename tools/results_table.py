@@ -12,7 +12,8 @@ from collections import defaultdict
 from pathlib import Path
 
 SOURCE = {"model": "model", "logic": "model and logic", "flow": "routed layout",
-          "jitter.rj_ps": "ISF estimate"}
+          "jitter.rj_ps": "ISF estimate", "jitter.vr_sources_total_ps": "ISF estimate",
+          "jitter.bw_mhz": "model", "loop.agreement_pct": "schematic against model"}
 
 
 def rows(config):

@@ -202,7 +202,9 @@ Other targets: `make ring`, `make model-bench` and `make logic` (one bench at tt
 `make params` (the logic bench's parameter sets, a model fit at tt, ss and ff),
 `make behavioural` (the behavioural loop deck), `make wire-loads` (the layout step),
 `make logic-layout` (the logic through the OpenROAD flow into `build/flow`, and the
-layout plot), `make jitter-check` (the jitter estimate against a transient of the
+layout plot), `make crossings` (each block's shortest bench and the model at the
+specification's crossings, and the loop at slow devices, -40 C and 0.665 V, into
+`doc/crossings_figures.rst`; not part of CI), `make jitter-check` (the jitter estimate against a transient of the
 free-running ring with seeded noise currents, after a jitter run at tt) and `make plots`.
 
 `tools/setup.sh` (run by every target) installs CMake, a C++ compiler, Python 3,
@@ -256,6 +258,6 @@ corner and temperature point (range, overlap and the model's fit).
 | `rtl/` | the logic, with its own testbench and the reset test in `rtl/tb/` |
 | `model/` | the loop model (`bident-model`), the logic bench (`bident-logic-bench`), the waveform measurements (`bident-measure`) and their tests |
 | `signoff/` | configuration, the copy of the locked limits, and `pending` |
-| `doc/` | design review table, failure notes, the logic, the jitter estimate, behavioural loop check, plots |
+| `doc/` | datasheet, design review table, failure notes, rows left open, figures at the specification's crossings, wire loads doubled, the logic, the jitter estimate, behavioural loop check, plots |
 | `tools/` | set-up, plots, the bench follower of the make targets, bench times |
 | `tests/` | self-written test inputs (`cases/`), outside files (`fixtures/`), planted faults (`faults/`) |
