@@ -1091,6 +1091,22 @@ their operating point without a retry in ``signoff sim`` runs of the deck, and t
 figures read within 0.0002 ps of the source's (0.0398 ps at ss and -40 C), so the bias
 is in the deck again.
 
+Carrying the operating point from a warmer one
+----------------------------------------------
+
+Run again on commit fe767c8 at slow devices, -40 C and 0.665 V, the loop bench stopped in
+its fit's tuning deck for band 13 with "Transient op failed" (design review P12), and the
+model bench's fit, run there on commit a3bbbe4, stopped the same way in its compliance
+deck. The shunts on every node
+took the solver another way but left some decks failing at every value, and which decks
+failed moved with any small edit. The same decks solve at 27 C. The deck runner now tries
+a failed operating point again from the deck's own operating point at 27 C: it runs the
+deck with its ``.ic`` holds and options at one time point at 27 C, and sets every other
+node from that solution by ``.nodeset``; only then come the shunts. In the crossings run of
+the model bench at that point (commit bb2df7a), 19 of the fit's decks failed plain; 18
+solved from the 27 C point, and the one whose 27 C deck failed as well (the tracking deck
+of band 13) solved with the first shunt, so the model bench printed every figure there.
+
 Kick size and linearity in the jitter bench
 -------------------------------------------
 
