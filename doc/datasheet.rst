@@ -325,6 +325,33 @@ the ring bench's tables of the CI run of commit 7ff6bad (schematic, each corner'
 supply). Rerun here with ``signoff sim signoff/bident.toml ring --corner tt`` (and ss
 and ff) on the same circuits, the bench wrote the same tables.
 
+Limits at the crossings
+-----------------------
+
+The rows above are judged where the specification's corners put them: slow devices with
+the low supply, 125 C and the passives at 1.2 of nominal, fast devices with the high
+supply, -40 C and 0.8. The crossings document runs each block's shortest bench and the
+model bench where those pairs are taken apart, and the transistor loop at slow devices,
+-40 C and 0.665 V (schematic and model, ``make crossings`` on commits bb2df7a and
+99c82fd). Every row holds at fast devices, 125 C and 0.665 V. Elsewhere these stand as
+limits of the IP:
+
+- Closed-loop bandwidth up to 12.40 MHz at slow devices, -40 C and 0.665 V, and up to
+  13.09 MHz at fast devices, -40 C and 0.735 V with the passives at 1.2, against 12 MHz,
+  at 7.0 GHz in band 13 (model). Peaking stays at 0.64 and 0.54 dB.
+- Detector reset overlap of 14.96 ps at slow devices, -40 C and 0.665 V, and 27.3 ps at
+  slow devices with the passives at 0.8, against 15 to 25 ps (schematic; the second a
+  stand-in run). The detector's offset and gain hold at both.
+- At slow devices with the passives at 0.8 the ring's pump tracking spreads 24.7 %
+  (limit 15 %), a band spans 0.976 of a band step and a count (limit 1), and the ring
+  moves 5.41 MHz/mV with the supply (limit 3), so a 35 mV droop there moves ``vi`` by
+  more than a quarter of its window. The model fitted there locks every channel.
+- The jitter estimate's kick linearity reads 12.35 % at slow devices with the passives
+  at 0.8 (limit 10 %), where the estimate itself is 0.95 ps against 4 ps.
+
+Each has its cause in the failure notes (Misses at the crossings). The model locks all
+eight channels at every crossing, within 1.76 to 2.65 us.
+
 Power
 -----
 

@@ -1153,3 +1153,62 @@ The source now comes in units like the sink's (a base of five 39-fin units and 1
 the trim. ``signoff sim`` runs of the ``cp`` deck on the schematic of commit 7a2df51 read
 6.7, 12.2 and 10.5 % at tt, ss and ff at -40 C and 7.4, 13.8 and 7.5 % at 125 C, and CI
 now judges both pulse rows at -40 and 125 C.
+
+Misses at the crossings
+-----------------------
+
+The runs of ``make crossings`` (the document on the crossings names each run) met every
+row at fast devices, 125 C and 0.665 V, and missed seven rows at the other three
+crossings. None of them moved a channel out of lock in the model bench, which locks all
+eight channels at every crossing (at fast_rc_high in a stand-in run, last item). None
+was fixed in this landing, since each fix is a circuit or logic change that every bench
+would have to run again; each stands as a stated limit in the datasheet (Limits at the
+crossings).
+
+- ``bandwidth_max`` at the two cold crossings: the model read 12.40 MHz at slow devices,
+  -40 C and 0.665 V, and 13.09 MHz at fast devices, -40 C with the passives at 1.2 (a
+  stand-in run), against 12 MHz, both at channel m = 7 (7 GHz), band 13, trim 7. The
+  trims of bands 12 and 13 (6 and 7) were sized to hold the 6 MHz floor at ss and
+  125 C, and the cold ring's gain in those bands is higher. Peaking there is 0.64 and
+  0.54 dB against 2 dB, so the loop stays well damped; a fix would give the trim table a
+  temperature term, which the logic does not have.
+- ``reset_overlap_min`` at slow_cold: 14.96 ps against 15 ps, and ``reset_overlap_max``
+  at slow devices with the low resistor and capacitor spread: 27.3 ps against 25 ps
+  (a stand-in run, below). The detector's set delay is a capacitor that follows
+  ``cscale``, chosen so that the overlap stays near 20 ps when the capacitors track the
+  devices (ss with 1.2, ff with 0.8, as the corners pair them). Against the devices the
+  compensation turns round: ss with 0.8 reads 27.3 ps where ss with 1.2 reads 19.7 ps.
+  The detector's offset (0.10 ps) and gains (30.1 to 30.3 ps) hold there, so the longer
+  overlap costs only pump noise and a larger reference feed-through, not a dead zone.
+  A set delay of gate delay alone would hold the overlap against the passives but
+  would follow the devices as the reset delay does, and the spread at the corners would
+  grow; that trade is not made here.
+- The ring at slow devices with the low resistor and capacitor spread (ss, 125 C,
+  0.665 V, r and c 0.8): ``pump_tracking`` 24.7 % against 15 %, ``band_span`` 0.976
+  against 1 and ``supply_sensitivity`` 5.41 MHz/mV against 3. The cause read from the
+  bias circuit, not separated by a run of its own: the bias's reference current is set
+  by a resistor, so 0.8 of its resistance gives 25 % more current in every band leg, and
+  at slow devices and the low supply the source devices lose headroom, so the pump
+  tracks the source less well, a band's ``vi`` range spans less, and the ring follows
+  the supply more. The model, fitted to the same crossing, still locks every channel,
+  with bandwidth 6.60 to 7.85 MHz and peaking 1.38 dB; a channel that fell in a band's
+  shortfall would cost one more band step at lock. A reference current that follows the
+  devices' spread rather than the resistor's, or a source with more headroom, would
+  address it.
+- ``isf_linearity`` at slow_rc_low: 12.35 % against 10 % (5.83, 3.04 and 7.11 % at the
+  other crossings). Its cause was not looked into: the crossing's ring runs band 9 at
+  trim 3 there with neither the lowest swing charge nor the largest ``vr`` of the four.
+  The estimate that the row guards is 0.95 ps of the jitter against 4 ps there, so a
+  12 % error in its linear part leaves the jitter row met by far.
+- The model bench at fast devices with the high spread (ff, -40 C, 0.735 V, r and c
+  1.2) stopped in its fit: "band 0 segment 0: 4 ring edges after settling, not 5". The
+  tuning decks size each band's time window from a floor frequency that every band was
+  assumed to stay above (1.5 GHz for band 0), and band 0 there runs below it at the
+  bottom of ``vi``. No channel uses band 0 at ff, where the 3.5 GHz channel sits higher.
+  A stand-in ran the model bench in a scratch copy with band 0's floor at 0.5 GHz (the
+  product's bench is unchanged, since a lower floor lengthens band 0's windows at every
+  corner); it met every model row but ``bandwidth_max`` (first item).
+- ``signoff sim`` sets no passive on a deck (``deck_passives`` in the pending list, a
+  tool row), so the ``pfd``, ``cp``, ``div`` and ``leak`` decks at the two passive
+  crossings ran as ngspice on a copy of the netlist that ``signoff sim`` wrote, with its
+  ``rscale`` and ``cscale`` lines set to the crossing's values.

@@ -20,17 +20,19 @@ FIGURES = ROOT / "doc" / "crossings_figures.rst"
 RUNS = Path("build/crossings")
 
 # Temperature and supply that the corner does not give are set with --at; the
-# corner's own passives stay unless the crossing names them.
+# corner's own passives stay unless the crossing names them. The passive crossings
+# pin the corner's own temperature, so that a bench that sweeps both ends runs one.
 CROSSINGS = {
     "slow_cold": ("ss", {"temp": "-40", "vdd": "0.665"},
                   "slow devices, -40 C, 0.665 V, r and c 1.2"),
     "fast_hot": ("ff", {"temp": "125", "vdd": "0.665"},
                  "fast devices, 125 C, 0.665 V, r and c 0.8"),
-    "slow_rc_low": ("ss", {"rscale": "0.8", "cscale": "0.8"},
+    "slow_rc_low": ("ss", {"temp": "125", "rscale": "0.8", "cscale": "0.8"},
                     "slow devices, 125 C, 0.665 V, r and c 0.8"),
-    "fast_rc_high": ("ff", {"rscale": "1.2", "cscale": "1.2"},
+    "fast_rc_high": ("ff", {"temp": "-40", "rscale": "1.2", "cscale": "1.2"},
                      "fast devices, -40 C, 0.735 V, r and c 1.2"),
 }
+PASSIVES = ("rscale", "cscale")
 
 # Longest first, so that two slots stay full; the loop comes last, alone.
 BENCHES = ["model", "ring", "viwin", "jitter", "cp", "pfd", "div", "leak", "loop"]
@@ -112,7 +114,8 @@ def read_figures(folder):
 
 
 def point_folder(out, bench):
-    places = sorted((out / "spec" / bench).glob("*")) if (out / "spec" / bench).is_dir() else []
+    places = sorted(place for place in (out / "spec" / bench).glob("*")
+                    if not place.name.endswith(".standin")) if (out / "spec" / bench).is_dir() else []
     return places[0] if len(places) == 1 else None
 
 
@@ -125,12 +128,62 @@ def fault_of(text, bench):
     return "signoff sim printed no summary of the run"
 
 
+def standin_needed(bench, crossing):
+    """signoff sim sets a parameter with --at only where the deck's own text uses it, and the
+    decks leave the passives to the cells (SIGNOFF ERROR: the deck of bench cp never uses
+    {cscale}); at a passive crossing a deck runs as a stand-in, see standin()."""
+    return bench in DECKS and any(key in CROSSINGS[crossing][1] for key in PASSIVES)
+
+
 def command_of(bench, crossing, out):
     corner, at, _ = CROSSINGS[crossing]
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     for key, value in at.items():
-        words += ["--at", f"{key}={value}"]
+        if not (standin_needed(bench, crossing) and key in PASSIVES):
+            words += ["--at", f"{key}={value}"]
     return words + ["-j", "1", "--out", str(out)]
+
+
+def standin_folder(out, bench):
+    folder = point_folder(out, bench)
+    return None if folder is None else folder.parent / f"{folder.name}.standin"
+
+
+def standin(bench, crossing):
+    """A deck at a passive crossing, outside the sign-off tool: signoff sim runs the deck at
+    the crossing's corner, temperature and supply; then ngspice runs a copy of its point
+    folder's netlist with every '.param rscale=' and '.param cscale=' line set to the
+    crossing's values. Its figures are this run's, read from the copy's run.log."""
+    out = RUNS / crossing / bench
+    command = command_of(bench, crossing, out)
+    note(" ".join(command))
+    done = subprocess.run(command, cwd=ROOT)
+    folder = point_folder(ROOT / out, bench)
+    if done.returncode != 0 or folder is None:
+        sys.exit(f"stand-in: signoff sim exited with {done.returncode} or left no point folder")
+    copy = standin_folder(ROOT / out, bench)
+    copy.mkdir(exist_ok=True)
+    at = CROSSINGS[crossing][1]
+    netlist, changed = [], 0
+    for line in (folder / "run.sp").read_text().splitlines():
+        match = re.match(r"^\.param\s+(rscale|cscale)\s*=", line)
+        if match:
+            line, changed = f".param {match[1]}={at[match[1]]}", changed + 1
+        netlist.append(line)
+    if changed == 0:
+        sys.exit("stand-in: the netlist sets neither rscale nor cscale")
+    (copy / "run.sp").write_text("\n".join(netlist) + "\n")
+    for name in ("cells.spice",):
+        if (folder / name).is_file():
+            (copy / name).write_text((folder / name).read_text())
+    # signoff sim's own ngspice settings (threads, OSDI models, source path)
+    environment = dict(os.environ, HOME=str(ROOT / out / "spice"))
+    note(f"stand-in: ngspice -b run.sp in {copy.relative_to(ROOT)} with "
+         + " ".join(f"{key}={at[key]}" for key in PASSIVES) + f" ({changed} lines set)")
+    with open(copy / "run.log", "w") as log:
+        ran = subprocess.run(["ngspice", "-b", "run.sp"], cwd=copy, env=environment,
+                             stdout=log, stderr=subprocess.STDOUT)
+    sys.exit(ran.returncode)
 
 
 def record(bench, crossing, command, workers, out, started, made, wall, cpu, text, code):
@@ -157,7 +210,11 @@ class Job:
         else:
             self.cost = self.workers
         self.out = RUNS / crossing / bench
-        self.command = command_of(bench, crossing, self.out)
+        self.standin = standin_needed(bench, crossing)
+        if self.standin:
+            self.command = [sys.executable, "tools/crossings.py", "--standin", bench, crossing]
+        else:
+            self.command = command_of(bench, crossing, self.out)
 
     def start(self):
         self.out.parent.mkdir(parents=True, exist_ok=True)
@@ -176,8 +233,29 @@ class Job:
         text = (RUNS / crossing_file(self.crossing, self.bench)).read_text(errors="replace")
         code = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
+        if self.standin:
+            return record_standin(self, wall, cpu, text, code)
         return record(self.bench, self.crossing, self.command, self.workers, ROOT / self.out,
                       self.started, self.commit, wall, cpu, text, code)
+
+
+def record_standin(job, wall, cpu, text, code):
+    at = CROSSINGS[job.crossing][1]
+    words = (" ".join(command_of(job.bench, job.crossing, job.out))
+             + ", then ngspice on a copy of its netlist with "
+             + " and ".join(f"{key}={at[key]}" for key in PASSIVES)
+             + " (stand-in: signoff sim sets no passive on a deck)")
+    folder = standin_folder(ROOT / job.out, job.bench)
+    log, figures = read_figures(folder) if folder and folder.is_dir() else (None, {})
+    fault = None
+    if code != 0:
+        fault = f"the stand-in exited with {code}: " + (text.strip().splitlines() or [""])[-1]
+    elif not figures:
+        fault = "no figures in the stand-in's log"
+    return {"bench": job.bench, "crossing": job.crossing, "command": words, "standin": True,
+            "workers": job.workers, "commit": job.commit, "date": job.started,
+            "wall_s": round(wall, 1), "cpu_s": round(cpu, 1), "exit": code, "fault": fault,
+            "log": str(log.relative_to(ROOT)) if log else None, "figures": figures}
 
 
 def crossing_file(crossing, bench):
@@ -208,8 +286,9 @@ def run_all(jobs, slots, results):
              f"({entry['cpu_s']:.0f} CPU s): {said}")
 
 
-def imported(bench, crossing, folder):
-    """A run that was made elsewhere (the loop at slow_cold), read from its point folder."""
+def imported(bench, crossing, folder, how=None):
+    """A run that was made elsewhere, read from its point folder: the loop at slow_cold, or a
+    stand-in whose bench was changed in a scratch copy (how says what was changed)."""
     folder = Path(folder).resolve()
     log, figures = read_figures(folder)
     if log is None:
@@ -218,8 +297,10 @@ def imported(bench, crossing, folder):
     point = header.read_text().splitlines()[0].lstrip("* ") if header.is_file() else folder.name
     when = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc)
     failed = "bench failed" in log.read_text(errors="replace") or not figures
-    return {"bench": bench, "crossing": crossing,
-            "command": f"signoff sim {CONFIG} {bench} (run elsewhere, point {point})",
+    command = f"signoff sim {CONFIG} {bench} (run elsewhere, point {point})"
+    if how:
+        command += f", a stand-in: {how}"
+    return {"bench": bench, "crossing": crossing, "command": command, "standin": bool(how),
             "workers": None, "commit": None, "date": when.strftime("%Y-%m-%d %H:%M UTC"),
             "wall_s": None, "cpu_s": None, "exit": None,
             "fault": "the bench failed (its log)" if failed else None,
@@ -270,6 +351,12 @@ def render(results):
                  [[name, words, " ".join(f"``--at {key}={value}``" for key, value in at.items())
                    + f" at ``--corner {corner}``"] for name, (corner, at, words) in CROSSINGS.items()])
 
+    out += ["A deck (" + ", ".join(f"``{bench}``" for bench in sorted(DECKS)) + ") at a passive "
+            "crossing is a stand-in: signoff sim sets a parameter only where the deck's own text "
+            "uses it, and the decks leave rscale and cscale to the cells, so signoff sim runs the "
+            "deck at the crossing's corner, temperature and supply, and ngspice then runs a copy "
+            "of that netlist with its rscale and cscale lines set to the crossing's values. Its "
+            "figures come from that copy, outside the sign-off tool.", ""]
     out += ["Runs", "----", ""]
     lines = []
     for bench in benches:
@@ -280,7 +367,8 @@ def render(results):
             cost = (f"{entry['wall_s']:.0f} s wall, {entry['cpu_s']:.0f} CPU s"
                     if entry.get("wall_s") is not None else "")
             lines.append([bench, crossing, f"``{entry['command']}``", entry.get("commit") or "",
-                          entry["date"], cost, entry["fault"] or "ran"])
+                          entry["date"], cost,
+                          entry["fault"] or ("ran as a stand-in" if entry.get("standin") else "ran")])
     out += table(["Bench", "Crossing", "Command", "Commit", "Date", "Cost", "Outcome"], lines)
 
     out += ["Rows", "----", "",
@@ -303,7 +391,8 @@ def render(results):
                 cells.append("no value" + (" (run failed)" if entry["fault"] else ""))
                 continue
             value = worst(row, values)
-            cells.append(f"{value:.5g} {'met' if holds(row, value) else 'missed'}")
+            cells.append(f"{value:.5g} {'met' if holds(row, value) else 'missed'}"
+                         + (" (stand-in)" if entry.get("standin") else ""))
         lines.append([row["name"], f"``{row['figure']}``", limit_text(row), *cells])
     out += table(["Row", "Figure", "Limit", *names], lines)
 
@@ -336,12 +425,27 @@ def main():
                         help="ngspice processes at once; a command bench takes its workers")
     parser.add_argument("--loop-run", help="point folder of a loop run at slow_cold made elsewhere")
     parser.add_argument("--render", action="store_true", help="rewrite the table from the results file")
+    parser.add_argument("--standin", nargs=2, metavar=("BENCH", "CROSSING"),
+                        help="one deck at a passive crossing (a job of this script)")
+    parser.add_argument("--import-standin", nargs=4, metavar=("BENCH", "CROSSING", "FOLDER", "HOW"),
+                        help="record a point folder of a bench changed in a scratch copy, "
+                             "HOW saying what was changed, and rewrite the table")
     args = parser.parse_args()
     os.chdir(ROOT)
+    if args.standin:
+        standin(*args.standin)
+        return
     if unknown := sorted(set(args.benches) - set(BENCHES)) + sorted(set(args.crossings) - set(CROSSINGS)):
         sys.exit(f"unknown bench or crossing: {' '.join(unknown)}")
 
     results = load()
+    if args.import_standin:
+        bench, crossing, folder, how = args.import_standin
+        if bench not in BENCHES or crossing not in CROSSINGS:
+            sys.exit(f"unknown bench or crossing: {bench} {crossing}")
+        results[f"{crossing}/{bench}"] = imported(bench, crossing, folder, how)
+        save(results)
+        return
     if args.render:
         save(results)
         return
