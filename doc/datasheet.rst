@@ -169,7 +169,7 @@ sequencer, which is 4 cycles after ``rst_n`` rises.
      - Ends at
    * - start
      - ``hold`` high, band 1000. The bias settles (41 to 110 ns after a supply ramp in
-       the CI run of commit 7ff6bad, schematic).
+       the release run of commit 99c82fd, schematic).
      - 32
      - 0.13 us
    * - search
@@ -209,12 +209,13 @@ corner takes a band step after the close.
 
 .. include:: channel_figures.rst
 
-The table comes from ``python3 tools/channel_table.py --run build/signoff/bident``,
-which runs ``bident-model channels`` (the loop model with the Verilated logic, cold
-start on every channel, 10 us) on the parameter sets that the model bench fitted in the
-CI run of commit 7ff6bad. The lock times are those that the model bench printed in that
-run. The sets in ``tests/cases`` (fitted on the circuits of commit 844f996) give the
-same bands but one (band 7 for 6.0 GHz at tt, where the CI run's set gives 8), no band
+The table comes from ``python3 tools/channel_table.py --run
+build/signoff/bident-release``, which runs ``bident-model channels`` (the loop model with
+the Verilated logic, cold start on every channel, 10 us) on the parameter sets that the
+model bench fitted in the release run of commit 99c82fd (``signoff run signoff/bident.toml --release``).
+The lock times are those that the model bench printed in that run. The sets in
+``tests/cases`` (fitted on the circuits of commit 844f996) give the same bands but one
+(band 7 for 6.0 GHz at tt, where the release run's set gives 8), no band
 step, lock times of 1.66 to 2.61 us and peaks of 0.11 to 2.91 %.
 The logic bench reads the peak over the whole run after the close, and its CTRL write
 lands one reference cycle later, so its figures (``overshoot_cold_*`` in Control logic,
@@ -320,10 +321,9 @@ at up to three channels at tt and ss and up to five at ff. No case ends in
 
 .. include:: drift_figures.rst
 
-The tables come from ``python3 tools/drift_table.py --run build/signoff/bident`` on
-the ring bench's tables of the CI run of commit 7ff6bad (schematic, each corner's own
-supply). Rerun here with ``signoff sim signoff/bident.toml ring --corner tt`` (and ss
-and ff) on the same circuits, the bench wrote the same tables.
+The tables come from ``python3 tools/drift_table.py --run build/signoff/bident-release``
+on the ring bench's tables of the release run of commit 99c82fd (schematic, each corner's own supply),
+whose drift figures are those of the CI run of commit 7ff6bad before it.
 
 Limits at the crossings
 -----------------------
@@ -346,6 +346,9 @@ limits of the IP:
   (limit 15 %), a band spans 0.976 of a band step and a count (limit 1), and the ring
   moves 5.41 MHz/mV with the supply (limit 3), so a 35 mV droop there moves ``vi`` by
   more than a quarter of its window. The model fitted there locks every channel.
+- At slow devices, -40 C and 0.665 V the transistor loop settles the tail of a phase
+  step faster than the model (``model_agreement`` 27.3 % against 20 %, schematic
+  against model), while the two agree on the bandwidth within 3 %.
 - The jitter estimate's kick linearity reads 12.35 % at slow devices with the passives
   at 0.8 (limit 10 %), where the estimate itself is 0.95 ps against 4 ps.
 
@@ -355,13 +358,14 @@ eight channels at every crossing, within 1.76 to 2.65 us.
 Power
 -----
 
-The power row reads 3.55 mW at 7 GHz at tt (loop bench, schematic, CI run of commit
-7ff6bad), against 20 mW. The breakdown by block below comes from the same loop bench's
-settled deck at tt (band 10, trim 3, 7 GHz, started in lock), with every block of
-``pll`` put on a supply source of its own and the supply current averaged over 8
-reference cycles after 2. It was made with ``python3 tools/power_blocks.py
-build/signoff/bident/spec/loop/tt`` on that run (schematic, 320 CPU seconds), and its
-blocks add up to the same 3.55 mW.
+The power row reads 3.55 mW at 7 GHz at tt (loop bench, schematic, the release run of
+commit 99c82fd), against 20 mW; the loop bench read 3.38 mW at ss and 4.13 mW at ff in
+the same run, and 3.30 mW at slow devices, -40 C and 0.665 V (the crossings). The
+breakdown by block below comes from the same loop bench's settled deck at tt (band 10,
+trim 3, 7 GHz, started in lock), with every block of ``pll`` put on a supply source of
+its own and the supply current averaged over 8 reference cycles after 2. It was made
+with ``python3 tools/power_blocks.py build/signoff/bident-release/spec/loop/tt`` on that
+run (schematic), and its blocks add up to the same 3.55 mW.
 
 .. include:: power_figures.rst
 
@@ -393,12 +397,30 @@ row that held at 0.15 fF was missed at 0.30 fF.
 .. include:: datasheet_figures.rst
 
 The table comes from ``python3 tools/datasheet_table.py --values
-build/signoff/bident/spec/values.csv --run-name "the CI run of commit 7ff6bad"``. That
-run ended ``SIGNOFF PASS`` (58 of 58 rows, both planted faults caught). The parts of the
-specification that were not built yet then stood in the pending list: the crossings,
-two planted circuit faults, the CI time against its 30-minute aim, the settled offset at
-ss against the model, the proportional pump's short pulse at 125 C, and the leakage
-deck's stand-in for the bias.
+build/signoff/bident-release/spec/values.csv --run-name "the release run of commit
+99c82fd"``. That run is ``signoff run signoff/bident.toml --release --out
+build/signoff/bident-release``, run once on commit 99c82fd, whose circuits, benches,
+model and logic are those of the release. It printed these verdicts (its notes and the
+reasons of the N/A lines left out here):
+
+.. code-block:: text
+
+   signoff 1.6c: bident (models, asap7); logs in build/signoff/bident-release
+   N/A   logic, liberty, reference, arcs: no Liberty is given, and [[spec]] rows judge the model
+   N/A   rebuilt      no [[rebuilt]] view is listed
+   PASS  lock         2 of 2 items passed, 0 s
+   PASS  spec         60 of 60 items passed, 3381 s
+   N/A   goals        no [[goal]] has a bound
+   PASS  faults       4 of 4 items passed, 588 s
+   SIGNOFF PASS bident: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+Its notes say that every analog block was simulated from its SPICE netlist with no
+layout extracted, that the stretch row ``jitter_stretch`` is met (0.74 to 0.88 ps
+against 3 ps), and which rows are judged at one corner or by the project's own
+commands. The sign-off judges the specification's rows and the project's own rows of
+the configuration; the project's own items of the pending list lie outside it. At the
+release they are ``ci_time`` and ``settled_offset_ss`` (each with three recorded
+attempts, in Rows left open) and ``deck_passives``, a tool row on the crossings.
 
 Plots
 -----
@@ -407,16 +429,16 @@ Plots
    :width: 80 %
 
    Tuning curves: the model's fitted tables, seven ``vi`` points a band at tt 25 C, ss
-   125 C and ff -40 C, from the model bench of the clean-clone run of commit f72f172,
-   before the quiet bias (model fitted to schematic runs). The grey band is the
-   specified range and the dotted lines the ``vi`` window at each corner.
+   125 C and ff -40 C, from the model bench of the release run of commit 99c82fd
+   (model fitted to schematic runs). The grey band is the specified range and the
+   dotted lines the ``vi`` window at each corner.
 
 .. figure:: plots/lock.png
    :width: 80 %
 
    Lock transient at 7 GHz from a 100 ps phase step: the loop bench on the schematic at
    tt, ss and ff, and the model started from the same state, in the same run of commit
-   f72f172.
+   99c82fd.
 
 .. figure:: plots/bandwidth.png
    :width: 80 %
@@ -429,7 +451,7 @@ Plots
    :width: 80 %
 
    The ring's impulse sensitivity Gamma at the 7 GHz operating point, from the jitter
-   bench of the CI run of commit 7ff6bad at tt (schematic kicks), drawn by
+   bench of the release run of commit 99c82fd at tt (schematic kicks), drawn by
    ``tools/plot_jitter.py``.
 
 .. figure:: plots/phase_noise.png

@@ -284,6 +284,7 @@ in the fix column are from schematic runs named there.
        integral current predicts about the run's static error (within 35 %), and the
        model comparison includes ``vi``.
      - Loop bench at tt, ss and ff, and ``model_agreement``.
+
 Review of the corners landing
 -----------------------------
 

@@ -52,6 +52,16 @@ Bench faults
 - ``wrdata`` prints 8 significant digits by default, so time points that ngspice places
   within femtoseconds at breakpoints came out equal, and the measurement refused the
   file. The run folders set ``numdgt`` to 15.
+- The first Ip/Isrc check held the proportional pump's up switch on in DC. The up
+  source is set by a replica loop that only works while up pulses, so it ran away to
+  5.6 mA and the ratio read 8 instead of 0.2. The check now reads the down sink, which
+  mirrors ``itrk`` directly (0.18 to 0.21 at tt).
+- The first loop run set the reference source 100 ps ahead of ``fb``, and the phase
+  error at the detector read 85.8 ps, because the source's own edge and the kit driver
+  add 14 ps. The bench now measures the driver's delay into a spare detector and
+  subtracts it, and the step reads 100.0 ps.
+- Run together under load, one ring-bench corner did not finish within the default 30
+  minutes. The ring and loop benches now allow 100 minutes.
 
 Detector overlap spread
 -----------------------
@@ -93,16 +103,6 @@ Restorer settling
 With a 10 Mohm feedback resistor, the restorer's bias moved only 20 mV/ns after a step,
 which gave a wrong duty cycle and a ``div2`` miscount at ss and 14 GHz for the first
 10 ns. The resistor is 3 Mohm now, and the bias settles within 10 ns.
-- The first Ip/Isrc check held the proportional pump's up switch on in DC. The up
-  source is set by a replica loop that only works while up pulses, so it ran away to
-  5.6 mA and the ratio read 8 instead of 0.2. The check now reads the down sink, which
-  mirrors ``itrk`` directly (0.18 to 0.21 at tt).
-- The first loop run set the reference source 100 ps ahead of ``fb``, and the phase
-  error at the detector read 85.8 ps, because the source's own edge and the kit driver
-  add 14 ps. The bench now measures the driver's delay into a spare detector and
-  subtracts it, and the step reads 100.0 ps.
-- Run together under load, one ring-bench corner did not finish within the default 30
-  minutes. The ring and loop benches now allow 100 minutes.
 
 Reference current that followed the supply and the temperature
 ----------------------------------------------------------------
@@ -1158,7 +1158,7 @@ Misses at the crossings
 -----------------------
 
 The runs of ``make crossings`` (the document on the crossings names each run) met every
-row at fast devices, 125 C and 0.665 V, and missed seven rows at the other three
+row at fast devices, 125 C and 0.665 V, and missed eight rows at the other three
 crossings. None of them moved a channel out of lock in the model bench, which locks all
 eight channels at every crossing (at fast_rc_high in a stand-in run, last item). None
 was fixed in this landing, since each fix is a circuit or logic change that every bench
@@ -1172,6 +1172,14 @@ crossings).
   125 C, and the cold ring's gain in those bands is higher. Peaking there is 0.64 and
   0.54 dB against 2 dB, so the loop stays well damped; a fix would give the trim table a
   temperature term, which the logic does not have.
+- ``model_agreement`` at slow_cold: 27.3 % against 20 % in the transistor loop bench.
+  The step's error fell to half at 12.5 ns on transistors and 12.9 ns in the model, so
+  the bandwidth agrees, but to a tenth at 41.4 against 52.2 ns: the loop's slow tail
+  (the integral path and the static offset) settles faster on transistors than in the
+  model. Its cause was not isolated. The model's figures at slow_cold therefore hold for
+  the loop's bandwidth and less for its last few picoseconds of settling; the lock time
+  (5 ps and 100 ppm) falls in that tail, so the model's 2.652 us there may be long
+  rather than short.
 - ``reset_overlap_min`` at slow_cold: 14.96 ps against 15 ps, and ``reset_overlap_max``
   at slow devices with the low resistor and capacitor spread: 27.3 ps against 25 ps
   (a stand-in run, below). The detector's set delay is a capacitor that follows

@@ -46,7 +46,8 @@ the four faults (design review S4), is the one the bench times are held to.
 
 Best figure: 0.68 ps at the end of the settled run at ss against the model's 0.07 ps, and
 still moving toward about 0.45 ps, so some 0.4 ps apart (clean-clone runs of commits
-844f996, f72f172 and 7ff6bad, schematic). ``settled_drift`` is met there (0.014 mV over
+844f996, f72f172 and 7ff6bad, schematic). With the proportional pump's source in units
+(commit 2d0d399) the release run of commit 99c82fd read 0.72 ps from the model's 0.08 ps. ``settled_drift`` is met there (0.014 mV over
 the 20 cycles), and the offsets agree within 0.05 ps at tt and ff.
 
 Attempts (failure notes: settled loop away from the model's state, settled run drifting on the

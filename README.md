@@ -204,7 +204,9 @@ Other targets: `make ring`, `make model-bench` and `make logic` (one bench at tt
 `make logic-layout` (the logic through the OpenROAD flow into `build/flow`, and the
 layout plot), `make crossings` (each block's shortest bench and the model at the
 specification's crossings, and the loop at slow devices, -40 C and 0.665 V, into
-`doc/crossings_figures.rst`; not part of CI), `make jitter-check` (the jitter estimate against a transient of the
+`doc/crossings_figures.rst`, which `doc/crossings.rst` includes with the runs' account
+and every miss; not part of CI; a deck at a passive crossing runs as a stand-in, since
+`signoff sim` sets no passive on a deck), `make jitter-check` (the jitter estimate against a transient of the
 free-running ring with seeded noise currents, after a jitter run at tt) and `make plots`.
 
 `tools/setup.sh` (run by every target) installs CMake, a C++ compiler, Python 3,
