@@ -390,9 +390,18 @@ and logic (the Verilated logic around the model, and Icarus), routed layout (the
 through the OpenROAD flow, extracted by OpenRCX) and ISF estimate (the jitter bench's
 estimate from the ring's simulated ISF, ``.noise`` spectra with BSIM-CMG's default
 noise parameters, and the loop equation). Nothing analog is drawn, so the layout step
-runs every bench again with the wire loads doubled. Its last table (Wire loads doubled) pairs
-the clean-clone run of commit de5a242 with a doubled-wire run of commit ed02715, and no
-row that held at 0.15 fF was missed at 0.30 fF.
+runs every bench again with the wire loads doubled. Its table (Wire loads doubled) pairs
+the clean-clone CI run of commit cf6c2b1 with a doubled-wire run of the same commit, whose
+circuits are those of the release run. At 0.30 fF three of our own rows are missed that
+hold at 0.15 fF, and the datasheet states these figures as the limit of that margin:
+``int_pump_pulse`` at 125 C reads 12.92, 13.41 and 12.51 aC at tt, ss and ff against
+12 aC, ``int_pump_net_charge`` 1.07 ps at ss against 1 ps, and ``isf_linearity`` 12.65 %
+at tt against 10 % (failure notes, misses with doubled wire loads). That run ended
+``SIGNOFF FAIL`` with spec 57 of 60 items and faults 3 of 4: the planted fault
+``cp_int_up_phases`` has no passing ``int_pump_pulse`` to break there. Every row of the
+specification's limits file holds at 0.30 fF in that run: ``static_phase_error`` reads
+at most 7.04 ps, the reset overlap 19.76 to 19.94 ps, ``ref_spur`` at most -48.95 dBc and
+``model_agreement`` at most 16.22 %.
 
 .. include:: datasheet_figures.rst
 

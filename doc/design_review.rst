@@ -348,8 +348,8 @@ README.
        made less sensitive to wire load.
      - The pfd rows at tt, ss and ff in the sign-off run, and the same rows with every
        wire load doubled (``make wire-loads``, Wire loads doubled): in the doubled-wire
-       run of commit ed02715 the overlap reads 19.8 to 19.9 ps and the detector offset
-       at most 0.12 ps at tt, ss and ff (schematic).
+       run of commit cf6c2b1 the overlap reads 19.76 to 19.94 ps and the detector
+       offset at most 0.113 ps at tt, ss and ff (schematic).
    * - P5
      - Every tuning deck held the bias gate with a 1 uF capacitor, so the supply figure,
        the range and the fit were measured on a circuit that is not the product.
@@ -549,7 +549,10 @@ at both temperature ends and the model-row fault.
        ``signoff sim`` runs of the ``cp`` deck on the schematic (commit 7a2df51, the
        circuits of the release) ``prop_pulse_pct`` read 6.7, 12.2 and 10.5 % at tt,
        ss and ff at -40 C and 7.4, 13.8 and 7.5 % at 125 C, and ``int_pulse_ac`` at
-       most 10.97 aC (ff, 125 C).
+       most 10.97 aC (ff, 125 C). With every wire load doubled (doubled-wire run of
+       commit cf6c2b1) ``prop_pulse_pct`` reads at most 15.1 % but ``int_pulse_ac``
+       12.51 to 13.41 aC at 125 C, over the 12 aC of our own row (failure notes,
+       misses with doubled wire loads).
      - The ``cp`` deck at -40 and 125 C in every CI run (``prop_pump_pulse`` and
        ``int_pump_pulse``), and the planted fault ``cp_int_up_phases``.
    * - S4
@@ -558,9 +561,12 @@ at both temperature ends and the model-row fault.
      - Moderate
      - No fault reruns the loop, model or ``pfdcp`` bench. A jitter instance
        needs one kick transient for the ring's nodes, one for the linearity kicks and
-       a few ``.noise`` points, and took 136 to 195 CPU seconds in the clean-clone
-       run of commit 7ff6bad, where a loop instance took 33 CPU minutes of ngspice. It
-       has its own time-out of 40 minutes. That run took 50.0 minutes.
+       a few ``.noise`` points, and took 137 to 202 CPU seconds in the clean-clone
+       run of commit cf6c2b1, where a loop instance took 31 CPU minutes of ngspice. It
+       has its own time-out of 40 minutes. That run took 51.5 minutes on 8 cores, the
+       four planted faults 7.9 of them after the benches' 42.4. At the ratio of commit
+       fe767c8's two machines (74.5 against 42.3 minutes) that is about 91 minutes on
+       the slower machine, an estimate under the 95 minutes: no run was made there.
      - The bench times that ``.ci/run`` prints, and ``ci_time`` in the pending list.
    * - S5
      - ``signoff/pending`` named a branch that no clone has.

@@ -1220,3 +1220,48 @@ crossings).
   tool row), so the ``pfd``, ``cp``, ``div`` and ``leak`` decks at the two passive
   crossings ran as ngspice on a copy of the netlist that ``signoff sim`` wrote, with its
   ``rscale`` and ``cscale`` lines set to the crossing's values.
+
+Misses with doubled wire loads
+------------------------------
+
+The doubled-wire run of commit cf6c2b1 (``signoff run signoff/bident.toml -D wire=2``,
+schematic, 0.30 fF on every local net) missed three of our own rows that the clean-clone
+CI run of the same commit met at the specified 0.15 fF. The document on doubled wire
+loads lists every figure of both runs. That run ended ``SIGNOFF FAIL``: spec 57 of 60
+items, and faults 3 of 4, since the planted fault ``cp_int_up_phases`` has no passing
+``int_pump_pulse`` to break at 0.30 fF and signoff reports that it can catch nothing
+there.
+
+- ``int_pump_pulse`` at 125 C: 12.92, 13.41 and 12.51 aC at tt, ss and ff against 12 aC
+  (9.93, 10.67 and 10.97 aC at 0.15 fF). At -40 C it reads 7.72, 10.87 and 7.14 aC, met.
+- ``int_pump_net_charge`` at ss: 1.07 ps against 1 ps (0.61 ps at 0.15 fF). It reads
+  0.58 and 0.86 ps at tt and ff, met.
+- ``isf_linearity`` at tt: 12.65 % against 10 % (7.33 % at 0.15 fF). It reads 6.33 and
+  7.14 % at ss and ff, met.
+
+Cause of the two pump misses, read from the circuit and from the way the rows moved, not
+separated by a run of its own: ``cp_int`` nets its charge at short and coincident pulses
+from the timing of each switch pair's two gates. The output gate of a pair is driven
+through two inverters and the dummy gate through a pass gate and one inverter, with fins
+chosen at 0.15 fF so that the two cross within 0.7 ps. Every one of those nets carries the
+wire load, but the paths drive it through different devices, so doubling the load delays
+them by different amounts and the crossing moves. The rows that depend on that crossing
+all moved the same way (``int_pump_zero`` by 0.29 to 0.40 ps, ``int_pump_net_charge`` by
+0.34 to 0.52 ps, ``int_pump_pulse`` by 1.5 to 3.7 aC), while the rows of the pump's
+currents did not (``int_pump_match`` by at most 0.04 points). What this costs a user is
+static phase error: 12 aC a cycle is about 1 ps of it at mid trim, and
+``static_phase_error`` reads 5.99, 3.49 and 7.04 ps at tt, ss and ff with doubled wire
+loads against the specification's 15 ps, so no row of the specification moves out.
+
+Fix, not made in this release: size the two gate paths of each pair so that their delays
+grow alike with load (the same drive into the same load at each stage), and judge the
+crossing at both wire loads in the ``cp`` deck. Any such change moves the charge at 0.15 fF as well and needs every pump,
+``pfdcp``, model and loop figure again; the release keeps the circuit of commit cf6c2b1,
+and the datasheet states the doubled-wire figures as the limit of that margin.
+
+``isf_linearity``: its cause was not looked into. The row compares the edge shifts of
+kicks at half and twice the jitter bench's 1 fC with the line through the nominal ones;
+it read 3.0 to 12.4 % over the crossings, and with doubled wire loads it moved by 5.3
+points at tt and by at most 1.1 at ss and ff. The jitter estimate that it guards reads
+0.861 ps at tt with doubled wire loads (0.862 ps at 0.15 fF) against the specification's
+4 ps.

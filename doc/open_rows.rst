@@ -11,8 +11,12 @@ design review Q3 on the settled run.
 ---------------------------------------------
 
 Best figure: the clean-clone run of commit 8e0646f took 18.5 minutes, before the benches
-grew to serve the later rows. The final figure is in the pending list beside this
-analysis (the clean-clone run of the release, with its bench times).
+grew to serve the later rows. The final figure is that of the clean-clone run of commit
+cf6c2b1 with an empty HOME (``.ci/run``, 25 December 2026): 51.5 minutes on this machine
+of 8 cores, of which the benches took 42.4 minutes from the first start to the last end
+and the four planted faults 7.9 minutes after them, with 315 CPU minutes of ngspice
+(loop 93, ``pfdcp`` 66, ring 55, model 43). A loop instance took 31 CPU minutes. The
+pending list carries the same figures.
 
 Attempts (failure notes, CI time):
 
@@ -31,7 +35,7 @@ Attempts (failure notes, CI time):
    minutes).
 
 Analysis: eight cores need the benches' ngspice CPU time divided by eight however the runs
-are placed, some 37 minutes for the 299 CPU minutes of commit 7ff6bad, before the flow,
+are placed, some 39 minutes for the 315 CPU minutes of commit cf6c2b1, before the flow,
 the unit tests and the planted faults. The largest parts are fixed by the rows they
 serve: the loop's step run of 50 cycles (the lock rows read the last 20 after 30 to
 settle), its settled run of 20 cycles (``settled_drift``), 16 seeds at three ``vi`` points
@@ -39,7 +43,11 @@ and two channels (``static_phase_error``), and a table of every band at every co
 temperature point (range, overlap and the model's fit). Under 30 minutes would take
 about a quarter of that simulation away, and with it the rows it serves. The release's
 own limit, that CI lands within 120 minutes on the slower machine and under 95 there with
-the four faults (design review S4), is the one the bench times are held to.
+the four faults (design review S4), is the one the bench times are held to. On the slower
+machine commit fe767c8 took 74.5 minutes against 42.3 on a faster one, a ratio of 1.76,
+which puts the 51.5 minutes of commit cf6c2b1 at about 91 minutes there. That is an
+estimate from the ratio: no run of the release was made on the slower machine, and the
+estimate leaves 4 minutes to the 95.
 
 ``settled_offset_ss``: the settled offset at ss within 0.3 ps of the model's
 ------------------------------------------------------------------------------
@@ -47,8 +55,10 @@ the four faults (design review S4), is the one the bench times are held to.
 Best figure: 0.68 ps at the end of the settled run at ss against the model's 0.07 ps, and
 still moving toward about 0.45 ps, so some 0.4 ps apart (clean-clone runs of commits
 844f996, f72f172 and 7ff6bad, schematic). With the proportional pump's source in units
-(commit 2d0d399) the release run of commit 99c82fd read 0.72 ps from the model's 0.08 ps. ``settled_drift`` is met there (0.014 mV over
-the 20 cycles), and the offsets agree within 0.05 ps at tt and ff.
+(commit 2d0d399) the release run of commit 99c82fd read 0.72 ps from the model's 0.08 ps,
+and the clean-clone run of commit cf6c2b1 read 0.715 ps from 0.076 ps. ``settled_drift``
+is met in both (0.017 mV over the 20 cycles), and the offsets agree within 0.05 ps at tt
+and ff (0.01 against -0.03 ps and -0.09 against -0.06 ps in the run of commit cf6c2b1).
 
 Attempts (failure notes: settled loop away from the model's state, settled run drifting on the
 loop deck's numerics, and settled run on the paced loop deck):

@@ -35,10 +35,10 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit 7ff6bad with an empty HOME, which took 50.0 minutes on 8 cores: `SIGNOFF PASS`
-(58 of 58 spec items, both planted faults caught), unit tests 109 of 109. The
-verdict judges only the rows and faults configured so far; the parts of the
-specification not built yet stand in `signoff/pending`. The ring, pump, detector,
+commit cf6c2b1 with an empty HOME, which took 51.5 minutes on 8 cores: `SIGNOFF PASS`
+(60 of 60 spec items, all four planted faults caught), unit tests 113 of 113. The
+verdict judges the rows and faults configured in `signoff/bident.toml`; what is not
+met yet stands in `signoff/pending`. The ring, pump, detector,
 divider, leakage, window comparator and loop figures are schematic simulations in ngspice
 (no analog layout exists); the lock time and bandwidth figures come from the loop model
 fitted in the same run; the jitter figures are estimates of the jitter bench from the
@@ -52,20 +52,20 @@ that run's `values.csv`. A missed figure is marked.
 |---|---|---|---|
 | range_low | at most 3.5 GHz | tt -40: 1.757; tt 125: 2.617; ss -40: 1.613; ss 125: 2.242; ff -40: 1.958; ff 125: 3.071 | schematic, ring bench |
 | range_high | at least 7.0 GHz | tt -40: 8.9; tt 125: 8.843; ss -40: 7.895; ss 125: 7.703; ff -40: 10.1; ff 125: 10.09 | schematic, ring bench |
-| band_overlap | at least 15 % | tt -40: 55.6; tt 125: 41.94; ss -40: 48.04; ss 125: 34.64; ff -40: 60.96; ff 125: 47.64 | schematic, ring bench |
-| static_phase_error | at most 15 ps | tt: 5.567; ss: 3.549; ff: 6.947 | schematic, pfdcp bench |
+| band_overlap | at least 15 % | tt -40: 55.6; tt 125: 41.94; ss -40: 48.23; ss 125: 34.64; ff -40: 60.96; ff 125: 47.64 | schematic, ring bench |
+| static_phase_error | at most 15 ps | tt: 5.739; ss: 3.569; ff: 7.149 | schematic, pfdcp bench |
 | lock_time | at most 3.0 us | tt: 2.084; ss: 2.616; ff: 1.704 | model, model bench |
 | bandwidth_min | at least 6 MHz | tt: 7.877; ss: 6.461; ff: 8.523 | model, model bench |
-| bandwidth_max | at most 12 MHz | tt: 9.188; ss: 9.069; ff: 10.48 | model, model bench |
-| peaking | at most 2 dB | tt: 1.011; ss: 0.7468; ff: 1.504 | model, model bench |
-| jitter | at most 4 ps | tt: 0.861; ss: 0.7403; ff: 0.8762 | ISF estimate, jitter bench |
-| jitter_stretch | at most 3 ps (stretch) | tt: 0.861; ss: 0.7403; ff: 0.8762 | ISF estimate, jitter bench |
-| lock_typical | at most 5 ps | tt: 0.395 | schematic, loop bench |
-| lock_corners | at most 5 ps | tt: 0.395; ss: 0.335; ff: 2.897 | schematic, loop bench |
+| bandwidth_max | at most 12 MHz | tt: 9.188; ss: 9.07; ff: 10.48 | model, model bench |
+| peaking | at most 2 dB | tt: 1.011; ss: 0.7489; ff: 1.507 | model, model bench |
+| jitter | at most 4 ps | tt: 0.8618; ss: 0.7415; ff: 0.8772 | ISF estimate, jitter bench |
+| jitter_stretch | at most 3 ps (stretch) | tt: 0.8618; ss: 0.7415; ff: 0.8772 | ISF estimate, jitter bench |
+| lock_typical | at most 5 ps | tt: 0.465 | schematic, loop bench |
+| lock_corners | at most 5 ps | tt: 0.465; ss: 0.491; ff: 2.731 | schematic, loop bench |
 | lock_step | at least 80 ps | tt: 99.5; ss: 99.79; ff: 99.27 | schematic, loop bench |
-| ref_spur | at most -35 dBc | tt: -63.78; ss: -55.08; ff: -68.73 | schematic, loop bench |
+| ref_spur | at most -35 dBc | tt: -58.58; ss: -49.71; ff: -61.21 | schematic, loop bench |
 | power | at most 20 mW | tt: 3.554 | schematic, loop bench |
-| model_agreement | at most 20 % | tt: 3.36; ss: 9.36; ff: 9.2 | schematic, loop bench |
+| model_agreement | at most 20 % | tt: 4.36; ss: 12.01; ff: 8.65 | schematic against model, loop bench |
 | logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
 | logic_cases | at least 10 | tt: 124 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
@@ -82,55 +82,57 @@ that run's `values.csv`. A missed figure is marked.
 | detector_gain_lag | at least 25 ps | tt: 30.11; ss: 30.53; ff: 30 | schematic, pfd bench |
 | detector_gain_lag_max | at most 40 ps | tt: 30.11; ss: 30.53; ff: 30 | schematic, pfd bench |
 | detector_hold | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, pfd bench |
-| prop_pump_match | at most 12 % | tt: 1.232; ss: 6.049; ff: 0.8067 | schematic, cp bench |
-| int_pump_match | at most 12 % | tt: 3.477; ss: 7.787; ff: 0.9578 | schematic, cp bench |
-| int_pump_hold | at most 0.1 uA | tt: 0.0004324; ss: 0.0009736; ff: 0.000435 | schematic, cp bench |
-| prop_pump_pulse | at most 20 % | tt: 10.18; ss: 15.64; ff: 13.33 | schematic, cp bench |
-| int_pump_pulse | at most 12 aC | tt: 5.365; ss: 10.87; ff: 5.74 | schematic, cp bench |
-| int_pump_zero | at most 3 ps | tt: 0.343; ss: 0.638; ff: 0.759 | schematic, pfdcp bench |
-| int_pump_net_charge | at most 1 ps | tt: 0.247; ss: 0.622; ff: 0.339 | schematic, pfdcp bench |
+| prop_pump_match | at most 12 % | tt: 1.135; ss: 6.358; ff: 0.4567 | schematic, cp bench |
+| int_pump_match | at most 12 % | tt: 3.477; ss: 7.787; ff: 0.9573 | schematic, cp bench |
+| int_pump_hold | at most 0.1 uA | tt: 0.0004327; ss: 0.0009726; ff: 0.0004351 | schematic, cp bench |
+| prop_pump_pulse | at most 20 % | tt -40: 6.685; tt 125: 7.412; ss -40: 12.16; ss 125: 13.77; ff -40: 10.54; ff 125: 7.458 | schematic, cp bench |
+| int_pump_pulse | at most 12 aC | tt -40: 5.272; tt 125: 9.926; ss -40: 7.215; ss 125: 10.67; ff -40: 5.69; ff 125: 10.97 | schematic, cp bench |
+| int_pump_zero | at most 3 ps | tt: 0.387; ss: 0.632; ff: 0.624 | schematic, pfdcp bench |
+| int_pump_net_charge | at most 1 ps | tt: 0.235; ss: 0.612; ff: 0.34 | schematic, pfdcp bench |
 | restorer_duty | at most 5 % | tt: 1.229; ss: 1.395; ff: 1.633 | schematic, div bench |
 | div2_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
 | divm_count | at least 1 | tt: 1; ss: 1; ff: 1 | schematic, div bench |
-| int_pump_leak | at most 1 ps | tt -40: 0.0401; tt 125: 0.1512; ss -40: 0.03985; ss 125: 0.16; ff -40: 0.04096; ff 125: 0.1748 | schematic, leak bench |
+| int_pump_leak | at most 1 ps | tt -40: 0.04007; tt 125: 0.1512; ss -40: 0.03983; ss 125: 0.1602; ff -40: 0.04097; ff 125: 0.1748 | schematic, leak bench |
 | range_margin_low | at least 5 % | tt -40: 49.8; tt 125: 25.23; ss -40: 53.9; ss 125: 35.94; ff -40: 44.05; ff 125: 12.27 | schematic, ring bench |
 | range_margin_high | at least 5 % | tt -40: 27.14; tt 125: 26.33; ss -40: 12.78; ss 125: 10.04; ff -40: 44.25; ff 125: 44.17 | schematic, ring bench |
-| band_span | at least 1.0 | tt -40: 1.554; tt 125: 1.194; ss -40: 1.347; ss 125: 1.065; ff -40: 1.738; ff 125: 1.315 | schematic, ring bench |
-| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.258; tt 125: 1.059; ss -40: 0.567; ss 125: 2.565; ff -40: 0.774; ff 125: 0.112 | schematic, ring bench |
-| bandwidth_equation | at most 15 % | tt: 9.647; ss: 9.79; ff: 10.41 | model, model bench |
+| band_span | at least 1.0 | tt -40: 1.554; tt 125: 1.194; ss -40: 1.347; ss 125: 1.065; ff -40: 1.737; ff 125: 1.315 | schematic, ring bench |
+| supply_sensitivity | at most 3 MHz/mV | tt -40: 0.258; tt 125: 1.059; ss -40: 0.566; ss 125: 2.565; ff -40: 0.777; ff 125: 0.139 | schematic, ring bench |
+| bandwidth_equation | at most 15 % | tt: 9.509; ss: 9.595; ff: 10.43 | model, model bench |
 | viwin_low_error | at most 25 mV | tt -40: 4.694; tt 125: 4.68; ss -40: 14.69; ss 125: 14.57; ff -40: 12.8; ff 125: 14.55 | schematic, viwin bench |
 | viwin_high_error | at most 25 mV | tt -40: 7.305; tt 125: 9.18; ss -40: 17.18; ss 125: 19.05; ff -40: 13.56; ff 125: 15.94 | schematic, viwin bench |
 | viwin_low_offset | at most 15 mV | tt -40: 4.749; tt 125: 4.75; ss -40: 4.749; ss 125: 4.625; ff -40: 4.749; ff 125: 4.749 | schematic, viwin bench |
 | viwin_high_offset | at most 15 mV | tt -40: 7.124; tt 125: 8.998; ss -40: 7.124; ss 125: 8.998; ff -40: 7.123; ff 125: 8.997 | schematic, viwin bench |
 | viwin_vlow_margin | at least 5 mV | tt -40: 37.17; tt 125: 35.42; ss -40: 35.16; ss 125: 33.41; ff -40: 39.31; ff 125: 37.55 | schematic, viwin bench |
 | viwin_decision | at most 4000 ps | tt -40: 91.2; tt 125: 112.6; ss -40: 109.3; ss 125: 144.1; ff -40: 74.9; ff 125: 92.7 | schematic, viwin bench |
-| settled_drift | at most 0.05 mV | tt: 0.007; ss: 0.014; ff: 0.007 | schematic, loop bench |
+| settled_drift | at most 0.05 mV | tt: 0.005; ss: 0.017; ff: 0.008 | schematic, loop bench |
 | vr_noise_1mhz | at most 0.1 nA/rtHz | tt: 0.04839; ss: 0.03658; ff: 0.07049 | schematic, jitter bench |
 | vr_noise_10mhz | at most 0.1 nA/rtHz | tt: 0.01962; ss: 0.0192; ff: 0.02098 | schematic, jitter bench |
+| vr_sources_jitter | at most 1.5 ps | tt: 0.4789; ss: 0.3519; ff: 0.5157 | ISF estimate, jitter bench |
+| jitter_bandwidth | at least 6 MHz and at most 12 MHz | tt: 7.47; ss: 8.452; ff: 8.635 | model, jitter bench |
 | bias_start | at most 128 ns | tt: 67.76; ss: 110; ff: 41.25 | schematic, jitter bench |
-| isf_linearity | at most 10 % | tt: 7.25; ss: 5.75; ff: 8.19 | schematic, jitter bench |
+| isf_linearity | at most 10 % | tt: 7.33; ss: 5.75; ff: 8.2 | schematic, jitter bench |
 
 The transistor loop at 7 GHz ran band 10 at tt, 13 at ss and 8 at ff, each at the trim
 that the logic's table gives for its band (3, 7 and 3), from a 100 ps phase step with
-`vi` 2 mV below its open-loop point. `vi` moved back at 9.06, 8.81 and 8.56 mV/us
-against 8.83, 8.58 and 8.63 mV/us that the integral pump's current predicts about the
+`vi` 2 mV below its open-loop point. `vi` moved back at 9.30, 9.38 and 8.76 mV/us
+against 9.08, 9.18 and 8.84 mV/us that the integral pump's current predicts about the
 run's static error, and the power at tt was 3.55 mW (same run). `ref_spur` and
 `settled_drift` are read from a run of 20 reference cycles started from the model's
-settled `vi` and phase offset (-0.04, 0.07 and -0.07 ps), which ended at -0.03, 0.68 and -0.10
-ps. Beside the spur, the long step run read -58.6, -66.0 and -46.7 dBc, the
-model's settled state predicts -75.5, -54.3 and -85.8 dBc, and the `pfdcp` bench
-predicts -45.3, -45.8 and -57.2 dBc from the proportional pump's charge at its worst
+settled `vi` and phase offset (-0.03, 0.08 and -0.06 ps), which ended at 0.01, 0.72 and -0.09
+ps. Beside the spur, the long step run read -56.7, -66.0 and -46.0 dBc, the
+model's settled state predicts -60.7, -49.1 and -63.8 dBc, and the `pfdcp` bench
+predicts -43.8, -42.8 and -53.1 dBc from the proportional pump's charge at its worst
 mismatched offset over both channels. `static_phase_error` is the worst of 16 seeds of
 threshold mismatch at three `vi` points, at the 3.5 GHz channel (band 1, 2 and 1) and
 the 7.0 GHz channel. Without mismatch the offset at which the integral pump nets no
-charge is -0.34, -0.64 and -0.76 ps at 3.5 GHz and -0.29, -0.56 and 0.26 ps at 7 GHz,
-where the fitted model gives -0.35, -0.43 and -0.15 ps and -0.04, 0.07 and -0.06 ps.
+charge is -0.39, -0.63 and -0.62 ps at 3.5 GHz and -0.22, -0.54 and 0.16 ps at 7 GHz,
+where the fitted model gives -0.34, -0.41 and -0.14 ps and -0.03, 0.07 and -0.06 ps.
 The plots in `doc/plots` are `tuning.png` (the model's fitted tuning tables, seven `vi`
-points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the clean-clone
-run of commit f72f172, before the quiet bias), `lock.png` (loop bench at tt, ss and ff in
-that run, with the model started from the same state), `bandwidth.png` (the model on the
-parameter sets in `tests/cases`, trimmed and at trim 3), `gamma.png` and
-`phase_noise.png` (the jitter bench of the run above at tt and at ff, its worst corner,
+points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the release run
+of commit 99c82fd, whose circuits are those of commit cf6c2b1), `lock.png` (loop bench at
+tt, ss and ff in that run, with the model started from the same state), `bandwidth.png`
+(the model on the parameter sets in `tests/cases`, trimmed and at trim 3), `gamma.png` and
+`phase_noise.png` (the jitter bench of the release run at tt and at ff, its worst corner,
 by `tools/plot_jitter.py`) and `logic_layout.png` (the routed logic of
 `make logic-layout` on the logic of commit 383544d, with the S1 and S7 repairs). The
 parameter sets in `tests/cases` were fitted by `signoff sim` runs of the model bench at
@@ -138,8 +140,11 @@ tt, ss and ff on the circuits of commit 844f996 (`model/make_params.py --from-ru
 they carry the window comparators' nominal thresholds, at which the model's comparators
 trip.
 
-The rows that are not met yet, and the parts not built yet, are listed in
-`signoff/pending` with their reasons.
+The rows that are not met yet are listed in `signoff/pending` with their reasons: the
+CI time aim and the settled offset at ss (each with three recorded attempts and its
+analysis in `doc/open_rows.rst`), and one row about the `signoff` command itself. The
+datasheet (`doc/datasheet.rst`) gives every figure at each corner from the release run,
+and `doc/crossings.rst` the figures at the specification's crossings.
 
 ## Sign-off
 
@@ -167,14 +172,18 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 Nothing analog is drawn on ASAP7, so the layout step doubles every wire load instead:
 `make wire-loads` runs the whole sign-off again with `-D wire=2` (0.30 fF on every
 local net, against the specified 0.15 fF) and writes `doc/wire_loads.rst`, which lists
-every row's figure and margin at both loads. Its last run pairs the clean-clone run of
-commit de5a242 with a doubled-wire run of commit ed02715 (the same circuits and
-benches): no row that holds at 0.15 fF is missed at 0.30 fF. The largest moves are the
-settled spur (-74.0 to -58.2 dBc at tt, -54.5 to -68.5 at ss, -55.6 to -51.0 at ff, all
-at least 16 dB inside the limit) and `model_agreement` at ff (21.9 to 26.1 %, on the loop deck of that time; it reads
-9.1 % at 0.15 fF since the deck was paced, and the doubled-wire run has not been
-repeated since the changes for design review Q1 to Q7); the reset overlap grows by 0.2 to 0.3 ps and `int_pump_pulse` by at most
-1.5 aC (8.1 aC at ss). Every netlist writes its wire loads as
+every row's figure and margin at both loads. Its last run pairs the clean-clone CI run of
+commit cf6c2b1 with a doubled-wire run of the same commit. Every row of the
+specification's limits file holds at 0.30 fF, but three of our own rows that hold at
+0.15 fF are missed there: `int_pump_pulse` at 125 C (12.51 to 13.41 aC against 12),
+`int_pump_net_charge` at ss (1.07 ps against 1) and `isf_linearity` at tt (12.65 %
+against 10). The pump's charge at short and coincident pulses most likely moves with
+the timing of its switch gates, which the wire load shifts (read from the circuit, not
+separated by a run of its own); the fix was not made in this release, and
+the failure notes and the datasheet give the figures as the limit of that margin. The
+other large moves are the spur at ff (-61.2 to -54.4 dBc, still 19 dB inside the
+limit), `model_agreement` at tt and ss (4.4 to 8.3 % and 12.0 to 16.2 %) and
+`int_pump_zero` (0.29 to 0.40 ps more); the reset overlap grows by 0.2 to 0.3 ps. Every netlist writes its wire loads as
 `{cwire*wirescale}`, and the `[vars]` entry `wire` picks the file that sets
 `wirescale` (`signoff/wire_1.spice` or `signoff/wire_2.spice`).
 
@@ -225,31 +234,35 @@ keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a s
 bench 4), except that `pfdcp` runs its two channels side by side and the loop bench runs
 its fit beside its transistor run, so the machine carries about ten ngspice runs at the
 start. The costs below are the bench times that `.ci/run` printed in the clean-clone run
-of commit 7ff6bad (CPU minutes are ngspice's, from each run's `cpu_s.txt`). The machine
+of commit cf6c2b1 (CPU minutes are ngspice's, from each run's `cpu_s.txt`). The machine
 was faster than the one of the f72f172 run, whose 74.6 minutes and 479 CPU minutes
 `ci_time` keeps beside these.
 
 | Bench | Instances | CPU minutes in all | Longest wall (minutes) | Where it goes |
 |---|---|---|---|---|
-| `loop` | 3 | 99.8 | 26.6 | the step run (202 ns of the whole loop, 1143 CPU seconds at tt), the settled run (541 at tt), the fit beside them (193 at tt) and the preset |
-| `pfdcp` | 3 | 62.4 | 15.4 | 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each and the nominal sweep, at two channels, every run at 0.7 of the first pacer periods |
-| `ring` | 6 | 49.8 | 13.1 | tuning table at three `vi` points over 16 bands, their start runs, divider counts on the ring's own clock, divider bisection, pump tracking, supply steps |
-| `model` | 3 | 41.1 | 22.6 | tuning table at seven `vi` points over 16 bands, the net charge at the two end bands, the block decks and the comparators' thresholds |
-| `viwin` | 6 | 15.3 | 2.9 | threshold searches for the nominal and 16 seeds, decision times |
-| `cp`, `pfd`, `div` | 3 each | 7.9, 7.7, 7.1 | 4.1 | decks |
-| `jitter` | 3 | 4.4 | 4.0 | kick transients of the ring, `.noise` points; with `bident-isf` each instance took 136 to 195 CPU seconds (`cpu_s`) |
-| `leak` | 6 | 3.4 | 1.1 | deck |
+| `loop` | 3 | 93.0 | 25.0 | the step run (202 ns of the whole loop, 1053 CPU seconds at tt), the settled run (457 at tt), the fit beside them (its runs add up to 289 at tt) and the preset |
+| `pfdcp` | 3 | 66.0 | 15.3 | 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each and the nominal sweep, at two channels, every run at 0.7 of the first pacer periods |
+| `ring` | 6 | 54.6 | 15.4 | tuning table at three `vi` points over 16 bands, their start runs, divider counts on the ring's own clock, divider bisection, pump tracking, supply steps |
+| `model` | 3 | 42.9 | 20.3 | tuning table at seven `vi` points over 16 bands, the net charge at the two end bands, the block decks and the comparators' thresholds |
+| `viwin` | 6 | 12.9 | 2.2 | threshold searches for the nominal and 16 seeds, decision times |
+| `cp`, `pfd`, `div` | 9, 3, 3 | 25.2, 7.0, 5.7 | 3.8 | decks; `cp` at each corner's own temperature and at -40 and 125 C |
+| `jitter` | 3 | 4.8 | 4.0 | kick transients of the ring, `.noise` points; with `bident-isf` each instance took 137 to 202 CPU seconds (`cpu_s`) |
+| `leak` | 6 | 3.1 | 0.6 | deck |
 | `flow` | 1 | two cores | 7.5 | synthesis to extraction and timing |
-| planted faults | 2 | | 6.0 | both after the benches: the logic rebuilt with its bench, and the flow again |
+| planted faults | 4 | | 7.9 | all after the benches: the logic rebuilt with its bench, the flow again, the `cp` deck and the jitter bench at every corner |
 
-The benches took 42.5 minutes from the first start to the last end and `.ci/run` 50.0
-minutes, over the 30-minute aim on 8 cores (`ci_time` in the pending list). The
-benches' ngspice time adds up to 299 CPU minutes here, so eight cores need some 37
-minutes for them however the runs are placed, and the largest parts are fixed by the
+The benches took 42.4 minutes from the first start to the last end, the planted faults
+7.9 minutes after them, and `.ci/run` 51.5 minutes, over the 30-minute aim on 8 cores
+(`ci_time` in the pending list). The benches' ngspice time adds up to 315 CPU minutes
+here, so eight cores need some 39 minutes for them however the runs are placed, and the largest parts are fixed by the
 rows that they serve: the step run's 50 cycles (the lock rows read the last 20 after
 30 to settle), the settled run's 20 cycles (`settled_drift`), 16 seeds at three `vi`
 points and two channels (`static_phase_error`), and a table of every band at every
-corner and temperature point (range, overlap and the model's fit).
+corner and temperature point (range, overlap and the model's fit). On the slower machine
+of this kind commit fe767c8 took 74.5 minutes against 42.3 on a faster one, a ratio of
+1.76; at that ratio this run would take about 91 minutes there, under the 95 minutes that
+design review S4 allows with the four faults and the 120 minutes in which a landing must
+finish. That is an estimate: no run of commit cf6c2b1 was made on the slower machine.
 
 ## Layout of the repository
 
