@@ -353,7 +353,12 @@ limits of the IP:
   at 0.8 (limit 10 %), where the estimate itself is 0.95 ps against 4 ps.
 
 Each has its cause in the failure notes (Misses at the crossings). The model locks all
-eight channels at every crossing, within 1.76 to 2.65 us.
+eight channels at every crossing, within 1.76 to 2.65 us; at slow devices, -40 C and
+0.665 V it takes 2.652 us at worst (m = 2, model bench of commit bb2df7a at the
+crossing). The transistor loop locks at that crossing too (schematic, ``make crossings``
+on commit 99c82fd): band 13 at trim 7 holds 7.0 GHz, a 100 ps phase step settles to a
+wander of 0.778 ps against the 5 ps of ``lock_corners``, the settled run's ``vi``
+drifts 0.015 mV, and the reference spur reads -44.4 dBc against -35 dBc.
 
 Power
 -----
