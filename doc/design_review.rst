@@ -4,9 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who
 worked concrete cases through it. A second set of cases came later from a reading of
 the plan and the specification, without simulation. The table keeps every finding that
-held for the plan, how it was fixed and what covers it now. "Not built yet" means the
-test or run that will cover the case does not exist in the project today, and the item
-stands in ``signoff/pending``.
+held for the plan, how it was fixed and what covers it now; every item names a test or
+run that the project has. Figures name the run that made them.
 
 First review
 ------------
@@ -83,17 +82,17 @@ First review
      - Overlap 15 to 25 ps and each pump's up/down error under 12 % across its output
        range.
      - ``pfd`` bench (overlap at three corners), ``cp`` bench (mismatch), and the
-       ``ref_spur`` row on the loop bench. The ``static_phase_error`` row with mismatch
-       needs the ``pfdcp`` bench, not built yet.
+       ``ref_spur`` row on the loop bench. The ``static_phase_error`` row with 16 seeds
+       of mismatch on the ``pfdcp`` bench reads 5.74, 3.57 and 7.15 ps at tt, ss and ff
+       against 15 ps (clean-clone run of commit cf6c2b1, schematic).
    * - R8
      - The ``vi`` window shrinks to 0.265 V at 0.665 V, and the overlap fell to 5 %
        where ``gvi`` and the legs followed different currents.
      - Serious
      - The band step is half the ``vi2i`` span. The ``vi2i`` resistors and the bias
        resistor share rscale, so ``gvi`` and the legs follow the same spread.
-     - ``band_overlap`` row at every corner and both temperature ends. At ss and ff
-       and -40 C the ring bench finds no operating point in some bands yet, so the
-       row stands in ``signoff/pending``.
+     - ``band_overlap`` row at every corner and both temperature ends, met from 34.64 to
+       60.96 % against 15 % (clean-clone run of commit cf6c2b1, schematic).
    * - M1
      - Lock detect sampled the ``fb`` counter on the edge where ``fb`` lands, so windows
        read 63, 64 or 65.
@@ -107,7 +106,9 @@ First review
      - Moderate
      - A term of its own in the jitter estimate, and RC-filtered mirror gates (the
        ``bias`` gate filter).
-     - Jitter bench, not built yet.
+     - The jitter bench's ``vr_bias``, ``vr_bands`` and ``vr_vi2i`` shares of
+       ``rj_ps``, and our own row ``vr_sources_jitter``: 0.48, 0.35 and 0.52 ps at tt, ss
+       and ff against 1.5 ps (clean-clone run of commit cf6c2b1, estimate).
    * - M3
      - The loop bench with its refit could take 25 min a corner.
      - Moderate
@@ -141,7 +142,14 @@ First review
      - The supply-node pole moves 4.8:1.
      - Moderate
      - Place its minimum at 3.5 GHz and ss.
-     - Not simulated yet: the pole is estimated from the ring conductance.
+     - The model bench fits the pole's time constant for every band at each ``vi``
+       point from the simulated tuning tables and the source's transconductance, and
+       the ``bandwidth_min``, ``bandwidth_max``, ``peaking`` and ``model_agreement``
+       rows judge the loop with it. In the clean-clone run of commit cf6c2b1 the pole
+       runs from 233 MHz (ss) to 2.44 GHz (ff), 3.3 to 3.6 times over the bands and
+       window at one corner (model fitted to schematic runs). Its lowest is in band 0
+       at ss, below the bands of the 3.5 GHz channel, and some 19 times the 12 MHz of
+       ``bandwidth_max``.
    * - M9
      - Trim on ``cp_prop`` alone lowers damping.
      - Moderate
@@ -273,8 +281,10 @@ in the fix column are from schematic runs named there.
      - Serious
      - The park device goes to the dummy node, which the replica holds at ``vi``.
      - The ``cp`` bench's hold-low leakage and the static phase error it causes, our own
-       ``int_pump_leak`` row at both temperature ends of every corner. The
-       ``static_phase_error`` row with mismatch needs the ``pfdcp`` bench, not built yet.
+       ``int_pump_leak`` row at both temperature ends of every corner, and the
+       ``static_phase_error`` row with mismatch on the ``pfdcp`` bench, which runs the
+       pump as built at each corner's own temperature, ss at 125 C (5.74, 3.57 and
+       7.15 ps at tt, ss and ff, clean-clone run of commit cf6c2b1, schematic).
    * - L10
      - The transistor run preset ``vi`` to its open-loop point and ran under one
        integral time constant, so a dead ``cp_int`` would have passed.

@@ -248,7 +248,7 @@ pump current at zero phase error. The prediction had taken the pump's null at ze
 error. It now takes it at the run's static error, and the same three runs give 0.86,
 0.87 and 0.73 times the prediction. The 28 nA itself (pump mismatch and the detector's
 offset seen through the overlap pulses) is what the ``static_phase_error`` row of the
-specification judges; its bench, ``pfdcp``, is not built yet.
+specification judges; its bench, ``pfdcp``, came later.
 
 Bias gate kick at start-up
 --------------------------
@@ -531,8 +531,9 @@ With the loop bench at the trim that the logic's table gives for its band,
    (band 8, trim 3). At ff the phase figures agree within 8.3 %, but ``vi`` moved
    1.66 mV on transistors against 2.03 mV in the model over the 202 ns run, and the
    transistor loop's wander there read 3.9 ps against 1.4 ps in earlier runs. The
-   cause at ff has not been found; the row stands in the pending list with this
-   figure.
+   cause at ff was not found then, and the row stood in the pending list with this
+   figure. It has been met since: 8.65 % at ff in the clean-clone run of commit
+   cf6c2b1.
 
 Lone pulses in the integral pump
 --------------------------------
