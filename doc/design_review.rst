@@ -142,8 +142,9 @@ First review
      - The supply-node pole moves 4.8:1.
      - Moderate
      - Place its minimum at 3.5 GHz and ss.
-     - The model bench fits the pole's time constant for every band at each ``vi``
-       point from the simulated tuning tables and the source's transconductance, and
+     - The model bench fits the pole's time constant for every band at each inner
+       ``vi`` point (the two outer points take their neighbours') from the simulated
+       tuning tables and the source's transconductance, and
        the ``bandwidth_min``, ``bandwidth_max``, ``peaking`` and ``model_agreement``
        rows judge the loop with it. In the clean-clone run of commit cf6c2b1 the pole
        runs from 233 MHz (ss) to 2.44 GHz (ff), 3.3 to 3.6 times over the bands and
@@ -573,8 +574,8 @@ at both temperature ends and the model-row fault.
        needs one kick transient for the ring's nodes, one for the linearity kicks and
        a few ``.noise`` points, and took 137 to 202 CPU seconds in the clean-clone
        run of commit cf6c2b1, where a loop instance took 31 CPU minutes of ngspice. It
-       has its own time-out of 40 minutes. That run took 51.5 minutes on 8 cores, the
-       four planted faults 7.9 of them after the benches' 42.4. At the ratio of commit
+       has its own time-out of 40 minutes. That run took 51.5 minutes on 8 cores, of
+       which the four planted faults took 7.9 after the benches' 42.4. At the ratio of commit
        fe767c8's two machines (74.5 against 42.3 minutes) that is about 91 minutes on
        the slower machine, an estimate under the 95 minutes: no run was made there.
      - The bench times that ``.ci/run`` prints, and ``ci_time`` in the pending list.

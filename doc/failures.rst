@@ -1256,9 +1256,10 @@ loads against the specification's 15 ps, so no row of the specification moves ou
 
 Fix, not made in this release: size the two gate paths of each pair so that their delays
 grow alike with load (the same drive into the same load at each stage), and judge the
-crossing at both wire loads in the ``cp`` deck. Any such change moves the charge at 0.15 fF as well and needs every pump,
-``pfdcp``, model and loop figure again; the release keeps the circuit of commit cf6c2b1,
-and the datasheet states the doubled-wire figures as the limit of that margin.
+crossing at both wire loads in the ``cp`` deck. Any such change moves the charge at
+0.15 fF as well and needs every pump, ``pfdcp``, model and loop figure again; the release
+keeps the circuit of commit cf6c2b1, and the datasheet states the doubled-wire figures as
+the limit of that margin.
 
 ``isf_linearity``: its cause was not looked into. The row compares the edge shifts of
 kicks at half and twice the jitter bench's 1 fC with the line through the nominal ones;

@@ -183,8 +183,8 @@ separated by a run of its own); the fix was not made in this release, and
 the failure notes and the datasheet give the figures as the limit of that margin. The
 other large moves are the spur at ff (-61.2 to -54.4 dBc, still 19 dB inside the
 limit), `model_agreement` at tt and ss (4.4 to 8.3 % and 12.0 to 16.2 %) and
-`int_pump_zero` (0.29 to 0.40 ps more); the reset overlap grows by 0.2 to 0.3 ps. Every netlist writes its wire loads as
-`{cwire*wirescale}`, and the `[vars]` entry `wire` picks the file that sets
+`int_pump_zero` (0.29 to 0.40 ps more); the reset overlap grows by 0.2 to 0.3 ps.
+Every netlist writes its wire loads as `{cwire*wirescale}`, and the `[vars]` entry `wire` picks the file that sets
 `wirescale` (`signoff/wire_1.spice` or `signoff/wire_2.spice`).
 
 ## Running
@@ -254,8 +254,8 @@ was faster than the one of the f72f172 run, whose 74.6 minutes and 479 CPU minut
 The benches took 42.4 minutes from the first start to the last end, the planted faults
 7.9 minutes after them, and `.ci/run` 51.5 minutes, over the 30-minute aim on 8 cores
 (`ci_time` in the pending list). The benches' ngspice time adds up to 315 CPU minutes
-here, so eight cores need some 39 minutes for them however the runs are placed, and the largest parts are fixed by the
-rows that they serve: the step run's 50 cycles (the lock rows read the last 20 after
+here, so eight cores need some 39 minutes for them however the runs are placed, and the
+largest parts are fixed by the rows that they serve: the step run's 50 cycles (the lock rows read the last 20 after
 30 to settle), the settled run's 20 cycles (`settled_drift`), 16 seeds at three `vi`
 points and two channels (`static_phase_error`), and a table of every band at every
 corner and temperature point (range, overlap and the model's fit). On the slower machine
