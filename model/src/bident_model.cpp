@@ -26,7 +26,7 @@ const char* const usage =
     "       bident-model agree --params P --band B --trim T --m M --vi V0 --step-ps S --series FILE\n"
     "                          [--model-series FILE]\n"
     "       bident-model preset --params P --freq HZ\n"
-    "       bident-model lock --params P --m M [--stop-us US] [--trace FILE]\n"
+    "       bident-model lock --params P --m M [--stop-us US] [--delay-ns NS] [--trace FILE]\n"
     "       bident-model channels --params P [--stop-us US]\n"
     "       bident-model response --params P --band B --trim T --m M\n"
     "       bident-model trims --params P [--check Q]... [--target MHZ]\n"
@@ -179,21 +179,32 @@ int run_bench(const Options& options)
         written = trim_list(options.text("--trims"));
     const std::vector<int> trims = written.empty() ? logic_trims() : written;
 
-    // cold start on every channel
+    // Cold start on every channel from every start phase. The static errors are those of
+    // the undelayed start.
     std::vector<LockResult> locks;
+    std::vector<LockResult> first_phase;
+    std::vector<double> worst_delays;
     for (int m = 0; m < 8; ++m) {
-        locks.push_back(cold_start_lock(params, m, stop, written));
-        const LockResult& lock = locks.back();
-        if (lock.locked)
-            std::fprintf(stderr, "channel m = %d: lock at %.3f us, static error %.2f ps\n", m,
-                         lock.time * 1e6, lock.static_error * 1e12);
+        const PhaseSweep sweep = start_phase_sweep(params, m, stop, StartPhases{}, written);
+        locks.push_back(sweep.worst);
+        first_phase.push_back(cold_start_lock(params, m, stop, written));
+        const auto [low, high] = std::minmax_element(sweep.closed.begin(), sweep.closed.end());
+        if (sweep.unlocked == 0)
+            std::fprintf(stderr,
+                         "channel m = %d: lock by %.3f us over %zu start phases (worst at "
+                         "%.3f ns of delay), closed in band %d to %d\n",
+                         m, sweep.worst.time * 1e6, sweep.times.size(), sweep.worst_delay * 1e9,
+                         *low, *high);
         else
-            std::fprintf(stderr, "channel m = %d: no lock in %.1f us (%s)\n", m, stop * 1e6,
-                         lock.reason.c_str());
+            std::fprintf(stderr, "channel m = %d: no lock in %.1f us from %d of %zu start phases "
+                         "(%s at %.3f ns of delay)\n",
+                         m, stop * 1e6, sweep.unlocked, sweep.times.size(),
+                         sweep.worst.reason.c_str(), sweep.worst_delay * 1e9);
+        worst_delays.push_back(sweep.worst_delay);
     }
     const LockSummary lock = worst_lock(locks, stop);
     double worst_offset = 0.0;
-    for (const LockResult& result : locks)
+    for (const LockResult& result : first_phase)
         if (std::abs(result.static_error) > std::abs(worst_offset))
             worst_offset = result.static_error;
 
@@ -218,6 +229,8 @@ int run_bench(const Options& options)
     print("lock_time_us", lock.worst_time * 1e6);
     print("lock_worst_m", lock.worst_index);
     print("lock_all", lock.all_locked ? 1 : 0);
+    print("lock_worst_delay_ns", worst_delays[lock.worst_index] * 1e9);
+    print("lock_phases", StartPhases{}.count);
     print("bw_min_mhz", bw.bandwidth_min / 1e6);
     print("bw_max_mhz", bw.bandwidth_max / 1e6);
     print("peaking_db", bw.peaking_db);
@@ -226,8 +239,8 @@ int run_bench(const Options& options)
     print("bw_formula_diff_pct", 100.0 * bw.formula_difference);
     print("bw_cases", static_cast<double>(cases.size()));
     print("static_offset_model_ps", worst_offset * 1e12);
-    print("static_model_low_ps", locks.front().static_error * 1e12);
-    print("static_model_high_ps", locks.back().static_error * 1e12);
+    print("static_model_low_ps", first_phase.front().static_error * 1e12);
+    print("static_model_high_ps", first_phase.back().static_error * 1e12);
     return 0;
 }
 
@@ -301,13 +314,11 @@ int run_lock(const Options& options)
     const int m = options.integer("--m", 0, 7);
     const double stop = (options.has("--stop-us") ? options.number("--stop-us") : 10.0) * 1e-6;
 
-    LoopModel model(params);
-    model.attach_logic(make_verilated_logic());
-    model.cold_start(4);
-    if (m != 7)
-        model.write_register(8.0 / params.fref, 0x00, m);
-    model.run_until(stop);
+    const double delay = options.has("--delay-ns") ? options.number("--delay-ns") * 1e-9 : 0.0;
+    if (delay < 0.0 || delay >= 1e-6)
+        throw UsageError("--delay-ns must lie from 0 to 1000");
 
+    const LoopModel model = cold_start_model(params, m, stop, {}, delay);
     const LockTrace trace = lock_trace(model);
     if (options.has("--trace")) {
         std::ofstream out(options.text("--trace"));
@@ -333,8 +344,9 @@ int run_lock(const Options& options)
     return 0;
 }
 
-// Cold start on every channel: lock time, the search's band and any step after the
-// close, and the highest ring frequency before `locked` rises
+// Cold start on every channel from every start phase: the latest lock, the bands where
+// the loop closed and ended, any step after the close, and the highest ring frequency
+// before and after `locked` rises
 int run_channels(const Options& options)
 {
     const Params params = full_params(options.text("--params"));
@@ -342,36 +354,61 @@ int run_channels(const Options& options)
     LockLimits limits;
     limits.window_low = params.window_low;
     limits.window_high = params.window_high;
+    const StartPhases phases;
 
     int steps = 0;
     double peak = -1.0;
     double peak_locked = -1.0;
     for (int m = 0; m < 8; ++m) {
-        const LoopModel model = cold_start_model(params, m, stop);
-        const LockResult lock = lock_time(lock_trace(model), limits);
-        const auto& samples = model.ref_samples();
-        const Acquisition a = acquisition(samples, channel_frequency(params, m));
-        if (!lock.locked)
-            std::fprintf(stderr, "channel m = %d: no lock in %.1f us (%s)\n", m, stop * 1e6,
-                         lock.reason.c_str());
+        double lock_worst = 0.0, close_worst = 0.0, locked_worst = 0.0;
+        double peak_worst = -1.0, peak_locked_worst = -1.0;
+        int closed_low = band_count, closed_high = -1, final_low = band_count, final_high = -1;
+        int steps_worst = 0, rises_low = 1 << 30, rises_high = 0, failed = 0;
+        for (int k = 0; k < phases.count; ++k) {
+            const LoopModel model = cold_start_model(params, m, stop, {}, phases.delay(k));
+            const LockResult lock = lock_time(lock_trace(model), limits);
+            const auto& samples = model.ref_samples();
+            const Acquisition a = acquisition(samples, channel_frequency(params, m));
+            if (!lock.locked)
+                std::fprintf(stderr, "channel m = %d, %.3f ns of delay: no lock in %.1f us (%s)\n",
+                             m, phases.delay(k) * 1e9, stop * 1e6, lock.reason.c_str());
+
+            lock_worst = std::max(lock_worst, lock.locked ? lock.time : stop);
+            close_worst = std::max(close_worst, samples[a.close].time);
+            locked_worst = std::max(locked_worst, a.lock ? samples[*a.lock].time : stop);
+            closed_low = std::min(closed_low, a.band_closed);
+            closed_high = std::max(closed_high, a.band_closed);
+            final_low = std::min(final_low, a.band_final);
+            final_high = std::max(final_high, a.band_final);
+            steps_worst = std::max(steps_worst, a.band_steps);
+            rises_low = std::min(rises_low, a.lock_rises);
+            rises_high = std::max(rises_high, a.lock_rises);
+            peak_worst = std::max(peak_worst, a.peak);
+            if (a.lock)
+                peak_locked_worst = std::max(peak_locked_worst, a.peak_locked);
+            failed += model.cal_fail() ? 1 : 0;
+        }
 
         const std::string tail = ".m" + std::to_string(m);
-        print(("lock_time_us" + tail).c_str(), (lock.locked ? lock.time : stop) * 1e6);
-        print(("close_us" + tail).c_str(), samples[a.close].time * 1e6);
-        print(("locked_us" + tail).c_str(), a.lock ? samples[*a.lock].time * 1e6 : stop * 1e6);
-        print(("band_closed" + tail).c_str(), a.band_closed);
-        print(("band_final" + tail).c_str(), a.band_final);
-        print(("band_steps" + tail).c_str(), a.band_steps);
-        print(("lock_rises" + tail).c_str(), a.lock_rises);
-        print(("peak_pct" + tail).c_str(), a.peak * 100.0);
-        if (a.lock)
-            print(("peak_locked_ppm" + tail).c_str(), a.peak_locked * 1e6);
-        print(("cal_fail" + tail).c_str(), model.cal_fail() ? 1 : 0);
-        steps += a.band_steps;
-        peak = std::max(peak, a.peak);
-        if (a.lock)
-            peak_locked = std::max(peak_locked, a.peak_locked);
+        print(("lock_time_us" + tail).c_str(), lock_worst * 1e6);
+        print(("close_us" + tail).c_str(), close_worst * 1e6);
+        print(("locked_us" + tail).c_str(), locked_worst * 1e6);
+        print(("band_closed_low" + tail).c_str(), closed_low);
+        print(("band_closed_high" + tail).c_str(), closed_high);
+        print(("band_final_low" + tail).c_str(), final_low);
+        print(("band_final_high" + tail).c_str(), final_high);
+        print(("band_steps" + tail).c_str(), steps_worst);
+        print(("lock_rises_low" + tail).c_str(), rises_low);
+        print(("lock_rises_high" + tail).c_str(), rises_high);
+        print(("peak_pct" + tail).c_str(), peak_worst * 100.0);
+        if (peak_locked_worst >= 0.0)
+            print(("peak_locked_ppm" + tail).c_str(), peak_locked_worst * 1e6);
+        print(("cal_fail" + tail).c_str(), failed);
+        steps += steps_worst;
+        peak = std::max(peak, peak_worst);
+        peak_locked = std::max(peak_locked, peak_locked_worst);
     }
+    print("phases", phases.count);
     print("band_steps", steps);
     print("peak_max_pct", peak * 100.0);
     print("peak_locked_max_ppm", peak_locked * 1e6);
@@ -582,7 +619,7 @@ int main(int argc, char** argv)
         if (command == "preset")
             return run_preset(Options(rest, {"--params", "--freq"}));
         if (command == "lock")
-            return run_lock(Options(rest, {"--params", "--m", "--stop-us", "--trace"}));
+            return run_lock(Options(rest, {"--params", "--m", "--stop-us", "--delay-ns", "--trace"}));
         if (command == "channels")
             return run_channels(Options(rest, {"--params", "--stop-us"}));
         if (command == "response")

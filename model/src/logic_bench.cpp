@@ -459,6 +459,41 @@ void channel_case(const Params& params, int m, Verdict& verdict)
                             lock_time_limit * 1e6));
 }
 
+// Cold start on channel m from 96 start phases: the reference held back by 0 to 8 ns
+// while the loop is open, so that fb meets the search windows at every phase. Each start
+// must close in a band of the keep rule and lock within the specification's time.
+void start_phase_case(const Params& params, int m, Verdict& verdict)
+{
+    const double channel = channel_frequency(params, m);
+    const double stop = cold_start_edges / params.fref;
+    const StartPhases phases;
+    const PhaseSweep sweep = start_phase_sweep(params, m, stop, phases);
+
+    const std::set<int> expected = searched_bands(params, channel);
+    std::set<int> closed(sweep.closed.begin(), sweep.closed.end());
+    verdict.note("the keep rule gives band " + band_list(expected) + ", the starts closed in " +
+                 band_list(closed));
+    for (int band : closed)
+        if (!expected.count(band))
+            verdict.fail(format("a start closed in band %g, outside the keep rule's", band));
+
+    if (sweep.unlocked > 0)
+        verdict.fail(format("%g of %g starts without lock, the latest: ",
+                            static_cast<double>(sweep.unlocked),
+                            static_cast<double>(phases.count)) +
+                     sweep.worst.reason);
+    const double worst = *std::max_element(sweep.times.begin(), sweep.times.end());
+    const auto late = std::count_if(sweep.times.begin(), sweep.times.end(),
+                                    [](double t) { return t > lock_time_limit; });
+    verdict.note(format("model lock time up to %.3f us, at %.3f ns of delay", worst * 1e6,
+                        sweep.worst_delay * 1e9));
+    verdict.figure("lock_time_phases", worst * 1e6);
+    if (late > 0)
+        verdict.fail(format("model lock time up to %.3f us, over %.1f us from %g of %g starts",
+                            worst * 1e6, lock_time_limit * 1e6, static_cast<double>(late),
+                            static_cast<double>(phases.count)));
+}
+
 // The set's tuning table scaled so that band 15 runs `short_by` under 7 GHz at vi, with
 // `extra` on top of the table (the proportional path's reach)
 Params top_band_short(const Params& params, double vi, double short_by, double extra = 0.0)
@@ -1430,6 +1465,9 @@ void run_set(const std::string& path, Result& result)
     for (int m = 0; m < 8; ++m)
         run_case(set + "channel_m" + std::to_string(m),
                  [&](Verdict& v) { channel_case(params, m, v); }, result);
+    for (int m = 0; m < 8; ++m)
+        run_case(set + "start_phases_m" + std::to_string(m),
+                 [&](Verdict& v) { start_phase_case(params, m, v); }, result);
     run_case(set + "above_top_band", [&](Verdict& v) { above_top_case(params, v); }, result);
     run_case(set + "vi_railed", [&](Verdict& v) { vi_outside_case(params, true, v); }, result);
     run_case(set + "vi_above_window", [&](Verdict& v) { vi_outside_case(params, false, v); },
@@ -1482,6 +1520,8 @@ void print_figures(const Result& result)
             if (figure == "overshoot" || figure == "overshoot_cold")
                 std::printf("%s_%s_%s_pct = %.3f\n", figure.c_str(), set.c_str(),
                             channel.c_str(), value);
+            if (figure == "lock_time_phases")
+                std::printf("lock_phases_%s_%s_us = %.3f\n", set.c_str(), channel.c_str(), value);
             const auto found = worst.find(figure);
             if (found == worst.end() || value > found->second)
                 worst[figure] = value;
@@ -1493,6 +1533,7 @@ void print_figures(const Result& result)
         {"step_hold_peak", "step_hold_peak_pct"},
         {"relock_time", "relock_max_us"},
         {"lock_time", "lock_time_max_us"},
+        {"lock_time_phases", "lock_time_phases_max_us"},
     };
     for (const auto& [figure, printed] : totals)
         if (worst.count(figure))

@@ -124,7 +124,8 @@ double peak_frequency_error(const std::vector<double>& time, const std::vector<d
     return *std::max_element(errors.begin() + from, errors.begin() + to);
 }
 
-LoopModel cold_start_model(const Params& params, int m, double stop, std::vector<int> trims)
+LoopModel cold_start_model(const Params& params, int m, double stop, std::vector<int> trims,
+                           double start_delay)
 {
     LoopModel model(params);
     model.attach_logic(make_verilated_logic());
@@ -141,17 +142,61 @@ LoopModel cold_start_model(const Params& params, int m, double stop, std::vector
     if (m != 7 || !trims.empty())
         model.write_register(when, 0x00, m);
 
+    if (start_delay < 0.0 || start_delay >= 1e-6)
+        throw std::invalid_argument("start delay must lie from 0 to 1 us");
+    if (start_delay > 0.0) {
+        const double hold_back = 51e-9;
+        model.stop_reference(hold_back);
+        model.resume_reference(std::ceil(hold_back / period) * period + start_delay);
+    }
+
     model.run_until(stop);
+
+    // half a period past the last ref edge, so that edge has its fb
+    if (!model.ref_edges().empty())
+        model.run_until(std::max(stop, model.ref_edges().back() + 0.5 * period));
     return model;
 }
 
-LockResult cold_start_lock(const Params& params, int m, double stop, std::vector<int> trims)
+LockResult cold_start_lock(const Params& params, int m, double stop, std::vector<int> trims,
+                           double start_delay)
 {
-    const LoopModel model = cold_start_model(params, m, stop, std::move(trims));
+    const LoopModel model = cold_start_model(params, m, stop, std::move(trims), start_delay);
     LockLimits limits;
     limits.window_low = params.window_low;
     limits.window_high = params.window_high;
     return lock_time(lock_trace(model), limits);
+}
+
+PhaseSweep start_phase_sweep(const Params& params, int m, double stop, const StartPhases& phases,
+                             std::vector<int> trims)
+{
+    if (phases.count < 1 || !(phases.span > 0.0))
+        throw std::invalid_argument("a phase sweep needs starts and a span");
+    LockLimits limits;
+    limits.window_low = params.window_low;
+    limits.window_high = params.window_high;
+
+    PhaseSweep sweep;
+    double worst = -1.0;
+    for (int k = 0; k < phases.count; ++k) {
+        const LoopModel model = cold_start_model(params, m, stop, trims, phases.delay(k));
+        const LockResult lock = lock_time(lock_trace(model), limits);
+        const auto& samples = model.ref_samples();
+        const auto close = std::find_if(samples.begin(), samples.end(),
+                                        [](const RefSample& s) { return !s.hold; });
+        sweep.closed.push_back(close == samples.end() ? -1 : close->band);
+        const double time = lock.locked ? lock.time : stop;
+        sweep.times.push_back(time);
+        if (!lock.locked)
+            ++sweep.unlocked;
+        if (time > worst) {
+            worst = time;
+            sweep.worst = lock;
+            sweep.worst_delay = phases.delay(k);
+        }
+    }
+    return sweep;
 }
 
 Acquisition acquisition(const std::vector<RefSample>& samples, double channel)

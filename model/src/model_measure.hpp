@@ -50,10 +50,32 @@ double peak_frequency_error(const std::vector<double>& time, const std::vector<d
 LockTrace lock_trace(const LoopModel& model);
 
 // Cold start with the logic on channel m, run to stop. A trim table given is
-// written into TRIM[b] after reset.
-LoopModel cold_start_model(const Params& params, int m, double stop, std::vector<int> trims = {});
+// written into TRIM[b] after reset. A start delay holds the reference back at 51 ns,
+// while hold is still high, so that fb meets the search windows at another phase.
+LoopModel cold_start_model(const Params& params, int m, double stop, std::vector<int> trims = {},
+                           double start_delay = 0.0);
 LockResult cold_start_lock(const Params& params, int m, double stop,
-                           std::vector<int> trims = {});
+                           std::vector<int> trims = {}, double start_delay = 0.0);
+
+// Start delays of a phase sweep: count steps over span. The ring runs free in band 8
+// during the start, so the phase of fb in the search windows repeats only after some
+// 5 ns of delay, not after one reference period.
+struct StartPhases {
+    int count = 96;
+    double span = 8e-9;
+    double delay(int k) const { return span * k / count; }
+};
+
+// One channel's cold start from every start phase
+struct PhaseSweep {
+    LockResult worst;            // longest lock; a start without lock counts as stop
+    double worst_delay = 0.0;
+    int unlocked = 0;
+    std::vector<int> closed;     // band where the loop first closed, per start
+    std::vector<double> times;   // lock time per start, stop where there was none
+};
+PhaseSweep start_phase_sweep(const Params& params, int m, double stop,
+                             const StartPhases& phases = {}, std::vector<int> trims = {});
 
 // Acquisition after the loop first closes. Interval j runs from sample j to j + 1
 // with the codes of sample j + 1, which are those that edge j set.

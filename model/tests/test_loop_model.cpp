@@ -1,4 +1,5 @@
 // Unit tests of the loop model, its parameters and its measurements
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -780,6 +781,65 @@ void test_cold_start()
     check(r.time > 0.5e-6 && r.time < 3e-6, "lock time in range");
 }
 
+// A start delay holds the reference back at 51 ns: the edge due at 52 ns comes late by
+// the delay and the rest follow at the reference's period.
+void test_start_delay()
+{
+    const Params p = synthetic();
+    const double period = 1.0 / p.fref;
+    const double delay = 2.5e-9;
+    const LoopModel late = cold_start_model(p, 7, 0.5e-6, {}, delay);
+    const auto& edges = late.ref_edges();
+    const auto resumed = std::find_if(edges.begin(), edges.end(),
+                                      [](double t) { return t > 51e-9; });
+    check(resumed != edges.end() && resumed + 1 != edges.end(), "edges after the hold-back");
+    near(*(resumed - 1), 48e-9, 1e-15, "last edge before the hold-back");
+    near(*resumed, 52e-9 + delay, 1e-15, "first edge comes late by the delay");
+    near(*(resumed + 1) - *resumed, period, 1e-15, "then at the reference's period");
+
+    const LoopModel plain = cold_start_model(p, 7, 0.5e-6);
+    near(plain.ref_edges()[12], 52e-9, 1e-15, "no delay, no hold-back");
+
+    bool refused = false;
+    try {
+        cold_start_model(p, 7, 0.5e-6, {}, -1e-9);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check(refused, "a negative delay is refused");
+}
+
+// The sweep's worst is the longest of its starts, wherever it falls, and carries its delay
+void test_start_phase_sweep()
+{
+    const Params p = synthetic();
+    const StartPhases phases{6, 8e-9};
+    const PhaseSweep sweep = start_phase_sweep(p, 7, 6e-6, phases);
+    check(sweep.times.size() == 6 && sweep.closed.size() == 6, "one figure a start");
+    check(sweep.unlocked == 0 && sweep.worst.locked, "every start locks");
+    const auto longest = std::max_element(sweep.times.begin(), sweep.times.end());
+    near(sweep.worst.time, *longest, 1e-15, "worst is the longest start");
+    near(sweep.worst_delay, phases.delay(static_cast<int>(longest - sweep.times.begin())), 1e-15,
+         "worst carries its delay");
+    check(*std::min_element(sweep.times.begin(), sweep.times.end()) < *longest,
+          "the starts differ, so the pick is not trivial");
+
+    // a start that cannot lock counts as the whole run
+    Params slow = synthetic();
+    slow.scale_tuning(0.4);
+    const PhaseSweep failed = start_phase_sweep(slow, 7, 4e-6, StartPhases{2, 8e-9});
+    check(failed.unlocked == 2 && !failed.worst.locked, "no lock is counted");
+    near(failed.times.front(), 4e-6, 1e-15, "no lock reads as the run");
+
+    bool refused = false;
+    try {
+        start_phase_sweep(p, 7, 6e-6, StartPhases{0, 8e-9});
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check(refused, "a sweep without starts is refused");
+}
+
 void test_cal_fail()
 {
     // every band far too slow: the search ends at band 15 and the step finds none left
@@ -845,6 +905,8 @@ int main(int argc, char** argv)
         {"agreement_gain", test_agreement_gain},
         {"comparator_thresholds", test_comparator_thresholds},
         {"cold_start", test_cold_start},
+        {"start_delay", test_start_delay},
+        {"start_phase_sweep", test_start_phase_sweep},
         {"cal_fail", test_cal_fail},
         {"register_write", test_register_write},
     };
