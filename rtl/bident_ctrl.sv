@@ -1,7 +1,8 @@
 // Control logic of the bident-ring PLL. The reference domain holds the sequencer, the
 // register block and the synchronisers. The fb domain holds the Gray counter, whose count
-// reaches the sequencer through a falling-edge synchroniser, and a watchdog that holds
-// the sequencer in reset (loop open, not locked) while the reference is missing.
+// reaches the sequencer through a falling-edge synchroniser and, for the band search, a
+// rising-edge one, and a watchdog that holds the sequencer in reset (loop open, not
+// locked) while the reference is missing.
 
 module bident_ctrl (
   input  logic       ref_clk,
@@ -76,9 +77,10 @@ module bident_ctrl (
     .q     (ref_lost_synced)
   );
 
-  // fb count
+  // fb count, read on both edges of the reference
   logic [7:0] fb_gray;
   logic [7:0] fb_count;
+  logic [7:0] fb_count_rise;
 
   bident_fb_counter fb_counter (
     .fb_clk (fb_clk),
@@ -86,11 +88,18 @@ module bident_ctrl (
     .gray   (fb_gray)
   );
 
-  bident_gray_sync gray_sync (
+  bident_gray_sync #(.FALLING(1'b1)) gray_sync (
     .clk   (ref_clk),
     .rst_n (ref_rst_n),
     .gray  (fb_gray),
     .count (fb_count)
+  );
+
+  bident_gray_sync #(.FALLING(1'b0)) gray_sync_rise (
+    .clk   (ref_clk),
+    .rst_n (ref_rst_n),
+    .gray  (fb_gray),
+    .count (fb_count_rise)
   );
 
   // vi comparators
@@ -143,6 +152,7 @@ module bident_ctrl (
     .rst_n           (seq_rst_n),
     .restart         (restart),
     .fb_count        (fb_count),
+    .fb_count_rise   (fb_count_rise),
     .vi_lo           (vi_lo_sync),
     .vi_hi           (vi_hi_sync),
     .window          (window),

@@ -1,6 +1,8 @@
-// Gray count into the reference domain, falling edge, then to binary
+// Gray count into the reference domain on one edge of the clock, then to binary
 
-module bident_gray_sync (
+module bident_gray_sync #(
+  parameter bit FALLING = 1'b1
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [7:0] gray,
@@ -10,15 +12,28 @@ module bident_gray_sync (
   logic [7:0] stage;
   logic [7:0] gray_held;
 
-  // We sample on the falling edge because in lock the fb edges land near the rising
-  // edge of ref_clk. Half a cycle away, every window in lock reads W.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      stage     <= '0;
-      gray_held <= '0;
-    end else begin
-      stage     <= gray;
-      gray_held <= stage;
+  // The count of the lock windows is sampled on the falling edge because in lock the fb
+  // edges land near the rising edge of ref_clk. Half a cycle away, every window in lock
+  // reads W. The band search reads a second copy sampled on the rising edge.
+  if (FALLING) begin : g_falling
+    always_ff @(negedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        stage     <= '0;
+        gray_held <= '0;
+      end else begin
+        stage     <= gray;
+        gray_held <= stage;
+      end
+    end
+  end else begin : g_rising
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        stage     <= '0;
+        gray_held <= '0;
+      end else begin
+        stage     <= gray;
+        gray_held <= stage;
+      end
     end
   end
 

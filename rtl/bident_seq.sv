@@ -1,13 +1,14 @@
 // Start-up and calibration sequencer. We hold the loop open while the bias settles, then
-// find the band by a binary search with vi parked at vlow, keeping a bit only when the fb
-// count over W reference cycles comes out below W. Once the band's trim is applied the
-// loop closes and back-to-back windows check the count and the vi comparators: two bad
-// windows after closing step the band and close again, and four clean windows declare
-// lock. In lock, one window with vi outside steps the band the same way, while a count
-// off W starts everything over. A step past band 0 or 15, or a step back against an
-// earlier step (the channel sits in a gap between two bands), raises cal_fail and leaves
-// the loop on hold. The step history is kept from the start until lock has held for 16
-// windows, and a step up takes effect only when the loop closes again.
+// find the band by a binary search with vi parked at vlow, keeping a bit when the fb count
+// over W reference cycles, read on either edge of the reference, comes out below W. Once
+// the band's trim is applied the loop closes and back-to-back windows check the count and
+// the vi comparators: two bad windows after closing step the band and close again, and
+// four clean windows declare lock. In lock, one window with vi outside steps the band the
+// same way, while a count off W starts everything over. A step past band 0 or 15, or a
+// step back against an earlier step (the channel sits in a gap between two bands), raises
+// cal_fail and leaves the loop on hold. The step history is kept from the start until
+// lock has held for 16 windows, and a step up takes effect only when the loop closes
+// again.
 
 module bident_seq #(
   parameter logic [2:0] TRIM_RESET = 3'd3
@@ -16,6 +17,7 @@ module bident_seq #(
   input  logic       rst_n,
   input  logic       restart,
   input  logic [7:0] fb_count,
+  input  logic [7:0] fb_count_rise,
   input  logic       vi_lo,
   input  logic       vi_hi,
   input  logic [7:0] window,
@@ -57,6 +59,7 @@ module bident_seq #(
   logic [7:0] timer;
   logic [1:0] bit_index;
   logic [7:0] window_start;
+  logic [7:0] window_start_rise;
 
   // vi seen during the window, and vi out for the whole window
   logic lo_seen, hi_seen, lo_all, hi_all;
@@ -80,11 +83,13 @@ module bident_seq #(
 
   // Window result
   logic [7:0] count;
+  logic [7:0] count_rise;
   logic       window_end;
   logic       lo_seen_now, hi_seen_now, lo_all_now, hi_all_now;
   logic       count_high, count_low, on_target, vi_clean;
 
   assign count       = fb_count - window_start;
+  assign count_rise  = fb_count_rise - window_start_rise;
   assign window_end  = timer == window - 8'd1;
   assign lo_seen_now = lo_seen | vi_lo;
   assign hi_seen_now = hi_seen | vi_hi;
@@ -119,11 +124,17 @@ module bident_seq #(
   end
 
   // Next band in the search
+  // A band that runs just under the channel gains a count on the ring only once the fb
+  // edges have slipped past a sampling edge, so one count can read W at some start
+  // phases. Two counts sampled half a reference cycle apart see the slip whenever the band
+  // runs more than half a count under the channel.
   logic [3:0] band_kept;
   logic [3:0] next_bit;
+  logic       count_under;
 
-  assign band_kept = count < window ? band : band & ~(4'd1 << bit_index);
-  assign next_bit  = bit_index == 2'd0 ? 4'd0 : 4'd1 << (bit_index - 2'd1);
+  assign count_under = count < window || count_rise < window;
+  assign band_kept   = count_under ? band : band & ~(4'd1 << bit_index);
+  assign next_bit    = bit_index == 2'd0 ? 4'd0 : 4'd1 << (bit_index - 2'd1);
 
   assign searching = state == SETTLE || state == SEARCH;
 
@@ -136,6 +147,7 @@ module bident_seq #(
       timer        <= '0;
       bit_index    <= 2'd3;
       window_start <= '0;
+      window_start_rise <= '0;
       band         <= 4'b1000;
       trim         <= TRIM_RESET;
       hold         <= 1'b1;
@@ -192,9 +204,10 @@ module bident_seq #(
 
         SETTLE: begin
           if (timer == SETTLE_CYCLES - 8'd1) begin
-            state        <= SEARCH;
-            timer        <= '0;
-            window_start <= fb_count;
+            state             <= SEARCH;
+            timer             <= '0;
+            window_start      <= fb_count;
+            window_start_rise <= fb_count_rise;
           end
         end
 

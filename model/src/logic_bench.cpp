@@ -211,10 +211,14 @@ double frequency_error(const std::vector<Edge>& edges, int length = window)
     return (edges[last].ring_cycles - edges[first].ring_cycles) / (length * ratio) - 1.0;
 }
 
-// Every band that the keep rule can end on: with vi at vlow a bit is kept only when the
-// count over W is below W. A window counts the fb periods in W reference cycles rounded
-// either way, so a band that runs within one count under the channel may go either way,
-// and any other band has exactly one answer.
+// Every band that the keep rule can end on: with vi at vlow a bit is kept when either of
+// the two counts over W, read half a reference cycle apart, is below W. Each window
+// counts the fb periods in W reference cycles rounded either way, and between them they
+// see the slip of any band more than half a count under the channel. So a band that runs
+// within half a count under the channel may go either way, and any other band has
+// exactly one answer. The margin covers vi's last approach to vlow in the first window.
+constexpr double keep_margin = 0.05;
+
 void search_paths(const Params& params, double channel, int length, int kept, int bit,
                   std::set<int>& ends)
 {
@@ -226,7 +230,7 @@ void search_paths(const Params& params, double channel, int length, int kept, in
     const double count = length * params.frequency(trial, params.vlow) / channel;
     if (count < length)
         search_paths(params, channel, length, trial, bit - 1, ends);
-    if (count > length - 1)
+    if (count > length - 0.5 - keep_margin)
         search_paths(params, channel, length, kept, bit - 1, ends);
 }
 
@@ -1242,6 +1246,46 @@ void count_edge_case(const Params& params, int m, Verdict& verdict)
     search_and_lock(scaled, m, channel, verdict);
 }
 
+// The tuning table scaled so that the band the search must keep runs 0.7 of a count under
+// the channel at vlow. A single window reads W whenever no fb edge slips past its
+// sampling edge, some 30 % of start phases, so only the two counts half a cycle apart
+// keep it from every start.
+void count_under_case(const Params& params, int m, Verdict& verdict)
+{
+    const double channel = channel_frequency(params, m);
+    int under_band = -1;
+    for (int b = 0; b < band_count; ++b)
+        if (params.frequency(b, params.vlow) < channel)
+            under_band = b;
+    if (under_band < 0 || under_band == band_count - 1) {
+        verdict.fail(format("no band pair at vlow around %.4g GHz", channel / 1e9));
+        return;
+    }
+
+    Params scaled = params;
+    scaled.scale_tuning(channel * (1.0 - 0.7 / window) /
+                        params.frequency(under_band, params.vlow));
+    const std::set<int> expected = searched_bands(scaled, channel);
+    if (expected != std::set<int>{under_band}) {
+        verdict.fail("the scaled table leaves the keep rule a choice of band " +
+                     band_list(expected));
+        return;
+    }
+    verdict.note(format("band %g 0.7 count under the channel", under_band));
+
+    const StartPhases phases{24, 8e-9};
+    const PhaseSweep sweep = start_phase_sweep(scaled, m, cold_start_edges / params.fref, phases);
+    const auto kept = std::count(sweep.closed.begin(), sweep.closed.end(), under_band);
+    verdict.note(format("%g of %g starts closed in band %g", static_cast<double>(kept),
+                        static_cast<double>(phases.count), under_band));
+    if (kept != phases.count)
+        verdict.fail(format("%g of %g starts closed in another band than %g",
+                            static_cast<double>(phases.count - kept),
+                            static_cast<double>(phases.count), under_band));
+    if (sweep.unlocked > 0)
+        verdict.fail("a start did not lock: " + sweep.worst.reason);
+}
+
 // The reference stops in lock and comes back. The watchdog watches a bit that changes
 // every 16 reference cycles, so it must drop locked and open the loop within its quiet
 // limit and synchroniser of fb edges after the last reference edge, and the returning
@@ -1499,6 +1543,9 @@ void run_set(const std::string& path, Result& result)
     for (int m : {2, 5})
         run_case(set + "count_edge_m" + std::to_string(m),
                  [&](Verdict& v) { count_edge_case(params, m, v); }, result);
+    for (int m : {2, 5})
+        run_case(set + "count_under_m" + std::to_string(m),
+                 [&](Verdict& v) { count_under_case(params, m, v); }, result);
     run_case(set + "ref_stopped", [&](Verdict& v) { ref_stop_case(params, v); }, result);
     run_case(set + "window_max", [&](Verdict& v) { window_case(params, window_max, v); },
              result);

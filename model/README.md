@@ -145,12 +145,14 @@ that channel's cold start did not count as a lock.
 
 | Figure | Meaning |
 |---|---|
-| lock_time_us | worst channel (m = 0 to 7) of a cold start, counted from the assertion of `rst_n` |
+| lock_time_us | worst channel (m = 0 to 7) and start phase of a cold start, counted from the assertion of `rst_n` |
+| lock_worst_m, lock_worst_delay_ns | the channel and the start delay of that worst lock |
+| lock_phases | start phases a channel: the reference held back by 0 to 8 ns in equal steps at 51 ns, while `hold` is high |
 | bw_min_mhz, bw_max_mhz | closed-loop -3 dB point over every channel in every band whose window holds it, trims from the logic's reset table |
 | peaking_db | largest peak of the same responses |
 | bw_formula_min_mhz, bw_formula_max_mhz | the same cases from the loop equation |
 | bw_formula_diff_pct | largest `abs(equation - model) / model` over the cases |
-| static_offset_model_ps | the cold-start static phase error of largest size over the channels, signed as in `settle` |
+| static_offset_model_ps | the cold-start static phase error of largest size over the channels, undelayed start, signed as in `settle` |
 
 A channel counts as locked from the first ref edge after which every edge has its
 ring frequency within 100 ppm of `N*fref` and its phase error within 5 ps of the
