@@ -24,7 +24,7 @@ How the runs were made
 ``make crossings`` runs ``tools/crossings.py``, which runs ``signoff sim`` for each bench
 and crossing with ``--corner`` and ``--at`` options (the table below names each command),
 keeps the results in ``doc/crossings.json`` and writes the tables included at the end.
-It ran in two passes on circuits, benches and model that differ only in the leakage
+It ran in three passes on circuits and benches that differ only in the leakage
 deck:
 
 1. Commit bb2df7a, six ngspice processes at once: every bench but the loop at every
@@ -38,6 +38,10 @@ deck:
    benches and the four decks at the two passive crossings with their temperature
    pinned, and the leakage deck at the other two; then the transistor loop bench at
    slow_cold.
+3. Commit 175e082, eight ngspice processes at once: the model bench at every crossing
+   again, whose lock time is now the worst of 96 start phases a channel and whose
+   search reads the count on both reference edges. It stopped at fast_rc_high as the
+   first pass did, and the stand-in below ran there again on the same commit.
 
 Two kinds of run stand in where the product's bench or ``signoff sim`` could not run,
 and the tables mark their figures "stand-in":
@@ -109,8 +113,9 @@ crossings:
 The failure notes (Misses at the crossings) give each one's cause, and the datasheet
 (Limits at the crossings) states them as limits of the IP. None was fixed here: each fix
 is a change of a circuit or of the logic's trim table that every bench would have to run
-again. The model bench locked all eight channels at every crossing, in 2.65, 1.76, 1.99
-and 2.26 us at worst (slow_cold, fast_hot, slow_rc_low and fast_rc_high).
+again. The model bench of the third pass locked all eight channels at every crossing from
+each of 96 start phases, in 2.67, 1.80, 2.15 and 2.30 us at worst (slow_cold, fast_hot,
+slow_rc_low and fast_rc_high).
 
 The transistor loop at slow_cold
 --------------------------------
@@ -131,7 +136,8 @@ phase step (``step_ps`` 99.72) it settled with a wander of 0.778 ps against 5 ps
 in the settled run, whose ``vi`` drifted 0.015 mV (limit 0.05 mV). The reference spur
 read -44.4 dBc in the settled run against -35 dBc (the model predicted -44.1 dBc), and
 the power 3.30 mW against 20 mW. The model's lock from cold start at this crossing, in
-the model bench's run of commit bb2df7a, is 2.652 us at worst (m = 2), within the 3 us
+the model bench's run of commit 175e082, is 2.669 us from the worst of 96 start phases
+(m = 2), within the 3 us
 of ``lock_time``, with bandwidth 8.00 to 12.40 MHz and peaking 0.64 dB.
 
 ``model_agreement`` missed: 27.3 %. The error fell to half the step at 12.5 ns on

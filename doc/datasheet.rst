@@ -173,8 +173,8 @@ sequencer, which is 4 cycles after ``rst_n`` rises.
      - 32
      - 0.13 us
    * - search
-     - for bit 3 down to 0: set the bit, wait 8 cycles, count ``fb`` over W cycles, keep
-       the bit if the count is below W
+     - for bit 3 down to 0: set the bit, wait 8 cycles, count ``fb`` over W cycles on
+       both edges of ``ref``, keep the bit if either count is below W
      - 4 x 72
      - 1.28 us
    * - trim
@@ -191,35 +191,36 @@ sequencer, which is 4 cycles after ``rst_n`` rises.
      - 4 x 64
      - 2.31 us
 
-With ``vi`` at ``vlow`` the kept band runs just under the channel, so the loop closes
-below it and ``vi`` rises to the channel's point. The specification's lock time (the
-ring within 100 ppm and its phase within 5 ps of the final value) is the model's, and it
-is reached between 1.66 and 2.62 us on every channel and corner, counted from the
-assertion of ``rst_n`` (held low for 4 cycles). On the same count the loop closes at
-1.31 us and ``locked`` rises at 2.34 us, or one window later at 2.60 us when the first
-window after the close still counts off W, so it can rise before or after the phase has
-settled. Once it has risen, the ring ran at most 85 ppm over the channel in any
-reference cycle.
+With ``vi`` at ``vlow`` the kept band runs under the channel, by up to a band step and
+half a count, so the loop closes below it and ``vi`` rises to the channel's point. The
+specification's lock time (the ring within 100 ppm and its phase within 5 ps of the final
+value) is the model's. Counted from the assertion of ``rst_n`` (held low for 4 cycles),
+it is reached by 1.68 to 2.66 us on every channel and corner from the worst of 96 start
+phases (the reference's phase against the free-running ring during the start). On the
+same count the loop closes at 1.32 us and ``locked`` rises by 2.60 us, so it can rise
+before or after the phase has settled. Once it has risen, the ring ran at most 89 ppm
+over the channel in any reference cycle.
 
 While ``locked`` is low after the close, the acquisition overshoots the channel. The
-highest ring frequency, averaged over a reference cycle, is 0.14 to 0.77 % over the
-channel at tt and ss and up to 2.75 % at ff (m = 0). Any block on ``clk_out`` must
+highest ring frequency, averaged over a reference cycle, is 0.15 to 0.92 % over the
+channel at tt and ss and up to 2.98 % at ff (m = 0). Any block on ``clk_out`` must
 tolerate that, or ``clk_out`` must be gated until ``locked`` rises. No channel at any
-corner takes a band step after the close.
+corner takes a band step after the close from any start phase.
 
 .. include:: channel_figures.rst
 
-The table comes from ``python3 tools/channel_table.py --run
-build/signoff/bident-release``, which runs ``bident-model channels`` (the loop model with
-the Verilated logic, cold start on every channel, 10 us) on the parameter sets that the
-model bench fitted in the release run of commit 99c82fd (``signoff run signoff/bident.toml --release``).
-The lock times are those that the model bench printed in that run. The sets in
-``tests/cases`` (fitted on the circuits of commit 844f996) give the same bands but one
-(band 7 for 6.0 GHz at tt, where the release run's set gives 8), no band
-step, lock times of 1.66 to 2.61 us and peaks of 0.11 to 2.91 %.
-The logic bench reads the peak over the whole run after the close, and its CTRL write
-lands one reference cycle later, so its figures (``overshoot_cold_*`` in Control logic,
-section Band steps in lock) differ by a few tenths of a percent.
+The table comes from ``python3 tools/channel_table.py --run FOLDER``, which runs
+``bident-model channels`` (the loop model with the Verilated logic, cold start on every
+channel from 96 start phases, 10 us each) on the parameter sets that the model bench
+fitted in ``signoff sim signoff/bident.toml model`` runs at tt, ss and ff on commit
+c3f4de6. Its circuits are those of the release run of commit 99c82fd, and the fits gave
+the same bandwidth figures as that run to the last digit. Each cell is the worst over
+the starts. The model bench reads its lock time over the same starts. The sets in
+``tests/cases`` (fitted on the circuits of commit 844f996) lock in 1.68 to 2.64 us over
+the same starts (the logic bench's ``start_phases`` cases). The logic bench reads the
+peak over the whole run after the close of the undelayed start, and its CTRL write lands
+one reference cycle later, so its figures (``overshoot_cold_*`` in Control logic, section
+Band steps in lock) differ by a few tenths of a percent.
 
 Operating modes
 ---------------
@@ -332,8 +333,8 @@ The rows above are judged where the specification's corners put them: slow devic
 the low supply, 125 C and the passives at 1.2 of nominal, fast devices with the high
 supply, -40 C and 0.8. The crossings document runs each block's shortest bench and the
 model bench where those pairs are taken apart, and the transistor loop at slow devices,
--40 C and 0.665 V (schematic and model, ``make crossings`` on commits bb2df7a and
-99c82fd). Every row holds at fast devices, 125 C and 0.665 V. Elsewhere these stand as
+-40 C and 0.665 V (schematic and model, ``make crossings`` on commits bb2df7a,
+99c82fd and 175e082). Every row holds at fast devices, 125 C and 0.665 V. Elsewhere these stand as
 limits of the IP:
 
 - Closed-loop bandwidth up to 12.40 MHz at slow devices, -40 C and 0.665 V, and up to
@@ -353,9 +354,9 @@ limits of the IP:
   at 0.8 (limit 10 %), where the estimate itself is 0.95 ps against 4 ps.
 
 Each has its cause in the failure notes (Misses at the crossings). The model locks all
-eight channels at every crossing, within 1.76 to 2.65 us; at slow devices, -40 C and
-0.665 V it takes 2.652 us at worst (m = 2, model bench of commit bb2df7a at the
-crossing). The transistor loop locks at that crossing too (schematic, ``make crossings``
+eight channels at every crossing from each of 96 start phases, within 1.80 to 2.67 us
+at worst; at slow devices, -40 C and 0.665 V it takes 2.669 us (m = 2, model bench of
+commit 175e082 at the crossing). The transistor loop locks at that crossing too (schematic, ``make crossings``
 on commit 99c82fd): band 13 at trim 7 holds 7.0 GHz, a 100 ps phase step settles to a
 wander of 0.778 ps against the 5 ps of ``lock_corners``, the settled run's ``vi``
 drifts 0.015 mV, and the reference spur reads -44.4 dBc against -35 dBc.
@@ -477,5 +478,6 @@ Plots
 .. figure:: plots/logic_layout.png
    :width: 60 %
 
-   The routed logic, metals M1 to M7, from ``make logic-layout`` on the logic of commit
-   383544d (1388 cells on a 23.8 um square die).
+   The routed logic, metals M1 to M7, from the flow bench run by ``signoff sim
+   signoff/bident.toml flow`` on the logic of commit 175e082 (1528 cells on a 24.8 um
+   square die).

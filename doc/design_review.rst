@@ -622,3 +622,21 @@ at both temperature ends and the model-row fault.
        bandwidth at tt only from 7.47 to 10.44 MHz, inside ``jitter_bandwidth``'s
        6 to 12 MHz, and was not kept as a fault.
      - The fault itself, run by every CI run at every corner.
+
+Review of the release
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - From 7 of 96 start phases, ss kept band 12 at 7.0 GHz and locked in 3.009 us.
+     - Serious
+     - Keep a bit when either count, read on both ``ref`` edges, is below W.
+     - ``lock_time_start_phases``, ``lock_time``, ``count_under`` cases.

@@ -1179,8 +1179,8 @@ crossings).
   (the integral path and the static offset) settles faster on transistors than in the
   model. Its cause was not isolated. The model's figures at slow_cold therefore hold for
   the loop's bandwidth and less for its last few picoseconds of settling; the lock time
-  (5 ps and 100 ppm) falls in that tail, so the model's 2.652 us there may be long
-  rather than short.
+  (5 ps and 100 ppm) falls in that tail, so the model's 2.669 us there (worst of 96
+  start phases) may be long rather than short.
 - ``reset_overlap_min`` at slow_cold: 14.96 ps against 15 ps, and ``reset_overlap_max``
   at slow devices with the low resistor and capacitor spread: 27.3 ps against 25 ps
   (a stand-in run, below). The detector's set delay is a capacitor that follows
@@ -1267,3 +1267,51 @@ it read 3.0 to 12.4 % over the crossings, and with doubled wire loads it moved b
 points at tt and by at most 1.1 at ss and ff. The jitter estimate that it guards reads
 0.861 ps at tt with doubled wire loads (0.862 ps at 0.15 fF) against the specification's
 4 ps.
+
+Lock past 3 us from a late start phase
+--------------------------------------
+
+The model bench and the logic bench ran each cold start from one start phase. Swept over
+96 start phases (the reference held back 0 to 8 ns at 51 ns, while the loop is open),
+the committed ss set missed the specification's 3 us at 7.0 GHz: 7 of the 96 starts
+closed in band 12 instead of 13 and locked in 3.000 to 3.009 us (model, logic bench case
+``ss.start_phases_m7`` on the logic of commit c3f4de6). Every other channel of the three
+sets locked by 2.64 us from every start.
+
+Cause: band 13 runs 1.3 % under the channel with ``vi`` at ``vlow``, 63.1 counts of 64.
+A window counts the ``fb`` edges between two samples of the Gray count, so it reads 63
+only when an edge slips past the sampling edge inside the window, and from 7 of the 96
+start phases it read 64. The search then dropped band 13, and band 12 reaches
+7.0 GHz only 10 mV under the top of the ``vi`` window, so ``vi`` had to climb 0.23 V
+after the close.
+
+Fix: the search reads a second copy of the count, sampled on the rising edge of ``ref``,
+and keeps a bit when either count is below W. A band more than half a count under the
+channel slips past one of the two sampling edges from any start phase. Every start of
+``ss.start_phases_m7`` now closes in band 13 and locks by 2.47 us, and the worst start of
+the three sets locks in 2.64 us (ss, m = 2). In a sweep outside the benches, with each
+committed set's tuning table scaled by 0.94 to 1.06 in 49 steps (12 start phases each,
+every channel), the worst lock went from 3.07 to 2.82 us at ss and stayed at 2.19 and
+1.78 us at tt and ff. The logic bench's ``count_under`` cases hold the new rule.
+
+Parameter sets of the present circuits
+--------------------------------------
+
+The sets in ``tests/cases`` were fitted on the circuits of commit 844f996. Fits of the
+present circuits (``signoff sim signoff/bident.toml model`` at tt, ss and ff on commit
+c3f4de6) pass every start-phase case, but three logic bench cases fail on the ss fit:
+
+- ``ss.ref_retune_far_back`` and ``ss.ref_retune_deep_back`` relock at 5.0 GHz in band
+  5 with ``vi`` at 0.4748 V, over the window's top (0.465 V) and under the high
+  comparator's threshold (0.47505 V).
+- ``ss.band_gap_narrowest`` locks in the upper band with ``vi`` at 0.1902 V, under the
+  window's bottom (0.2 V) and over the low threshold (0.19006 V), so it never raises
+  ``cal_fail``.
+
+Cause: ``viwin``'s taps are fixed shares of the supply, so at 0.665 V they sit 10 mV
+outside the window at both ends, and the logic accepts a lock there that the model does
+not count. The older ss set had band 5 reach 5.0 GHz just inside the window. The same
+three cases fail with the logic of commit c3f4de6, so the search change does not cause
+them. A fix needs thresholds that stay inside the window over the supply range within
+the 25 mV of the ``viwin`` rows, which fixed-share taps cannot give. It was not made
+here, and the committed sets were kept; the pending list holds it as ``vi_window_ss``.

@@ -7,7 +7,8 @@ and watches it. Two pieces live in the divider's domain: an 8-bit counter clocke
 ``fb`` and a watchdog that notices when the reference stops. The counter's Gray-coded
 value is sampled on the falling edge of ``ref``, half a cycle away from the ``fb`` edges
 in lock, through two flops, and converted back to binary. A window's count is the
-difference of two samples W cycles apart.
+difference of two samples W cycles apart. The band search also reads a second copy,
+sampled on the rising edge.
 
 Both the window range and the watchdog rest on one bound: ``fb`` runs between 0.15 and
 3.5 times the reference. The top is band 15 at the ceiling of ``vi`` with m = 0
@@ -33,8 +34,8 @@ registers, four after ``rst_n`` rises.
      - hold high, band 1000, bias and ``vi`` settle
      - 32
    * - search
-     - for bit 3 down to 0: set the bit, settle 8 cycles, count ``fb`` over W cycles,
-       keep the bit only if the count is below W
+     - for bit 3 down to 0: set the bit, settle 8 cycles, count ``fb`` over W cycles on
+       both edges of ``ref``, keep the bit if either count is below W
      - 4 x 72
    * - trim
      - load the band's entry of the trim table
@@ -53,6 +54,20 @@ registers, four after ``rst_n`` rises.
 From a restart the loop closes after 321 cycles (1.28 us) and the logic reports lock
 256 cycles later if nothing needs a band step. The lock time of the specification is
 the model's (phase settled within 5 ps), not the ``locked`` flag.
+
+A window counts the ``fb`` edges that fall between its two samples, so it reads the
+ring's count over the window rounded up or down, depending on where the edges sit
+against the sampling edge. A band that runs just under the channel reads one count short
+only once its edges have slipped past the sampling edge inside the window. With one
+count, a band up to one count under the channel (1.6 % at W = 64) can read W and be
+dropped, and the band below it then has to climb a whole band step and more after the
+close. That is the slowest acquisition there is, past 3 us at ss. The two counts are
+sampled half a cycle apart, so a band more than half a count under the channel slips
+past one of the two sampling edges within the window from any start phase. For example,
+a band 1.3 % under the channel (0.83 of a count) reads W on the falling-edge count from
+about one start phase in six, and never on both. Only a band within half a count
+(0.8 %) can still be dropped, and a band at or above the channel reads W or W + 1 on
+both counts and is always dropped. The lock windows use the falling-edge count alone.
 
 After closing, the band is stepped once if the first two windows both count 2 or more
 off W on the same side (a high count steps down), or if ``vi`` reads outside its window
@@ -145,10 +160,8 @@ above the nominal one. It also closes further under its channel than a cold star
 because the channel sits high in band b + 1: at ``vlow`` band b + 1 runs 4 to 18 % under
 it, where the searched band runs 0.3 to 15 % under its channel. Its peaks are therefore
 larger at tt and ff. The figures come from the model, on the fitted sets in
-``tests/cases``, in the logic bench run by ``signoff sim signoff/bident.toml logic
---corner tt`` on the logic of commit 383544d (24 December 2026). The clean-clone CI run of
-commit 7ff6bad printed the same summary figures (124 cases, no failures,
-``step_hold_peak_pct`` -1.511).
+``tests/cases``, in the logic bench run by ``signoff sim signoff/bident.toml logic`` on
+the logic of commit 175e082 (154 cases, no failures, ``step_hold_peak_pct`` -1.511).
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +242,8 @@ commit 7ff6bad printed the same summary figures (124 cases, no failures,
 The model relocked (within 100 ppm and with its phase settled within 5 ps) at most
 2.47 us after the reference moved (``relock_max_us``), against 2.15 us with the logic
 before this change. Cold starts take no band step, so their lock time did not change
-(``lock_time_max_us``, 2.62 us at worst). A cold start that needs one step after closing
+(``lock_time_max_us``, 2.62 us at worst from the undelayed start, and
+``lock_time_phases_max_us``, 2.64 us from the worst of 96 start phases). A cold start that needs one step after closing
 waits 64 cycles longer than before: in ``band_step`` the model locked after 3.24, 3.83
 and 2.79 us at tt, ss and ff, against 2.86, 3.68 and 2.51 us on the copy with the logic
 before this change, so such a start misses the 3 us of the specification at tt and ss
@@ -373,17 +387,17 @@ Verification
 
 The logic bench (``model/src/logic_bench.cpp``) runs the Verilated logic inside the loop
 model on parameter sets fitted at tt, ss and ff (``tests/cases/model_*.params``, made by
-``make params``). It runs 40 cases on each set, and the reset test adds four more.
+``make params``). It runs 50 cases on each set, and the reset test adds four more.
 
 Wherever a search runs, the bench works out from the set's tuning table which band the
 search must keep, and compares it with the band in use where the loop first closes,
 before any band step. The rule is the architecture's: with ``vi`` at ``vlow``, bit by
 bit from bit 3, a band is kept when W times its frequency over the channel is below W.
-A window counts whole ``fb`` periods rounded either way, so a band that runs within one
-count under the channel may be kept or dropped, and the bench follows both branches.
-In every other case exactly one band is right. For example, at tt, channel 6.0 GHz
-(m = 5) band 8 runs at 63.8 counts at ``vlow``, so 7 and 8 are both accepted, and the
-search kept 8.
+A band that runs within half a count under the channel may be kept or dropped, and the
+bench follows both branches (with 0.05 of a count to spare, for ``vi``'s last approach
+to ``vlow`` in the first window). In every other case exactly one band is right. For
+example, at tt, channel 6.0 GHz (m = 5) band 8 runs at 63.8 counts at ``vlow``, so 7
+and 8 are both accepted, and the starts of ``start_phases_m5`` closed in both.
 
 The model gives the logic ``vi_lo`` and ``vi_hi`` from the nominal thresholds of
 ``viwin``, which the fit measures at each corner (``viwin_low_v`` and ``viwin_high_v``
@@ -401,6 +415,12 @@ channel at the measured high threshold, so only ``vi`` past that threshold can r
      - every channel from cold start: the searched band, lock in a band that covers
        the channel, every window in lock counting W, output within 100 ppm, and the
        model's lock time (counted as in the model bench) within 3 us
+   * - ``start_phases_m0`` to ``start_phases_m7``
+     - every channel from cold start at 96 start phases: the reference held back by 0
+       to 8 ns at 51 ns, while the loop is still open. The ring runs free in band 1000
+       then, so the phase of ``fb`` in the search windows repeats only after some 5 ns
+       of delay. Every start must close in a band of the keep rule and lock within
+       3 us by the model's measure.
    * - ``above_top_band``, ``vi_railed``, ``vi_above_window``
      - a channel above band 15, and both forms of case C1: ``cal_fail`` and no lock
    * - ``band_step``, ``band_gap``
@@ -442,6 +462,11 @@ channel at the measured high threshold, so only ``vi`` past that threshold can r
      - the table scaled so that the first band that must be dropped runs a quarter
        count above the channel at ``vlow``. Its window counts W most of the time, so
        a keep rule of "W or less" keeps it and fails the searched-band check.
+   * - ``count_under_m2``, ``count_under_m5``
+     - the table scaled so that the band the search must keep runs 0.7 of a count
+       under the channel at ``vlow``, from 24 start phases. A search on the
+       falling-edge count alone dropped it from 6 to 8 of the 24 on a copy of the
+       logic.
    * - ``ref_stopped``
      - the reference stops in lock for 1.5 us. ``locked`` must fall and ``ref_lost``
        rise within 67 ``fb`` edges of the last reference edge, ``hold`` stays high and
@@ -466,8 +491,8 @@ channel at the measured high threshold, so only ``vi`` past that threshold can r
 No case other than ``ref_stopped`` may see the watchdog fire.
 
 Besides ``cases``, ``failures`` and ``unknown_outputs`` the bench prints the figures
-below for the datasheet. No row judges them, and a case that cannot measure its figure
-fails. Frequencies over the channel are averages over a reference cycle.
+below for the datasheet. No row judges them except ``lock_time_phases_max_us``, and a
+case that cannot measure its figure fails. Frequencies over the channel are averages over a reference cycle.
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +513,11 @@ fails. Frequencies over the channel are averages over a reference cycle.
      - the model's longest relock after the reference move of a step-up case
    * - ``lock_time_max_us``
      - the model's longest cold-start lock over the channel cases
+   * - ``lock_phases_SET_mM_us``
+     - the model's longest cold-start lock over the 96 start phases of
+       ``start_phases_mM`` on set SET
+   * - ``lock_time_phases_max_us``
+     - the largest of these, held to 3 us by our own row ``lock_time_start_phases``
 
 The reset test in Icarus (``rtl/tb/bident_ctrl_reset_tb.sv``) drives every input unknown
 until reset ends, with ``fb_clk`` passing through X on every edge, and then runs 700
@@ -517,7 +547,7 @@ repository, then times the routed layout. Yosys reads every file in ``rtl/`` (no
 ``rtl/tb``) through its built-in slang frontend. Synthesis maps against the slow
 libraries (``CORNER = WC``), and every repair step sees both the slow and the fast corner
 (``CORNERS = slow fast``) with 20 ps of setup and hold margin. The cells are placed at
-40 % utilisation on a square die of 23.8 um, where it routes clean with the stock
+40 % utilisation on a square die of 24.8 um, where it routes clean with the stock
 router settings.
 
 The constraints are in ps and fF, as the platform's libraries are.
@@ -581,13 +611,11 @@ Results
 ~~~~~~~
 
 The figures below come from the routed layout, extracted by OpenRCX, in a flow bench
-run by ``signoff sim signoff/bident.toml flow --corner tt`` on the logic of commit
-383544d (24 December 2026). The clean-clone CI run of commit 7ff6bad printed the same
-slacks at the slow corner (setup 0.358 ns, hold 0.015 ns). The flow and timing took 5.3 minutes on
-two cores, with a second flow run beside it. The worst setup path at the slow corner
-runs from the falling-edge sample of the Gray count through the window count and the
-lock decision into ``locked``, a half-cycle path. The window counter of the step history
-and the flag of a pending step up add five registers.
+run by ``signoff sim signoff/bident.toml flow`` on the logic of commit 175e082. The worst
+setup path at the slow corner runs from the falling-edge sample of the Gray count
+through the window count and the lock decision into the window counter of the step
+history, a half-cycle path. The rising-edge copy of the Gray count and its window start
+for the band search add 24 registers.
 
 .. list-table::
    :header-rows: 1
@@ -596,19 +624,19 @@ and the flag of a pending step up add five registers.
      - Slow
      - Fast
    * - Worst setup slack (ns)
-     - 0.358
-     - 0.791
+     - 0.488
+     - 0.799
    * - Worst hold slack (ns)
-     - 0.020
+     - 0.023
      - 0.015
    * - Cells, fill and tap cells left out
-     - 1388
+     - 1528
      -
    * - Cell area (um\ :sup:`2`)
-     - 178
+     - 197
      -
    * - Registers
-     - 184
+     - 208
      -
    * - Detailed-route violations
      - 0
@@ -622,6 +650,5 @@ that timed it against ``ref_clk`` missed setup by 0.20 ns on it alone.
 .. image:: plots/logic_layout.png
    :width: 60 %
 
-``doc/plots/logic_layout.png`` shows metals M1 to M7 of the layout from ``make
-logic-layout`` on the same branch (1388 cells, the logic of the S1 and S7 repairs), drawn
-by ``tools/plot_layout.py`` from its final GDS.
+``doc/plots/logic_layout.png`` shows metals M1 to M7 of the same run's layout (1528
+cells), drawn by ``tools/plot_layout.py`` from its final GDS.

@@ -142,7 +142,9 @@ trip.
 
 The rows that are not met yet are listed in `signoff/pending` with their reasons: the
 CI time aim and the settled offset at ss (each with three recorded attempts and its
-analysis in `doc/open_rows.rst`), and one row about the `signoff` command itself. The
+analysis in `doc/open_rows.rst`), one row about the `signoff` command itself, and
+`vi_window_ss`: on fits of the present circuits at ss three logic bench cases lock with
+`vi` up to 10 mV outside its window, inside the comparators' thresholds (failure notes). The
 datasheet (`doc/datasheet.rst`) gives every figure at each corner from the release run,
 and `doc/crossings.rst` the figures at the specification's crossings.
 
@@ -159,11 +161,11 @@ Its configuration is `signoff/bident.toml`, which includes the locked limits
 | Bench | Kind | Corners | Figures |
 |---|---|---|---|
 | `ring` | command, transistors | tt, ss, ff at -40 and 125 C | range, overlap, band span, supply sensitivity, divider margin, pump tracking |
-| `model` | command, fit from block runs, then the model | tt, ss, ff | lock time, bandwidth, peaking, and the loop equation's bandwidth |
+| `model` | command, fit from block runs, then the model | tt, ss, ff | lock time from the worst of 96 start phases a channel, bandwidth, peaking, and the loop equation's bandwidth |
 | `pfdcp` | command, detector and both pumps with threshold mismatch from 16 fixed seeds, each `vi` point in a run of its own, at the 3.5 and 7.0 GHz channels side by side | tt, ss, ff | static phase error at three `vi` points and both channels, nominal zero and net charge at coincident edges, predicted spur |
 | `loop` | command, the whole loop on transistors at the band's operating trim, then the model | tt, ss, ff | wander, step, power, agreement with the model, and the spur and `vi` drift of a short run started settled |
 | `jitter` | command, the ring's Gamma from 1 fC kicks at the 7 GHz operating point, `.noise` of the ring through the cycle and of every source into `vr`, shaped by the loop equation (`bident-isf jitter`) | tt, ss, ff | random jitter by source (an estimate), noise into `vr` at 1 and 10 MHz, the bias's start time, the kicks' linearity |
-| `logic` | command, Verilated logic around the model, and Icarus | none | failures, cases, unknown outputs after reset |
+| `logic` | command, Verilated logic around the model, and Icarus | none | failures, cases, unknown outputs after reset, lock time from the worst of 96 start phases a channel on each set in `tests/cases` |
 | `viwin` | command, the window comparators with threshold mismatch from 16 fixed seeds | tt, ss, ff at -40 and 125 C | both thresholds against the window's edges, offset, margin under `vlow`, decision time |
 | `flow` | command, the logic through the stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5 % derate | none | route violations, setup and hold slack |
 | `pfd`, `cp`, `div` | ngspice decks | tt, ss, ff | detector loaded by both pumps, pumps (with the 20 ps pulse rows at band 0's and band 15's current), dividers and restorer |
