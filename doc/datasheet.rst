@@ -201,11 +201,12 @@ same count the loop closes at 1.32 us and ``locked`` rises by 2.60 us, so it can
 before or after the phase has settled. Once it has risen, the ring ran at most 89 ppm
 over the channel in any reference cycle.
 
-While ``locked`` is low after the close, the acquisition overshoots the channel. The
-highest ring frequency, averaged over a reference cycle, is 0.15 to 0.92 % over the
-channel at tt and ss and up to 2.98 % at ff (m = 0). Any block on ``clk_out`` must
-tolerate that, or ``clk_out`` must be gated until ``locked`` rises. No channel at any
-corner takes a band step after the close from any start phase.
+While ``locked`` is low after the close, the acquisition overshoots the channel. In the
+loop model the highest ring frequency, averaged over a reference cycle, is 0.15 to 0.92 %
+over the channel at tt and ss and up to 2.98 % at ff (m = 0). The peak grows with the
+phase error at the close, and on transistors it is several times the model's, so
+``clk_out`` must be gated until ``locked`` rises. No channel at any corner takes a band
+step after the close from any start phase.
 
 .. include:: channel_figures.rst
 
