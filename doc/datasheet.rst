@@ -412,31 +412,33 @@ at most 7.04 ps, the reset overlap 19.76 to 19.94 ps, ``ref_spur`` at most -48.9
 
 .. include:: datasheet_figures.rst
 
-The table comes from ``python3 tools/datasheet_table.py --values
-build/signoff/bident-release/spec/values.csv --run-name "the release run of commit
-99c82fd"``. That run is ``signoff run signoff/bident.toml --release --out
-build/signoff/bident-release``, run once on commit 99c82fd, whose circuits, benches,
-model and logic are those of the release. It printed these verdicts (its notes and the
-reasons of the N/A lines left out here):
+The table comes from ``python3 tools/datasheet_table.py --values VALUES --run-name "the
+clean-clone CI run of commit 6b34feb"`` on that run's ``spec/values.csv``. That run is
+``.ci/run`` on a clean clone of commit 6b34feb with an empty HOME, whose ``signoff run
+signoff/bident.toml`` printed these verdicts (its notes and the reasons of the N/A lines
+left out here). Its circuits and benches are those of the release run of commit 99c82fd,
+and every figure of a row that both runs have is the same in both but the lock time,
+which now reads the worst of 96 start phases, and the logic's cases and slack.
 
 .. code-block:: text
 
-   signoff 1.6c: bident (models, asap7); logs in build/signoff/bident-release
-   N/A   logic, liberty, reference, arcs: no Liberty is given, and [[spec]] rows judge the model
+   signoff 1.6c: bident (models, asap7); logs in build/signoff/bident
+   N/A   arcs, logic, liberty, reference: no Liberty is given, and [[spec]] rows judge the model
    N/A   rebuilt      no [[rebuilt]] view is listed
    PASS  lock         2 of 2 items passed, 0 s
-   PASS  spec         60 of 60 items passed, 3381 s
+   PASS  spec         61 of 61 items passed, 2362 s
    N/A   goals        no [[goal]] has a bound
-   PASS  faults       4 of 4 items passed, 588 s
+   PASS  faults       4 of 4 items passed, 482 s
    SIGNOFF PASS bident: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 Its notes say that every analog block was simulated from its SPICE netlist with no
 layout extracted, that the stretch row ``jitter_stretch`` is met (0.74 to 0.88 ps
 against 3 ps), and which rows are judged at one corner or by the project's own
 commands. The sign-off judges the specification's rows and the project's own rows of
-the configuration; the project's own items of the pending list lie outside it. At the
-release they are ``ci_time`` and ``settled_offset_ss`` (each with three recorded
-attempts, in Rows left open) and ``deck_passives``, a tool row on the crossings.
+the configuration; the project's own items of the pending list lie outside it. They are
+``ci_time`` and ``settled_offset_ss`` (each with three recorded attempts, in Rows left
+open), ``deck_passives``, a tool row on the crossings, and ``vi_window_ss`` (failure
+notes, parameter sets of the present circuits).
 
 Plots
 -----

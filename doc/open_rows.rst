@@ -11,11 +11,11 @@ design review Q3 on the settled run.
 ---------------------------------------------
 
 Best figure: the clean-clone run of commit 8e0646f took 18.5 minutes, before the benches
-grew to serve the later rows. The final figure is that of the clean-clone run of commit
-cf6c2b1 with an empty HOME (``.ci/run``, 25 December 2026): 51.5 minutes on this machine
-of 8 cores, of which the benches took 42.4 minutes from the first start to the last end
-and the four planted faults 7.9 minutes after them, with 315 CPU minutes of ngspice
-(loop 93, ``pfdcp`` 66, ring 55, model 43). A loop instance took 31 CPU minutes. The
+grew to serve the later rows. The latest figure is that of the clean-clone run of commit
+6b34feb with an empty HOME (``.ci/run``, 25 December 2026): 48.8 minutes on this machine
+of 8 cores, of which the benches took 39.4 minutes from the first start to the last end
+and the four planted faults 8.0 minutes after them, with 290 CPU minutes of ngspice
+(loop 90, ``pfdcp`` 57, ring 48, model 37). A loop instance took 30 CPU minutes. The
 pending list carries the same figures.
 
 Attempts (failure notes, CI time):
@@ -35,7 +35,7 @@ Attempts (failure notes, CI time):
    minutes).
 
 Analysis: eight cores need the benches' ngspice CPU time divided by eight however the runs
-are placed, some 39 minutes for the 315 CPU minutes of commit cf6c2b1, before the flow,
+are placed, some 36 minutes for the 290 CPU minutes of commit 6b34feb, before the flow,
 the unit tests and the planted faults. The largest parts are fixed by the rows they
 serve: the loop's step run of 50 cycles (the lock rows read the last 20 after 30 to
 settle), its settled run of 20 cycles (``settled_drift``), 16 seeds at three ``vi`` points
@@ -45,9 +45,9 @@ about a quarter of that simulation away, and with it the rows it serves. The rel
 own limit, that CI lands within 120 minutes on the slower machine and under 95 there with
 the four faults (design review S4), is the one the bench times are held to. On the slower
 machine commit fe767c8 took 74.5 minutes against 42.3 on a faster one, a ratio of 1.76,
-which puts the 51.5 minutes of commit cf6c2b1 at about 91 minutes there. That is an
-estimate from the ratio: no run of the release was made on the slower machine, and the
-estimate leaves 4 minutes to the 95.
+which puts the 48.8 minutes of commit 6b34feb at about 86 minutes there. That is an
+estimate from the ratio: no run of that commit was made on the slower machine, and the
+estimate leaves 9 minutes to the 95.
 
 ``settled_offset_ss``: the settled offset at ss within 0.3 ps of the model's
 ------------------------------------------------------------------------------

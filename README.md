@@ -35,8 +35,8 @@ block simulations at each corner.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit cf6c2b1 with an empty HOME, which took 51.5 minutes on 8 cores: `SIGNOFF PASS`
-(60 of 60 spec items, all four planted faults caught), unit tests 113 of 113. The
+commit 6b34feb with an empty HOME, which took 48.8 minutes on 8 cores: `SIGNOFF PASS`
+(61 of 61 spec items, all four planted faults caught), unit tests 115 of 115. The
 verdict judges the rows and faults configured in `signoff/bident.toml`; what is not
 met yet stands in `signoff/pending`. The ring, pump, detector,
 divider, leakage, window comparator and loop figures are schematic simulations in ngspice
@@ -54,7 +54,7 @@ that run's `values.csv`. A missed figure is marked.
 | range_high | at least 7.0 GHz | tt -40: 8.9; tt 125: 8.843; ss -40: 7.895; ss 125: 7.703; ff -40: 10.1; ff 125: 10.09 | schematic, ring bench |
 | band_overlap | at least 15 % | tt -40: 55.6; tt 125: 41.94; ss -40: 48.23; ss 125: 34.64; ff -40: 60.96; ff 125: 47.64 | schematic, ring bench |
 | static_phase_error | at most 15 ps | tt: 5.739; ss: 3.569; ff: 7.149 | schematic, pfdcp bench |
-| lock_time | at most 3.0 us | tt: 2.084; ss: 2.616; ff: 1.704 | model, model bench |
+| lock_time | at most 3.0 us | tt: 2.107; ss: 2.658; ff: 1.719 | model, model bench |
 | bandwidth_min | at least 6 MHz | tt: 7.877; ss: 6.461; ff: 8.523 | model, model bench |
 | bandwidth_max | at most 12 MHz | tt: 9.188; ss: 9.07; ff: 10.48 | model, model bench |
 | peaking | at most 2 dB | tt: 1.011; ss: 0.7489; ff: 1.507 | model, model bench |
@@ -67,11 +67,12 @@ that run's `values.csv`. A missed figure is marked.
 | power | at most 20 mW | tt: 3.554 | schematic, loop bench |
 | model_agreement | at most 20 % | tt: 4.36; ss: 12.01; ff: 8.65 | schematic against model, loop bench |
 | logic_bench | at most 0 | tt: 0 | model and logic, logic bench |
-| logic_cases | at least 10 | tt: 124 | model and logic, logic bench |
+| logic_cases | at least 10 | tt: 154 | model and logic, logic bench |
 | logic_reset | at most 0 | tt: 0 | model and logic, logic bench |
 | logic_routed | at most 0 | tt: 0 | routed layout, flow bench |
-| logic_setup | at least 0 ns | tt: 0.3583 | routed layout, flow bench |
-| logic_hold | at least 0 ns | tt: 0.0154 | routed layout, flow bench |
+| logic_setup | at least 0 ns | tt: 0.4882 | routed layout, flow bench |
+| logic_hold | at least 0 ns | tt: 0.0145 | routed layout, flow bench |
+| lock_time_start_phases | at most 3.0 us | tt: 2.637 | model and logic, logic bench |
 | divider_margin | at least 1.0 | tt -40: 1.4; tt 125: 1.4; ss -40: 1.4; ss 125: 1.4; ff -40: 1.4; ff 125: 1.4 | schematic, ring bench |
 | pump_tracking | at most 15 % | tt -40: 5.65; tt 125: 9.39 | schematic, ring bench |
 | reset_overlap_min | at least 15 ps | tt: 19.57; ss: 19.74; ff: 19.45 | schematic, pfd bench |
@@ -129,12 +130,12 @@ charge is -0.39, -0.63 and -0.62 ps at 3.5 GHz and -0.22, -0.54 and 0.16 ps at 7
 where the fitted model gives -0.34, -0.41 and -0.14 ps and -0.03, 0.07 and -0.06 ps.
 The plots in `doc/plots` are `tuning.png` (the model's fitted tuning tables, seven `vi`
 points a band at tt 25 C, ss 125 C and ff -40 C, from the model bench of the release run
-of commit 99c82fd, whose circuits are those of commit cf6c2b1), `lock.png` (loop bench at
+of commit 99c82fd, whose circuits are those of commit 6b34feb), `lock.png` (loop bench at
 tt, ss and ff in that run, with the model started from the same state), `bandwidth.png`
 (the model on the parameter sets in `tests/cases`, trimmed and at trim 3), `gamma.png` and
 `phase_noise.png` (the jitter bench of the release run at tt and at ff, its worst corner,
-by `tools/plot_jitter.py`) and `logic_layout.png` (the routed logic of
-`make logic-layout` on the logic of commit 383544d, with the S1 and S7 repairs). The
+by `tools/plot_jitter.py`) and `logic_layout.png` (the routed logic of the flow bench
+run by `signoff sim signoff/bident.toml flow` on the logic of commit 175e082). The
 parameter sets in `tests/cases` were fitted by `signoff sim` runs of the model bench at
 tt, ss and ff on the circuits of commit 844f996 (`model/make_params.py --from-run`), and
 they carry the window comparators' nominal thresholds, at which the model's comparators
@@ -144,9 +145,9 @@ The rows that are not met yet are listed in `signoff/pending` with their reasons
 CI time aim and the settled offset at ss (each with three recorded attempts and its
 analysis in `doc/open_rows.rst`), one row about the `signoff` command itself, and
 `vi_window_ss`: on fits of the present circuits at ss three logic bench cases lock with
-`vi` up to 10 mV outside its window, inside the comparators' thresholds (failure notes). The
-datasheet (`doc/datasheet.rst`) gives every figure at each corner from the release run,
-and `doc/crossings.rst` the figures at the specification's crossings.
+`vi` up to 10 mV outside its window, inside the comparators' thresholds (failure notes).
+The datasheet (`doc/datasheet.rst`) gives every figure at each corner from the CI run
+above, and `doc/crossings.rst` the figures at the specification's crossings.
 
 ## Sign-off
 
@@ -236,35 +237,37 @@ keeps one ngspice worker (`BIDENT_WORKERS`, default 1; the make targets give a s
 bench 4), except that `pfdcp` runs its two channels side by side and the loop bench runs
 its fit beside its transistor run, so the machine carries about ten ngspice runs at the
 start. The costs below are the bench times that `.ci/run` printed in the clean-clone run
-of commit cf6c2b1 (CPU minutes are ngspice's, from each run's `cpu_s.txt`). The machine
+of commit 6b34feb (CPU minutes are ngspice's, from each run's `cpu_s.txt`). The machine
 was faster than the one of the f72f172 run, whose 74.6 minutes and 479 CPU minutes
 `ci_time` keeps beside these.
 
 | Bench | Instances | CPU minutes in all | Longest wall (minutes) | Where it goes |
 |---|---|---|---|---|
-| `loop` | 3 | 93.0 | 25.0 | the step run (202 ns of the whole loop, 1053 CPU seconds at tt), the settled run (457 at tt), the fit beside them (its runs add up to 289 at tt) and the preset |
-| `pfdcp` | 3 | 66.0 | 15.3 | 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each and the nominal sweep, at two channels, every run at 0.7 of the first pacer periods |
-| `ring` | 6 | 54.6 | 15.4 | tuning table at three `vi` points over 16 bands, their start runs, divider counts on the ring's own clock, divider bisection, pump tracking, supply steps |
-| `model` | 3 | 42.9 | 20.3 | tuning table at seven `vi` points over 16 bands, the net charge at the two end bands, the block decks and the comparators' thresholds |
-| `viwin` | 6 | 12.9 | 2.2 | threshold searches for the nominal and 16 seeds, decision times |
-| `cp`, `pfd`, `div` | 9, 3, 3 | 25.2, 7.0, 5.7 | 3.8 | decks; `cp` at each corner's own temperature and at -40 and 125 C |
-| `jitter` | 3 | 4.8 | 4.0 | kick transients of the ring, `.noise` points; with `bident-isf` each instance took 137 to 202 CPU seconds (`cpu_s`) |
-| `leak` | 6 | 3.1 | 0.6 | deck |
-| `flow` | 1 | two cores | 7.5 | synthesis to extraction and timing |
-| planted faults | 4 | | 7.9 | all after the benches: the logic rebuilt with its bench, the flow again, the `cp` deck and the jitter bench at every corner |
+| `loop` | 3 | 89.9 | 23.8 | the step run (202 ns of the whole loop, 1041 CPU seconds at tt), the settled run (438 at tt), the fit beside them (its runs add up to 241 at tt) and the preset |
+| `pfdcp` | 3 | 56.6 | 13.1 | 17 detector-and-pump runs (nominal and 16 seeds) at three `vi` points each and the nominal sweep, at two channels, every run at 0.7 of the first pacer periods |
+| `ring` | 6 | 47.9 | 12.8 | tuning table at three `vi` points over 16 bands, their start runs, divider counts on the ring's own clock, divider bisection, pump tracking, supply steps |
+| `model` | 3 | 37.0 | 18.5 | tuning table at seven `vi` points over 16 bands, the net charge at the two end bands, the block decks and the comparators' thresholds; then 768 cold starts of the model (96 start phases on every channel) |
+| `viwin` | 6 | 13.6 | 2.5 | threshold searches for the nominal and 16 seeds, decision times |
+| `cp`, `pfd`, `div` | 9, 3, 3 | 24.1, 7.2, 6.1 | 3.9 | decks; `cp` at each corner's own temperature and at -40 and 125 C |
+| `jitter` | 3 | 4.3 | 3.5 | kick transients of the ring, `.noise` points; with `bident-isf` each instance took 121 to 178 CPU seconds (`cpu_s`) |
+| `leak` | 6 | 3.2 | 0.6 | deck |
+| `logic` | 1 | no ngspice | 0.6 | the logic bench's 150 cases on three parameter sets, 2304 of them cold starts from 96 start phases, and the reset test |
+| `flow` | 1 | two cores | 7.9 | synthesis to extraction and timing |
+| planted faults | 4 | | 8.0 | all after the benches: the logic rebuilt with its bench, the flow again, the `cp` deck and the jitter bench at every corner |
 
-The benches took 42.4 minutes from the first start to the last end, the planted faults
-7.9 minutes after them, and `.ci/run` 51.5 minutes, over the 30-minute aim on 8 cores
-(`ci_time` in the pending list). The benches' ngspice time adds up to 315 CPU minutes
-here, so eight cores need some 39 minutes for them however the runs are placed, and the
-largest parts are fixed by the rows that they serve: the step run's 50 cycles (the lock rows read the last 20 after
-30 to settle), the settled run's 20 cycles (`settled_drift`), 16 seeds at three `vi`
-points and two channels (`static_phase_error`), and a table of every band at every
-corner and temperature point (range, overlap and the model's fit). On the slower machine
-of this kind commit fe767c8 took 74.5 minutes against 42.3 on a faster one, a ratio of
-1.76; at that ratio this run would take about 91 minutes there, under the 95 minutes that
-design review S4 allows with the four faults and the 120 minutes in which a landing must
-finish. That is an estimate: no run of commit cf6c2b1 was made on the slower machine.
+The benches took 39.4 minutes from the first start to the last end, the planted faults
+8.0 minutes after them, and `.ci/run` 48.8 minutes, over the 30-minute aim on 8 cores
+(`ci_time` in the pending list). The benches' ngspice time adds up to 290 CPU minutes
+here, so eight cores need some 36 minutes for them however the runs are placed, and the
+largest parts are fixed by the rows that they serve: the step run's 50 cycles (the lock
+rows read the last 20 after 30 to settle), the settled run's 20 cycles (`settled_drift`),
+16 seeds at three `vi` points and two channels (`static_phase_error`), and a table of
+every band at every corner and temperature point (range, overlap and the model's fit).
+On the slower machine of this kind commit fe767c8 took 74.5 minutes against 42.3 on a
+faster one, a ratio of 1.76; at that ratio this run would take about 86 minutes there,
+under the 95 minutes that design review S4 allows with the four faults and the 120
+minutes in which a landing must finish. That is an estimate: no run of commit 6b34feb was
+made on the slower machine.
 
 ## Layout of the repository
 
