@@ -187,7 +187,7 @@ int run_bench(const Options& options)
     for (int m = 0; m < 8; ++m) {
         const PhaseSweep sweep = start_phase_sweep(params, m, stop, StartPhases{}, written);
         locks.push_back(sweep.worst);
-        first_phase.push_back(cold_start_lock(params, m, stop, written));
+        first_phase.push_back(sweep.undelayed);
         const auto [low, high] = std::minmax_element(sweep.closed.begin(), sweep.closed.end());
         if (sweep.unlocked == 0)
             std::fprintf(stderr,

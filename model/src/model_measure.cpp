@@ -182,6 +182,8 @@ PhaseSweep start_phase_sweep(const Params& params, int m, double stop, const Sta
     for (int k = 0; k < phases.count; ++k) {
         const LoopModel model = cold_start_model(params, m, stop, trims, phases.delay(k));
         const LockResult lock = lock_time(lock_trace(model), limits);
+        if (k == 0)
+            sweep.undelayed = lock;
         const auto& samples = model.ref_samples();
         const auto close = std::find_if(samples.begin(), samples.end(),
                                         [](const RefSample& s) { return !s.hold; });

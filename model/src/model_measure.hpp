@@ -69,6 +69,7 @@ struct StartPhases {
 // One channel's cold start from every start phase
 struct PhaseSweep {
     LockResult worst;            // longest lock; a start without lock counts as stop
+    LockResult undelayed;        // the first start, with no delay
     double worst_delay = 0.0;
     int unlocked = 0;
     std::vector<int> closed;     // band where the loop first closed, per start

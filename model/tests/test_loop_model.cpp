@@ -823,6 +823,9 @@ void test_start_phase_sweep()
          "worst carries its delay");
     check(*std::min_element(sweep.times.begin(), sweep.times.end()) < *longest,
           "the starts differ, so the pick is not trivial");
+    const LockResult plain = cold_start_lock(p, 7, 6e-6);
+    near(sweep.undelayed.time, plain.time, 1e-15, "the first start is the undelayed one");
+    near(sweep.undelayed.static_error, plain.static_error, 1e-18, "with its static error");
 
     // a start that cannot lock counts as the whole run
     Params slow = synthetic();
